@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was read from the plan and the specification later. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``.
+
+1. Findings of the first review
+-------------------------------
+
+The table below holds the first review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - high
+     - DLLx1 pin D with CLK low and a stored value unlike D: the latch is transparent, the state cannot be held and the state check fails. About 120 of 528 raw combinations cannot be held.
+     - States are the reachable combinations, found per pin and edge from the catalogue's storage behaviour. Values are loaded while the element holds, rise and fall run apart where the first edge breaks the second's state, and dropped combinations are listed with their reasons.
+     - ``tests/test_states.py``; ``tests/test_runs.py::test_every_kept_state_of_latch_d_passes_its_check`` (real runs); the dropped list in ``build/reports/tt/DLLx1_ASAP7_75t_R.txt``
+   * - DR-2
+     - high
+     - SDFLx2 is clocked on the falling edge in all three flavours, but the plan gave it CLK. Every state check of its CLK runs and signoff's logic check would fail.
+     - The catalogue gives ``clocked_on "!CLK"``, and the kit stage compares clocking, enable, data, clear, preset and clock gating of every catalogue cell with the kit Liberty by truth table and stops on a mismatch.
+     - ``tests/test_catalogue.py`` (a catalogue with ``clocked_on "CLK"`` is refused, the committed one passes for all 18 cells); ``utcap kit-check``
+   * - DR-3
+     - high
+     - A planted fault turns no item from pass to fail when no ``[[spec]]`` row names the bench that catches it.
+     - Every proof prints a figure held by a row. The calibration and kit rows stand in the locked file with their benches ``calibration`` and ``kit``.
+     - calibration and kit median by ``signoff run``; the other proofs are not built (``plan:review:DR-3``)
+   * - DR-4
+     - high
+     - Release 2 corner SS, 0.60 V, -55 C has no kit Liberty for its header and no kit median.
+     - Units and thresholds from the kit file of the same process, voltage and temperature from the corner; the kit median is judged at the kit's three corners only.
+     - not covered yet (``plan:review:DR-4``)
+   * - DR-5
+     - high
+     - Every state at every anchor costs 3,168 runs against the 306 that six anchors a pin allow.
+     - An anchor is one run in the worst state found at TT; every state runs at the held-out points.
+     - not covered yet (``plan:review:DR-5``)
+   * - DR-6
+     - high
+     - Seven coefficients a pin against at most six anchors, with a 0.03 fF bound against a 0.13 fF slew effect.
+     - Supply, temperature, process and the Miller-onset law are pooled per flavour; each pin fits three coefficients.
+     - not covered yet (``plan:review:DR-6``)
+   * - DR-7
+     - high
+     - Two INVx1 stages into four DLLx1 clock pins: the driver table's 2 ps a stage and the pins' slew error add to about 5.5 ps against a 2.9 ps bound.
+     - The driver table gets its own bound of 0.3 ps or 1 % with load points added below 2 fF; the delay proof reports driver and pin error apart.
+     - not covered yet (``plan:review:DR-7``)
+   * - DR-8
+     - medium
+     - Without ``clock_gate_*_pin`` attributes Yosys clockgate drops the ICGx4 and maps no flop.
+     - The writer marks the four pins and GCLK's ``state_function``.
+     - not covered yet; ICGx4 is not written (``plan:review:DR-8``)
+   * - DR-9
+     - medium
+     - No pin's rise and fall differ by more than the tolerance in the kit's tables, so a swap passes the value check.
+     - The direct runs add an edge-sense item wherever the gap exceeds the method's numerical resolution; the swap is planted on the pin with the largest gap.
+     - the resolution is measured by ``make lib`` (``build/reports/tt/resolution.txt``); the edge-sense item is not built (``plan:review:DR-9``)
+   * - DR-10
+     - medium
+     - Faults that rerun the whole library cost 23 to 55 core minutes more than the budget gave.
+     - Faults run the checks on their own cell; the benchmark prints their cost.
+     - ``utcap bench`` measures the charge runs (``reports/tt/bench.txt``); the fault runs are not built (``plan:review:DR-10``)
+
+2. Cases of the second review
+-----------------------------
+
+The table below holds the cases read later from the plan and the specification. Each held for the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S-1
+     - high
+     - Where rise and fall of the worst state need separate loads, six anchor runs give three values an edge, so leaving one anchor out leaves two values for three coefficients.
+     - An anchor is one transient that loads and measures the worst rise state, then loads and measures the worst fall state. The planner already joins a rise and a fall in one run wherever the rise leaves the fall's state in place.
+     - not covered yet (``plan:review:anchor_pairs``, rule in ``plan:release2:surrogate``)
+   * - S-2
+     - high
+     - The capacitance range's lower end comes from worst-state anchors only. In the run of section 3 of the datasheet, DFFHQNx3_ASAP7_75t_L pin D rises with 0.600 fF at CLK=0 and 0.472 fF at CLK=1 with IQ=1, so the lower end would be 0.128 fF too high.
+     - Each anchor transient also measures the state with the least value, the lower end is fitted from it, and a row holds it to the least value over the states at the held-out points.
+     - not covered yet (``plan:review:range_lower_end``, rule in ``plan:release2:capacitance_ranges``)
+   * - S-3
+     - high
+     - A cell whose new run fails kept its earlier file in ``build/lib``, where OpenSTA, Yosys and signoff read it as today's.
+     - A run writes its library into a new folder with only the cells that passed and swaps it in at the end; the earlier library is kept as ``build/lib/tt.previous``.
+     - ``tests/test_runs.py::test_failed_cell_leaves_no_old_file_in_the_library`` (a real run with a broken deck over an earlier file)
+   * - S-4
+     - medium
+     - The result cache key holds no measurement code, so a corrected crossing function still returns old records, also to the direct runs.
+     - The key also holds UTCAP's measurement code and ``bsimcmg.osdi``, and the direct runs never read the cache.
+     - not covered yet; the cache is not built (``plan:review:cache_key``, rule in ``plan:release2:cache``)

@@ -1,0 +1,48 @@
+# ============================================================================
+# test_report.py   step study arithmetic and the last waveform interval
+# ============================================================================
+
+import numpy
+import pytest
+
+from utcap import UtcapError
+from utcap.charge import crossing, value_at
+from utcap.report import resolution_report
+
+
+def record(edge, label, value, pin="CLK"):
+    return {"ok": True, "pin": pin, "edge": edge, "label": label, "capacitance_f": value}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resolution_is_the_largest_difference_in_either_order(tmp_path, order):
+    # differences by hand: 0.002 fF and 0.0005 fF, so the resolution is 0.002 fF
+    coarse = [record("rise", "D=0 IQ=0", 0.460e-15), record("fall", "D=1 IQ=1", 0.440e-15)][::order]
+    fine = [record("rise", "D=0 IQ=0", 0.462e-15), record("fall", "D=1 IQ=1", 0.4395e-15)][::order]
+    worst = resolution_report("CELL", "CLK", coarse, fine, tmp_path / "resolution.txt")
+    assert worst == pytest.approx(0.002, rel=1e-9)
+    assert "numerical resolution = 0.00200 fF" in (tmp_path / "resolution.txt").read_text()
+
+
+def test_resolution_needs_the_same_states(tmp_path):
+    coarse = [record("rise", "D=0 IQ=0", 0.46e-15)]
+    fine = [record("rise", "D=1 IQ=1", 0.46e-15)]
+    with pytest.raises(UtcapError, match="same states"):
+        resolution_report("CELL", "CLK", coarse, fine, tmp_path / "resolution.txt")
+
+
+def test_failed_refined_run_fails_the_study(tmp_path):
+    coarse = [record("rise", "D=0 IQ=0", 0.46e-15)]
+    fine = [{"ok": False, "faults": ["timestep too small"]}]
+    with pytest.raises(UtcapError, match="timestep too small"):
+        resolution_report("CELL", "CLK", coarse, fine, tmp_path / "resolution.txt")
+
+
+def test_crossing_and_value_in_the_last_interval():
+    # last interval runs from 3 ps to 4 ps, 0.5 V to 0.7 V; 0.63 V is 0.65 of the way
+    time = numpy.array([0.0, 1e-12, 2e-12, 3e-12, 4e-12])
+    volts = numpy.array([0.0, 0.1, 0.3, 0.5, 0.7])
+    assert crossing(time, volts, 0.63, True) == pytest.approx(3.65e-12, rel=1e-12)
+    assert value_at(time, volts, 3.25e-12) == pytest.approx(0.55, rel=1e-12)
+    with pytest.raises(UtcapError):
+        value_at(time, volts, 4.5e-12)

@@ -1,0 +1,133 @@
+# ============================================================================
+# cli.py   the utcap command
+# ============================================================================
+
+import argparse
+import sys
+
+from . import UtcapError
+
+
+def _calibrate(arguments):
+    from .flow import Build, calibrate
+
+    checked = calibrate(Build(arguments.build), arguments.jobs)
+    for figure in checked:
+        print(f"{figure.name} = {figure.value:.4f}")
+    failed = [figure for figure in checked if not figure.passed]
+    for figure in failed:
+        print(f"calibration: {figure.name} is {figure.error_pct:.3f} % from {figure.exact:.4f}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def _characterise(arguments):
+    from .flow import characterise
+
+    written, failures = characterise(arguments.corner, arguments.cell, arguments.build, arguments.jobs,
+                                     kit_name=arguments.kit)
+    for line in failures:
+        print(f"utcap: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def _compare_kit(arguments):
+    from .compare import compare_kit
+    from .flow import Build
+    from .kit import check_corner, open_kit
+
+    build = Build(arguments.build)
+    corner = check_corner(arguments.corner)
+    rows, median = compare_kit(open_kit(arguments.kit), corner, build.lib(corner), build.reports(corner))
+    print(f"capacitance_median_error_pct = {median:.3f}")
+    return 0
+
+
+def _plan(arguments):
+    from .catalogue import load_catalogue
+    from .states import plan_cell
+
+    catalogue = load_catalogue()
+    for name in arguments.cell or catalogue.characterised:
+        plan = plan_cell(catalogue.cell(name))
+        print(f"{name}: {len(plan.runs)} runs, {len(plan.measures)} measured edges, {len(plan.dropped)} dropped")
+        for run in plan.runs:
+            edges = ", ".join(f"{m.edge} {m.label}" for m in run.measures)
+            print(f"  {run.pin}: {edges} after {len(run.steps) - len(run.measures)} input steps")
+        for item in plan.dropped:
+            print(f"  dropped {item.pin} {item.edge} {item.label}: {item.reason}")
+    return 0
+
+
+def _kit_check(arguments):
+    from .catalogue import compare_with_kit, load_catalogue
+    from .kit import kit_cell, open_kit
+
+    catalogue = load_catalogue()
+    kit = open_kit(arguments.kit)
+    for name, cell in catalogue.cells.items():
+        group, source = kit_cell(kit, name, arguments.corner)
+        compare_with_kit(cell, group, source)
+        print(f"{name}: agrees with {source.name}")
+    return 0
+
+
+def _pending(arguments):
+    from .pending import gate_rows, read_pending, spec_names
+
+    rows = read_pending(arguments.pending)
+    print(f"{arguments.pending}: {len(rows)} open rows")
+    for key, reason in rows:
+        print(f"  {key:<48} {reason}")
+    bad = gate_rows(rows, arguments.name, spec_names(arguments.config))
+    for key, why in bad:
+        print(f"utcap: pending row {key} is not allowed: {why}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+def _bench(arguments):
+    from .bench import bench
+
+    return bench(arguments.build, arguments.jobs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utcap", description="Input pin capacitance of ASAP7 sequential cells")
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
+    parser.add_argument("--kit", default="asap7", help="process kit (default asap7)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    commands.add_parser("calibrate", help="run the calibration decks and print their figures")
+    characterise = commands.add_parser("characterise", help="measure and write Liberty for one corner")
+    characterise.add_argument("--corner", default="tt")
+    characterise.add_argument("--cell", action="append", help="a cell to characterise (repeatable)")
+    compare = commands.add_parser("compare-kit", help="median error of the written values against the kit")
+    compare.add_argument("--corner", default="tt")
+    plan = commands.add_parser("plan", help="print the states, runs and dropped combinations")
+    plan.add_argument("--cell", action="append")
+    check = commands.add_parser("kit-check", help="compare every catalogue entry with the kit Liberty")
+    check.add_argument("--corner", default="tt")
+    commands.add_parser("bench", help="points per second and core minutes of the default cells")
+    pending = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
+    pending.add_argument("--pending", default="signoff/pending")
+    pending.add_argument("--config", default="signoff/utcap.toml")
+    pending.add_argument("--name", default="utcap")
+
+    arguments = parser.parse_args(argv)
+    handler = {
+        "calibrate": _calibrate,
+        "characterise": _characterise,
+        "compare-kit": _compare_kit,
+        "plan": _plan,
+        "kit-check": _kit_check,
+        "bench": _bench,
+        "pending": _pending,
+    }[arguments.command]
+    try:
+        return handler(arguments)
+    except UtcapError as error:
+        print(f"utcap: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("utcap: interrupted", file=sys.stderr)
+        return 130

@@ -1,0 +1,390 @@
+# ============================================================================
+# kit.py   kit paths, netlist preparation, header record and area
+# ============================================================================
+
+import functools
+import gzip
+import math
+import os
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import UtcapError
+
+FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
+KITS = ("asap7",)
+
+
+# ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk_root: Path
+    flow_home: Path
+
+    def netlist(self, flavour):
+        return self.pdk_root / "asap7" / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
+
+    def models(self, corner):
+        return self.pdk_root / "asap7" / "models" / "ngspice" / f"7nm_{CORNERS[corner]}.pm"
+
+    def osdi(self):
+        return self.pdk_root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+    def liberty(self, flavour, corner):
+        return (
+            self.flow_home / "platforms" / "asap7" / "lib" / "NLDM"
+            / f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{CORNERS[corner]}_nldm_220123.lib"
+        )
+
+    def lef(self, flavour):
+        return self.flow_home / "platforms" / "asap7" / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"
+
+
+def open_kit(name="asap7", pdk_root=None, flow_home=None):
+    if name not in KITS:
+        raise UtcapError(f"unknown kit '{name}': this tool reads {', '.join(KITS)}")
+    roots = {}
+    for key, given in (("PDK_ROOT", pdk_root), ("FLOW_HOME", flow_home)):
+        value = given or os.environ.get(key)
+        if not value:
+            raise UtcapError(f"${key} is not set; it must name the folder that holds the {name} kit")
+        if not Path(value).is_dir():
+            raise UtcapError(f"${key} names {value}, which is not a folder")
+        roots[key] = Path(value)
+    return Kit(name, roots["PDK_ROOT"], roots["FLOW_HOME"])
+
+
+def need_file(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise UtcapError(f"{what} {path} does not exist")
+    return path
+
+
+def flavour_of(cell):
+    match = re.fullmatch(r".+_ASAP7_75t_(R|L|SL)", cell)
+    if not match:
+        raise UtcapError(f"cell name {cell} carries no ASAP7 flavour suffix (_R, _L or _SL)")
+    return match.group(1)
+
+
+def check_corner(corner):
+    if corner not in CORNERS:
+        raise UtcapError(f"unknown corner '{corner}': the kit has {', '.join(CORNERS)}")
+    return corner
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=4)
+def _subcircuits(path):
+    """Subcircuits of a kit netlist as name -> list of joined lines."""
+    found, current = {}, None
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and current is not None:
+            current[-1] += " " + raw[1:].strip()
+            continue
+        head = raw.split(None, 2)
+        if head and head[0].lower() == ".subckt":
+            current = [raw]
+            found[head[1]] = current
+        elif current is not None:
+            current.append(raw)
+            if head and head[0].lower() == ".ends":
+                current = None
+    return found
+
+
+def _element_counts(lines):
+    counts = {"devices": 0, "resistors": 0, "capacitors": 0}
+    for line in lines:
+        first = line[:1].upper()
+        if not first:
+            continue
+        if first in "MN" and line[:2].upper() != "N_":
+            counts["devices"] += 1
+        elif first == "R":
+            counts["resistors"] += 1
+        elif first == "C":
+            counts["capacitors"] += 1
+    return counts
+
+
+def subcircuit_ports(kit, cell):
+    netlist = need_file(kit.netlist(flavour_of(cell)), "kit netlist")
+    circuits = _subcircuits(str(netlist))
+    if cell not in circuits:
+        raise UtcapError(f"cell {cell} is not in the kit netlist {netlist}")
+    return circuits[cell][0].split()[2:]
+
+
+def prepare_netlist(kit, cell, out_folder):
+    """Write CELL.sp with the cell and its PM_ parasitic subcircuits, M devices
+    renamed to N (ngspice takes OSDI models only on N lines) and W dropped."""
+    netlist = need_file(kit.netlist(flavour_of(cell)), "kit netlist")
+    circuits = _subcircuits(str(netlist))
+    if cell not in circuits:
+        raise UtcapError(f"cell {cell} is not in the kit netlist {netlist}")
+    names = [name for name in circuits if name.startswith(f"PM_{cell}%")] + [cell]
+
+    source_lines, lines = [], []
+    for name in names:
+        for line in circuits[name]:
+            source_lines.append(line)
+            if re.match(r"[Mm]\S*\s", line):
+                line = "N" + line[1:]
+                line = re.sub(r"\s[Ww]=\S+", "", line)
+            lines.append(line)
+
+    before, after = _element_counts(source_lines), _element_counts(lines)
+    if before != after or before["devices"] == 0:
+        raise UtcapError(f"prepared netlist of {cell} counts {after}, the kit netlist {netlist} counts {before}")
+
+    header = [
+        f"* {cell} prepared by utcap from {netlist.name}",
+        f"* {len(names) - 1} PM_ subcircuits, {before['devices']} devices, "
+        f"{before['resistors']} resistors, {before['capacitors']} capacitors",
+        "* edits: M devices renamed to N for OSDI, W= dropped (nfin sets the width)",
+    ]
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    target = out_folder / f"{cell}.sp"
+    target.write_text("\n".join(header + lines) + "\n")
+    return target
+
+
+# ----------------------------------------------------------------------------
+# Kit Liberty
+# ----------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=8)
+def kit_library(path):
+    from liberty.parser import parse_liberty
+
+    path = need_file(path, "kit Liberty")
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as handle:
+        text = handle.read()
+    try:
+        return parse_liberty(text)
+    except Exception as error:  # the parser raises several types
+        raise UtcapError(f"kit Liberty {path} cannot be parsed: {error}") from None
+
+
+def kit_cell(kit, cell, corner):
+    path = kit.liberty(flavour_of(cell), corner)
+    library = kit_library(need_file(path, "kit Liberty"))
+    group = library.get_group("cell", cell)
+    if group is None:
+        raise UtcapError(f"cell {cell} is not in the kit Liberty {path}")
+    return group, path
+
+
+def kit_capacitance(kit, cell, corner):
+    """The kit's rise and fall capacitance of every input pin, in the kit's unit."""
+    group, path = kit_cell(kit, cell, corner)
+    values = {}
+    for pin in group.get_groups("pin"):
+        if str(pin["direction"]) != "input":
+            continue
+        name = str(pin.args[0])
+        values[name] = {}
+        for edge in ("rise", "fall"):
+            value = pin[f"{edge}_capacitance"]
+            if value is None:
+                raise UtcapError(f"kit Liberty {path}: {cell} pin {name} has no {edge}_capacitance")
+            values[name][edge] = float(value)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Header record
+# ----------------------------------------------------------------------------
+
+_UNIT = re.compile(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*")
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def unit_scale(text, base):
+    """The value in SI units of a Liberty unit string such as '1ps' or '1kohm'."""
+    match = _UNIT.fullmatch(str(text).strip('"'))
+    if not match or not match.group(2).lower().endswith(base.lower()):
+        raise UtcapError(f"cannot read unit '{text}' as a {base} unit")
+    prefix = match.group(2)[: -len(base)]
+    if prefix not in _SCALE:
+        raise UtcapError(f"unknown prefix in unit '{text}'")
+    return float(match.group(1)) * _SCALE[prefix]
+
+
+@dataclass
+class Header:
+    source: str
+    flavour: str
+    corner: str
+    capacitance_unit: str
+    time_unit: str
+    voltage_unit: str
+    current_unit: str
+    leakage_power_unit: str
+    pulling_resistance_unit: str
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    nom_process: float
+    nom_voltage: float
+    nom_temperature: float
+    operating_conditions: str
+    process: float
+    temperature: float
+    voltage: float
+    voltage_map: dict
+    slew_index: list
+
+    @property
+    def capacitance_farad(self):
+        """SI value of one Liberty capacitance unit."""
+        number, unit = self.capacitance_unit.split(",")
+        return float(number) * {"ff": 1e-15, "pf": 1e-12}[unit.strip().lower()]
+
+    @property
+    def time_second(self):
+        return unit_scale(self.time_unit, "s")
+
+    @property
+    def nominal_slew(self):
+        """The middle value of index_1 of the delay template, in time units."""
+        return self.slew_index[len(self.slew_index) // 2]
+
+    def as_dict(self):
+        return asdict(self)
+
+
+_NUMBERS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature",
+)
+_UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+
+
+def header_from_library(library, source, flavour, corner):
+    """The header record of one kit Liberty; a missing attribute stops the run."""
+
+    def need(node, key, where="library"):
+        value = node[key]
+        if value is None:
+            raise UtcapError(f"kit Liberty {source}: {where} has no attribute {key}")
+        return value
+
+    def number(node, key, where="library"):
+        value = need(node, key, where)
+        try:
+            result = float(value)
+        except (TypeError, ValueError):
+            raise UtcapError(f"kit Liberty {source}: {key} '{value}' is not a number") from None
+        if not math.isfinite(result):
+            raise UtcapError(f"kit Liberty {source}: {key} is not finite")
+        return result
+
+    cap = need(library, "capacitive_load_unit")
+    try:
+        cap_text = f"{float(cap[0]):g},{str(cap[1]).strip()}"
+    except (TypeError, ValueError, IndexError):
+        raise UtcapError(f"kit Liberty {source}: capacitive_load_unit '{cap}' cannot be read") from None
+    if cap_text.split(",")[1].lower() not in ("ff", "pf"):
+        raise UtcapError(f"kit Liberty {source}: capacitive_load_unit '{cap}' is neither ff nor pf")
+
+    fields = {key: number(library, key) for key in _NUMBERS}
+    units = {key: str(need(library, key)).strip('"') for key in _UNITS}
+
+    conditions_name = str(need(library, "default_operating_conditions")).strip('"')
+    conditions = library.get_group("operating_conditions", conditions_name)
+    if conditions is None:
+        raise UtcapError(f"kit Liberty {source}: operating_conditions ({conditions_name}) is missing")
+    where = f"operating_conditions ({conditions_name})"
+
+    voltage_map = {}
+    for attribute in library.attributes:
+        if attribute.name == "voltage_map":
+            voltage_map[str(attribute.value[0])] = float(attribute.value[1])
+    if "VDD" not in voltage_map or "VSS" not in voltage_map:
+        raise UtcapError(f"kit Liberty {source}: voltage_map lacks VDD or VSS")
+
+    template = None
+    for candidate in library.get_groups("lu_table_template"):
+        if str(candidate.args[0]).startswith("delay_template"):
+            template = candidate
+            break
+    if template is None:
+        raise UtcapError(f"kit Liberty {source}: no delay template (lu_table_template delay_template_*)")
+    if str(template["variable_1"]) != "input_net_transition":
+        raise UtcapError(f"kit Liberty {source}: variable_1 of the delay template is not input_net_transition")
+    index = template["index_1"]
+    if index is None:
+        raise UtcapError(f"kit Liberty {source}: the delay template has no attribute index_1")
+    slews = [float(value) for value in index.to_float_list()] if hasattr(index, "to_float_list") else None
+    if slews is None:
+        slews = [float(value) for value in str(index[0] if isinstance(index, list) else index).strip('"').split(",")]
+
+    return Header(
+        source=str(source),
+        flavour=flavour,
+        corner=corner,
+        capacitance_unit=cap_text,
+        **units,
+        **fields,
+        operating_conditions=conditions_name,
+        process=number(conditions, "process", where),
+        temperature=number(conditions, "temperature", where),
+        voltage=number(conditions, "voltage", where),
+        voltage_map=voltage_map,
+        slew_index=slews,
+    )
+
+
+def read_header(kit, flavour, corner):
+    path = need_file(kit.liberty(flavour, check_corner(corner)), "kit Liberty")
+    return header_from_library(kit_library(path), path, flavour, corner)
+
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=4)
+def _lef_sizes(path):
+    sizes, macro = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif macro and words[:1] == ["SIZE"] and len(words) >= 4 and words[2].upper() == "BY":
+            sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
+        elif words[:1] == ["END"] and len(words) >= 2 and words[1] == macro:
+            macro = None
+    return sizes
+
+
+def cell_area(kit, cell):
+    lef = need_file(kit.lef(flavour_of(cell)), "kit LEF")
+    sizes = _lef_sizes(str(lef))
+    if cell not in sizes:
+        raise UtcapError(f"cell {cell} has no SIZE in the kit LEF {lef}")
+    width, height = sizes[cell]
+    return round(width * height, 6)

@@ -1,0 +1,243 @@
+# ============================================================================
+# spice.py   ngspice sessions, run rules and the worker pool
+# ============================================================================
+
+import multiprocessing
+import os
+import re
+import resource
+import shutil
+import string
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import UtcapError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+
+# Options of the retry ladder, tried in order on the runs that failed.
+# Gear integration is the base because the trapezoidal rule rings on the
+# ammeter current while a pin is held, which adds noise to the window charge
+# and slows the run tenfold. abstol is 10 pA: the kit's gate leakage (about
+# 13 nA into a held clock pin) kept Newton from meeting 1 pA on some SDFLx2
+# states, and the step then stalled near 1e-16 s. rshunt holds the latches'
+# operating point, which failed at 25 C with ngspice's defaults.
+LADDER = (
+    "rshunt=1e9 method=gear abstol=1e-11",
+    "rshunt=1e9 method=gear abstol=1e-10 itl1=500 itl4=100 gminsteps=100 srcsteps=100",
+    "rshunt=1e9 abstol=1e-10 itl4=100",
+)
+
+# accepted time points of one transient before it is stopped as stuck
+STEP_LIMIT = 20000
+
+# the kit's BSIM-CMG cards carry four parameters that the compiled model lacks
+KIT_IGNORED = ("version", "coremod", "capmod", "nseg")
+
+FAILURES = (
+    re.compile(r"\berror\b", re.I),
+    re.compile(r"singular", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"too many iterations", re.I),
+    re.compile(r"interrupted", re.I),
+    re.compile(r"condition met", re.I),
+    re.compile(r"\bfatal\b", re.I),
+    re.compile(r"\babort", re.I),
+    re.compile(r"can't|cannot|could not|not found|no such", re.I),
+    re.compile(r"unrecognized parameter \((?!(?:%s)\))" % "|".join(KIT_IGNORED), re.I),
+)
+
+
+class RunError(UtcapError):
+    """A run that does not count, with the cell, pin, state, deck and log."""
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def render(template, **values):
+    path = DECKS / template
+    if not path.is_file():
+        raise UtcapError(f"deck template {path} does not exist")
+    text = path.read_text()
+    try:
+        return string.Template(text).substitute(values)
+    except (KeyError, ValueError) as error:
+        raise UtcapError(f"deck template {path} needs {error}") from None
+
+
+def spiceinit(osdi):
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+def number(value):
+    return f"{value:.9e}"
+
+
+# ----------------------------------------------------------------------------
+# Logs
+# ----------------------------------------------------------------------------
+
+def split_log(text):
+    """The log lines outside every run, and the lines of each run by index."""
+    outside, runs, current = [], {}, None
+    for line in text.splitlines():
+        match = re.match(r"UTCAP point (\d+) (begin|end)", line.strip())
+        if match:
+            index = int(match.group(1))
+            if match.group(2) == "begin":
+                current = index
+                runs[index] = []
+            else:
+                current = None
+                runs.setdefault(index, []).append("UTCAP end")
+            continue
+        (runs[current] if current is not None else outside).append(line)
+    return outside, runs
+
+
+def failure_lines(lines):
+    return [line.strip() for line in lines if any(pattern.search(line) for pattern in FAILURES)]
+
+
+# ----------------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------------
+
+_WORKER = {"folder": None}
+
+
+def _take_folder(counter, base):
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    _WORKER["folder"] = Path(base) / f"w{index}"
+
+
+def worker_folder(base=None):
+    folder = _WORKER["folder"] or Path(base or "build/runs") / "w0"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _measures():
+    from . import calibration, charge
+
+    return {"charge": charge.measure_run, "rc": calibration.measure_rc, "energy": calibration.measure_energy}
+
+
+def run_session(job):
+    """Run one ngspice session and measure its runs: deck text in, records out.
+
+    job holds name, deck, spiceinit, points (each with index, kind and what
+    its measure needs), and the base folder of the run folders.
+    """
+    folder = worker_folder(job.get("runs_folder"))
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    home = folder / "home"
+    home.mkdir(exist_ok=True)
+    deck = folder / "session.sp"
+    log = folder / "session.log"
+    deck.write_text(job["deck"])
+    (folder / ".spiceinit").write_text(job["spiceinit"])
+    environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise UtcapError("ngspice is not on PATH")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        status = subprocess.run(
+            [ngspice, "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment
+        ).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text = log.read_text(errors="replace")
+    outside, by_run = split_log(text)
+    session_faults = failure_lines(outside)
+    if status != 0:
+        session_faults.insert(0, f"ngspice exited with status {status}")
+
+    measures = _measures()
+    records = []
+    for point in job["points"]:
+        index = point["index"]
+        faults = list(session_faults)
+        lines = by_run.get(index)
+        if lines is None:
+            faults.append("the run never started")
+        elif "UTCAP end" not in lines:
+            faults.append("the run never ended")
+        else:
+            faults += failure_lines(lines)
+        if not faults:
+            try:
+                results = measures[point["kind"]](folder / point["data"], point)
+                records += [dict(result, ok=True, level=job["level"]) for result in results]
+                continue
+            except UtcapError as error:
+                faults.append(str(error))
+        kept = _keep_failed(folder, job["name"], job.get("runs_folder"))
+        records.append(
+            {
+                "ok": False,
+                "point": point,
+                "level": job["level"],
+                "faults": faults,
+                "deck": str(kept / "session.sp"),
+                "log": str(kept / "session.log"),
+            }
+        )
+    return {"name": job["name"], "status": status, "records": records, "cpu_s": cpu}
+
+
+def _keep_failed(folder, name, base):
+    kept = Path(base or "build/runs") / "failed" / name
+    if not kept.exists():
+        kept.mkdir(parents=True, exist_ok=True)
+        for item in ("session.sp", "session.log"):
+            if (folder / item).exists():
+                shutil.copy(folder / item, kept / item)
+        for data in folder.glob("*.dat"):
+            shutil.copy(data, kept / data.name)
+    return kept
+
+
+# ----------------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------------
+
+def default_workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None):
+    """Run session jobs on a process pool; results in the order of jobs."""
+    workers = min(workers or default_workers(), max(1, len(jobs)))
+    Path(runs_folder).mkdir(parents=True, exist_ok=True)
+    for job in jobs:
+        job["runs_folder"] = str(runs_folder)
+    results = [None] * len(jobs)
+    context = multiprocessing.get_context("fork")
+    counter = context.Value("i", 0)
+    with ProcessPoolExecutor(
+        max_workers=workers, mp_context=context, initializer=_take_folder, initargs=(counter, runs_folder)
+    ) as pool:
+        futures = {pool.submit(run_session, job): number for number, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            position = futures[future]
+            results[position] = future.result()
+            if progress:
+                failed = sum(1 for record in results[position]["records"] if not record["ok"])
+                progress(f"session {done}/{len(jobs)} {jobs[position]['name']}: "
+                         f"{len(jobs[position]['points'])} runs, {failed} failed")
+    return results
+
+
+def stderr_progress(message):
+    print(message, file=sys.stderr, flush=True)
