@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a second set of cases was read from the plan and the specification later. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``.
+The findings below come from a review of the plan held before any design work, with only the requirements and the plan, and from a second set of cases read later from the plan and the specification. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``.
 
 1. Findings of the first review
 -------------------------------

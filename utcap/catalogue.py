@@ -31,6 +31,7 @@ class Cell:
     load: list
     clock_gating: str = ""
     storage_node: str = ""
+    source: str = ""
 
     @property
     def inputs(self):
@@ -154,6 +155,7 @@ def load_catalogue(path=CATALOGUE):
                 load=entry.get("load", []),
                 clock_gating=entry.get("clock_gating", ""),
                 storage_node=entry.get("storage_node", ""),
+                source=path.name,
             )
     absent = {}
     for entry in data.get("absent", []):
@@ -253,7 +255,7 @@ def compare_with_kit(cell, group, source):
     enable, data, clear, preset or clock gating of the cell."""
     kit, clock_pins = kit_storage(group, cell.name, source)
     ours = cell.storage
-    where = f"{cell.name}: catalogue {CATALOGUE.name} and kit {source}"
+    where = f"{cell.name}: catalogue {cell.source or CATALOGUE.name} and kit {source}"
 
     if set(kit.inputs) != set(cell.inputs) or set(kit.outputs) != set(cell.outputs):
         raise UtcapError(f"{where} list different pins")
@@ -281,6 +283,16 @@ def compare_with_kit(cell, group, source):
                     f"{where} disagree on clear, preset or clear_preset_var at {_show(inputs)}: "
                     f"outputs {mine_out} against {theirs_out}"
                 )
+        # the state that an asynchronous or transparent case leaves behind
+        if mine is not None:
+            for after in _assignments(names):
+                mine_out = ours.output_values(ours.step(mine, inputs, after), after)
+                theirs_out = kit.output_values(kit.step(theirs, inputs, after), after)
+                if mine_out != theirs_out:
+                    raise UtcapError(
+                        f"{where} disagree on the value left by clear, preset, clear_preset_var or enable "
+                        f"at {_show(inputs)} once the inputs move to {_show(after)}"
+                    )
         # clocked data
         if ours.kind == "ff" and not ours.is_async(inputs) and not kit.is_async(inputs):
             mine_out = ours.output_values(ours.next_state(inputs), inputs)

@@ -31,6 +31,9 @@ def read_wrdata(path, columns):
     names = [name.lower() for name in lines[0].split()]
     if not names or names[0] != "time":
         raise MeasurementError(f"waveform {path} has no time column in its first line")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line.split()) != len(names):
+            raise MeasurementError(f"waveform {path} line {number} has {len(line.split())} values for {len(names)} columns")
     try:
         data = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:

@@ -96,36 +96,45 @@ def simulate(kit, prepared, plans, corner, build, workers, progress=stderr_progr
     total = sum(len(runs) for runs in pending.values())
     size = max(3, math.ceil(total / (2 * max(1, workers))))
     records = {name: [] for name in plans}
+    queue = {0: pending}
+    sessions = 0
     for level in range(len(LADDER)):
-        jobs = []
-        for name, runs in pending.items():
-            entry = prepared[name]
-            for number, chunk in enumerate(_chunks(runs, size)):
-                job = charge_job(
-                    entry["cell"], entry["ports"], [run for _, run in chunk], entry["header"],
-                    kit.models(corner), entry["netlist"], kit.osdi(), level=level,
-                    name=f"{name}{tag}.l{level}.s{number}", refine=refine,
-                )
-                for point, (index, _) in zip(job["points"], chunk):
-                    point["run"] = index
-                jobs.append(job)
-        if not jobs:
-            break
-        if level:
-            progress(f"retry ladder level {level}: {sum(len(job['points']) for job in jobs)} runs again")
-        results = run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress)
-        pending = {}
-        for job, result in zip(jobs, results):
-            failed = [record for record in result["records"] if not record["ok"]]
-            for record in result["records"]:
-                if record["ok"]:
-                    records[job["cell"]].append(record)
-            if failed and level + 1 < len(LADDER):
-                runs = {index: run for index, run in enumerate(plans[job["cell"]].runs)}
-                pending.setdefault(job["cell"], [])
-                pending[job["cell"]] += [(record["point"]["run"], runs[record["point"]["run"]]) for record in failed]
-            elif failed:
-                records[job["cell"]] += failed
+        waiting = queue.pop(level, {})
+        if level and waiting:
+            progress(f"retry ladder level {level}: {sum(len(runs) for runs in waiting.values())} runs again")
+        while waiting:
+            jobs = []
+            for name, runs in waiting.items():
+                entry = prepared[name]
+                for chunk in _chunks(runs, size):
+                    job = charge_job(
+                        entry["cell"], entry["ports"], [run for _, run in chunk], entry["header"],
+                        kit.models(corner), entry["netlist"], kit.osdi(), level=level,
+                        name=f"{name}{tag}.l{level}.s{sessions}", refine=refine,
+                    )
+                    sessions += 1
+                    for point, (index, _) in zip(job["points"], chunk):
+                        point["run"] = index
+                    jobs.append(job)
+            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress)
+
+            # lost runs go again at this level; each pass moves at least one failed run on
+            waiting = {}
+            for job, result in zip(jobs, results):
+                runs = dict(enumerate(plans[job["cell"]].runs))
+                for record in result["records"]:
+                    if record["ok"]:
+                        records[job["cell"]].append(record)
+                        continue
+                    item = (record["point"]["run"], runs[record["point"]["run"]])
+                    if record.get("lost"):
+                        waiting.setdefault(job["cell"], []).append(item)
+                    elif level + 1 < len(LADDER):
+                        queue.setdefault(level + 1, {}).setdefault(job["cell"], []).append(item)
+                    else:
+                        records[job["cell"]].append(record)
+            if waiting:
+                progress(f"level {level}: {sum(len(runs) for runs in waiting.values())} runs of failed sessions again")
     return records
 
 

@@ -182,7 +182,8 @@ def kit_library(path):
 def kit_cell(kit, cell, corner):
     path = kit.liberty(flavour_of(cell), corner)
     library = kit_library(need_file(path, "kit Liberty"))
-    group = library.get_group("cell", cell)
+    groups = library.get_groups("cell", cell)
+    group = groups[0] if groups else None
     if group is None:
         raise UtcapError(f"cell {cell} is not in the kit Liberty {path}")
     return group, path
@@ -314,7 +315,8 @@ def header_from_library(library, source, flavour, corner):
     units = {key: str(need(library, key)).strip('"') for key in _UNITS}
 
     conditions_name = str(need(library, "default_operating_conditions")).strip('"')
-    conditions = library.get_group("operating_conditions", conditions_name)
+    found = library.get_groups("operating_conditions", conditions_name)
+    conditions = found[0] if found else None
     if conditions is None:
         raise UtcapError(f"kit Liberty {source}: operating_conditions ({conditions_name}) is missing")
     where = f"operating_conditions ({conditions_name})"

@@ -11,6 +11,7 @@ import string
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from . import UtcapError
@@ -163,36 +164,46 @@ def run_session(job):
     if status != 0:
         session_faults.insert(0, f"ngspice exited with status {status}")
 
+    # each run's own faults and measurements
     measures = _measures()
-    records = []
+    outcomes = []
     for point in job["points"]:
-        index = point["index"]
-        faults = list(session_faults)
-        lines = by_run.get(index)
+        lines = by_run.get(point["index"])
         if lines is None:
-            faults.append("the run never started")
+            faults = ["the run never started"]
         elif "UTCAP end" not in lines:
-            faults.append("the run never ended")
+            faults = ["the run never ended"]
         else:
-            faults += failure_lines(lines)
+            faults = failure_lines(lines)
+        results = None
         if not faults:
             try:
                 results = measures[point["kind"]](folder / point["data"], point)
-                records += [dict(result, ok=True, level=job["level"]) for result in results]
-                continue
             except UtcapError as error:
                 faults.append(str(error))
+        outcomes.append((point, faults, results))
+
+    # A failed transient leaves the session without a circuit, and ngspice then
+    # exits non-zero. The first failed run fails; the others of the session are
+    # lost and go again at the same level in a session of their own.
+    first = next((number for number, (_, faults, _) in enumerate(outcomes) if faults), None)
+    records = []
+    for number, (point, faults, results) in enumerate(outcomes):
+        if first is None and not session_faults:
+            records += [dict(result, ok=True, level=job["level"]) for result in results]
+            continue
         kept = _keep_failed(folder, job["name"], job.get("runs_folder"))
-        records.append(
-            {
-                "ok": False,
-                "point": point,
-                "level": job["level"],
-                "faults": faults,
-                "deck": str(kept / "session.sp"),
-                "log": str(kept / "session.log"),
-            }
-        )
+        record = {
+            "ok": False,
+            "lost": first is not None and number != first,
+            "point": point,
+            "level": job["level"],
+            "faults": session_faults + faults if number == first or first is None else
+            [f"run {outcomes[first][0]['index']} of the session failed before or with it"] + faults,
+            "deck": str(kept / "session.sp"),
+            "log": str(kept / "session.log"),
+        }
+        records.append(record)
     return {"name": job["name"], "status": status, "records": records, "cpu_s": cpu}
 
 
@@ -231,7 +242,10 @@ def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None):
         futures = {pool.submit(run_session, job): number for number, job in enumerate(jobs)}
         for done, future in enumerate(as_completed(futures), start=1):
             position = futures[future]
-            results[position] = future.result()
+            try:
+                results[position] = future.result()
+            except BrokenProcessPool:
+                raise UtcapError(f"a worker process died while it ran session {jobs[position]['name']}") from None
             if progress:
                 failed = sum(1 for record in results[position]["records"] if not record["ok"])
                 progress(f"session {done}/{len(jobs)} {jobs[position]['name']}: "

@@ -1,0 +1,146 @@
+# ============================================================================
+# test_catalogue.py   cell catalogue reading and kit comparison
+# ============================================================================
+
+import pytest
+
+from utcap import UtcapError
+from utcap.catalogue import CATALOGUE, compare_with_kit, load_catalogue
+from utcap.kit import kit_cell
+
+CELLS = list(load_catalogue().cells)
+
+
+def edited(tmp_path, old, new):
+    """The committed catalogue with one unique piece of text replaced."""
+    text = CATALOGUE.read_text()
+    assert text.count(old) == 1, f"'{old}' is not unique in {CATALOGUE.name}"
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def refusal(kit, catalogue, name):
+    group, source = kit_cell(kit, name, "tt")
+    with pytest.raises(UtcapError) as error:
+        compare_with_kit(catalogue.cell(name), group, source)
+    return str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Committed catalogue
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CELLS)
+def test_catalogue_agrees_with_kit(kit, catalogue, name):
+    group, source = kit_cell(kit, name, "tt")
+    compare_with_kit(catalogue.cell(name), group, source)
+
+
+def test_characterised_cells(catalogue):
+    assert catalogue.kit == "asap7"
+    assert catalogue.characterised == ["DLLx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L"]
+    assert "ASYNC_DFFHx1_ASAP7_75t_R" in catalogue.specified
+
+
+def test_cell_pins_and_load(catalogue):
+    cell = catalogue.cell("DLLx1_ASAP7_75t_R")
+    assert cell.inputs == ["CLK", "D"]
+    assert cell.outputs == ["Q"]
+    assert cell.flavour == "R"
+    assert cell.load_steps(1) == [{"CLK": 0, "D": 1}, {"CLK": 1}]
+    with pytest.raises(UtcapError, match="has no pin E"):
+        cell.pin("E")
+
+
+def test_absent_cell(catalogue):
+    with pytest.raises(UtcapError) as error:
+        catalogue.cell("ASYNC_DFFHx1_ASAP7_75t_R")
+    message = str(error.value)
+    assert "ASYNC_DFFHx1_ASAP7_75t_R" in message
+    assert "ships no ASYNC_DFFHx1" in message
+
+
+def test_unknown_cell(catalogue):
+    with pytest.raises(UtcapError) as error:
+        catalogue.cell("NOCELLx1_ASAP7_75t_R")
+    assert "NOCELLx1_ASAP7_75t_R" in str(error.value)
+    assert str(catalogue.path) in str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Edited copies against the kit
+# ----------------------------------------------------------------------------
+
+def test_scan_flop_clocked_on_rising_refused(tmp_path, kit):
+    path = edited(tmp_path, 'clocked_on = "!CLK"', 'clocked_on = "CLK"')
+    message = refusal(kit, load_catalogue(path), "SDFLx2_ASAP7_75t_R")
+    assert "SDFLx2_ASAP7_75t_R" in message
+    assert "clocked_on" in message
+
+
+def test_low_latch_enable_high_refused(tmp_path, kit):
+    path = edited(tmp_path, 'enable    = "!CLK"', 'enable    = "CLK"')
+    message = refusal(kit, load_catalogue(path), "DLLx1_ASAP7_75t_R")
+    assert "DLLx1_ASAP7_75t_R" in message
+    assert "enable" in message
+
+
+def test_async_flop_reset_wins_refused(tmp_path, kit):
+    path = edited(tmp_path, 'clear_preset_var1 = "H"', 'clear_preset_var1 = "L"')
+    message = refusal(kit, load_catalogue(path), "DFFASRHQNx1_ASAP7_75t_R")
+    assert "clear_preset_var" in message
+
+
+def test_async_flop_reset_wins_on_both_variables_refused(tmp_path, kit):
+    path = edited(
+        tmp_path,
+        'clear_preset_var1 = "H"\nclear_preset_var2 = "L"',
+        'clear_preset_var1 = "L"\nclear_preset_var2 = "H"',
+    )
+    message = refusal(kit, load_catalogue(path), "DFFASRHQNx1_ASAP7_75t_R")
+    assert "DFFASRHQNx1_ASAP7_75t_R" in message
+    assert "clear_preset_var" in message
+
+
+# ----------------------------------------------------------------------------
+# Catalogue files that cannot be used
+# ----------------------------------------------------------------------------
+
+def test_missing_catalogue(tmp_path):
+    path = tmp_path / "missing.toml"
+    with pytest.raises(UtcapError) as error:
+        load_catalogue(path)
+    assert str(path) in str(error.value)
+
+
+def test_garbled_catalogue(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text('kit = "asap7"\n[[kind]\nname = "latch"\n')
+    with pytest.raises(UtcapError) as error:
+        load_catalogue(path)
+    assert str(path) in str(error.value)
+
+
+def test_load_sequence_that_stores_nothing(tmp_path):
+    # CLK=1 closes the low latch at once, so it holds an unknown value
+    path = edited(tmp_path, 'load      = ["CLK=0 D=v", "CLK=1"]', 'load      = ["CLK=1 D=v"]')
+    with pytest.raises(UtcapError) as error:
+        load_catalogue(path)
+    assert "DLLx1_ASAP7_75t_R" in str(error.value)
+    assert "does not store" in str(error.value)
+
+
+def test_first_load_step_sets_every_input(tmp_path):
+    path = edited(tmp_path, 'load      = ["CLK=0 D=v", "CLK=1"]', 'load      = ["D=v", "CLK=1"]')
+    with pytest.raises(UtcapError, match="DLLx1_ASAP7_75t_R: the first load step must set every input"):
+        load_catalogue(path)
+
+
+def test_unknown_storage_kind(tmp_path):
+    path = edited(tmp_path, 'storage   = "latch"\nvariables = ["IQ", "IQN"]\nenable    = "!CLK"',
+                  'storage   = "register"\nvariables = ["IQ", "IQN"]\nenable    = "!CLK"')
+    with pytest.raises(UtcapError) as error:
+        load_catalogue(path)
+    assert "latch low" in str(error.value)
+    assert "register" in str(error.value)

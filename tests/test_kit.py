@@ -1,0 +1,200 @@
+# ============================================================================
+# test_kit.py   kit paths, netlists, header record and area
+# ============================================================================
+
+import pytest
+from liberty.parser import parse_liberty
+
+from utcap import UtcapError
+from utcap.kit import (
+    Kit,
+    cell_area,
+    check_corner,
+    flavour_of,
+    header_from_library,
+    kit_cell,
+    need_file,
+    open_kit,
+    prepare_netlist,
+    subcircuit_ports,
+    unit_scale,
+)
+
+
+# ----------------------------------------------------------------------------
+# Opening the kit
+# ----------------------------------------------------------------------------
+
+def test_unknown_kit_name():
+    with pytest.raises(UtcapError) as error:
+        open_kit("nokit")
+    assert "nokit" in str(error.value)
+
+
+@pytest.mark.parametrize("key", ["PDK_ROOT", "FLOW_HOME"])
+def test_root_not_set(monkeypatch, key):
+    monkeypatch.delenv(key, raising=False)
+    with pytest.raises(UtcapError) as error:
+        open_kit()
+    assert f"${key} is not set" in str(error.value)
+
+
+@pytest.mark.parametrize("key", ["PDK_ROOT", "FLOW_HOME"])
+def test_root_not_a_folder(monkeypatch, tmp_path, key):
+    missing = tmp_path / "no_such_folder"
+    monkeypatch.setenv(key, str(missing))
+    with pytest.raises(UtcapError) as error:
+        open_kit()
+    assert f"${key}" in str(error.value)
+    assert str(missing) in str(error.value)
+
+
+def test_kit_files_exist(kit):
+    for path in (kit.netlist("R"), kit.models("tt"), kit.liberty("L", "tt"), kit.lef("SL")):
+        assert need_file(path, "kit file") == path
+
+
+# ----------------------------------------------------------------------------
+# Missing files and cells
+# ----------------------------------------------------------------------------
+
+def test_missing_netlist(tmp_path):
+    empty = Kit("asap7", tmp_path, tmp_path)
+    with pytest.raises(UtcapError) as error:
+        prepare_netlist(empty, "DLLx1_ASAP7_75t_R", tmp_path / "netlists")
+    assert str(empty.netlist("R")) in str(error.value)
+
+
+def test_missing_model_file(tmp_path):
+    empty = Kit("asap7", tmp_path, tmp_path)
+    with pytest.raises(UtcapError) as error:
+        need_file(empty.models("tt"), "model file")
+    assert "model file" in str(error.value)
+    assert str(empty.models("tt")) in str(error.value)
+
+
+def test_cell_not_in_netlist(kit, tmp_path):
+    with pytest.raises(UtcapError) as error:
+        prepare_netlist(kit, "ASYNC_DFFHx1_ASAP7_75t_R", tmp_path)
+    assert "ASYNC_DFFHx1_ASAP7_75t_R" in str(error.value)
+    assert not (tmp_path / "ASYNC_DFFHx1_ASAP7_75t_R.sp").exists()
+
+
+def test_cell_not_in_kit_liberty(kit):
+    with pytest.raises(UtcapError, match="ASYNC_DFFHx1_ASAP7_75t_R"):
+        kit_cell(kit, "ASYNC_DFFHx1_ASAP7_75t_R", "tt")
+
+
+# ----------------------------------------------------------------------------
+# Netlist preparation
+# ----------------------------------------------------------------------------
+
+def test_prepared_netlist(kit, tmp_path):
+    path = prepare_netlist(kit, "DLLx1_ASAP7_75t_R", tmp_path)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("* DLLx1_ASAP7_75t_R prepared by utcap")
+    devices = [line for line in lines if line.startswith(("N", "n")) and not line.startswith("N_")]
+    assert devices
+    assert not [line for line in lines if line.startswith(("M", "m"))]
+    assert not [line for line in devices if " W=" in line or " w=" in line]
+    assert any(line.startswith(".subckt PM_DLLx1_ASAP7_75t_R%") for line in lines)
+
+
+def test_subcircuit_ports(kit):
+    assert set(subcircuit_ports(kit, "DLLx1_ASAP7_75t_R")) == {"VSS", "VDD", "CLK", "D", "Q"}
+
+
+def test_area_matches_kit_liberty(kit):
+    group, _ = kit_cell(kit, "DLLx1_ASAP7_75t_R", "tt")
+    assert cell_area(kit, "DLLx1_ASAP7_75t_R") == pytest.approx(float(group["area"]), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Names and units
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, flavour", [
+    ("DLLx1_ASAP7_75t_R",    "R"),
+    ("DFFHQNx3_ASAP7_75t_L", "L"),
+    ("ICGx4_ASAP7_75t_SL",   "SL"),
+])
+def test_flavour_of(name, flavour):
+    assert flavour_of(name) == flavour
+
+
+def test_flavour_missing():
+    with pytest.raises(UtcapError, match="DLLx1"):
+        flavour_of("DLLx1")
+
+
+def test_corner():
+    assert check_corner("ss") == "ss"
+    with pytest.raises(UtcapError, match="'xx'"):
+        check_corner("xx")
+
+
+@pytest.mark.parametrize("text, base, value", [
+    ("1ps",    "s",   1e-12),
+    ('"1ns"',  "s",   1e-9),
+    ("1kohm",  "ohm", 1e3),
+    ("1V",     "V",   1.0),
+    ("10mA",   "A",   1e-2),
+])
+def test_unit_scale(text, base, value):
+    assert unit_scale(text, base) == pytest.approx(value, rel=1e-12)
+
+
+def test_unit_scale_wrong_base():
+    with pytest.raises(UtcapError, match="1ps"):
+        unit_scale("1ps", "V")
+
+
+# ----------------------------------------------------------------------------
+# Header record
+# ----------------------------------------------------------------------------
+
+def test_header_from_cut_library(tmp_path, header_text):
+    path = tmp_path / "header.lib"
+    path.write_text(header_text)
+    header = header_from_library(parse_liberty(header_text), path, "R", "tt")
+    assert header.nominal_slew == 40.0
+    assert header.voltage == 0.7
+    assert header.temperature == 25
+    assert header.slew_lower_threshold_pct_rise == 10
+    assert header.slew_lower_threshold_pct_fall == 10
+    assert header.slew_upper_threshold_pct_rise == 90
+    assert header.slew_upper_threshold_pct_fall == 90
+    assert header.capacitance_farad == 1e-15
+    assert header.time_second == 1e-12
+    assert header.voltage_map["VDD"] == 0.7
+
+
+def test_header_missing_threshold(tmp_path, header_text):
+    lines = header_text.splitlines(keepends=True)
+    kept = [line for line in lines if not line.strip().startswith("slew_upper_threshold_pct_rise")]
+    assert len(kept) == len(lines) - 1
+    path = tmp_path / "header.lib"
+    path.write_text("".join(kept))
+    library = parse_liberty(path.read_text())
+    with pytest.raises(UtcapError) as error:
+        header_from_library(library, path, "R", "tt")
+    assert str(path) in str(error.value)
+    assert "slew_upper_threshold_pct_rise" in str(error.value)
+
+
+def test_header_missing_operating_conditions(tmp_path, header_text):
+    old = "default_operating_conditions : PVT_0P7V_25C;"
+    assert header_text.count(old) == 1
+    path = tmp_path / "header.lib"
+    path.write_text(header_text.replace(old, "default_operating_conditions : PVT_0P9V_25C;"))
+    library = parse_liberty(path.read_text())
+    with pytest.raises(UtcapError) as error:
+        header_from_library(library, path, "R", "tt")
+    assert str(path) in str(error.value)
+    assert "PVT_0P9V_25C" in str(error.value)
+
+
+def test_header_of_kit(header):
+    assert header.capacitance_unit == "1,ff"
+    assert header.operating_conditions == "PVT_0P7V_25C"
+    assert header.slew_index == [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
