@@ -187,6 +187,8 @@ def run_session(job):
     # exits non-zero. The first failed run fails; the others of the session are
     # lost and go again at the same level in a session of their own.
     first = next((number for number, (_, faults, _) in enumerate(outcomes) if faults), None)
+    if failure_lines(outside):
+        first = None
     records = []
     for number, (point, faults, results) in enumerate(outcomes):
         if first is None and not session_faults:

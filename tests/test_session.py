@@ -1,0 +1,67 @@
+# ============================================================================
+# test_session.py   run rules of one session, with a stand-in ngspice
+# ============================================================================
+
+import os
+import stat
+
+import pytest
+
+from utcap.spice import run_session
+
+LOG = """Circuit: * stand-in
+UTCAP point 0 begin
+doAnalyses: TRAN:  Timestep too small; time = 6.755e-10, timestep = 2.5e-23: trouble with node "x1.n_m0_g"
+tran simulation(s) aborted
+UTCAP point 0 end
+UTCAP point 1 begin
+Error: incomplete or empty netlist
+UTCAP point 1 end
+UTCAP point 2 begin
+UTCAP point 2 end
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints a given log and exits with a given status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+
+    def install(log, status):
+        (folder / "log.txt").write_text(log)
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat '{folder / 'log.txt'}'\nexit {status}\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return install
+
+
+def job(tmp_path, count):
+    points = [{"index": index, "kind": "rc", "data": f"run{index}.dat", "stop": 1e-9} for index in range(count)]
+    return {"name": "stand_in", "deck": "* stand-in\n.end\n", "spiceinit": "", "points": points, "level": 0,
+            "runs_folder": str(tmp_path / "runs")}
+
+
+def test_first_failed_run_fails_and_the_rest_are_lost(stand_in, tmp_path):
+    stand_in(LOG, 1)
+    records = run_session(job(tmp_path, 3))["records"]
+    assert [record["ok"] for record in records] == [False, False, False]
+    assert [record["lost"] for record in records] == [False, True, True]
+    assert any("Timestep too small" in fault for fault in records[0]["faults"])
+    assert any("exited with status 1" in fault for fault in records[0]["faults"])
+    assert (tmp_path / "runs" / "failed" / "stand_in" / "session.log").is_file()
+
+
+def test_failure_outside_every_run_fails_them_all(stand_in, tmp_path):
+    stand_in("Error on line 3: unknown model\n", 0)
+    records = run_session(job(tmp_path, 2))["records"]
+    assert all(not record["ok"] and not record["lost"] for record in records)
+    assert all("never started" in " ".join(record["faults"]) for record in records)
+
+
+def test_zero_exit_with_no_message_still_needs_the_waveform(stand_in, tmp_path):
+    stand_in("UTCAP point 0 begin\nUTCAP point 0 end\n", 0)
+    record = run_session(job(tmp_path, 1))["records"][0]
+    assert not record["ok"] and "was not written" in " ".join(record["faults"])
