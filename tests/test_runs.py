@@ -11,7 +11,7 @@ from utcap import UtcapError
 from utcap import calibration, flow
 from utcap.catalogue import Cell, Pin, load_catalogue
 from utcap.charge import charge_job
-from utcap.kit import open_kit, prepare_netlist, read_header, subcircuit_ports
+from utcap.kit import prepare_netlist, subcircuit_ports
 from utcap.spice import run_jobs
 from utcap.states import Measure, Run, plan_pin
 
@@ -19,16 +19,6 @@ CASES = Path(__file__).parent / "cases"
 DLL = "DLLx1_ASAP7_75t_R"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
-
-
-@pytest.fixture(scope="module")
-def header(kit):
-    return read_header(kit, "R", "tt")
 
 
 def records_of(results):

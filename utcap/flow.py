@@ -3,7 +3,6 @@
 # ============================================================================
 
 import json
-import math
 import shutil
 import time
 from dataclasses import asdict
@@ -86,15 +85,9 @@ def kit_stage(kit, catalogue, cells, corner, build):
 # Simulate
 # ----------------------------------------------------------------------------
 
-def _chunks(items, size):
-    return [items[start:start + size] for start in range(0, len(items), size)]
-
-
 def simulate(kit, prepared, plans, corner, build, workers, progress=stderr_progress, refine=1, tag=""):
     """Records of every run, after the retry ladder; failures stay as records."""
     pending = {name: list(enumerate(plans[name].runs)) for name in plans}
-    total = sum(len(runs) for runs in pending.values())
-    size = max(3, math.ceil(total / (2 * max(1, workers))))
     records = {name: [] for name in plans}
     queue = {0: pending}
     sessions = 0
@@ -104,18 +97,18 @@ def simulate(kit, prepared, plans, corner, build, workers, progress=stderr_progr
             progress(f"retry ladder level {level}: {sum(len(runs) for runs in waiting.values())} runs again")
         while waiting:
             jobs = []
+            # one session a cell, which loads the models and netlist once
             for name, runs in waiting.items():
                 entry = prepared[name]
-                for chunk in _chunks(runs, size):
-                    job = charge_job(
-                        entry["cell"], entry["ports"], [run for _, run in chunk], entry["header"],
-                        kit.models(corner), entry["netlist"], kit.osdi(), level=level,
-                        name=f"{name}{tag}.l{level}.s{sessions}", refine=refine,
-                    )
-                    sessions += 1
-                    for point, (index, _) in zip(job["points"], chunk):
-                        point["run"] = index
-                    jobs.append(job)
+                job = charge_job(
+                    entry["cell"], entry["ports"], [run for _, run in runs], entry["header"],
+                    kit.models(corner), entry["netlist"], kit.osdi(), level=level,
+                    name=f"{name}{tag}.l{level}.s{sessions}", refine=refine,
+                )
+                sessions += 1
+                for point, (index, _) in zip(job["points"], runs):
+                    point["run"] = index
+                jobs.append(job)
             results = run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress)
 
             # lost runs go again at this level; each pass moves at least one failed run on

@@ -118,21 +118,23 @@ def _element_counts(lines):
     return counts
 
 
-def subcircuit_ports(kit, cell):
+def _kit_circuits(kit, cell):
     netlist = need_file(kit.netlist(flavour_of(cell)), "kit netlist")
     circuits = _subcircuits(str(netlist))
     if cell not in circuits:
         raise UtcapError(f"cell {cell} is not in the kit netlist {netlist}")
+    return netlist, circuits
+
+
+def subcircuit_ports(kit, cell):
+    _, circuits = _kit_circuits(kit, cell)
     return circuits[cell][0].split()[2:]
 
 
 def prepare_netlist(kit, cell, out_folder):
     """Write CELL.sp with the cell and its PM_ parasitic subcircuits, M devices
     renamed to N (ngspice takes OSDI models only on N lines) and W dropped."""
-    netlist = need_file(kit.netlist(flavour_of(cell)), "kit netlist")
-    circuits = _subcircuits(str(netlist))
-    if cell not in circuits:
-        raise UtcapError(f"cell {cell} is not in the kit netlist {netlist}")
+    netlist, circuits = _kit_circuits(kit, cell)
     names = [name for name in circuits if name.startswith(f"PM_{cell}%")] + [cell]
 
     source_lines, lines = [], []
