@@ -34,7 +34,7 @@ options                    gear         ``rshunt=1e9 method=gear abstol=1e-11``
 3. Measured values
 ------------------
 
-The table below gives the written values of ``make lib`` from source commit 1fb00d7 (``reports/tt/kit_comparison.csv``), with the kit's values of the same pin and edge. All values are in fF.
+The table below gives the written values of ``make lib`` from source commit 881f1a8 (``reports/tt/kit_comparison.csv``), with the kit's values of the same pin and edge. All values are in fF.
 
 ======================  ====  ====  ======  ======  ========
 cell                    pin   edge  UTCAP   kit     error %
@@ -71,19 +71,19 @@ The numerical resolution of the method is the largest change of a value when eve
 5. Budget
 ---------
 
-``utcap bench`` runs the charge method of the two cells, one session a cell, and projects a whole TT run from the core seconds a run. The figures below are from source commit 1fb00d7 on 8 cores (``reports/tt/bench.txt``).
+``utcap bench`` runs the charge method of the two cells, one session a cell, and projects a whole TT run from the core seconds a run. The figures below are from source commit 881f1a8 on 8 cores (``reports/tt/bench.txt``).
 
 =====================================  ========
 figure                                 value
 =====================================  ========
 runs of the two cells                  17
 measured edges                         28
-core seconds                           10.9
-points per core second                 2.57
-core seconds a run                     0.64
+core seconds                           10.2
+points per core second                 2.76
+core seconds a run                     0.60
 runs planned for 15 cells              402
-projected core minutes, 402 runs       4.3
-projected core minutes, 820 runs       8.8
+projected core minutes, 402 runs       4.0
+projected core minutes, 820 runs       8.2
 =====================================  ========
 
 The ICGx4 cells are not in the projection, because their plan needs the latch's storage node.
