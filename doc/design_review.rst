@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan held before any design work, with only the requirements and the plan, and from a second set of cases read later from the plan and the specification. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``.
+The findings below come from a review of the plan held before any design work, with only the requirements and the plan, and from a second set of cases read later from the plan and the specification. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
 
 1. Findings of the first review
 -------------------------------

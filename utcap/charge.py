@@ -38,8 +38,6 @@ def read_wrdata(path, columns):
         data = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise MeasurementError(f"waveform {path} has a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasurementError(f"waveform {path} has rows of unequal length")
     if not numpy.all(numpy.isfinite(data)):
         raise MeasurementError(f"waveform {path} holds a value that is not finite")
     if numpy.any(numpy.diff(data[:, 0]) <= 0):

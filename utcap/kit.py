@@ -185,10 +185,9 @@ def kit_cell(kit, cell, corner):
     path = kit.liberty(flavour_of(cell), corner)
     library = kit_library(need_file(path, "kit Liberty"))
     groups = library.get_groups("cell", cell)
-    group = groups[0] if groups else None
-    if group is None:
+    if not groups:
         raise UtcapError(f"cell {cell} is not in the kit Liberty {path}")
-    return group, path
+    return groups[0], path
 
 
 def kit_capacitance(kit, cell, corner):
@@ -318,9 +317,9 @@ def header_from_library(library, source, flavour, corner):
 
     conditions_name = str(need(library, "default_operating_conditions")).strip('"')
     found = library.get_groups("operating_conditions", conditions_name)
-    conditions = found[0] if found else None
-    if conditions is None:
+    if not found:
         raise UtcapError(f"kit Liberty {source}: operating_conditions ({conditions_name}) is missing")
+    conditions = found[0]
     where = f"operating_conditions ({conditions_name})"
 
     voltage_map = {}

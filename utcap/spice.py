@@ -201,7 +201,7 @@ def run_session(job):
             "point": point,
             "level": job["level"],
             "faults": session_faults + faults if number == first or first is None else
-            [f"run {outcomes[first][0]['index']} of the session failed before or with it"] + faults,
+            [f"run {outcomes[first][0]['index']} of the same session failed, so this run does not count"] + faults,
             "deck": str(kept / "session.sp"),
             "log": str(kept / "session.log"),
         }
