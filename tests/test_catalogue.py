@@ -33,13 +33,13 @@ def refusal(kit, catalogue, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_catalogue_agrees_with_kit(kit, catalogue, name):
-    group, source = kit_cell(kit, name, "tt")
+    group, source = kit_cell(kit, name, "tt", catalogue.cell(name).family)
     compare_with_kit(catalogue.cell(name), group, source)
 
 
 def test_characterised_cells(catalogue):
     assert catalogue.kit == "asap7"
-    assert catalogue.characterised == ["DLLx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L"]
+    assert catalogue.characterised == ["DLLx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L", "INVx1_ASAP7_75t_R"]
     assert "ASYNC_DFFHx1_ASAP7_75t_R" in catalogue.specified
 
 

@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from utcap.charge import (
+from utcap.waveform import (
     MeasurementError,
     crossing,
     integrate,
@@ -13,8 +13,8 @@ from utcap.charge import (
     read_wrdata,
     thresholds,
     value_at,
-    window_capacitance,
 )
+from utcap.charge import window_capacitance
 
 HEAD = "time v(clk) i(vam_clk)"
 ROWS = ["0 0 0", "1e-12 0.35 -1e-6", "2e-12 0.7 0"]

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from utcap import UtcapError
-from utcap.charge import crossing, value_at
+from utcap.waveform import crossing, value_at
 from utcap.report import resolution_report
 
 
@@ -16,26 +16,31 @@ def record(edge, label, value, pin="CLK"):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_resolution_is_the_largest_difference_in_either_order(tmp_path, order):
-    # differences by hand: 0.002 fF and 0.0005 fF, so the resolution is 0.002 fF
+    # differences by hand: charge 0.002 fF and 0.0005 fF, matched 0.0003 fF and 0.001 fF
     coarse = [record("rise", "D=0 IQ=0", 0.460e-15), record("fall", "D=1 IQ=1", 0.440e-15)][::order]
     fine = [record("rise", "D=0 IQ=0", 0.462e-15), record("fall", "D=1 IQ=1", 0.4395e-15)][::order]
-    worst = resolution_report("CELL", "CLK", coarse, fine, tmp_path / "resolution.txt")
-    assert worst == pytest.approx(0.002, rel=1e-9)
-    assert "numerical resolution = 0.00200 fF" in (tmp_path / "resolution.txt").read_text()
+    matched = [record("rise", "D=0 IQ=0", 0.3270e-15), record("fall", "D=1 IQ=1", 0.3290e-15)][::order]
+    halved = [record("rise", "D=0 IQ=0", 0.3273e-15), record("fall", "D=1 IQ=1", 0.3280e-15)][::order]
+    worst = resolution_report("CELL", "CLK", coarse, fine, matched, halved, tmp_path / "resolution.txt")
+    assert worst == pytest.approx((0.002, 0.001), rel=1e-9)
+    assert "numerical resolution = 0.00200 fF (charge), 0.00100 fF (matched)" in (
+        tmp_path / "resolution.txt").read_text()
 
 
-def test_resolution_needs_the_same_states(tmp_path):
-    coarse = [record("rise", "D=0 IQ=0", 0.46e-15)]
-    fine = [record("rise", "D=1 IQ=1", 0.46e-15)]
+@pytest.mark.parametrize("method", ["charge", "matched"])
+def test_resolution_needs_the_same_states(tmp_path, method):
+    same = [record("rise", "D=0 IQ=0", 0.46e-15)]
+    other = [record("rise", "D=1 IQ=1", 0.46e-15)]
+    pairs = (same, other, same, same) if method == "charge" else (same, same, same, other)
     with pytest.raises(UtcapError, match="same states"):
-        resolution_report("CELL", "CLK", coarse, fine, tmp_path / "resolution.txt")
+        resolution_report("CELL", "CLK", *pairs, tmp_path / "resolution.txt")
 
 
 def test_failed_refined_run_fails_the_study(tmp_path):
     coarse = [record("rise", "D=0 IQ=0", 0.46e-15)]
     fine = [{"ok": False, "faults": ["timestep too small"]}]
     with pytest.raises(UtcapError, match="timestep too small"):
-        resolution_report("CELL", "CLK", coarse, fine, tmp_path / "resolution.txt")
+        resolution_report("CELL", "CLK", coarse, fine, coarse, coarse, tmp_path / "resolution.txt")
 
 
 def test_crossing_and_value_in_the_last_interval():

@@ -2,7 +2,6 @@
 # test_runs.py   charge method and run rules in real ngspice runs
 # ============================================================================
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -17,9 +16,6 @@ from utcap.states import Measure, Run, plan_pin
 
 CASES = Path(__file__).parent / "cases"
 DLL = "DLLx1_ASAP7_75t_R"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def records_of(results):
     return [record for result in results for record in result["records"]]

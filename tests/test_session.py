@@ -7,6 +7,7 @@ import stat
 
 import pytest
 
+from utcap.calibration import measure_rc
 from utcap.spice import run_session
 
 LOG = """Circuit: * stand-in
@@ -39,7 +40,7 @@ def stand_in(tmp_path, monkeypatch):
 
 
 def job(tmp_path, count):
-    points = [{"index": index, "kind": "rc", "data": f"run{index}.dat", "stop": 1e-9} for index in range(count)]
+    points = [{"index": index, "measure": measure_rc, "data": f"run{index}.dat", "stop": 1e-9} for index in range(count)]
     return {"name": "stand_in", "deck": "* stand-in\n.end\n", "spiceinit": "", "points": points, "level": 0,
             "runs_folder": str(tmp_path / "runs")}
 

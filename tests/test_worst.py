@@ -4,7 +4,7 @@
 
 import pytest
 
-from utcap.flow import worst_values
+from utcap.ranges import worst_values
 
 
 def record(pin, edge, value, label):

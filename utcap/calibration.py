@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from .charge import crossing, integrate, read_wrdata
+from .waveform import check_end, crossing, integrate, read_wrdata
 from .spice import LADDER, STEP_LIMIT, number, render
 
 # ideal parts of the decks
@@ -68,14 +68,14 @@ def jobs():
             "deck": render("rc_delay.sp", vdd=f"{RC_VDD:g}", stop=number(rc_stop), data="rc.dat", **common),
             "spiceinit": "set num_threads=1\n",
             "level": 0,
-            "points": [{"index": 0, "kind": "rc", "data": "rc.dat", "stop": rc_stop}],
+            "points": [{"index": 0, "measure": measure_rc, "data": "rc.dat", "stop": rc_stop}],
         },
         {
             "name": "calibration.energy",
             "deck": render("supply_energy.sp", stop=number(energy_stop), data="energy.dat", **common),
             "spiceinit": "set num_threads=1\n",
             "level": 0,
-            "points": [{"index": 0, "kind": "energy", "data": "energy.dat", "stop": energy_stop}],
+            "points": [{"index": 0, "measure": measure_energy, "data": "energy.dat", "stop": energy_stop}],
         },
     ]
 
@@ -84,17 +84,10 @@ def jobs():
 # Measurements
 # ----------------------------------------------------------------------------
 
-def _check_end(time, point, name):
-    if time[-1] < point["stop"] * (1 - 1e-9):
-        from .charge import MeasurementError
-
-        raise MeasurementError(f"calibration {name}: the transient ended at {time[-1]:.4g} s")
-
-
 def measure_rc(data, point):
     wave = read_wrdata(data, ["v(in)", "v(out)"])
     time = wave["time"]
-    _check_end(time, point, "rc")
+    check_end(time, point["stop"], "calibration rc")
     half = RC_VDD / 2
     launch = crossing(time, wave["v(in)"], half, True)
     arrive = crossing(time, wave["v(out)"], half, True)
@@ -109,7 +102,7 @@ def measure_rc(data, point):
 def measure_energy(data, point):
     wave = read_wrdata(data, ["v(supply)", "i(vammeter)", "v(out)"])
     time = wave["time"]
-    _check_end(time, point, "energy")
+    check_end(time, point["stop"], "calibration energy")
     power = wave["v(supply)"] * wave["i(vammeter)"]
     energy = integrate(time, power, time[0], time[-1])
     return [{"figure": "supply_energy_fj", "value": energy * 1e15}]

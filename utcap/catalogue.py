@@ -32,6 +32,7 @@ class Cell:
     clock_gating: str = ""
     storage_node: str = ""
     source: str = ""
+    family: str = "SEQ"
 
     @property
     def inputs(self):
@@ -120,8 +121,11 @@ def _storage(entry, pins, where):
         needed = ("table_inputs", "table")
         storage.table_inputs = tuple(entry.get("table_inputs", ()))
         storage.table = parse_statetable(entry.get("table", ""))
+    elif kind == "none":
+        needed = ()
+        storage.variables = ()
     else:
-        raise UtcapError(f"{where}: storage '{kind}' is not ff, latch or statetable")
+        raise UtcapError(f"{where}: storage '{kind}' is not ff, latch, statetable or none")
     missing = [key for key in needed if not entry.get(key)]
     if missing:
         raise UtcapError(f"{where}: storage {kind} lacks {', '.join(missing)}")
@@ -156,6 +160,7 @@ def load_catalogue(path=CATALOGUE):
                 clock_gating=entry.get("clock_gating", ""),
                 storage_node=entry.get("storage_node", ""),
                 source=path.name,
+                family=entry.get("kit_library", "SEQ"),
             )
     absent = {}
     for entry in data.get("absent", []):
@@ -165,6 +170,8 @@ def load_catalogue(path=CATALOGUE):
         if name not in cells:
             raise UtcapError(f"{path}: characterised cell {name} has no kind")
     for cell in cells.values():
+        if cell.storage.kind == "none":
+            continue
         for value in (0, 1):
             _check_load(cell, value)
     return Catalogue(path, data.get("kit", ""), data.get("library", "utcap"), data.get("characterised", []), cells, absent)
@@ -227,18 +234,18 @@ def kit_storage(group, cell_name, source):
                     setattr(storage, key, Expression(text(node, key)))
             return storage, clock_pins
     tables = group.get_groups("statetable")
-    if tables:
-        node = tables[0]
-        storage = Storage(
-            kind="statetable",
-            variables=(str(node.args[1]).strip('"'), None),
-            inputs=tuple(inputs),
-            outputs=outputs,
-            table_inputs=tuple(str(node.args[0]).strip('"').split()),
-            table=parse_statetable(str(node["table"])),
-        )
-        return storage, clock_pins
-    raise UtcapError(f"{source}: {cell_name} has no ff, latch or statetable group")
+    if not tables:
+        return Storage(kind="none", variables=(), inputs=tuple(inputs), outputs=outputs), clock_pins
+    node = tables[0]
+    storage = Storage(
+        kind="statetable",
+        variables=(str(node.args[1]).strip('"'), None),
+        inputs=tuple(inputs),
+        outputs=outputs,
+        table_inputs=tuple(str(node.args[0]).strip('"').split()),
+        table=parse_statetable(str(node["table"])),
+    )
+    return storage, clock_pins
 
 
 def _assignments(names):
@@ -262,6 +269,12 @@ def compare_with_kit(cell, group, source):
     if kit.kind != ours.kind:
         raise UtcapError(f"{where} disagree on the storage group: {ours.kind} against {kit.kind}")
     names = sorted(cell.inputs)
+
+    if ours.kind == "none":
+        for inputs in _assignments(names):
+            if ours.output_values(None, inputs) != kit.output_values(None, inputs):
+                raise UtcapError(f"{where} disagree on the output function at {_show(inputs)}")
+        return
 
     for key in ("clocked_on", "enable"):
         mine, theirs = getattr(ours, key), getattr(kit, key)

@@ -11,7 +11,7 @@ from . import UtcapError
 def _calibrate(arguments):
     from .flow import Build, calibrate
 
-    checked = calibrate(Build(arguments.build), arguments.jobs)
+    checked = calibrate(Build(arguments.build), arguments.jobs, "calibrate")
     for figure in checked:
         print(f"{figure.name} = {figure.value:.4f}")
     failed = [figure for figure in checked if not figure.passed]
@@ -37,7 +37,10 @@ def _compare_kit(arguments):
 
     build = Build(arguments.build)
     corner = check_corner(arguments.corner)
-    rows, median = compare_kit(open_kit(arguments.kit), corner, build.lib(corner), build.reports(corner))
+    from .catalogue import load_catalogue
+
+    families = {name: cell.family for name, cell in load_catalogue().cells.items()}
+    rows, median = compare_kit(open_kit(arguments.kit), corner, build.lib(corner), build.reports(corner), families)
     print(f"capacitance_median_error_pct = {median:.3f}")
     return 0
 
@@ -65,7 +68,7 @@ def _kit_check(arguments):
     catalogue = load_catalogue()
     kit = open_kit(arguments.kit)
     for name, cell in catalogue.cells.items():
-        group, source = kit_cell(kit, name, arguments.corner)
+        group, source = kit_cell(kit, name, arguments.corner, cell.family)
         compare_with_kit(cell, group, source)
         print(f"{name}: agrees with {source.name}")
     return 0
@@ -82,6 +85,90 @@ def _pending(arguments):
     for key, why in bad:
         print(f"utcap: pending row {key} is not allowed: {why}", file=sys.stderr)
     return 1 if bad else 0
+
+
+def _proof_setup(arguments):
+    from .catalogue import load_catalogue
+    from .flow import Build
+    from .kit import check_corner, open_kit
+    from .spice import default_workers, run_jobs, stderr_progress
+    from .timing import ProofContext
+
+    build = Build(arguments.build)
+    corner = check_corner(arguments.corner)
+    workers = arguments.jobs or default_workers()
+    context = ProofContext(open_kit(arguments.kit), load_catalogue(), corner, build)
+
+    def runner(jobs):
+        return run_jobs(jobs, workers=workers, runs_folder=build.runs(arguments.command), progress=stderr_progress)
+
+    return build, corner, context, runner, stderr_progress
+
+
+def _driver(arguments):
+    from .driver import DRIVER, all_proof_points, check_points, within
+    from .liberty import read_ranges, read_tables
+    from .report import driver_report
+
+    build, corner, context, runner, progress = _proof_setup(arguments)
+    header = context.entry(DRIVER)["header"]
+    library = build.lib(corner)
+    driver_lib = library / f"{DRIVER}.lib"
+    tables = read_tables(driver_lib, DRIVER)
+    scale = 1e-15 / header.capacitance_farad
+    ranges = {}
+    for path in sorted(library.glob("*.lib")):
+        for cell, pins in read_ranges(path).items():
+            ranges[cell] = {pin: {edge: tuple(value * scale for value in pair) for edge, pair in edges.items()}
+                            for pin, edges in pins.items()}
+    if DRIVER not in ranges:
+        raise UtcapError(f"{driver_lib} gives no range of {DRIVER} pin A")
+    points, records = all_proof_points(ranges, header, context.models, context.driver_netlist, context.osdi, runner)
+    rows = check_points(tables, points, records, header.time_second)
+    driver_report(rows, 0, build.reports(corner) / "driver_check.txt")
+    found = rows[-1]
+    print(f"driver_table_points = {len(points)}")
+    print(f"driver_table_worst_ratio = {found['ratio']:.4f}")
+    print(f"note: worst at {found['point'].why}, {found['group']} {found['table']:.4f} against ngspice "
+          f"{found['spice']:.4f}")
+    if not within(found["ratio"]):
+        print(f"utcap: the driver table misses its bound at {found['point'].why}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _prove_dcalc(arguments):
+    from .driver import within
+    from .timing import dcalc_report, prove_dcalc
+
+    build, corner, context, runner, progress = _proof_setup(arguments)
+    rows = prove_dcalc(context, runner, progress)
+    found = dcalc_report(rows, build.reports(corner) / "dcalc.txt")
+    print(f"driver_delay_rows = {len(rows)}")
+    print(f"driver_delay_worst_ratio = {found.ratio:.4f}")
+    print(f"note: worst at {found.cell} {found.pin} {found.edge} {found.analysis}, OpenSTA {found.sta:.4f} against "
+          f"ngspice {found.spice:.4f} (table part {found.table_part:.4f}, pin part {found.pin_part:.4f})")
+    if not within(found.ratio):
+        print(f"utcap: the driver delay into {found.cell} {found.pin} misses its bound", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _prove_path(arguments):
+    from .timing import path_report, path_within, prove_path
+
+    build, corner, context, runner, progress = _proof_setup(arguments)
+    rows = prove_path(context, runner, progress)
+    found, kit = path_report(rows, build.reports(corner) / "path.txt")
+    for row in rows:
+        print(f"note: {row.case} {row.edge} {row.analysis}: OpenSTA {row.sta:.4f}, ngspice {row.spice:.4f}, "
+              f"error {row.error_pct:.3f} %, kit Liberty {row.kit_error_pct:.3f} %")
+    print(f"timed_path_worst_error_pct = {found.error_pct:.4f}")
+    print(f"kit_path_worst_error_pct = {kit.kit_error_pct:.4f}")
+    if not path_within(found.error_pct):
+        print(f"utcap: the timed path into {found.case} misses its bound", file=sys.stderr)
+        return 1
+    return 0
 
 
 def _bench(arguments):
@@ -108,6 +195,13 @@ def main(argv=None):
     check = commands.add_parser("kit-check", help="compare every catalogue entry with the kit Liberty")
     check.add_argument("--corner", default="tt")
     commands.add_parser("bench", help="points per second and core minutes of the default cells")
+    for name, words in (
+        ("driver", "the driver table against ngspice at every proof point"),
+        ("prove-dcalc", "OpenSTA driver delay into every written pin against ngspice"),
+        ("prove-path", "OpenSTA timed path into four clock pins against ngspice"),
+    ):
+        proof = commands.add_parser(name, help=words)
+        proof.add_argument("--corner", default="tt")
     pending = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
     pending.add_argument("--pending", default="signoff/pending")
     pending.add_argument("--config", default="signoff/utcap.toml")
@@ -121,6 +215,9 @@ def main(argv=None):
         "plan": _plan,
         "kit-check": _kit_check,
         "bench": _bench,
+        "driver": _driver,
+        "prove-dcalc": _prove_dcalc,
+        "prove-path": _prove_path,
         "pending": _pending,
     }[arguments.command]
     try:

@@ -24,16 +24,17 @@ def median_error(pairs):
     return statistics.median(errors)
 
 
-def compare_kit(kit, corner, library_folder, report_folder):
+def compare_kit(kit, corner, library_folder, report_folder, families=None):
     """Rows of every written rise and fall value with its kit value, and the
-    median error; writes the table to the report folder."""
+    median error; writes the table to the report folder. families names the
+    kit Liberty family of a cell that is not in the SEQ files."""
     files = sorted(Path(library_folder).glob("*.lib"))
     if not files:
         raise UtcapError(f"no written Liberty in {library_folder}")
     rows = []
     for path in files:
         for cell, pins in read_written(path).items():
-            reference = kit_capacitance(kit, cell, corner)
+            reference = kit_capacitance(kit, cell, corner, (families or {}).get(cell, "SEQ"))
             for pin, edges in pins.items():
                 if pin not in reference:
                     raise UtcapError(f"{path}: {cell} pin {pin} has no kit value")

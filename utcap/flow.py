@@ -2,10 +2,11 @@
 # flow.py   kit, plan, simulate and write stages of a characterisation
 # ============================================================================
 
+import copy
 import json
 import shutil
 import time
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import UtcapError
@@ -13,11 +14,25 @@ from .calibration import figures as calibration_figures
 from .calibration import jobs as calibration_jobs
 from .catalogue import compare_with_kit, load_catalogue
 from .charge import charge_job
+from .driver import DRIVER, characterise_tables
 from .kit import cell_area, check_corner, kit_cell, open_kit, prepare_netlist, read_header, subcircuit_ports
 from .liberty import cell_text
-from .report import cell_report, resolution_report
-from .spice import LADDER, run_jobs, stderr_progress
-from .states import plan_cell
+from .match import (
+    SWEEP_COUNT,
+    SWEEP_GROWTH,
+    SWEEP_ROUNDS,
+    SWEEP_STEP,
+    SweepError,
+    SweepPoint,
+    match_job,
+    matched_capacitance,
+    sweep_values,
+)
+from .ranges import capacitance_ranges, check_range, worst_values
+from .report import cell_report, driver_report, methods_report, resolution_report
+from .spice import LADDER, default_workers, run_jobs, stderr_progress
+from .states import Run, plan_cell
+from .waveform import library_slew
 
 # the pin of the step study, the first characterised cell's clock
 STUDY_PIN = "CLK"
@@ -44,16 +59,34 @@ class Build:
     def reports(self, corner):
         return self.root / "reports" / corner
 
-    def runs(self):
-        return self.root / "runs"
+    def runs(self, command="characterise"):
+        """Run folders of one command, so that commands run side by side."""
+        return self.root / "runs" / command
+
+
+@dataclass
+class Sweep:
+    """The capacitor sweep of a delay-method session, in farad."""
+
+    values: list
+
+
+@dataclass
+class Task:
+    """Runs of one cell by one method, simulated through the retry ladder."""
+
+    key: str
+    cell: str
+    items: list
+    make: object
 
 
 # ----------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------
 
-def calibrate(build, workers=None):
-    results = run_jobs(calibration_jobs(), workers=workers, runs_folder=build.runs())
+def calibrate(build, workers=None, command="characterise"):
+    results = run_jobs(calibration_jobs(), workers=workers, runs_folder=build.runs(command))
     return calibration_figures(results)
 
 
@@ -62,12 +95,13 @@ def calibrate(build, workers=None):
 # ----------------------------------------------------------------------------
 
 def kit_stage(kit, catalogue, cells, corner, build):
-    """Netlists, header records and areas; stops on a catalogue mismatch."""
+    """Netlists, header records and areas; stops on a catalogue mismatch.
+    The reference driver's netlist is prepared for every run."""
     prepared = {}
     headers = {}
     for name in cells:
         cell = catalogue.cell(name)
-        group, source = kit_cell(kit, name, corner)
+        group, source = kit_cell(kit, name, corner, cell.family)
         compare_with_kit(cell, group, source)
         if cell.flavour not in headers:
             headers[cell.flavour] = read_header(kit, cell.flavour, corner)
@@ -78,93 +112,197 @@ def kit_stage(kit, catalogue, cells, corner, build):
             "ports": subcircuit_ports(kit, name),
             "area": cell_area(kit, name),
         }
+    driver_netlist = prepare_netlist(kit, DRIVER, build.netlists()).resolve()
+    for entry in prepared.values():
+        entry["driver"] = driver_netlist
     return prepared
+
+
+# ----------------------------------------------------------------------------
+# Job makers
+# ----------------------------------------------------------------------------
+
+def charge_maker(kit, corner, slew=None):
+    def make(entry, items, level, name, refine):
+        return charge_job(entry["cell"], entry["ports"], items, entry["header"], kit.models(corner),
+                          entry["netlist"], kit.osdi(), level=level, slew=slew, name=name, refine=refine)
+
+    return make
+
+
+def match_maker(kit, corner):
+    def make(entry, items, level, name, refine):
+        runs = [item for item in items if isinstance(item, Run)]
+        sweeps = [item for item in items if isinstance(item, Sweep)]
+        return match_job(entry["cell"], entry["ports"], runs, entry["header"], kit.models(corner),
+                         entry["netlist"], entry["driver"], kit.osdi(), level=level, name=name, refine=refine,
+                         sweep=sweeps[0].values if sweeps else ())
+
+    return make
+
+
+def _ordered(items):
+    """Runs before the sweep, the order in which a job holds its points."""
+    return [item for item in items if not isinstance(item, Sweep)] + [i for i in items if isinstance(i, Sweep)]
 
 
 # ----------------------------------------------------------------------------
 # Simulate
 # ----------------------------------------------------------------------------
 
-def simulate(kit, prepared, plans, corner, build, workers, progress=stderr_progress, refine=1, tag=""):
-    """Records of every run, after the retry ladder; failures stay as records."""
-    pending = {name: list(enumerate(plans[name].runs)) for name in plans}
-    records = {name: [] for name in plans}
-    queue = {0: pending}
+def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1):
+    """Records of every task, after the retry ladder; failures stay as records."""
+    records = {task.key: [] for task in tasks}
+    by_key = {task.key: task for task in tasks}
+    queue = {0: {task.key: _ordered(task.items) for task in tasks if task.items}}
     sessions = 0
     for level in range(len(LADDER)):
         waiting = queue.pop(level, {})
         if level and waiting:
-            progress(f"retry ladder level {level}: {sum(len(runs) for runs in waiting.values())} runs again")
+            progress(f"retry ladder level {level}: {sum(len(items) for items in waiting.values())} runs again")
         while waiting:
-            jobs = []
-            # one session a cell, which loads the models and netlist once
-            for name, runs in waiting.items():
-                entry = prepared[name]
-                job = charge_job(
-                    entry["cell"], entry["ports"], [run for _, run in runs], entry["header"],
-                    kit.models(corner), entry["netlist"], kit.osdi(), level=level,
-                    name=f"{name}{tag}.l{level}.s{sessions}", refine=refine,
-                )
+            jobs, orders = [], []
+            # one session a cell and method, which loads the models and netlist once
+            for key, items in waiting.items():
+                task = by_key[key]
+                job = task.make(prepared[task.cell], items, level, f"{key}.l{level}.s{sessions}", refine)
                 sessions += 1
-                for point, (index, _) in zip(job["points"], runs):
-                    point["run"] = index
+                job["task"] = key
                 jobs.append(job)
+                orders.append(items)
             results = run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress)
 
             # lost runs go again at this level; each pass moves at least one failed run on
             waiting = {}
-            for job, result in zip(jobs, results):
-                runs = dict(enumerate(plans[job["cell"]].runs))
+            for job, items, result in zip(jobs, orders, results):
+                position = {point["index"]: number for number, point in enumerate(job["points"])}
                 for record in result["records"]:
                     if record["ok"]:
-                        records[job["cell"]].append(record)
+                        records[job["task"]].append(record)
                         continue
-                    item = (record["point"]["run"], runs[record["point"]["run"]])
+                    item = items[position[record["point"]["index"]]]
                     if record.get("lost"):
-                        waiting.setdefault(job["cell"], []).append(item)
+                        waiting.setdefault(job["task"], []).append(item)
                     elif level + 1 < len(LADDER):
-                        queue.setdefault(level + 1, {}).setdefault(job["cell"], []).append(item)
+                        queue.setdefault(level + 1, {}).setdefault(job["task"], []).append(item)
                     else:
-                        records[job["cell"]].append(record)
+                        records[job["task"]].append(record)
             if waiting:
-                progress(f"level {level}: {sum(len(runs) for runs in waiting.values())} runs of failed sessions again")
+                progress(f"level {level}: {sum(len(items) for items in waiting.values())} runs of failed sessions "
+                         "again")
     return records
 
 
 def run_failure(record):
     point = record["point"]
-    states = "; ".join(f"{m['edge']} {m['label']}" for m in point["measures"])
+    if "measures" in point:
+        what = f"{point['cell']} pin {point['pin']} (" + "; ".join(
+            f"{m['edge']} {m['label']}" for m in point["measures"]) + ")"
+    else:
+        what = f"{point['cell']} capacitor sweep"
     return (
-        f"{point['cell']} pin {point['pin']} ({states}) failed at every level of the retry ladder: "
+        f"{what} failed at every level of the retry ladder: "
         f"{'; '.join(record['faults'])} (deck {record['deck']}, log {record['log']})"
     )
 
 
-# ----------------------------------------------------------------------------
-# Worst states
-# ----------------------------------------------------------------------------
-
-def worst_values(records):
-    """Largest value over the states for every pin and edge, with its state."""
-    worst = {}
-    for record in records:
-        key = (record["pin"], record["edge"])
-        if key not in worst or record["capacitance_f"] > worst[key]["capacitance_f"]:
-            worst[key] = record
-    return worst
-
-
-def _check_complete(plan, records):
+def _check_complete(plan, records, what):
     expected = {(m.pin, m.edge, m.label) for m in plan.measures}
     found = {(r["pin"], r["edge"], r["label"]) for r in records}
     missing = expected - found
     if missing:
-        raise UtcapError(f"{plan.cell}: no value for {sorted(missing)}")
+        raise UtcapError(f"{plan.cell}: no {what} value for {sorted(missing)}")
+
+
+# ----------------------------------------------------------------------------
+# Delay method results
+# ----------------------------------------------------------------------------
+
+def sweep_points(records):
+    points = {"rise": [], "fall": []}
+    for record in records:
+        if record["method"] == "sweep":
+            points[record["edge"]].append(SweepPoint(record["capacitance_f"], record["delay_s"]))
+    return points
+
+
+def unbracketed(cell, records, sweep):
+    """Edges whose pin delays lie above the sweep; a delay below it, or a
+    curve that is not monotone, stops the cell."""
+    above = set()
+    for record in records:
+        if record["method"] != "driven":
+            continue
+        where = f"{cell} pin {record['pin']} {record['edge']} in state {record['label']}"
+        try:
+            matched_capacitance(record["delay_s"], sweep[record["edge"]], where)
+        except SweepError as error:
+            if not error.above:
+                raise
+            above.add(record["edge"])
+    return above
+
+
+def matched_records(cell, records, sweep):
+    """One record a driven run, with its matched capacitance."""
+    found = []
+    for record in records:
+        if record["method"] != "driven":
+            continue
+        where = f"{cell} pin {record['pin']} {record['edge']} in state {record['label']}"
+        value = matched_capacitance(record["delay_s"], sweep[record["edge"]], where)
+        found.append(dict(record, method="matched", capacitance_f=value))
+    return found
+
+
+def pin_slew_runs(plan, driven, header):
+    """The plan's runs with every measured edge at the pin transition that the
+    driver gave it in the same state."""
+    transitions = {(r["pin"], r["edge"], r["label"]): r["transition_s"] for r in driven if r["method"] == "driven"}
+    runs = []
+    for run in plan.runs:
+        copied = copy.deepcopy(run)
+        for measure in copied.measures:
+            seconds = transitions[(measure.pin, measure.edge, measure.label)]
+            measure.slew = library_slew(header, measure.edge, seconds)
+        runs.append(copied)
+    return runs
 
 
 # ----------------------------------------------------------------------------
 # Characterise
 # ----------------------------------------------------------------------------
+
+def _calibration_gate(build, corner, workers, reports):
+    checked = calibrate(build, workers)
+    (reports / "calibration.txt").write_text(
+        "".join(f"{f.name} = {f.value:.4f} (exact {f.exact:.4f}, error {f.error_pct:.3f} %)\n" for f in checked)
+    )
+    failed = [f for f in checked if not f.passed]
+    if failed:
+        raise UtcapError(
+            "calibration failed, so no Liberty is written: "
+            + ", ".join(f"{f.name} = {f.value:.4f} against {f.exact:.4f}" for f in failed)
+        )
+
+
+def _write_plans(plans, build, corner):
+    folder = build.plan(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, plan in plans.items():
+        (folder / f"{name}.json").write_text(json.dumps(
+            {
+                "cell": name,
+                "runs": [asdict(run) for run in plan.runs],
+                "dropped": [asdict(item) | {"label": item.label} for item in plan.dropped],
+            },
+            indent=1,
+        ))
+
+
+def _failed(records):
+    return [record for record in records if not record["ok"]]
+
 
 def characterise(corner="tt", cells=None, build_root="build", workers=None, progress=stderr_progress,
                  catalogue_path=None, kit_name=None):
@@ -177,96 +315,128 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     cells = list(cells or catalogue.characterised)
     for name in cells:
         catalogue.cell(name)
-    from .spice import default_workers
-
     workers = workers or default_workers()
     shutil.rmtree(build.runs() / "failed", ignore_errors=True)
-
-    progress(f"calibration: {len(calibration_jobs())} decks")
-    checked = calibrate(build, workers)
     reports = build.reports(corner)
     reports.mkdir(parents=True, exist_ok=True)
-    (reports / "calibration.txt").write_text(
-        "".join(f"{f.name} = {f.value:.4f} (exact {f.exact:.4f}, error {f.error_pct:.3f} %)\n" for f in checked)
-    )
-    failed = [f for f in checked if not f.passed]
-    if failed:
-        raise UtcapError(
-            "calibration failed, so no Liberty is written: "
-            + ", ".join(f"{f.name} = {f.value:.4f} against {f.exact:.4f}" for f in failed)
-        )
+
+    progress(f"calibration: {len(calibration_jobs())} decks")
+    _calibration_gate(build, corner, workers, reports)
 
     progress(f"kit stage: {len(cells)} cells at {corner}")
     prepared = kit_stage(kit, catalogue, cells, corner, build)
-
-    plans = {}
-    for name in cells:
-        plans[name] = plan_cell(prepared[name]["cell"])
-        folder = build.plan(corner)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{name}.json").write_text(json.dumps(
-            {
-                "cell": name,
-                "runs": [asdict(run) for run in plans[name].runs],
-                "dropped": [asdict(item) | {"label": item.label} for item in plans[name].dropped],
-            },
-            indent=1,
-        ))
+    plans = {name: plan_cell(prepared[name]["cell"]) for name in cells}
+    _write_plans(plans, build, corner)
     count = sum(len(plan.runs) for plan in plans.values())
-    progress(f"plan: {count} runs, {sum(len(p.measures) for p in plans.values())} measured edges")
+    progress(f"plan: {count} runs, {sum(len(p.measures) for p in plans.values())} measured edges, each by the "
+             "charge method at the nominal and the fastest slew, the delay method, and the charge method at the "
+             "pin slew")
 
-    records = simulate(kit, prepared, plans, corner, build, workers, progress)
+    # charge at the nominal and fastest slews, and the driven runs with their sweep
+    fastest = {name: prepared[name]["header"].slew_index[0] for name in cells}
+    tasks = []
+    for name in cells:
+        tasks.append(Task(f"{name}.charge", name, list(plans[name].runs), charge_maker(kit, corner)))
+        tasks.append(Task(f"{name}.fast", name, list(plans[name].runs), charge_maker(kit, corner, fastest[name])))
+        tasks.append(Task(f"{name}.match", name, list(plans[name].runs) + [Sweep(sweep_values(SWEEP_COUNT))],
+                          match_maker(kit, corner)))
+    records = simulate(tasks, prepared, build, workers, progress)
+
+    failures = {}
+    for name in cells:
+        bad = [record for method in ("charge", "fast", "match") for record in _failed(records[f"{name}.{method}"])]
+        if bad:
+            failures[name] = "; ".join(run_failure(record) for record in bad)
+    live = [name for name in cells if name not in failures]
+
+    # sweeps grow by count until they bracket every pin
+    for name in live:
+        try:
+            _grow_sweep(name, records, prepared, kit, corner, build, workers, progress)
+        except UtcapError as error:
+            failures[name] = str(error)
+    live = [name for name in cells if name not in failures]
+
+    # charge at the pin slew of each state
+    tasks = [Task(f"{name}.pin_slew", name, pin_slew_runs(plans[name], records[f"{name}.match"],
+                                                           prepared[name]["header"]), charge_maker(kit, corner))
+             for name in live]
+    records.update(simulate(tasks, prepared, build, workers, progress))
+    for name in live:
+        bad = _failed(records[f"{name}.pin_slew"])
+        if bad:
+            failures[name] = "; ".join(run_failure(record) for record in bad)
+    live = [name for name in cells if name not in failures]
 
     # results, one file a cell
-    results = build.results(corner)
-    results.mkdir(parents=True, exist_ok=True)
-    for name, cell_records in records.items():
-        (results / f"{name}.json").write_text(json.dumps(cell_records, indent=1, default=str))
+    results_folder = build.results(corner)
+    results_folder.mkdir(parents=True, exist_ok=True)
+    for name in cells:
+        kept = {method: records.get(f"{name}.{method}", []) for method in ("charge", "fast", "match", "pin_slew")}
+        (results_folder / f"{name}.json").write_text(json.dumps(kept, indent=1, default=str))
 
-    # step study on one pin
-    study, study_note = None, ""
-    first = cells[0]
-    if STUDY_PIN not in prepared[first]["cell"].inputs:
-        study_note = f"step study not run: {first} has no pin {STUDY_PIN}"
-    elif not all(record["ok"] for record in records[first]):
-        study_note = f"step study not run: the runs of {first} failed"
-    else:
-        study_plan = {first: type(plans[first])(first, [r for r in plans[first].runs if r.pin == STUDY_PIN], [])}
-        refined = simulate(kit, prepared, study_plan, corner, build, workers, progress, refine=2, tag=".study")
-        study = resolution_report(first, STUDY_PIN, records[first], refined[first], reports / "resolution.txt")
+    # values and ranges of every cell that passed
+    summaries = {}
+    for name in live:
+        try:
+            summaries[name] = _summarise(name, plans[name], records)
+        except UtcapError as error:
+            failures[name] = str(error)
+    live = [name for name in cells if name in summaries]
+
+    # step study on one pin, both methods
+    study, study_note = _step_study(cells[0], plans, prepared, records, summaries, kit, corner, build, workers,
+                                    progress, reports)
+
+    # driver tables at the proof points of every written pin
+    tables, driver_rows = None, []
+    if DRIVER in live:
+        ranges_lib = {name: _ranges_in_unit(summaries[name], prepared[name]["header"]) for name in live}
+        header = prepared[DRIVER]["header"]
+        try:
+            tables, driver_rows, rounds = characterise_tables(
+                ranges_lib, header, kit.models(corner), prepared[DRIVER]["driver"], kit.osdi(),
+                lambda jobs: run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress),
+                progress,
+            )
+        except UtcapError as error:
+            failures[DRIVER] = str(error)
+            live.remove(DRIVER)
 
     # write the passing cells into a new folder, then swap it in
     fresh = build.lib(corner).with_name(f"{corner}.new")
     shutil.rmtree(fresh, ignore_errors=True)
     fresh.mkdir(parents=True)
-    written, failures = [], []
+    written = []
     for name in cells:
-        cell_records = records[name]
-        bad = [record for record in cell_records if not record["ok"]]
-        try:
-            if bad:
-                raise UtcapError("; ".join(run_failure(record) for record in bad))
-            _check_complete(plans[name], cell_records)
-        except UtcapError as error:
-            failures.append(f"{name} is left out: {error}")
+        if name not in live:
             (reports / f"{name}.txt").unlink(missing_ok=True)
             continue
         entry = prepared[name]
         header = entry["header"]
-        worst = worst_values(cell_records)
+        summary = summaries[name]
         unit = header.capacitance_farad
-        values = {}
-        for (pin, edge), record in worst.items():
-            values.setdefault(pin, {})[edge] = record["capacitance_f"] / unit
+        values = {pin: {edge: record["capacitance_f"] / unit for edge, record in edges.items()}
+                  for pin, edges in summary["worst"].items()}
+        ranges = _ranges_in_unit(summary, header)
         notes = [
             f"corner {corner}: {header.operating_conditions}, header from {Path(header.source).name}",
-            f"charge method at the nominal slew of {header.nominal_slew:g} (middle of the delay template's index_1), "
-            f"largest value over every reachable state",
+            f"rise_capacitance and fall_capacitance: charge method at the nominal slew of {header.nominal_slew:g} "
+            "(middle of the delay template's index_1), largest value over every reachable state",
+            f"rise_capacitance_range and fall_capacitance_range: delay method with {DRIVER} driven at the nominal "
+            f"slew, least and largest over the states, the lower end also no larger than the charge value at "
+            f"the fastest slew of {header.slew_index[0]:g} in the same state",
         ]
+        timing = None
+        if name == DRIVER:
+            timing = tables
+            notes.append(f"{DRIVER} tables: ngspice of the kit netlist into ideal capacitors, input ramps of "
+                         "index_1, loads of index_2")
         (fresh / f"{name}.lib").write_text(
-            cell_text(entry["cell"], header, entry["area"], values, f"utcap_{name}_{corner}", notes)
+            cell_text(entry["cell"], header, entry["area"], values, f"utcap_{name}_{corner}", notes, ranges=ranges,
+                      timing=timing)
         )
-        cell_report(entry["cell"], corner, header, plans[name], cell_records, worst, reports / f"{name}.txt")
+        cell_report(entry["cell"], corner, header, plans[name], summary, reports / f"{name}.txt")
         written.append(name)
 
     target = build.lib(corner)
@@ -275,18 +445,124 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
         shutil.rmtree(previous, ignore_errors=True)
         target.rename(previous)
     fresh.rename(target)
+    methods_report({name: summaries[name] for name in written}, {name: prepared[name]["header"] for name in written},
+                   reports / "methods.csv")
+    _write_range_states({name: summaries[name] for name in written}, prepared, results_folder / "ranges.json")
+    if driver_rows:
+        driver_report(driver_rows, rounds, reports / "driver.txt")
 
+    failed_lines = [f"{name} is left out: {failures[name]}" for name in cells if name in failures]
     summary = [
-        f"corner {corner}: {len(written)} cells written, {len(failures)} runs or cells failed, "
-        f"{count} runs in {time.time() - started:.0f} s on {workers} workers",
+        f"corner {corner}: {len(written)} cells written, {len(failed_lines)} cells failed, "
+        f"{count} runs a method in {time.time() - started:.0f} s on {workers} workers",
     ]
     if study_note:
         summary.append(study_note)
         (reports / "resolution.txt").unlink(missing_ok=True)
     if study is not None:
-        summary.append(f"numerical resolution = {study:.5f} fF ({first} {STUDY_PIN}, every step control halved)")
-    summary += [f"failed: {line}" for line in failures]
+        summary.append(f"numerical resolution = {study[0]:.5f} fF charge, {study[1]:.5f} fF matched "
+                       f"({cells[0]} {STUDY_PIN}, every step control halved)")
+    summary += [f"failed: {line}" for line in failed_lines]
     (reports / "summary.txt").write_text("\n".join(summary) + "\n")
     for line in summary:
         progress(line)
-    return written, failures
+    return written, failed_lines
+
+
+def _grow_sweep(name, records, prepared, kit, corner, build, workers, progress):
+    """Sweep sessions with more capacitors above the last, by count, until
+    every pin delay of the cell is bracketed."""
+    key = f"{name}.match"
+    count = SWEEP_COUNT
+    for round_ in range(SWEEP_ROUNDS + 1):
+        sweep = sweep_points(records[key])
+        above = unbracketed(name, records[key], sweep)
+        if not above:
+            return
+        if round_ == SWEEP_ROUNDS:
+            break
+        values = [index * SWEEP_STEP for index in range(count, count + SWEEP_GROWTH)]
+        count += SWEEP_GROWTH
+        progress(f"{name}: the sweep does not bracket the {', '.join(sorted(above))} edge, "
+                 f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
+        grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], match_maker(kit, corner))],
+                         prepared, build, workers, progress)[f"{key}.grow{round_}"]
+        bad = _failed(grown)
+        if bad:
+            raise UtcapError("; ".join(run_failure(record) for record in bad))
+        records[key] += grown
+    raise UtcapError(f"{name}: the capacitor sweep up to {(count - 1) * SWEEP_STEP * 1e15:.2f} fF does not bracket "
+                     f"the {', '.join(sorted(above))} edge after {SWEEP_ROUNDS} rounds")
+
+
+def _summarise(name, plan, records):
+    """Worst charge values, matched values and ranges of one cell."""
+    charge = records[f"{name}.charge"]
+    fast = records[f"{name}.fast"]
+    pin_slew = records[f"{name}.pin_slew"]
+    _check_complete(plan, charge, "charge")
+    _check_complete(plan, fast, "fastest-slew charge")
+    _check_complete(plan, pin_slew, "pin-slew charge")
+    sweep = sweep_points(records[f"{name}.match"])
+    matched = matched_records(name, records[f"{name}.match"], sweep)
+    _check_complete(plan, matched, "matched")
+    worst = {}
+    for (pin, edge), record in worst_values(charge).items():
+        worst.setdefault(pin, {})[edge] = record
+    ranges = capacitance_ranges(matched, fast)
+    for (pin, edge), found in ranges.items():
+        check_range(name, pin, edge, found.lower.value_f, found.upper.value_f)
+    return {
+        "charge": charge,
+        "fast": fast,
+        "pin_slew": pin_slew,
+        "matched": matched,
+        "sweep": sweep,
+        "worst": worst,
+        "ranges": ranges,
+    }
+
+
+def _write_range_states(summaries, prepared, path):
+    """The state of every written range end, which the proofs run again."""
+    found = {}
+    for name, summary in summaries.items():
+        unit = prepared[name]["header"].capacitance_farad
+        for (pin, edge), ends in summary["ranges"].items():
+            found.setdefault(name, {}).setdefault(pin, {})[edge] = {
+                end: {"value": getattr(ends, end).value_f / unit, "label": getattr(ends, end).label,
+                      "source": getattr(ends, end).source}
+                for end in ("lower", "upper")
+            }
+    Path(path).write_text(json.dumps(found, indent=1) + "\n")
+
+
+def _ranges_in_unit(summary, header):
+    unit = header.capacitance_farad
+    ranges = {}
+    for (pin, edge), found in summary["ranges"].items():
+        ranges.setdefault(pin, {})[edge] = (found.lower.value_f / unit, found.upper.value_f / unit)
+    return ranges
+
+
+def _step_study(first, plans, prepared, records, summaries, kit, corner, build, workers, progress, reports):
+    """Charge and matched values of one pin with every step control halved."""
+    if STUDY_PIN not in prepared[first]["cell"].inputs:
+        return None, f"step study not run: {first} has no pin {STUDY_PIN}"
+    if first not in summaries:
+        return None, f"step study not run: the runs of {first} failed"
+    runs = [run for run in plans[first].runs if run.pin == STUDY_PIN]
+    sweep = Sweep(sweep_values(SWEEP_COUNT))
+    tasks = [
+        Task(f"{first}.study.charge", first, list(runs), charge_maker(kit, corner)),
+        Task(f"{first}.study.match", first, list(runs) + [sweep], match_maker(kit, corner)),
+    ]
+    refined = simulate(tasks, prepared, build, workers, progress, refine=2)
+    study_match = refined[f"{first}.study.match"]
+    if _failed(study_match):
+        raise UtcapError(f"step study of {first} {STUDY_PIN} failed: "
+                         + "; ".join(run_failure(record) for record in _failed(study_match)))
+    halved = matched_records(first, study_match, sweep_points(study_match))
+    summary = summaries[first]
+    return resolution_report(first, STUDY_PIN, records[f"{first}.charge"], refined[f"{first}.study.charge"],
+                             summary["matched"], halved, reports / "resolution.txt"), ""

@@ -16,6 +16,9 @@ FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
 KITS = ("asap7",)
 
+# kit Liberty families: release tag and file ending
+FAMILIES = {"SEQ": ("220123", ".lib"), "INVBUF": ("220122", ".lib.gz")}
+
 
 # ----------------------------------------------------------------------------
 # Paths
@@ -36,10 +39,13 @@ class Kit:
     def osdi(self):
         return self.pdk_root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
-    def liberty(self, flavour, corner):
+    def liberty(self, flavour, corner, family="SEQ"):
+        if family not in FAMILIES:
+            raise UtcapError(f"kit Liberty family '{family}' is not one of {', '.join(FAMILIES)}")
+        release, ending = FAMILIES[family]
         return (
             self.flow_home / "platforms" / "asap7" / "lib" / "NLDM"
-            / f"asap7sc7p5t_SEQ_{FLAVOURS[flavour]}_{CORNERS[corner]}_nldm_220123.lib"
+            / f"asap7sc7p5t_{family}_{FLAVOURS[flavour]}_{CORNERS[corner]}_nldm_{release}{ending}"
         )
 
     def lef(self, flavour):
@@ -181,8 +187,8 @@ def kit_library(path):
         raise UtcapError(f"kit Liberty {path} cannot be parsed: {error}") from None
 
 
-def kit_cell(kit, cell, corner):
-    path = kit.liberty(flavour_of(cell), corner)
+def kit_cell(kit, cell, corner, family="SEQ"):
+    path = kit.liberty(flavour_of(cell), corner, family)
     library = kit_library(need_file(path, "kit Liberty"))
     groups = library.get_groups("cell", cell)
     if not groups:
@@ -190,9 +196,9 @@ def kit_cell(kit, cell, corner):
     return groups[0], path
 
 
-def kit_capacitance(kit, cell, corner):
+def kit_capacitance(kit, cell, corner, family="SEQ"):
     """The kit's rise and fall capacitance of every input pin, in the kit's unit."""
-    group, path = kit_cell(kit, cell, corner)
+    group, path = kit_cell(kit, cell, corner, family)
     values = {}
     for pin in group.get_groups("pin"):
         if str(pin["direction"]) != "input":

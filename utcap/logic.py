@@ -158,7 +158,8 @@ _PRESET_VALUES = {"L": 0, "H": 1}
 
 @dataclass
 class Storage:
-    """One storage element as Liberty describes it: ff, latch or statetable.
+    """One storage element as Liberty describes it: ff, latch or statetable,
+    or none for a combinational cell.
 
     The state is the value of the first variable (IQ), or None when unknown.
     """
@@ -183,6 +184,8 @@ class Storage:
         """The state that the inputs force whatever was stored, or None."""
         if self.kind == "statetable":
             return self._table_next(inputs, None, forced_only=True)
+        if self.kind == "none":
+            return None
         clear = self.clear(inputs) if self.clear else 0
         preset = self.preset(inputs) if self.preset else 0
         if clear == 1 and preset == 1:
@@ -213,7 +216,7 @@ class Storage:
     def step(self, state, before, after):
         """The state after the inputs move from before to after."""
         forced = self.forced(after)
-        if forced is not None or self.is_async(after):
+        if forced is not None or self.is_async(after) or self.kind == "none":
             return forced
         if self.kind == "ff":
             was, now = self.clocked_on(before), self.clocked_on(after)
@@ -244,6 +247,8 @@ class Storage:
 
     # outputs
     def variable_values(self, state, inputs=None):
+        if self.kind == "none":
+            return {}
         first, second = self.variables
         if inputs is not None and state is not None and self.kind != "statetable":
             clear = self.clear(inputs) if self.clear else 0

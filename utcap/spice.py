@@ -125,17 +125,11 @@ def worker_folder(base=None):
     return folder
 
 
-def _measures():
-    from . import calibration, charge
-
-    return {"charge": charge.measure_run, "rc": calibration.measure_rc, "energy": calibration.measure_energy}
-
-
 def run_session(job):
     """Run one ngspice session and measure its runs: deck text in, records out.
 
-    job holds name, deck, spiceinit, points (each with index, kind and what
-    its measure needs), and the base folder of the run folders.
+    job holds name, deck, spiceinit, points (each with index, its measure
+    function and what that needs), and the base folder of the run folders.
     """
     folder = worker_folder(job.get("runs_folder"))
     for old in folder.glob("*.dat"):
@@ -145,6 +139,8 @@ def run_session(job):
     deck = folder / "session.sp"
     log = folder / "session.log"
     deck.write_text(job["deck"])
+    for name, text in job.get("files", {}).items():
+        (folder / name).write_text(text)
     (folder / ".spiceinit").write_text(job["spiceinit"])
     environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
 
@@ -165,7 +161,6 @@ def run_session(job):
         session_faults.insert(0, f"ngspice exited with status {status}")
 
     # each run's own faults and measurements
-    measures = _measures()
     outcomes = []
     for point in job["points"]:
         lines = by_run.get(point["index"])
@@ -178,7 +173,7 @@ def run_session(job):
         results = None
         if not faults:
             try:
-                results = measures[point["kind"]](folder / point["data"], point)
+                results = point["measure"](folder / point["data"], point)
             except UtcapError as error:
                 faults.append(str(error))
         outcomes.append((point, faults, results))
@@ -194,7 +189,7 @@ def run_session(job):
         if first is None and not session_faults:
             records += [dict(result, ok=True, level=job["level"]) for result in results]
             continue
-        kept = _keep_failed(folder, job["name"], job.get("runs_folder"))
+        kept = _keep_failed(folder, job["name"], job.get("runs_folder"), job.get("files", {}))
         record = {
             "ok": False,
             "lost": first is not None and number != first,
@@ -209,11 +204,11 @@ def run_session(job):
     return {"name": job["name"], "status": status, "records": records, "cpu_s": cpu}
 
 
-def _keep_failed(folder, name, base):
+def _keep_failed(folder, name, base, files=()):
     kept = Path(base or "build/runs") / "failed" / name
     if not kept.exists():
         kept.mkdir(parents=True, exist_ok=True)
-        for item in ("session.sp", "session.log"):
+        for item in ("session.sp", "session.log", *files):
             if (folder / item).exists():
                 shutil.copy(folder / item, kept / item)
         for data in folder.glob("*.dat"):

@@ -20,6 +20,7 @@ class Measure:
     state: dict
     expect: dict
     step: int = 0
+    slew: float = None
 
     @property
     def label(self):
@@ -132,11 +133,28 @@ def expected_outputs(cell, inputs, stored):
     return expect
 
 
+def plan_combinational(cell, pin, others):
+    """One run a combination of the other inputs: the rise, then the fall."""
+    runs = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, bits))
+        low = {name: state.get(name, 0) for name in cell.inputs}
+        high = {**low, pin: 1}
+        run = Run(cell.name, pin, [low])
+        run.measures.append(Measure(pin, "rise", state, cell.storage.output_values(None, low), 1))
+        run.measures.append(Measure(pin, "fall", state, cell.storage.output_values(None, high), 2))
+        run.steps += [high, dict(low)]
+        runs.append(run)
+    return runs, []
+
+
 def plan_pin(cell, pin):
     """Runs and dropped combinations for one input pin."""
     if pin not in cell.inputs:
         raise UtcapError(f"{cell.name} has no input pin {pin}")
     others = [name for name in cell.inputs if name != pin]
+    if cell.storage.kind == "none":
+        return plan_combinational(cell, pin, others)
     wanted, dropped = {}, []
 
     for edge in EDGES:

@@ -1,0 +1,406 @@
+# ============================================================================
+# match.py   delay method: driver delay matched with ideal capacitors
+# ============================================================================
+
+from dataclasses import dataclass
+
+from . import UtcapError
+from .charge import node, port_nodes, run_ramps, run_stop, state_columns
+from .spice import LADDER, STEP_LIMIT, number, render, spiceinit
+from .waveform import (
+    FINE_STEP,
+    RAMP_PIECES,
+    STEP_TIME,
+    TAIL_TIME,
+    MeasurementError,
+    check_end,
+    check_rails,
+    check_state,
+    crossing,
+    pwl,
+    pwl_text,
+    ramp_time,
+    read_wrdata,
+    step_ramps,
+    thresholds,
+    transition,
+)
+
+DRIVER = "INVx1_ASAP7_75t_R"
+
+# Largest time step of the driven runs. make lib halves it with every other
+# step control on one clock pin and reports the change of the matched
+# values in resolution.txt; 0.01 fF is about 0.08 ps of driver delay.
+DRIVEN_MAX_STEP = 2e-12
+
+# capacitor sweep, in farad: values k * SWEEP_STEP from zero, grown by
+# count until the delay curve brackets every pin
+SWEEP_STEP = 0.05e-15
+SWEEP_COUNT = 25
+SWEEP_GROWTH = 16
+SWEEP_ROUNDS = 3
+
+
+class SweepError(UtcapError):
+    """A pin delay that the capacitor sweep does not bracket."""
+
+    def __init__(self, message, above):
+        super().__init__(message)
+        self.above = above
+
+
+@dataclass
+class SweepPoint:
+    capacitance_f: float
+    delay_s: float
+
+
+# ----------------------------------------------------------------------------
+# Matched capacitance
+# ----------------------------------------------------------------------------
+
+def sweep_values(count):
+    return [index * SWEEP_STEP for index in range(count)]
+
+
+def matched_capacitance(delay, sweep, where="pin"):
+    """The capacitance whose driver delay equals delay, by linear
+    interpolation in the bracketing interval of a monotone sweep."""
+    points = sorted(sweep, key=lambda point: point.capacitance_f)
+    if len(points) < 2:
+        raise UtcapError(f"{where}: the capacitor sweep holds {len(points)} points")
+    for before, after in zip(points, points[1:]):
+        if after.capacitance_f == before.capacitance_f:
+            raise UtcapError(f"{where}: the sweep holds {before.capacitance_f:.4g} F twice")
+        if after.delay_s <= before.delay_s:
+            raise UtcapError(
+                f"{where}: the sweep delay is not monotone, {after.delay_s:.5g} s at "
+                f"{after.capacitance_f:.4g} F after {before.delay_s:.5g} s at {before.capacitance_f:.4g} F"
+            )
+    if delay < points[0].delay_s or delay > points[-1].delay_s:
+        above = delay > points[-1].delay_s
+        raise SweepError(
+            f"{where}: delay {delay:.5g} s lies outside the sweep, {points[0].delay_s:.5g} s at "
+            f"{points[0].capacitance_f:.4g} F to {points[-1].delay_s:.5g} s at {points[-1].capacitance_f:.4g} F",
+            above,
+        )
+    for before, after in zip(points, points[1:]):
+        if before.delay_s <= delay <= after.delay_s:
+            share = (delay - before.delay_s) / (after.delay_s - before.delay_s)
+            return before.capacitance_f + share * (after.capacitance_f - before.capacitance_f)
+    raise UtcapError(f"{where}: no sweep interval holds {delay:.5g} s")
+
+
+# ----------------------------------------------------------------------------
+# Sessions of driven runs
+# ----------------------------------------------------------------------------
+
+def _chain_nodes(pin, stages):
+    names = [f"drive_{node(pin)}"] + [f"stage{k}_{node(pin)}" for k in range(1, stages)] + [node(pin)]
+    return names
+
+
+def _includes(models, netlists):
+    seen, lines = set(), [f'.include "{models}"']
+    for path in netlists:
+        if str(path) not in seen:
+            seen.add(str(path))
+            lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def _suffix(instance, fanout):
+    return "" if fanout == 1 else f"_{instance}"
+
+
+def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, level=0, name=None, refine=1,
+              stages=1, fanout=1, sweep=(), slew=None, driver=DRIVER):
+    """One ngspice session that drives the given runs of a cell through the
+    reference driver, and then the capacitor sweep when there is one.
+
+    stages and fanout set the driver chain and the count of cells on its
+    end (the timed path uses 2 and 4)."""
+    pieces, max_step, fine_step = RAMP_PIECES * refine, DRIVEN_MAX_STEP / refine, FINE_STEP / refine
+    vdd = header.voltage
+    slew = header.nominal_slew if slew is None else slew
+    default = {edge: ramp_time(header, edge, slew) for edge in ("rise", "fall")}
+    inverting = stages % 2 == 1
+
+    chains = []
+    for pin in cell.inputs:
+        names = _chain_nodes(pin, stages)
+        chains.append(f"v_{names[0]} {names[0]} 0 pwl(0 0 1 0)")
+        for stage in range(stages):
+            chains.append(f"xdrv{stage + 1}_{node(pin)} vss vdd {names[stage]} {names[stage + 1]} {driver}")
+    instances = []
+    for instance in range(1, fanout + 1):
+        nodes = port_nodes(cell, ports, _suffix(instance, fanout))
+        instances.append(f"x{instance} {' '.join(nodes)} {cell.name}")
+
+    blocks, points = [], []
+    for index, run in enumerate(runs):
+        measured = run_ramps(run, header, slew)
+        stop = run_stop(run, {**default, **measured})
+        lines = [f"echo UTCAP point {index} begin"]
+        for pin in cell.inputs:
+            levels = [step[pin] for step in run.steps]
+            if inverting:
+                levels = [1 - level_ for level_ in levels]
+            ramps = step_ramps(run.steps, pin, {"rise": default["fall"], "fall": default["rise"]}
+                               if inverting else default, {})
+            if pin == run.pin:
+                # the driver input's edge has the slew of the pin's measured edge
+                for m in run.measures:
+                    ramps[m.step] = ramp_time(header, _input_edge(m.edge, inverting), slew if m.slew is None
+                                              else m.slew)
+            corners = pwl(levels, ramps, vdd, set(measured) if pin == run.pin else (), pieces, fine_step)
+            lines.append(f"alter @v_drive_{node(pin)}[pwl] = [ {pwl_text(corners, number)} ]")
+        chain = _chain_nodes(run.pin, stages)
+        columns = [f"v({name})" for name in chain]
+        for instance in range(1, fanout + 1):
+            suffix = _suffix(instance, fanout)
+            for m in run.measures:
+                columns += [c for c in state_columns(m.expect, f"x{instance}", suffix).values() if c not in columns]
+        data = f"run{index}.dat"
+        lines += [
+            f"stop after {STEP_LIMIT}",
+            f"tran 1e-12 {number(stop)} 0 {number(max_step)}",
+            f"wrdata {data} {' '.join(columns)}",
+            "destroy all",
+            f"echo UTCAP point {index} end",
+        ]
+        blocks.append("\n".join(lines))
+        points.append(
+            {
+                "index": index,
+                "measure": measure_driven,
+                "data": data,
+                "cell": cell.name,
+                "pin": run.pin,
+                "vdd": vdd,
+                "stop": stop,
+                "chain": columns[: stages + 1],
+                "inverting": inverting,
+                "fanout": fanout,
+                "thresholds": {edge: thresholds(header, edge) for edge in ("rise", "fall")},
+                "levels": _delay_levels(header),
+                "measures": [
+                    {
+                        "edge": m.edge,
+                        "state": m.state,
+                        "label": m.label,
+                        "expect": m.expect,
+                        "start": m.step * STEP_TIME,
+                        "ramp": measured[m.step],
+                        "slew": slew if m.slew is None else m.slew,
+                    }
+                    for m in run.measures
+                ],
+            }
+        )
+
+    files = {}
+    if sweep:
+        index = len(runs)
+        files["sweep.sp"] = _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step,
+                                        driver)
+        blocks.append(_sweep_block(index, sweep, max_step))
+        points.append(
+            {
+                "index": index,
+                "measure": measure_sweep,
+                "data": f"run{index}.dat",
+                "cell": cell.name,
+                "vdd": vdd,
+                "stop": 3 * STEP_TIME,
+                "sweep": list(sweep),
+                "thresholds": {edge: thresholds(header, edge) for edge in ("rise", "fall")},
+                "levels": _delay_levels(header),
+                "starts": {"rise": STEP_TIME, "fall": 2 * STEP_TIME},
+                "ramps": {edge: ramp_time(header, _input_edge(edge, True), slew) for edge in ("rise", "fall")},
+                "slew": slew,
+            }
+        )
+
+    deck = render(
+        "delay_match.sp",
+        cell=cell.name,
+        corner=header.corner,
+        level=level,
+        includes=_includes(models, [driver_netlist, netlist]),
+        temperature=f"{header.temperature:g}",
+        options=LADDER[level],
+        vdd=f"{vdd:g}",
+        chains="\n".join(chains),
+        cells="\n".join(instances),
+        runs="\n\n".join(blocks),
+    )
+    return {
+        "name": name or f"{cell.name}.match.l{level}",
+        "cell": cell.name,
+        "deck": deck,
+        "files": files,
+        "spiceinit": spiceinit(osdi),
+        "points": points,
+        "level": level,
+    }
+
+
+def _input_edge(edge, inverting):
+    if not inverting:
+        return edge
+    return "fall" if edge == "rise" else "rise"
+
+
+def _delay_levels(header):
+    return {
+        "input": {edge: getattr(header, f"input_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+        "output": {edge: getattr(header, f"output_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+    }
+
+
+def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step, driver):
+    """The sweep circuit: its input falls at the first step and rises at the
+    second, so the loads see a rising and then a falling edge."""
+    ramps = {1: ramp_time(header, "fall", slew), 2: ramp_time(header, "rise", slew)}
+    corners = pwl([1, 0, 1], ramps, vdd, {1, 2}, pieces, fine_step)
+    loads = []
+    for index, value in enumerate(sweep):
+        loads.append(f"xsweep{index} vss vdd sweep load{index} {driver}")
+        loads.append(f"cload{index} load{index} 0 {number(value)}")
+    return render(
+        "delay_sweep.sp",
+        driver=driver,
+        corner=header.corner,
+        level=level,
+        models=models,
+        driver_netlist=driver_netlist,
+        temperature=f"{header.temperature:g}",
+        options=LADDER[level],
+        vdd=f"{vdd:g}",
+        stimulus=pwl_text(corners, number),
+        loads="\n".join(loads),
+    )
+
+
+def _sweep_block(index, sweep, max_step):
+    columns = ["v(sweep)"] + [f"v(load{k})" for k in range(len(sweep))]
+    return "\n".join([
+        f"echo UTCAP point {index} begin",
+        "source sweep.sp",
+        f"stop after {STEP_LIMIT}",
+        f"tran 1e-12 {number(3 * STEP_TIME)} 0 {number(max_step)}",
+        f"wrdata run{index}.dat {' '.join(columns)}",
+        "destroy all",
+        f"echo UTCAP point {index} end",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def edge_delay(time, source, target, source_edge, target_edge, levels, vdd, start, stop):
+    """Delay from the source's input-threshold crossing to the target's
+    output-threshold crossing, both the first after the edge starts."""
+    launch = crossing(time, source, levels["input"][source_edge] * vdd, source_edge == "rise", start, stop)
+    arrive = crossing(time, target, levels["output"][target_edge] * vdd, target_edge == "rise", start, stop)
+    return arrive - launch, launch, arrive
+
+
+def measure_driven(data, point):
+    """Records of every measured edge of one driven run: the delay from the
+    chain's input to the pin, the pin's transition and the stage delays."""
+    chain = point["chain"]
+    columns = list(chain)
+    for m in point["measures"]:
+        for instance in range(1, point["fanout"] + 1):
+            suffix = _suffix(instance, point["fanout"])
+            columns += [c for c in state_columns(m["expect"], f"x{instance}", suffix).values() if c not in columns]
+    wave = read_wrdata(data, columns)
+    time = wave["time"]
+    vdd = point["vdd"]
+    where = f"{point['cell']} pin {point['pin']}"
+    check_end(time, point["stop"], where)
+    levels = point["levels"]
+
+    records = []
+    for measure in point["measures"]:
+        edge, start, ramp = measure["edge"], measure["start"], measure["ramp"]
+        label = f"{where} {edge} in state {measure['label']}"
+        checked = {}
+        for instance in range(1, point["fanout"] + 1):
+            suffix = _suffix(instance, point["fanout"])
+            names = state_columns(measure["expect"], f"x{instance}", suffix)
+            found = check_state(time, wave, names, measure["expect"], start, vdd, f"{label}, instance x{instance}")
+            checked.update({f"x{instance}:{name}": value for name, value in found.items()})
+        settled = start + ramp + TAIL_TIME
+        stop = start + STEP_TIME
+        source_edge = _input_edge(edge, point["inverting"])
+        check_rails(time, wave[chain[0]], source_edge, vdd, start, start + ramp, f"{label}, driver input")
+        check_rails(time, wave[chain[-1]], edge, vdd, start, settled, label)
+
+        delay, launch, arrive = edge_delay(time, wave[chain[0]], wave[chain[-1]], source_edge, edge, levels, vdd,
+                                           start, stop)
+        lower, upper = point["thresholds"][edge]
+        pin_transition, _, _ = transition(time, wave[chain[-1]], edge, vdd, lower, upper, start, stop)
+        stages, previous, node_edge = [], launch, source_edge
+        for name in chain[1:]:
+            node_edge = _input_edge(node_edge, True)
+            moment = crossing(time, wave[name], levels["output"][node_edge] * vdd, node_edge == "rise", start, stop)
+            stages.append(moment - previous)
+            previous = moment
+        records.append(
+            {
+                "method": "driven",
+                "cell": point["cell"],
+                "pin": point["pin"],
+                "edge": edge,
+                "state": measure["state"],
+                "label": measure["label"],
+                "delay_s": delay,
+                "stage_delays_s": stages,
+                "transition_s": pin_transition,
+                "slew": measure["slew"],
+                "checked_v": checked,
+            }
+        )
+    return records
+
+
+def measure_sweep(data, point):
+    """The driver's delay into every capacitor of the sweep, for both edges
+    of the loads."""
+    count = len(point["sweep"])
+    columns = ["v(sweep)"] + [f"v(load{k})" for k in range(count)]
+    wave = read_wrdata(data, columns)
+    time = wave["time"]
+    vdd = point["vdd"]
+    check_end(time, point["stop"], f"{point['cell']} capacitor sweep")
+    records = []
+    for edge, start in point["starts"].items():
+        source_edge = _input_edge(edge, True)
+        ramp = point["ramps"][edge]
+        check_rails(time, wave["v(sweep)"], source_edge, vdd, start, start + ramp, "sweep input")
+        for k, value in enumerate(point["sweep"]):
+            label = f"{point['cell']} sweep {value * 1e15:.3f} fF {edge}"
+            check_rails(time, wave[f"v(load{k})"], edge, vdd, start, start + STEP_TIME - 1e-12, label)
+            delay, _, _ = edge_delay(time, wave["v(sweep)"], wave[f"v(load{k})"], source_edge, edge,
+                                     point["levels"], vdd, start, start + STEP_TIME)
+            lower, upper = point["thresholds"][edge]
+            load_transition, _, _ = transition(time, wave[f"v(load{k})"], edge, vdd, lower, upper, start,
+                                               start + STEP_TIME)
+            records.append(
+                {
+                    "method": "sweep",
+                    "cell": point["cell"],
+                    "edge": edge,
+                    "capacitance_f": value,
+                    "delay_s": delay,
+                    "transition_s": load_transition,
+                    "slew": point["slew"],
+                }
+            )
+    if not records:
+        raise MeasurementError(f"{point['cell']}: the capacitor sweep measured nothing")
+    return records

@@ -13,7 +13,7 @@ Two commands set up and run everything.
 | `make lib`  | creates `.venv`, installs UTCAP, characterises the default cells at TT into `build/lib/tt/` and `build/reports/tt/`, and compares the written values with the kit |
 | `make test` | the whole check: pytest, `make lib`, `signoff run signoff/utcap.toml`, the pending list, and the verdict |
 
-A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/tt.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/failed/`, and the command exits non-zero. Progress is printed on standard error.
+A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/tt.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise/failed/`, and the command exits non-zero. Progress is printed on standard error.
 
 Other commands of `utcap` are `calibrate`, `plan --cell CELL` (states, runs and dropped combinations), `kit-check`, `compare-kit --corner tt`, `bench` and `pending`.
 
