@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan held before any design work, with only the requirements and the plan, and from a second set of cases read later from the plan and the specification. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
+The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, and from a second review of the plan's delay method and capacitance ranges. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
 
 1. Findings of the first review
 -------------------------------
@@ -31,7 +31,7 @@ The table below holds the first review's findings.
      - high
      - A planted fault turns no item from pass to fail when no ``[[spec]]`` row names the bench that catches it.
      - Every proof prints a figure held by a row. The calibration and kit rows stand in the locked file with their benches ``calibration`` and ``kit``.
-     - calibration and kit median by ``signoff run``; the other proofs are not built (``plan:review:DR-3``)
+     - calibration, kit median, driver table, driver delay and timed path by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``); the direct-run and mapping proofs are not built (``plan:review:DR-3``)
    * - DR-4
      - high
      - Release 2 corner SS, 0.60 V, -55 C has no kit Liberty for its header and no kit median.
@@ -51,7 +51,7 @@ The table below holds the first review's findings.
      - high
      - Two INVx1 stages into four DLLx1 clock pins: the driver table's 2 ps a stage and the pins' slew error add to about 5.5 ps against a 2.9 ps bound.
      - The driver table gets its own bound of 0.3 ps or 1 % with load points added below 2 fF; the delay proof reports driver and pin error apart.
-     - not covered yet (``plan:review:DR-7``)
+     - ``utcap driver`` with the ``driver_table`` row; ``utcap prove-dcalc`` (table and pin parts in ``reports/tt/dcalc.txt``); ``utcap prove-path`` with the ``timed_path`` row; ``tests/test_driver.py`` (interpolation and added loads)
    * - DR-8
      - medium
      - Without ``clock_gate_*_pin`` attributes Yosys clockgate drops the ICGx4 and maps no flop.
@@ -102,3 +102,43 @@ The table below holds the cases read later from the plan and the specification. 
      - The result cache key holds no measurement code, so a corrected crossing function still returns old records, also to the direct runs.
      - The key also holds UTCAP's measurement code and ``bsimcmg.osdi``, and the direct runs never read the cache.
      - not covered yet; the cache is not built (``plan:review:cache_key``, rule in ``plan:release2:cache``)
+
+3. Findings of the second review
+--------------------------------
+
+The table below holds the findings of the review of the delay method and the capacitance ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-11
+     - high
+     - With ranges from the delay-effective to the charge value, OpenSTA's late analysis takes the charge upper end, so a path into four DLLx1_ASAP7_75t_R clock pins stays 15 % to 16 % slow.
+     - Both range ends are delay-effective values (least and largest over the states), and ``rise_capacitance`` and ``fall_capacitance`` keep the charge values. The driver-delay proof and the timed path hold early and late analysis to the same bounds.
+     - ``utcap prove-dcalc`` (fails when the load in ``report_dcalc`` is not the range end of that analysis); ``utcap prove-path`` (``reports/tt/path.txt``, with the kit's Liberty 17 % to 19 % slow beside it); ``tests/test_liberty.py`` (range round trip)
+   * - DR-12
+     - high
+     - A lower end 0.05 fF high, or swapped rise and fall ranges, passes proofs that only repeat the run the value came from.
+     - The direct runs derive both range ends again by the delay method over every reachable state, and the edge-sense item covers the ranges.
+     - not covered yet; the direct runs are not built (``plan:review:DR-12``)
+   * - DR-13
+     - high
+     - Release 2 writes ranges away from TT that were never simulated there.
+     - Each anchor also runs the delay method in the states of both range ends, and the held-out points judge both ends.
+     - not covered yet (``plan:review:DR-13``, rule in ``plan:release2:capacitance_ranges``)
+   * - DR-14
+     - medium
+     - A strong buffer's 5 ps edge draws less charge into DLLx1_ASAP7_75t_R CLK than the matched lower end, so early delay comes out late.
+     - The lower end is the least of the matched value and the charge value at the fastest slew of ``index_1`` in each state.
+     - ``tests/test_ranges.py`` (the fast charge of a state gives the lower end); ``make lib`` runs the fastest slew in every state (column ``charge_fastest_ff`` of ``reports/tt/methods.csv``)
+   * - DR-15
+     - medium
+     - Running the delay method in every state raises the release 1 budget to 33 to 121 core minutes.
+     - The driven runs' time step is set by a resolution study, and the budget is measured before it is trusted.
+     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` (``reports/tt/bench.txt``); the whole run of every cell is measured with the issue that writes them (``plan:review:DR-15``)

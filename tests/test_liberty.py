@@ -8,7 +8,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from utcap import UtcapError
-from utcap.liberty import GENERATOR, cell_text, read_written
+from utcap.driver import DriverTables, Table
+from utcap.liberty import GENERATOR, cell_text, read_ranges, read_tables, read_written
 
 CELL = "DLLx1_ASAP7_75t_R"
 AREA = 0.2187
@@ -38,6 +39,11 @@ def written(tmp_path, text, name="utcap.lib"):
     path = tmp_path / name
     path.write_text(text)
     return path
+
+
+def pin_group_text(text, pin):
+    start = text.index(f"    pin ({pin}) {{")
+    return text[start:text.index("\n    }", start)]
 
 
 # ----------------------------------------------------------------------------
@@ -147,3 +153,159 @@ def test_library_without_cell(tmp_path, text):
     with pytest.raises(UtcapError) as error:
         read_written(path)
     assert str(path) in str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Capacitance ranges
+# ----------------------------------------------------------------------------
+
+RANGES = {"CLK": {"rise": (0.41, 0.47), "fall": (0.43, 0.49)}, "D": {"rise": (0.5, 0.56), "fall": (0.48, 0.53)}}
+
+
+def with_ranges(latch, header, ranges=RANGES):
+    return cell_text(latch, header, AREA, VALUES, "utcap", ranges=ranges)
+
+
+def test_ranges_on_every_input(latch, header):
+    text = with_ranges(latch, header)
+    for pin, edges in RANGES.items():
+        for edge, (lower, upper) in edges.items():
+            assert f"{edge}_capacitance_range ({lower:g}, {upper:g});" in pin_group_text(text, pin)
+
+
+def test_ranges_round_trip(tmp_path, latch, header):
+    assert read_ranges(written(tmp_path, with_ranges(latch, header))) == {CELL: RANGES}
+
+
+def test_ranges_in_picofarad(tmp_path, latch, header):
+    in_picofarad = dataclasses.replace(header, capacitance_unit="1,pf")
+    found = read_ranges(written(tmp_path, with_ranges(latch, in_picofarad)))[CELL]
+    for pin, edges in RANGES.items():
+        for edge, (lower, upper) in edges.items():
+            assert found[pin][edge] == pytest.approx((1000 * lower, 1000 * upper), rel=1e-12)
+
+
+def test_range_of_one_value_written(latch, header):
+    ranges = {**RANGES, "D": {"rise": (0.5, 0.5), "fall": (0.48, 0.53)}}
+    assert "rise_capacitance_range (0.5, 0.5);" in with_ranges(latch, header, ranges)
+
+
+def test_writer_range_upside_down(latch, header):
+    ranges = {**RANGES, "D": {"rise": (0.5, 0.56), "fall": (0.53, 0.48)}}
+    with pytest.raises(UtcapError, match=f"^{CELL} pin D: the fall capacitance range has its lower end 0.53"):
+        with_ranges(latch, header, ranges)
+
+
+def test_writer_range_missing(latch, header):
+    with pytest.raises(UtcapError, match=f"^{CELL}: no capacitance range for input pin D$"):
+        with_ranges(latch, header, {"CLK": RANGES["CLK"]})
+
+
+def test_writer_range_without_an_edge(latch, header):
+    ranges = {**RANGES, "D": {"rise": (0.5, 0.56)}}
+    with pytest.raises(UtcapError, match="pin D"):
+        with_ranges(latch, header, ranges)
+
+
+def test_writer_value_without_an_edge(latch, header):
+    values = {**VALUES, "D": {"rise": 0.53}}
+    with pytest.raises(UtcapError, match="pin D"):
+        cell_text(latch, header, AREA, values, "utcap")
+
+
+def test_capacitance_is_larger_edge_when_fall_is_larger(latch, header):
+    values = {"CLK": {"rise": 0.44, "fall": 0.46}, "D": {"rise": 0.51, "fall": 0.53}}
+    cell = parse_liberty(cell_text(latch, header, AREA, values, "utcap")).get_groups("cell")[0]
+    assert float(pin_group(cell, "CLK")["capacitance"]) == 0.46
+    assert float(pin_group(cell, "D")["capacitance"]) == 0.53
+
+
+def test_reader_range_missing(tmp_path, latch, header):
+    line = "      rise_capacitance_range (0.5, 0.56);\n"
+    text = with_ranges(latch, header)
+    assert text.count(line) == 1
+    path = written(tmp_path, text.replace(line, ""))
+    with pytest.raises(UtcapError, match=f"{CELL} pin D has no rise_capacitance_range of two numbers"):
+        read_ranges(path)
+
+
+@pytest.mark.parametrize("garbled", ["(0.5)", "(0.5, 0.56, 0.6)", "(abc, 0.56)", '("0.5, 0.56")', ": 0.5"])
+def test_reader_range_not_two_numbers(tmp_path, latch, header, garbled):
+    text = with_ranges(latch, header).replace("rise_capacitance_range (0.5, 0.56);",
+                                              f"rise_capacitance_range {garbled};")
+    with pytest.raises(UtcapError, match=f"{CELL} pin D has no rise_capacitance_range of two numbers"):
+        read_ranges(written(tmp_path, text))
+
+
+def test_reader_range_upside_down(tmp_path, latch, header):
+    text = with_ranges(latch, header).replace("(0.41, 0.47)", "(0.47, 0.41)")
+    with pytest.raises(UtcapError, match=f"utcap.lib: {CELL} pin CLK: the rise capacitance range has its lower end"):
+        read_ranges(written(tmp_path, text))
+
+
+# ----------------------------------------------------------------------------
+# Driver timing tables
+# ----------------------------------------------------------------------------
+
+DRIVER = "INVx1_ASAP7_75t_R"
+DRIVER_VALUES = {"A": {"rise": 0.62, "fall": 0.57}}
+DRIVER_RANGES = {"A": {"rise": (0.6, 0.64), "fall": (0.55, 0.59)}}
+
+
+def table(base):
+    return Table([5.0, 40.0], [0.2, 0.6, 1.4], [[base + 1.25, base + 2.5, base + 4.75],
+                                                 [base + 6.5, base + 9.25, base + 13.0]])
+
+
+TABLES = DriverTables({"cell_rise": table(10.0), "rise_transition": table(20.0),
+                       "cell_fall": table(30.0), "fall_transition": table(40.0)})
+
+
+@pytest.fixture(scope="module")
+def inverter(catalogue):
+    return catalogue.cell(DRIVER)
+
+
+def with_timing(inverter, header, tables=TABLES):
+    return cell_text(inverter, header, 0.044, DRIVER_VALUES, "utcap", ranges=DRIVER_RANGES, timing=tables)
+
+
+def test_timing_group(inverter, header):
+    cell = parse_liberty(with_timing(inverter, header)).get_groups("cell")[0]
+    arcs = [arc for pin in cell.get_groups("pin") for arc in pin.get_groups("timing")]
+    assert len(arcs) == 1
+    assert str(arcs[0]["related_pin"]).strip('"') == "A"
+    assert str(arcs[0]["timing_sense"]) == "negative_unate"
+    assert [str(pin.args[0]) for pin in cell.get_groups("pin") if pin.get_groups("timing")] == ["Y"]
+
+
+def test_tables_round_trip(tmp_path, inverter, header):
+    path = written(tmp_path, with_timing(inverter, header))
+    assert read_tables(path, DRIVER) == TABLES
+    assert read_ranges(path) == {DRIVER: DRIVER_RANGES}
+
+
+def test_reader_values_off_the_axes(tmp_path, inverter, header):
+    text = with_timing(inverter, header)
+    row = '            "11.25, 12.5, 14.75", \\\n'
+    assert text.count(row) == 1
+    with pytest.raises(UtcapError, match=f"{DRIVER} cell_rise does not fit its axes"):
+        read_tables(written(tmp_path, text.replace(row, "")), DRIVER)
+
+
+def test_writer_values_off_the_axes(inverter, header):
+    short = Table([5.0, 40.0], [0.2, 0.6, 1.4], [[1.0, 2.0, 3.0]])
+    tables = DriverTables({**TABLES.tables, "fall_transition": short})
+    with pytest.raises(UtcapError, match="table fall_transition does not fit its axes"):
+        with_timing(inverter, header, tables)
+
+
+def test_timing_only_for_an_inverter(latch, header):
+    with pytest.raises(UtcapError, match=f"{CELL}: the writer writes timing tables only for an inverter"):
+        cell_text(latch, header, AREA, VALUES, "utcap", timing=TABLES)
+
+
+def test_tables_of_another_cell(tmp_path, inverter, header):
+    path = written(tmp_path, with_timing(inverter, header))
+    with pytest.raises(UtcapError, match=f"holds no cell {CELL}$"):
+        read_tables(path, CELL)

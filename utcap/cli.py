@@ -106,7 +106,7 @@ def _proof_setup(arguments):
 
 
 def _driver(arguments):
-    from .driver import DRIVER, all_proof_points, check_points, within
+    from .driver import DRIVER, PATH_CASES, all_proof_points, check_points, within
     from .liberty import read_ranges, read_tables
     from .report import driver_report
 
@@ -123,9 +123,12 @@ def _driver(arguments):
                             for pin, edges in pins.items()}
     if DRIVER not in ranges:
         raise UtcapError(f"{driver_lib} gives no range of {DRIVER} pin A")
+    for cell, _ in PATH_CASES:
+        if cell not in ranges:
+            print(f"note: the path case {cell} has no written library, so its points are not checked")
     points, records = all_proof_points(ranges, header, context.models, context.driver_netlist, context.osdi, runner)
     rows = check_points(tables, points, records, header.time_second)
-    driver_report(rows, 0, build.reports(corner) / "driver_check.txt")
+    driver_report(rows, build.reports(corner) / "driver_check.txt", f"utcap driver from {driver_lib}")
     found = rows[-1]
     print(f"driver_table_points = {len(points)}")
     print(f"driver_table_worst_ratio = {found['ratio']:.4f}")

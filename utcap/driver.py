@@ -99,6 +99,9 @@ def interpolate(table, slew, load):
     row, x = _interval(table.index_1, slew, "input transition")
     column, y = _interval(table.index_2, load, "output load")
     values = table.values
+    if len(values) != len(table.index_1) or any(len(line) != len(table.index_2) for line in values):
+        raise UtcapError(f"a table of {len(values)} rows does not fit its axes of {len(table.index_1)} input "
+                         f"transitions and {len(table.index_2)} loads")
     return (
         (1 - x) * (1 - y) * values[row][column]
         + x * (1 - y) * values[row + 1][column]

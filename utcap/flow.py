@@ -449,7 +449,9 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
                    reports / "methods.csv")
     _write_range_states({name: summaries[name] for name in written}, prepared, results_folder / "ranges.json")
     if driver_rows:
-        driver_report(driver_rows, rounds, reports / "driver.txt")
+        driver_report(driver_rows, reports / "driver.txt",
+                      f"utcap characterise after {rounds} rounds of added loads, load axis "
+                      f"{', '.join(f'{load:g}' for load in tables.tables['cell_rise'].index_2)}")
 
     failed_lines = [f"{name} is left out: {failures[name]}" for name in cells if name in failures]
     summary = [

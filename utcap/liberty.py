@@ -154,6 +154,8 @@ def cell_text(cell, header, area, values, library_name, notes=(), ranges=None, t
                 lines.append("      clock : true;")
             if pin.name not in values:
                 raise UtcapError(f"{cell.name}: no measured value for input pin {pin.name}")
+            if set(values[pin.name]) != {"rise", "fall"}:
+                raise UtcapError(f"{cell.name}: input pin {pin.name} needs a rise and a fall value")
             rise, fall = values[pin.name]["rise"], values[pin.name]["fall"]
             lines.append(f"      capacitance : {_number(max(rise, fall))};")
             lines.append(f"      rise_capacitance : {_number(rise)};")
@@ -161,6 +163,8 @@ def cell_text(cell, header, area, values, library_name, notes=(), ranges=None, t
             if ranges is not None:
                 if pin.name not in ranges:
                     raise UtcapError(f"{cell.name}: no capacitance range for input pin {pin.name}")
+                if set(ranges[pin.name]) != {"rise", "fall"}:
+                    raise UtcapError(f"{cell.name}: input pin {pin.name} needs a rise and a fall capacitance range")
                 for edge in ("rise", "fall"):
                     lower, upper = ranges[pin.name][edge]
                     check_range(cell.name, pin.name, edge, lower, upper)
@@ -239,7 +243,10 @@ def read_ranges(path):
                         f"written Liberty {path}: {name} pin {pin_name} has no {edge}_capacitance_range "
                         "of two numbers"
                     ) from None
-                check_range(name, pin_name, edge, lower, upper)
+                try:
+                    check_range(name, pin_name, edge, lower, upper)
+                except UtcapError as error:
+                    raise UtcapError(f"written Liberty {path}: {error}") from None
                 entry[edge] = (lower, upper)
             cells[name][pin_name] = entry
     return cells

@@ -119,11 +119,11 @@ def resolution_report(cell, pin, records, refined, matched, matched_refined, pat
     return worst[0], worst[1]
 
 
-def driver_report(rows, rounds, path):
+def driver_report(rows, path, origin):
     """The driver table against ngspice at every proof point."""
     loads = sorted({row["point"].load for row in rows})
     lines = [
-        f"driver table check, written by utcap characterise: {rounds} rounds of added loads",
+        f"driver table against ngspice at the proof points, written by {origin}",
         f"proof loads {', '.join(f'{load:g}' for load in loads)}",
         "",
         f"{'group':<17}{'slew':>9}{'load':>9}{'table':>10}{'ngspice':>10}{'ratio':>8}  point",

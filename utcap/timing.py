@@ -143,7 +143,12 @@ def _sections(text, kind):
         match = re.fullmatch(rf"UTCAP {kind} (\S+) (\S+) (begin|end)", line.strip())
         if match:
             if match.group(3) == "begin":
+                if current is not None:
+                    raise UtcapError(f"OpenSTA output opens the report of {match.group(1)} {match.group(2)} inside "
+                                     f"the report of {key[0]} {key[1]}")
                 key, current = (match.group(1), match.group(2)), []
+                if key in sections:
+                    raise UtcapError(f"OpenSTA output holds the report of {key[0]} {key[1]} twice")
             else:
                 if current is None or key != (match.group(1), match.group(2)):
                     raise UtcapError(f"OpenSTA output has an unmatched marker '{line.strip()}'")
@@ -153,7 +158,7 @@ def _sections(text, kind):
         if current is not None:
             current.append(line)
     if current is not None:
-        raise UtcapError(f"OpenSTA output ends inside the report of {key}")
+        raise UtcapError(f"OpenSTA output ends inside the report of {key[0]} {key[1]}")
     return sections
 
 
@@ -221,11 +226,11 @@ _ARRIVAL = re.compile(rf"({_NUMBER})\s+data arrival time")
 
 def parse_arrival(lines, where):
     """The data arrival time of one report_checks path."""
+    if any("No paths found" in line for line in lines):
+        raise UtcapError(f"{where}: report_checks found no path")
     found = [float(match.group(1)) for match in (_ARRIVAL.fullmatch(line.strip()) for line in lines) if match]
     if len(found) != 1:
         raise UtcapError(f"{where}: report_checks gives {len(found)} data arrival times where one is expected")
-    if any("No paths found" in line for line in lines):
-        raise UtcapError(f"{where}: report_checks found no path")
     return found[0]
 
 
