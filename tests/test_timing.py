@@ -339,7 +339,7 @@ def test_begin_without_end():
 
 
 def test_report_given_twice():
-    text = section("dcalc", "drv_CLK", "max", ["a"]) + section("dcalc", "drv_CLK", "max", ["b"])
+    text = section("dcalc", "drv_CLK", "max", ["a"]) + "\n" + section("dcalc", "drv_CLK", "max", ["b"])
     with pytest.raises(UtcapError, match="drv_CLK max twice"):
         _sections(text, "dcalc")
 

@@ -5,7 +5,7 @@
 import math
 
 from . import UtcapError
-from .spice import LADDER, STEP_LIMIT, number, render, spiceinit
+from .spice import STEP_LIMIT, deck_values, number, render, session_job
 from .waveform import (
     FINE_STEP,
     MAX_STEP,
@@ -17,13 +17,13 @@ from .waveform import (
     check_rails,
     check_state,
     crossing,
+    edge_thresholds,
     integrate,
     pwl,
     pwl_text,
     ramp_time,
     read_wrdata,
     step_ramps,
-    thresholds,
 )
 
 
@@ -81,6 +81,22 @@ def run_ramps(run, header, slew):
     return {m.step: ramp_time(header, m.edge, slew if m.slew is None else m.slew) for m in run.measures}
 
 
+def measure_entries(run, measured, slew):
+    """What the measure function needs of each measured edge of a run."""
+    return [
+        {
+            "edge": m.edge,
+            "state": m.state,
+            "label": m.label,
+            "expect": m.expect,
+            "start": m.step * STEP_TIME,
+            "ramp": measured[m.step],
+            "slew": slew if m.slew is None else m.slew,
+        }
+        for m in run.measures
+    ]
+
+
 def run_stop(run, ramps):
     return (len(run.steps) - 1) * STEP_TIME + max(ramps.values()) + TAIL_TIME
 
@@ -132,43 +148,20 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
                 "vdd": vdd,
                 "stop": stop,
                 "columns": columns,
-                "thresholds": {edge: thresholds(header, edge) for edge in ("rise", "fall")},
-                "measures": [
-                    {
-                        "edge": m.edge,
-                        "state": m.state,
-                        "label": m.label,
-                        "expect": m.expect,
-                        "start": m.step * STEP_TIME,
-                        "ramp": measured[m.step],
-                        "slew": slew if m.slew is None else m.slew,
-                    }
-                    for m in run.measures
-                ],
+                "thresholds": edge_thresholds(header),
+                "measures": measure_entries(run, measured, slew),
             }
         )
     deck = render(
         "charge.sp",
         cell=cell.name,
-        corner=header.corner,
-        level=level,
-        models=models,
         netlist=netlist,
-        temperature=f"{header.temperature:g}",
-        options=LADDER[level],
-        vdd=f"{vdd:g}",
         sources="\n".join(sources),
+        **deck_values(header, level, models),
         ports=" ".join(nodes),
         runs="\n\n".join(blocks),
     )
-    return {
-        "name": name or f"{cell.name}.l{level}",
-        "cell": cell.name,
-        "deck": deck,
-        "spiceinit": spiceinit(osdi),
-        "points": points,
-        "level": level,
-    }
+    return session_job(name or f"{cell.name}.l{level}", cell.name, deck, osdi, points, level)
 
 
 def state_columns(expect, instance="x1", output_suffix=""):

@@ -6,18 +6,18 @@ import bisect
 from dataclasses import dataclass, field
 
 from . import UtcapError
-from .spice import LADDER, STEP_LIMIT, number, render, spiceinit
+from .spice import STEP_LIMIT, deck_values, number, render, session_job
 from .waveform import (
     FINE_STEP,
     RAMP_PIECES,
     check_end,
     check_rails,
     crossing,
-    pwl,
+    delay_levels,
+    edge_thresholds,
     pwl_text,
     ramp_time,
     read_wrdata,
-    thresholds,
     transition,
 )
 
@@ -173,26 +173,18 @@ def load_job(header, models, driver_netlist, osdi, slews, loads, level=0, name="
             "starts": {"rise": step, "fall": 2 * step},
             "ramps": {"rise": ramps["fall"], "fall": ramps["rise"]},
             "time_second": header.time_second,
-            "thresholds": {edge: thresholds(header, edge) for edge in ("rise", "fall")},
-            "input_levels": {edge: getattr(header, f"input_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
-            "output_levels": {edge: getattr(header, f"output_threshold_pct_{edge}") / 100
-                              for edge in ("rise", "fall")},
+            "thresholds": edge_thresholds(header),
+            "levels": delay_levels(header),
         })
     deck = render(
         "driver_table.sp",
         driver=DRIVER,
-        corner=header.corner,
-        level=level,
-        models=models,
         driver_netlist=driver_netlist,
-        temperature=f"{header.temperature:g}",
-        options=LADDER[level],
-        vdd=f"{vdd:g}",
         loads="\n".join(lines),
         runs="\n\n".join(blocks),
+        **deck_values(header, level, models),
     )
-    return {"name": name, "cell": DRIVER, "deck": deck, "spiceinit": spiceinit(osdi), "points": points,
-            "level": level}
+    return session_job(name, DRIVER, deck, osdi, points, level)
 
 
 def measure_loads(data, point):
@@ -210,13 +202,13 @@ def measure_loads(data, point):
         input_edge = "fall" if edge == "rise" else "rise"
         stop = start + point["ramps"][edge] + 0.9 * SETTLE_TIME
         check_rails(time, wave["v(in)"], input_edge, vdd, start, start + point["ramps"][edge], "driver input")
-        launch = crossing(time, wave["v(in)"], point["input_levels"][input_edge] * vdd, input_edge == "rise",
+        launch = crossing(time, wave["v(in)"], point["levels"]["input"][input_edge] * vdd, input_edge == "rise",
                           start, stop)
         for index, load in enumerate(loads):
             output = wave[f"v(out{index})"]
             label = f"{DRIVER} slew {point['slew']:g} load {load:g} {edge}"
             check_rails(time, output, edge, vdd, start, stop, label)
-            arrive = crossing(time, output, point["output_levels"][edge] * vdd, edge == "rise", start, stop)
+            arrive = crossing(time, output, point["levels"]["output"][edge] * vdd, edge == "rise", start, stop)
             lower, upper = point["thresholds"][edge]
             slew_time, _, _ = transition(time, output, edge, vdd, lower, upper, start, stop)
             records.append({

@@ -205,51 +205,51 @@ def _input_pins(group):
             yield str(pin.args[0]), pin
 
 
-def read_written(path):
-    """Input pin values of a written Liberty file in femtofarad, as
-    {cell: {pin: {'rise': x, 'fall': y}}}."""
+def _read_edges(path, read):
+    """{cell: {pin: {edge: read(...)}}} over every input pin of a written
+    file, with values scaled to femtofarad."""
     _, scale, groups = _parse(path)
     cells = {}
     for group in groups:
         name = str(group.args[0])
         cells[name] = {}
         for pin_name, pin in _input_pins(group):
-            entry = {}
-            for edge in ("rise", "fall"):
-                value = pin[f"{edge}_capacitance"]
-                if value is None:
-                    raise UtcapError(f"written Liberty {path}: {name} pin {pin_name} has no {edge}_capacitance")
-                entry[edge] = float(value) * scale
-            cells[name][pin_name] = entry
+            cells[name][pin_name] = {edge: read(path, name, pin_name, pin, edge, scale) for edge in ("rise", "fall")}
     return cells
+
+
+def _capacitance(path, name, pin_name, pin, edge, scale):
+    value = pin[f"{edge}_capacitance"]
+    if value is None:
+        raise UtcapError(f"written Liberty {path}: {name} pin {pin_name} has no {edge}_capacitance")
+    return float(value) * scale
+
+
+def _range(path, name, pin_name, pin, edge, scale):
+    value = pin[f"{edge}_capacitance_range"]
+    try:
+        lower, upper = (float(item) * scale for item in value)
+    except (TypeError, ValueError):
+        raise UtcapError(
+            f"written Liberty {path}: {name} pin {pin_name} has no {edge}_capacitance_range of two numbers"
+        ) from None
+    try:
+        check_range(name, pin_name, edge, lower, upper)
+    except UtcapError as error:
+        raise UtcapError(f"written Liberty {path}: {error}") from None
+    return lower, upper
+
+
+def read_written(path):
+    """Input pin values of a written Liberty file in femtofarad, as
+    {cell: {pin: {'rise': x, 'fall': y}}}."""
+    return _read_edges(path, _capacitance)
 
 
 def read_ranges(path):
     """Capacitance ranges of every input pin of a written Liberty file in
     femtofarad, as {cell: {pin: {'rise': (lower, upper), 'fall': ...}}}."""
-    _, scale, groups = _parse(path)
-    cells = {}
-    for group in groups:
-        name = str(group.args[0])
-        cells[name] = {}
-        for pin_name, pin in _input_pins(group):
-            entry = {}
-            for edge in ("rise", "fall"):
-                value = pin[f"{edge}_capacitance_range"]
-                try:
-                    lower, upper = (float(item) * scale for item in value)
-                except (TypeError, ValueError):
-                    raise UtcapError(
-                        f"written Liberty {path}: {name} pin {pin_name} has no {edge}_capacitance_range "
-                        "of two numbers"
-                    ) from None
-                try:
-                    check_range(name, pin_name, edge, lower, upper)
-                except UtcapError as error:
-                    raise UtcapError(f"written Liberty {path}: {error}") from None
-                entry[edge] = (lower, upper)
-            cells[name][pin_name] = entry
-    return cells
+    return _read_edges(path, _range)
 
 
 def read_tables(path, cell):

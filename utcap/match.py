@@ -5,8 +5,8 @@
 from dataclasses import dataclass
 
 from . import UtcapError
-from .charge import node, port_nodes, run_ramps, run_stop, state_columns
-from .spice import LADDER, STEP_LIMIT, number, render, spiceinit
+from .charge import measure_entries, node, port_nodes, run_ramps, run_stop, state_columns
+from .spice import STEP_LIMIT, deck_values, number, render, session_job
 from .waveform import (
     FINE_STEP,
     RAMP_PIECES,
@@ -20,9 +20,10 @@ from .waveform import (
     pwl,
     pwl_text,
     ramp_time,
+    delay_levels,
+    edge_thresholds,
     read_wrdata,
     step_ramps,
-    thresholds,
     transition,
 )
 
@@ -182,20 +183,9 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
                 "chain": columns[: stages + 1],
                 "inverting": inverting,
                 "fanout": fanout,
-                "thresholds": {edge: thresholds(header, edge) for edge in ("rise", "fall")},
-                "levels": _delay_levels(header),
-                "measures": [
-                    {
-                        "edge": m.edge,
-                        "state": m.state,
-                        "label": m.label,
-                        "expect": m.expect,
-                        "start": m.step * STEP_TIME,
-                        "ramp": measured[m.step],
-                        "slew": slew if m.slew is None else m.slew,
-                    }
-                    for m in run.measures
-                ],
+                "thresholds": edge_thresholds(header),
+                "levels": delay_levels(header),
+                "measures": measure_entries(run, measured, slew),
             }
         )
 
@@ -214,8 +204,8 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
                 "vdd": vdd,
                 "stop": 3 * STEP_TIME,
                 "sweep": list(sweep),
-                "thresholds": {edge: thresholds(header, edge) for edge in ("rise", "fall")},
-                "levels": _delay_levels(header),
+                "thresholds": edge_thresholds(header),
+                "levels": delay_levels(header),
                 "starts": {"rise": STEP_TIME, "fall": 2 * STEP_TIME},
                 "ramps": {edge: ramp_time(header, _input_edge(edge, True), slew) for edge in ("rise", "fall")},
                 "slew": slew,
@@ -225,38 +215,19 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
     deck = render(
         "delay_match.sp",
         cell=cell.name,
-        corner=header.corner,
-        level=level,
         includes=_includes(models, [driver_netlist, netlist]),
-        temperature=f"{header.temperature:g}",
-        options=LADDER[level],
-        vdd=f"{vdd:g}",
         chains="\n".join(chains),
         cells="\n".join(instances),
         runs="\n\n".join(blocks),
+        **deck_values(header, level, models),
     )
-    return {
-        "name": name or f"{cell.name}.match.l{level}",
-        "cell": cell.name,
-        "deck": deck,
-        "files": files,
-        "spiceinit": spiceinit(osdi),
-        "points": points,
-        "level": level,
-    }
+    return session_job(name or f"{cell.name}.match.l{level}", cell.name, deck, osdi, points, level, files)
 
 
 def _input_edge(edge, inverting):
     if not inverting:
         return edge
     return "fall" if edge == "rise" else "rise"
-
-
-def _delay_levels(header):
-    return {
-        "input": {edge: getattr(header, f"input_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
-        "output": {edge: getattr(header, f"output_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
-    }
 
 
 def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step, driver):
@@ -271,15 +242,10 @@ def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces,
     return render(
         "delay_sweep.sp",
         driver=driver,
-        corner=header.corner,
-        level=level,
-        models=models,
         driver_netlist=driver_netlist,
-        temperature=f"{header.temperature:g}",
-        options=LADDER[level],
-        vdd=f"{vdd:g}",
         stimulus=pwl_text(corners, number),
         loads="\n".join(loads),
+        **deck_values(header, level, models),
     )
 
 

@@ -71,6 +71,24 @@ def render(template, **values):
         raise UtcapError(f"deck template {path} needs {error}") from None
 
 
+def deck_values(header, level, models):
+    """Template values that every cell deck of a corner shares."""
+    return {
+        "corner": header.corner,
+        "level": level,
+        "models": models,
+        "temperature": f"{header.temperature:g}",
+        "options": LADDER[level],
+        "vdd": f"{header.voltage:g}",
+    }
+
+
+def session_job(name, cell, deck, osdi, points, level, files=None):
+    """A job for run_session: deck text and its points in, records out."""
+    return {"name": name, "cell": cell, "deck": deck, "files": files or {}, "spiceinit": spiceinit(osdi),
+            "points": points, "level": level}
+
+
 def spiceinit(osdi):
     return f"set num_threads=1\nosdi {osdi}\n"
 

@@ -122,6 +122,19 @@ def thresholds(header, edge):
     return lower, upper
 
 
+def edge_thresholds(header):
+    return {edge: thresholds(header, edge) for edge in ("rise", "fall")}
+
+
+def delay_levels(header):
+    """Input and output delay thresholds of each edge as fractions of the
+    supply."""
+    return {
+        "input": {edge: getattr(header, f"input_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+        "output": {edge: getattr(header, f"output_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+    }
+
+
 def ramp_time(header, edge, slew):
     """Rail-to-rail time of a linear ramp whose threshold-to-threshold time is
     the library slew (in time units), in seconds."""
