@@ -79,7 +79,7 @@ options                    gear         ``rshunt=1e9 method=gear abstol=1e-11``
 6. Measured values
 ------------------
 
-The table below gives the written values of ``make reports`` from source commit 5f71223 (``reports/tt/*.txt``), in fF, with the kit's charge value of the same pin and edge. The states of every end and the values of every state are listed in the per-cell reports.
+The table below gives the written values of ``make reports`` from source commit 459c9c3 (``reports/tt/*.txt``), in fF, with the kit's charge value of the same pin and edge. The states of every end and the values of every state are listed in the per-cell reports.
 
 ======================  ====  ====  ======  ======  ========  =======  =======
 cell                    pin   edge  charge  kit     error %   lower    upper
@@ -105,7 +105,7 @@ The driver-delay proof (``utcap prove-dcalc``, ``tcl/dcalc.tcl``) reads the driv
 
 The timed path (``utcap prove-path``, ``tcl/path.tcl``) is a chain of two INVx1_ASAP7_75t_R stages whose second output drives the CLK pins of four DFFHQNx3_ASAP7_75t_L, and in a second case of four DLLx1_ASAP7_75t_R. ngspice runs the whole chain with the four cells loaded into the state of the lower end, and again of the upper end, for both edges. OpenSTA's early path delay is compared with the first and its late path delay with the second. The same path timed with the kit's own Liberty is printed beside it and gates nothing.
 
-The figures of the proofs from ``make reports`` at source commit 5f71223 are given below (``reports/tt/driver_check.txt``, ``dcalc.txt`` and ``path.txt``).
+The figures of the proofs from ``make reports`` at source commit 459c9c3 are given below (``reports/tt/driver_check.txt``, ``dcalc.txt`` and ``path.txt``).
 
 ==============================  ========  ========  ==============================================================
 figure                          value     limit     worst at
@@ -153,25 +153,25 @@ The numerical resolution of a method is the largest change of a value when every
 9. Signoff
 ----------
 
-``signoff run signoff/utcap.toml`` simulates the written cells again on its own. In a run on the library of section 6, its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.16 ps, at 240 ps and 1.3 fF), and its reference check gave a median error of 2.94 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance item found the charge over swing of INVx1_ASAP7_75t_R A to be 0.614 fF in its runs, against the written 0.652 fF.
+``signoff run signoff/utcap.toml`` simulates the written cells again on its own. In its run on the library of section 6 (source commit 459c9c3), its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.16 ps, at 240 ps and 1.3 fF), and its reference check gave a median error of 2.94 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance item found the charge over swing of INVx1_ASAP7_75t_R A to be 0.614 fF in its runs, against the written 0.652 fF.
 
 10. Budget
 ----------
 
-``utcap bench`` runs both methods of the three cells, one session a cell and method, and the driver table, and projects a whole TT run from the core seconds a run. The figures below are from source commit 5f71223 on 8 cores (``reports/tt/bench.txt``).
+``utcap bench`` runs both methods of the three cells, one session a cell and method, and the driver table, and projects a whole TT run from the core seconds a run. The figures below are from source commit 459c9c3 on 8 cores (``reports/tt/bench.txt``).
 
 =================================================  ========
 figure                                             value
 =================================================  ========
 runs of the three cells, a method                  18
 measured edges                                     30
-core seconds, charge runs                          9.2
-core seconds, driven runs with their sweep         16.6
-core seconds, driver table                         9.0
-core seconds a charge run                          0.51
-core seconds a driven run                          0.92
+core seconds, charge runs                          10.8
+core seconds, driven runs with their sweep         19.0
+core seconds, driver table                         8.4
+core seconds a charge run                          0.60
+core seconds a driven run                          1.06
 runs planned for 16 cells                          403
-projected core minutes, both methods, 403 runs     16.7
+projected core minutes, both methods, 403 runs     19.4
 =================================================  ========
 
 The projection counts the charge method at three slews and one driven run for every planned run. The ICGx4 cells are not in it, because their plan needs the latch's storage node.
