@@ -19,11 +19,10 @@ from .waveform import (
     crossing,
     edge_thresholds,
     integrate,
-    pwl,
     pwl_text,
     ramp_time,
     read_wrdata,
-    step_ramps,
+    source_pwl,
 )
 
 
@@ -121,9 +120,8 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
         stop = run_stop(run, {**default, **measured})
         lines = [f"echo UTCAP point {index} begin"]
         for pin in cell.inputs:
-            levels = [step[pin] for step in run.steps]
-            ramps = step_ramps(run.steps, pin, default, measured if pin == run.pin else {})
-            corners = pwl(levels, ramps, vdd, set(measured) if pin == run.pin else (), pieces, fine_step)
+            measures = run.measures if pin == run.pin else ()
+            corners = source_pwl(run.steps, pin, measures, header, slew, vdd, pieces, fine_step)
             lines.append(f"alter @v_{node(pin)}[pwl] = [ {pwl_text(corners, number)} ]")
         columns = [f"v({node(run.pin)})", f"i(vam_{node(run.pin)})"] + [f"v({node(out)})" for out in cell.outputs]
         probes = sorted({key.split(":", 1)[1] for m in run.measures for key in m.expect if key.startswith("storage:")})

@@ -23,7 +23,7 @@ from .waveform import (
     delay_levels,
     edge_thresholds,
     read_wrdata,
-    step_ramps,
+    source_pwl,
     transition,
 )
 
@@ -144,17 +144,8 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
         stop = run_stop(run, {**default, **measured})
         lines = [f"echo UTCAP point {index} begin"]
         for pin in cell.inputs:
-            levels = [step[pin] for step in run.steps]
-            if inverting:
-                levels = [1 - level_ for level_ in levels]
-            ramps = step_ramps(run.steps, pin, {"rise": default["fall"], "fall": default["rise"]}
-                               if inverting else default, {})
-            if pin == run.pin:
-                # the driver input's edge has the slew of the pin's measured edge
-                for m in run.measures:
-                    ramps[m.step] = ramp_time(header, _input_edge(m.edge, inverting), slew if m.slew is None
-                                              else m.slew)
-            corners = pwl(levels, ramps, vdd, set(measured) if pin == run.pin else (), pieces, fine_step)
+            measures = run.measures if pin == run.pin else ()
+            corners = source_pwl(run.steps, pin, measures, header, slew, vdd, pieces, fine_step, inverting)
             lines.append(f"alter @v_drive_{node(pin)}[pwl] = [ {pwl_text(corners, number)} ]")
         chain = _chain_nodes(run.pin, stages)
         columns = [f"v({name})" for name in chain]

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import UtcapError
 from .driver import DRIVER, DRIVER_OUTPUT, DRIVER_PIN, PATH_CASES, PATH_FANOUT, PATH_STAGES, collect, load_job
+from .flow import kit_stage
 from .kit import FAMILIES, flavour_of
 from .liberty import read_ranges
 from .match import match_job
@@ -553,8 +554,6 @@ class ProofContext:
     that a proof reads."""
 
     def __init__(self, kit, catalogue, corner, build):
-        from .flow import kit_stage
-
         self.kit = kit
         self.corner = corner
         self.library = build.lib(corner).resolve()
@@ -565,12 +564,11 @@ class ProofContext:
         self._catalogue = catalogue
         self._build = build
         self._entries = {}
-        self._kit_stage = kit_stage
         self.driver_netlist = kit_stage(kit, catalogue, [DRIVER], corner, build)[DRIVER]["driver"]
 
     def entry(self, cell):
         if cell not in self._entries:
-            self._entries[cell] = self._kit_stage(self.kit, self._catalogue, [cell], self.corner, self._build)[cell]
+            self._entries[cell] = kit_stage(self.kit, self._catalogue, [cell], self.corner, self._build)[cell]
         return self._entries[cell]
 
     def kit_liberty(self, cell, family):

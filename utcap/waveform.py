@@ -196,16 +196,22 @@ def pwl_text(points, number):
     return " ".join(f"{number(time)} {number(level)}" for time, level in points)
 
 
-def step_ramps(steps, pin, default, measured_ramps):
-    """Ramp time of every step of one pin: a measured step's own ramp, else
-    the default ramp of the edge's direction."""
+def source_pwl(steps, pin, measures, header, slew, vdd, pieces=RAMP_PIECES, fine_step=FINE_STEP, invert=False):
+    """PWL corners of the source of one input over the steps of a run.
+
+    Each change ramps at slew, and the steps of the measures at their own
+    slew where they have one. invert gives the source of a driver that
+    inverts onto the pin, whose edges run the other way."""
+    levels = [step[pin] for step in steps]
+    if invert:
+        levels = [1 - level for level in levels]
+    own = {m.step: slew if m.slew is None else m.slew for m in measures}
     ramps = {}
-    for index in range(1, len(steps)):
-        old, new = steps[index - 1][pin], steps[index][pin]
-        if old == new:
-            continue
-        ramps[index] = measured_ramps.get(index, default["rise" if new > old else "fall"])
-    return ramps
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            edge = "rise" if levels[index] > levels[index - 1] else "fall"
+            ramps[index] = ramp_time(header, edge, own.get(index, slew))
+    return pwl(levels, ramps, vdd, set(own), pieces, fine_step)
 
 
 # ----------------------------------------------------------------------------
