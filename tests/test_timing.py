@@ -9,11 +9,12 @@ import stat
 import pytest
 
 from utcap import UtcapError
-from utcap.driver import within
+from utcap.driver import DriverTables, Table, within
 from utcap.timing import (
     DcalcRow,
     PathRow,
     _sections,
+    check_table_delay,
     dcalc_netlist,
     dcalc_ratio,
     parse_arrival,
@@ -418,3 +419,31 @@ def test_path_netlist():
         assert instance_nets(text, instance) == {"CLK": "stage2", "D": "in_D"}
     assert len(re.findall(r"\(stage2\)", text)) == 5
     assert "x5" not in text
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA's delay against the written table
+# ----------------------------------------------------------------------------
+
+def driver_tables():
+    # rise delays 10 and 14 ps at 0.3 and 0.5 fF, fall delays 8 and 11 ps
+    axes = ([40.0, 80.0], [0.3, 0.5])
+    return DriverTables({
+        "cell_rise": Table(*axes, [[10.0, 14.0], [12.0, 17.0]]),
+        "rise_transition": Table(*axes, [[9.0, 13.0], [11.0, 16.0]]),
+        "cell_fall": Table(*axes, [[8.0, 11.0], [10.0, 13.0]]),
+        "fall_transition": Table(*axes, [[7.0, 10.0], [9.0, 12.0]]),
+    })
+
+
+@pytest.mark.parametrize("edge, delay", [("rise", 12.0), ("fall", 9.5)])
+def test_delay_that_is_the_table_value(edge, delay):
+    # halfway between 0.3 and 0.5 fF at 40 ps: (10 + 14) / 2 and (8 + 11) / 2
+    check_table_delay(delay, driver_tables(), edge, 40.0, 0.4, "INVx1_ASAP7_75t_R A")
+
+
+@pytest.mark.parametrize("edge, delay", [("rise", 9.5), ("fall", 12.0)])
+def test_delay_of_the_other_edge_fails(edge, delay):
+    with pytest.raises(UtcapError, match=f"written cell_{edge} table gives"):
+        check_table_delay(delay, driver_tables(), edge, 40.0, 0.4, "INVx1_ASAP7_75t_R A")
+

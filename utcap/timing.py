@@ -11,10 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import UtcapError
-from .driver import DRIVER, DRIVER_OUTPUT, DRIVER_PIN, PATH_CASES, PATH_FANOUT, PATH_STAGES, collect, load_job
+from .driver import ARCS, DRIVER, DRIVER_OUTPUT, DRIVER_PIN, PATH_CASES, PATH_FANOUT, PATH_STAGES, collect, load_job
 from .flow import kit_stage
 from .kit import FAMILIES, flavour_of
-from .liberty import read_ranges
+from .liberty import read_ranges, read_tables
 from .match import match_job
 from .states import plan_cell
 
@@ -25,6 +25,9 @@ TCL = ROOT / "tcl"
 DCALC_LIMIT_SHARE = 0.05
 DCALC_LIMIT_SECONDS = 2e-12
 PATH_LIMIT_PCT = 10.0
+
+# OpenSTA's delay against the written table, relative, for report rounding
+TABLE_AGREEMENT = 1e-4
 
 ANALYSES = {"min": "early", "max": "late"}
 ENDS = {"min": "lower", "max": "upper"}
@@ -326,10 +329,11 @@ def prove_dcalc(context, runner, progress):
     """Rows of every written pin, edge and analysis."""
     driver_lib, files = _written_libraries(context.library)
     states = range_states(context.results)
+    tables = read_tables(driver_lib, DRIVER)
     cases = []
     for path in files:
         for cell_name, pins in read_ranges(path).items():
-            cases.append(_dcalc_case(context, driver_lib, path, cell_name, pins, states))
+            cases.append(_dcalc_case(context, driver_lib, path, cell_name, pins, states) | {"tables": tables})
     progress(f"driver delay: OpenSTA done for {len(cases)} cells, ngspice next")
     jobs = [job for case in cases for job in case["jobs"]]
     results = dict(zip([job["name"] for job in jobs], runner(jobs)))
@@ -410,12 +414,23 @@ def _dcalc_rows(context, case, results):
                         f"{cell_name} pin {pin} {edge}: OpenSTA's {ANALYSES[analysis]} analysis loads the driver "
                         f"with {pin_report['load']:g}, not the {end} end {load:g} of the written range"
                     )
+                check_table_delay(pin_report["delay"], case["tables"], edge, header.nominal_slew, load,
+                                  f"{cell_name} pin {pin} {edge} {ANALYSES[analysis]}")
                 spice = driven[(pin, edge, label)]["delay_s"] / unit
                 spice_cap = caps[(load, edge)]["delay"]
                 rows.append(DcalcRow(cell_name, pin, edge, ANALYSES[analysis], label, load, pin_report["delay"],
                                      spice, cap_report["delay"], spice_cap,
                                      dcalc_ratio(pin_report["delay"], spice, unit)))
     return rows
+
+
+def check_table_delay(delay, tables, edge, slew, load, where):
+    """OpenSTA's delay must be the written table's value at the slew and load,
+    so that a swapped edge or a misread report stops the proof."""
+    expected = tables.value(ARCS[edge][0], slew, load)
+    if abs(delay - expected) > TABLE_AGREEMENT * max(1.0, abs(expected)):
+        raise UtcapError(f"{where}: OpenSTA gives a driver delay of {delay:.6g} where the written {ARCS[edge][0]} "
+                         f"table gives {expected:.6g} at slew {slew:g} and load {load:g}")
 
 
 def _report(reports, instance, analysis, cell_name):
