@@ -10,7 +10,7 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import UtcapError
+from . import UtcapError, write_whole
 
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
@@ -165,7 +165,7 @@ def prepare_netlist(kit, cell, out_folder):
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
     target = out_folder / f"{cell}.sp"
-    target.write_text("\n".join(header + lines) + "\n")
+    write_whole(target, "\n".join(header + lines) + "\n")
     return target
 
 
