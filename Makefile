@@ -45,17 +45,18 @@ test: $(VENV)/installed
 # Committed reports
 # ----------------------------------------------------------------------------
 
-REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv methods.csv \
-           driver.txt driver_check.txt dcalc.txt path.txt \
-           DLLx1_ASAP7_75t_R.txt DFFHQNx3_ASAP7_75t_L.txt INVx1_ASAP7_75t_R.txt
+REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_groups.csv methods.csv \
+           driver.txt driver_check.txt dcalc.txt path.txt map.txt
 
 reports: lib
 	$(BIN)/utcap driver --corner $(CORNER)
 	$(BIN)/utcap prove-dcalc --corner $(CORNER)
 	$(BIN)/utcap prove-path --corner $(CORNER)
+	$(BIN)/utcap map --corner $(CORNER)
 	mkdir -p reports/$(CORNER) lib/$(CORNER)
+	rm -f lib/$(CORNER)/*.lib reports/$(CORNER)/*_ASAP7_75t_*.txt
 	cp build/lib/$(CORNER)/*.lib lib/$(CORNER)/
-	for name in $(REPORTS); do \
+	for name in $(REPORTS) $$(cd build/reports/$(CORNER) && ls *_ASAP7_75t_*.txt); do \
 	    { echo "# copied by make reports from build/reports/$(CORNER) of make lib and the proof commands, source commit $$(git rev-parse --short HEAD)"; \
 	      cat build/reports/$(CORNER)/$$name; } > reports/$(CORNER)/$$name; \
 	done

@@ -20,6 +20,13 @@ def edited(tmp_path, old, new):
     return path
 
 
+def edited_file(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"'{old}' is not unique in {path.name}"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def refusal(kit, catalogue, name):
     group, source = kit_cell(kit, name, "tt")
     with pytest.raises(UtcapError) as error:
@@ -39,7 +46,9 @@ def test_catalogue_agrees_with_kit(kit, catalogue, name):
 
 def test_characterised_cells(catalogue):
     assert catalogue.kit == "asap7"
-    assert catalogue.characterised == ["DLLx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L", "INVx1_ASAP7_75t_R"]
+    assert catalogue.characterised == list(catalogue.cells)
+    assert len(catalogue.characterised) == 19
+    assert catalogue.characterised[-1] == "INVx1_ASAP7_75t_R"
     assert "ASYNC_DFFHx1_ASAP7_75t_R" in catalogue.specified
 
 
@@ -101,6 +110,60 @@ def test_async_flop_reset_wins_on_both_variables_refused(tmp_path, kit):
     message = refusal(kit, load_catalogue(path), "DFFASRHQNx1_ASAP7_75t_R")
     assert "DFFASRHQNx1_ASAP7_75t_R" in message
     assert "clear_preset_var" in message
+
+
+def test_clock_gate_without_clock_gating_refused(tmp_path, kit):
+    path = edited(tmp_path, 'clock_gating = "latch_posedge_precontrol"\n', "")
+    message = refusal(kit, load_catalogue(path), "ICGx4_ASAP7_75t_R")
+    assert "ICGx4_ASAP7_75t_R" in message
+    assert "clock_gating_integrated_cell" in message
+
+
+def test_clock_gate_enable_on_the_test_pin_refused(tmp_path, kit):
+    path = edited(tmp_path, 'role = "enable",      clock_gate = "enable"', 'role = "enable",      clock_gate = "test"')
+    path = edited_file(path, 'role = "scan enable", clock_gate = "test"', 'role = "scan enable", clock_gate = "enable"')
+    message = refusal(kit, load_catalogue(path), "ICGx4_ASAP7_75t_R")
+    assert "clock gate pins" in message
+    assert "'enable': 'SE'" in message
+
+
+def test_clock_gate_without_pin_roles_refused(tmp_path, kit):
+    path = edited(tmp_path, 'role = "enable",      clock_gate = "enable"', 'role = "enable"')
+    message = refusal(kit, load_catalogue(path), "ICGx4_ASAP7_75t_R")
+    assert "clock gate pins" in message
+
+
+LOAD = 'load              = ["CLK=0 D=v RESETN=1 SETN=1", "CLK=1", "CLK=0"]'
+
+
+# each copy loads its values with clear and preset deasserted under the wrong polarity
+@pytest.mark.parametrize("old, new, load", [
+    ('clear             = "!RESETN"', 'clear             = "RESETN"', "RESETN=0 SETN=1"),
+    ('preset            = "!SETN"', 'preset            = "SETN"', "RESETN=1 SETN=0"),
+])
+def test_async_flop_clear_or_preset_polarity_refused(tmp_path, kit, old, new, load):
+    path = edited(tmp_path, old, new)
+    path = edited_file(path, LOAD, LOAD.replace("RESETN=1 SETN=1", load))
+    message = refusal(kit, load_catalogue(path), "DFFASRHQNx1_ASAP7_75t_R")
+    assert "DFFASRHQNx1_ASAP7_75t_R" in message
+    assert "clear, preset" in message
+
+
+def test_clock_gate_storage_node_for_each_flavour(catalogue):
+    for flavour in ("R", "L", "SL"):
+        assert catalogue.cell(f"ICGx4_ASAP7_75t_{flavour}").storage_node == "N_M8_g"
+
+
+def test_storage_node_missing_for_a_flavour(tmp_path):
+    path = edited(tmp_path, ', SL = "N_M8_g" }', ' }')
+    with pytest.raises(UtcapError, match="no node for the SL flavour of ICGx4_ASAP7_75t_SL"):
+        load_catalogue(path)
+
+
+def test_storage_node_not_a_table(tmp_path):
+    path = edited(tmp_path, '{ R = "N_M8_g", L = "N_M8_g", SL = "N_M8_g" }', '"N_M8_g"')
+    with pytest.raises(UtcapError, match="storage_node must name a node for each flavour"):
+        load_catalogue(path)
 
 
 # ----------------------------------------------------------------------------

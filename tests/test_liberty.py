@@ -95,10 +95,60 @@ def test_missing_pin_value(latch, header):
     assert "pin D" in str(error.value)
 
 
-def test_statetable_cell_not_written(catalogue, header):
-    values = {pin: {"rise": 0.5, "fall": 0.5} for pin in ("CLK", "ENA", "SE")}
-    with pytest.raises(UtcapError, match="ICGx4_ASAP7_75t_R"):
-        cell_text(catalogue.cell("ICGx4_ASAP7_75t_R"), header, 0.5, values, "utcap")
+# ----------------------------------------------------------------------------
+# Clock gate
+# ----------------------------------------------------------------------------
+
+GATE_VALUES = {"CLK": {"rise": 0.5, "fall": 0.4}, "ENA": {"rise": 0.3, "fall": 0.31}, "SE": {"rise": 0.2, "fall": 0.21}}
+
+
+@pytest.fixture(scope="module")
+def gate(catalogue, header):
+    return parse_liberty(cell_text(catalogue.cell("ICGx4_ASAP7_75t_R"), header, 0.5, GATE_VALUES, "utcap"))
+
+
+def test_clock_gate_group(gate):
+    cell = gate.get_groups("cell")[0]
+    assert str(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    (table,) = cell.get_groups("statetable")
+    assert [str(arg).strip('"') for arg in table.args] == ["CLK ENA SE", "IQ"]
+    rows = [row.strip(' "\n') for row in str(table["table"]).replace("\\", "").split(",")]
+    assert rows == ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"]
+    internal = pin_group(cell, "IQ")
+    assert str(internal["direction"]) == "internal"
+    assert str(internal["internal_node"]).strip('"') == "IQ"
+
+
+def test_clock_gate_pins(gate):
+    cell = gate.get_groups("cell")[0]
+    for pin, attribute in (("CLK", "clock_gate_clock_pin"), ("ENA", "clock_gate_enable_pin"),
+                           ("SE", "clock_gate_test_pin"), ("GCLK", "clock_gate_out_pin")):
+        assert str(pin_group(cell, pin)[attribute]) == "true", pin
+    output = pin_group(cell, "GCLK")
+    assert str(output["state_function"]).strip('"') == "CLK & IQ"
+    assert output["function"] is None
+    assert str(pin_group(cell, "CLK")["clock"]) == "true"
+    assert pin_group(cell, "ENA")["clock_gate_clock_pin"] is None
+
+
+def test_clock_gate_values_read_back(tmp_path, catalogue, header):
+    text = cell_text(catalogue.cell("ICGx4_ASAP7_75t_R"), header, 0.5, GATE_VALUES, "utcap")
+    values = read_written(written(tmp_path, text))["ICGx4_ASAP7_75t_R"]
+    assert set(values) == {"CLK", "ENA", "SE"}
+    assert values["ENA"] == pytest.approx({"rise": 0.3, "fall": 0.31})
+
+
+def test_clock_gate_without_a_role_refused(catalogue, header):
+    cell = catalogue.cell("ICGx4_ASAP7_75t_R")
+    pins = [dataclasses.replace(pin, clock_gate="") if pin.name == "SE" else pin for pin in cell.pins]
+    with pytest.raises(UtcapError, match="one pin of each role"):
+        cell_text(dataclasses.replace(cell, pins=pins), header, 0.5, GATE_VALUES, "utcap")
+
+
+def test_clock_gate_role_on_another_cell_refused(latch, header):
+    pins = [dataclasses.replace(pin, clock_gate="clock") if pin.name == "CLK" else pin for pin in latch.pins]
+    with pytest.raises(UtcapError, match="no clock gate"):
+        cell_text(dataclasses.replace(latch, pins=pins), header, AREA, VALUES, "utcap")
 
 
 def test_picofarad_unit(tmp_path, latch, header):

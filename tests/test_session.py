@@ -9,6 +9,7 @@ import pytest
 
 from utcap.calibration import measure_rc
 from utcap.spice import run_session
+from utcap.flow import Sweep, session_parts
 
 LOG = """Circuit: * stand-in
 UTCAP point 0 begin
@@ -66,3 +67,30 @@ def test_zero_exit_with_no_message_still_needs_the_waveform(stand_in, tmp_path):
     stand_in("UTCAP point 0 begin\nUTCAP point 0 end\n", 0)
     record = run_session(job(tmp_path, 1))["records"][0]
     assert not record["ok"] and "was not written" in " ".join(record["faults"])
+
+
+# ----------------------------------------------------------------------------
+# Sessions of a cell and method
+# ----------------------------------------------------------------------------
+
+def test_parts_of_many_runs():
+    runs = list(range(64))
+    parts = session_parts(runs + [Sweep([1e-15])])
+    assert [len(part) for part in parts] == [17, 16, 16, 16]
+    assert isinstance(parts[0][-1], Sweep)
+    assert [item for part in parts for item in part if not isinstance(item, Sweep)] == runs
+
+
+def test_parts_even_out():
+    # 17 runs make two sessions of 9 and 8, not 16 and 1
+    assert [len(part) for part in session_parts(list(range(17)))] == [9, 8]
+
+
+def test_parts_just_at_the_limit():
+    assert [len(part) for part in session_parts(list(range(16)))] == [16]
+
+
+def test_parts_of_a_sweep_alone():
+    sweep = Sweep([1e-15])
+    assert session_parts([sweep]) == [[sweep]]
+    assert session_parts([]) == []

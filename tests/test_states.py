@@ -2,6 +2,8 @@
 # test_states.py   reachable pin states and measurement runs
 # ============================================================================
 
+import dataclasses
+
 import pytest
 
 from utcap import UtcapError
@@ -13,6 +15,7 @@ PLANNED = [
     "DFFHQNx3_ASAP7_75t_L",
     "SDFLx2_ASAP7_75t_R",
     "DFFASRHQNx1_ASAP7_75t_R",
+    "ICGx4_ASAP7_75t_R",
 ]
 
 
@@ -139,10 +142,55 @@ def test_each_combination_planned_once(catalogue, plans, name):
 # ----------------------------------------------------------------------------
 
 def test_clock_gate_needs_storage_node(catalogue):
+    cell = dataclasses.replace(catalogue.cell("ICGx4_ASAP7_75t_R"), storage_node="")
     with pytest.raises(UtcapError) as error:
-        plan_cell(catalogue.cell("ICGx4_ASAP7_75t_R"))
+        plan_cell(cell)
     assert "ICGx4_ASAP7_75t_R" in str(error.value)
     assert "storage_node" in str(error.value)
+
+
+def test_clock_gate_clock_keeps_the_latched_enable(plans):
+    # while CLK is low the latch follows ENA or SE, so the CLK rise sees that value
+    rises = [m for m in plans["ICGx4_ASAP7_75t_R"].measures if m.pin == "CLK" and m.edge == "rise"]
+    assert sorted(m.label for m in rises) == ["ENA=0 SE=0 IQ=0", "ENA=0 SE=1 IQ=1", "ENA=1 SE=0 IQ=1",
+                                              "ENA=1 SE=1 IQ=1"]
+    for measure in rises:
+        assert measure.state["IQ"] == (measure.state["ENA"] | measure.state["SE"])
+
+
+def test_clock_gate_checks_the_storage_node_while_clock_is_low(plans):
+    for measure in plans["ICGx4_ASAP7_75t_R"].measures:
+        if measure.pin != "CLK" and measure.state["CLK"] == 0:
+            assert measure.expect["storage:N_M8_g"] == measure.state["IQ"], measure.label
+
+
+def test_clock_gate_transparent_states_dropped(plans):
+    dropped = {(item.pin, item.edge, item.label): item.reason for item in plans["ICGx4_ASAP7_75t_R"].dropped}
+    assert "transparent" in dropped[("CLK", "rise", "ENA=1 SE=0 IQ=0")]
+    assert "transparent" in dropped[("SE", "rise", "CLK=0 ENA=0 IQ=1")]
+    assert ("CLK", "rise", "ENA=1 SE=0 IQ=1") not in dropped
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop with asynchronous set and reset
+# ----------------------------------------------------------------------------
+
+def test_async_flop_reset_with_a_stored_one_dropped(plans):
+    dropped = {(item.pin, item.edge, item.label): item.reason for item in plans["DFFASRHQNx1_ASAP7_75t_R"].dropped}
+    reason = dropped[("D", "rise", "CLK=0 RESETN=0 SETN=1 IQ=1")]
+    assert "clear (!RESETN) is asserted" in reason
+
+
+def test_async_flop_set_wins_when_both_are_low(plans):
+    kept = {(m.pin, m.edge, m.label) for m in plans["DFFASRHQNx1_ASAP7_75t_R"].measures}
+    dropped = {(item.pin, item.edge, item.label) for item in plans["DFFASRHQNx1_ASAP7_75t_R"].dropped}
+    assert ("D", "rise", "CLK=0 RESETN=0 SETN=0 IQ=1") in kept
+    assert ("D", "rise", "CLK=0 RESETN=0 SETN=0 IQ=0") in dropped
+
+
+def test_async_flop_reset_and_set_are_measured_pins(plans):
+    pins = {m.pin for m in plans["DFFASRHQNx1_ASAP7_75t_R"].measures}
+    assert pins == {"CLK", "D", "RESETN", "SETN"}
 
 
 def test_sequence_to_unreachable_value(catalogue):

@@ -150,7 +150,13 @@ def load_catalogue(path=CATALOGUE):
         except (KeyError, TypeError) as error:
             raise UtcapError(f"{where}: {error}") from None
         storage = _storage(entry, pins, where)
+        nodes = entry.get("storage_node", {})
+        if not isinstance(nodes, dict):
+            raise UtcapError(f"{where}: storage_node must name a node for each flavour, as {{ R = \"...\" }}")
         for name in names:
+            flavour = name.rsplit("_", 1)[-1]
+            if nodes and flavour not in nodes:
+                raise UtcapError(f"{where}: storage_node names no node for the {flavour} flavour of {name}")
             cells[name] = Cell(
                 name=name,
                 kind=entry["name"],
@@ -158,7 +164,7 @@ def load_catalogue(path=CATALOGUE):
                 storage=storage,
                 load=entry.get("load", []),
                 clock_gating=entry.get("clock_gating", ""),
-                storage_node=entry.get("storage_node", ""),
+                storage_node=nodes.get(flavour, ""),
                 source=path.name,
                 family=entry.get("kit_library", "SEQ"),
             )

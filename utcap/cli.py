@@ -31,16 +31,39 @@ def _characterise(arguments):
 
 
 def _compare_kit(arguments):
-    from .compare import compare_kit
+    from .catalogue import load_catalogue
+    from .compare import KIT_MEDIAN_LIMIT_PCT, compare_kit, group_errors, leave_out, missed_cells, write_groups
     from .flow import Build
     from .kit import check_corner, open_kit
 
     build = Build(arguments.build)
     corner = check_corner(arguments.corner)
-    from .catalogue import load_catalogue
+    catalogue = load_catalogue()
+    families = {name: cell.family for name, cell in catalogue.cells.items()}
+    library = build.lib(corner)
+    rows, median = compare_kit(open_kit(arguments.kit), corner, library, build.reports(corner), families)
 
-    families = {name: cell.family for name, cell in load_catalogue().cells.items()}
-    rows, median = compare_kit(open_kit(arguments.kit), corner, build.lib(corner), build.reports(corner), families)
+    missed = missed_cells(rows, KIT_MEDIAN_LIMIT_PCT)
+    for group in missed:
+        moved = leave_out(library, group.name)
+        print(f"note: {group.name} is left out of the library ({moved}): its median error against the kit is "
+              f"{group.median:.2f} %, above {KIT_MEDIAN_LIMIT_PCT:g} %, worst {group.worst:.2f} % at {group.worst_at}")
+    if missed:
+        rows, median = compare_kit(open_kit(arguments.kit), corner, library, build.reports(corner), families)
+
+    def kind_and_flavour(row):
+        cell = catalogue.cell(row[0])
+        return cell.kind, cell.flavour
+
+    kinds = list(dict.fromkeys(cell.kind for cell in catalogue.cells.values()))
+    groups = sorted(group_errors(rows, kind_and_flavour),
+                    key=lambda group: (kinds.index(group.name[0]), ("R", "L", "SL").index(group.name[1])))
+    write_groups(groups, build.reports(corner) / "kit_groups.csv", corner, library)
+    for group in groups:
+        kind, flavour = group.name
+        print(f"note: {kind} {flavour}: {group.count} values, median {group.median:.2f} %, "
+              f"worst {group.worst:.2f} % at {group.worst_at}")
+    print(f"kit_cells_missed = {len(missed)}")
     print(f"capacitance_median_error_pct = {median:.3f}")
     return 0
 
@@ -174,6 +197,29 @@ def _prove_path(arguments):
     return 0
 
 
+def _map(arguments):
+    from .catalogue import load_catalogue
+    from .flow import Build
+    from .kit import check_corner
+    from .mapping import figures, map_corner, notes, within
+
+    build = Build(arguments.build)
+    corner = check_corner(arguments.corner)
+    records = map_corner(build.lib(corner), build.root / "map" / corner, load_catalogue())
+    unmapped, missing = figures(records)
+    lines = [f"note: {line}" for line in notes(records)]
+    lines += [f"mapping_unmapped_storage = {unmapped}", f"mapping_kinds_missing = {missing}"]
+    print("\n".join(lines))
+    report = build.reports(corner) / "map.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(f"# utcap map of tests/cases/registers.v on {build.lib(corner)}\n" + "\n".join(lines) + "\n")
+    if not within(unmapped):
+        print(f"utcap: {unmapped} storage elements are left as Yosys cells", file=sys.stderr)
+    if not within(missing):
+        print(f"utcap: {missing} written kinds that Yosys can use are not in the mapped netlist", file=sys.stderr)
+    return 0 if within(unmapped) and within(missing) else 1
+
+
 def _bench(arguments):
     from .bench import bench
 
@@ -197,7 +243,7 @@ def main(argv=None):
     plan.add_argument("--cell", action="append")
     check = commands.add_parser("kit-check", help="compare every catalogue entry with the kit Liberty")
     check.add_argument("--corner", default="tt")
-    commands.add_parser("bench", help="points per second and core minutes of the default cells")
+    commands.add_parser("bench", help="core minutes and wall time of every step of a whole TT run")
     for name, words in (
         ("driver", "the driver table against ngspice at every proof point"),
         ("prove-dcalc", "OpenSTA driver delay into every written pin against ngspice"),
@@ -205,6 +251,8 @@ def main(argv=None):
     ):
         proof = commands.add_parser(name, help=words)
         proof.add_argument("--corner", default="tt")
+    mapping = commands.add_parser("map", help="Yosys mapping of a register design onto the written cells")
+    mapping.add_argument("--corner", default="tt")
     pending = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
     pending.add_argument("--pending", default="signoff/pending")
     pending.add_argument("--config", default="signoff/utcap.toml")
@@ -221,6 +269,7 @@ def main(argv=None):
         "driver": _driver,
         "prove-dcalc": _prove_dcalc,
         "prove-path": _prove_path,
+        "map": _map,
         "pending": _pending,
     }[arguments.command]
     try:

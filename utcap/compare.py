@@ -3,11 +3,16 @@
 # ============================================================================
 
 import statistics
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import UtcapError
 from .kit import kit_capacitance
 from .liberty import read_written
+
+# the specification's bound on the median error against the kit, also held
+# by each cell on its own
+KIT_MEDIAN_LIMIT_PCT = 10.0
 
 
 def error_pct(value, reference):
@@ -22,6 +27,64 @@ def median_error(pairs):
     if not errors:
         raise UtcapError("no written value to compare with the kit")
     return statistics.median(errors)
+
+
+@dataclass
+class Group:
+    """Errors of one cell kind in one flavour, or of one cell."""
+
+    name: str
+    count: int
+    median: float
+    worst: float
+    worst_at: str
+
+
+def group_errors(rows, key):
+    """Median and worst error of the rows that key(row) puts together, in
+    the order the groups first appear. A row is (cell, pin, edge, written,
+    kit, error_pct)."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(key(row), []).append(row)
+    found = []
+    for name, members in groups.items():
+        worst = members[0]
+        for row in members[1:]:
+            if row[5] > worst[5]:
+                worst = row
+        found.append(Group(name, len(members), statistics.median(row[5] for row in members), worst[5],
+                           f"{worst[0]} {worst[1]} {worst[2]}"))
+    return found
+
+
+def missed_cells(rows, limit):
+    """Cells whose own median error is above the limit, worst first."""
+    cells = [group for group in group_errors(rows, lambda row: row[0]) if group.median > limit]
+    return sorted(cells, key=lambda group: -group.median)
+
+
+def leave_out(library_folder, cell):
+    """Move a cell's written file beside the library, so that the library no
+    longer holds it."""
+    library_folder = Path(library_folder)
+    source = library_folder / f"{cell}.lib"
+    if not source.is_file():
+        raise UtcapError(f"{source} does not exist, so {cell} cannot be left out")
+    target = library_folder.with_name(library_folder.name + ".missed")
+    target.mkdir(parents=True, exist_ok=True)
+    return source.replace(target / source.name)
+
+
+def write_groups(groups, path, corner, source):
+    lines = [
+        f"# kit comparison at {corner} by cell kind and flavour, written by utcap compare-kit from {source}",
+        "kind,flavour,values,median_pct,worst_pct,worst_at",
+    ]
+    for group in groups:
+        kind, flavour = group.name
+        lines.append(f"{kind},{flavour},{group.count},{group.median:.2f},{group.worst:.2f},{group.worst_at}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def compare_kit(kit, corner, library_folder, report_folder, families=None):

@@ -15,7 +15,7 @@ from .calibration import jobs as calibration_jobs
 from .catalogue import compare_with_kit, load_catalogue
 from .charge import charge_job
 from .driver import DRIVER, characterise_tables
-from .kit import cell_area, check_corner, kit_cell, open_kit, prepare_netlist, read_header, subcircuit_ports
+from .kit import cell_area, check_corner, check_node, kit_cell, open_kit, prepare_netlist, read_header, subcircuit_ports
 from .liberty import cell_text
 from .match import (
     SWEEP_COUNT,
@@ -36,6 +36,9 @@ from .waveform import library_slew
 
 # the pin of the step study, the first characterised cell's clock
 STUDY_PIN = "CLK"
+
+# runs a session at most
+SESSION_RUNS = 16
 
 
 class Build:
@@ -105,10 +108,13 @@ def kit_stage(kit, catalogue, cells, corner, build):
         compare_with_kit(cell, group, source)
         if cell.flavour not in headers:
             headers[cell.flavour] = read_header(kit, cell.flavour, corner)
+        netlist = prepare_netlist(kit, name, build.netlists()).resolve()
+        if cell.storage_node:
+            check_node(netlist, name, cell.storage_node)
         prepared[name] = {
             "cell": cell,
             "header": headers[cell.flavour],
-            "netlist": prepare_netlist(kit, name, build.netlists()).resolve(),
+            "netlist": netlist,
             "ports": subcircuit_ports(kit, name),
             "area": cell_area(kit, name),
         }
@@ -141,6 +147,21 @@ def match_maker(kit, corner):
     return make
 
 
+def session_parts(items, most=SESSION_RUNS):
+    """Items cut into sessions of at most MOST runs, so that a cell of many
+    states does not hold one worker while the others wait. A sweep goes with
+    the first part."""
+    runs = [item for item in items if not isinstance(item, Sweep)]
+    sweeps = [item for item in items if isinstance(item, Sweep)]
+    if not runs:
+        return [sweeps] if sweeps else []
+    count = -(-len(runs) // most)
+    size = -(-len(runs) // count)
+    parts = [runs[start:start + size] for start in range(0, len(runs), size)]
+    parts[0] = parts[0] + sweeps
+    return parts
+
+
 def _ordered(items):
     """Runs before the sweep, the order in which a job holds its points."""
     return [item for item in items if not isinstance(item, Sweep)] + [i for i in items if isinstance(i, Sweep)]
@@ -162,14 +183,15 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
             progress(f"retry ladder level {level}: {sum(len(items) for items in waiting.values())} runs again")
         while waiting:
             jobs, orders = [], []
-            # one session a cell and method, which loads the models and netlist once
+            # sessions of a cell and method, each loading the models and netlist once
             for key, items in waiting.items():
                 task = by_key[key]
-                job = task.make(prepared[task.cell], items, level, f"{key}.l{level}.s{sessions}", refine)
-                sessions += 1
-                job["task"] = key
-                jobs.append(job)
-                orders.append(items)
+                for part in session_parts(items):
+                    job = task.make(prepared[task.cell], part, level, f"{key}.l{level}.s{sessions}", refine)
+                    sessions += 1
+                    job["task"] = key
+                    jobs.append(job)
+                    orders.append(part)
             results = run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress)
 
             # lost runs go again at this level; each pass moves at least one failed run on

@@ -169,6 +169,16 @@ def prepare_netlist(kit, cell, out_folder):
     return target
 
 
+def check_node(netlist, cell, node):
+    """Stop unless the prepared netlist of CELL has the top-level node NODE."""
+    for line in Path(netlist).read_text().splitlines():
+        if line[:1] in "*." or not line.strip():
+            continue
+        if node.lower() in (field.lower() for field in line.split()[1:]):
+            return
+    raise UtcapError(f"{cell}: the storage node {node} of the catalogue is not a node of {netlist}")
+
+
 # ----------------------------------------------------------------------------
 # Kit Liberty
 # ----------------------------------------------------------------------------

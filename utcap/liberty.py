@@ -112,9 +112,43 @@ def _storage_lines(cell):
             if value:
                 lines.append(f"      {key} : {value};")
         return lines + ["    }"]
+    if storage.kind == "statetable":
+        state = storage.variables[0]
+        rows = [f"{' '.join(levels)} : {now} : {after}" for levels, now, after in storage.table]
+        if not rows or any(len(levels) != len(storage.table_inputs) for levels, _, _ in storage.table):
+            raise UtcapError(f"{cell.name}: the statetable rows do not fit its inputs {storage.table_inputs}")
+        lines = [f'    statetable ("{" ".join(storage.table_inputs)}", "{state}") {{']
+        lines.append('      table : "' + ", \\\n               ".join(rows) + '";')
+        lines += [
+            "    }",
+            f"    pin ({state}) {{",
+            "      direction : internal;",
+            f'      internal_node : "{state}";',
+            "    }",
+        ]
+        return lines
     if storage.kind == "none":
         return []
-    raise UtcapError(f"{cell.name}: the writer has no {storage.kind} group yet")
+    raise UtcapError(f"{cell.name}: the writer has no {storage.kind} group")
+
+
+CLOCK_GATE_PINS = {
+    "clock": "clock_gate_clock_pin",
+    "enable": "clock_gate_enable_pin",
+    "test": "clock_gate_test_pin",
+    "out": "clock_gate_out_pin",
+}
+
+
+def _clock_gate_lines(cell, pin):
+    if not pin.clock_gate:
+        return []
+    if not cell.clock_gating:
+        raise UtcapError(f"{cell.name}: pin {pin.name} is a clock gate pin of a cell that is no clock gate")
+    if pin.clock_gate not in CLOCK_GATE_PINS:
+        raise UtcapError(f"{cell.name}: pin {pin.name} has the clock gate role '{pin.clock_gate}', "
+                         f"not one of {', '.join(CLOCK_GATE_PINS)}")
+    return [f"      {CLOCK_GATE_PINS[pin.clock_gate]} : true;"]
 
 
 def cell_text(cell, header, area, values, library_name, notes=(), ranges=None, timing=None):
@@ -122,9 +156,14 @@ def cell_text(cell, header, area, values, library_name, notes=(), ranges=None, t
     a (lower, upper) pair, are in the library's unit. timing holds the
     tables of a combinational cell's one arc."""
     lines = _header_lines(header, library_name, notes, timing)
+    lines += [f"  cell ({cell.name}) {{", f"    area : {_number(area)};"]
+    if cell.clock_gating:
+        roles = sorted(pin.clock_gate for pin in cell.pins if pin.clock_gate)
+        if roles != sorted(CLOCK_GATE_PINS):
+            raise UtcapError(f"{cell.name}: a clock gate needs one pin of each role {', '.join(CLOCK_GATE_PINS)}, "
+                             f"the catalogue gives {', '.join(roles) or 'none'}")
+        lines.append(f"    clock_gating_integrated_cell : {cell.clock_gating};")
     lines += [
-        f"  cell ({cell.name}) {{",
-        f"    area : {_number(area)};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
         '      voltage_name : "VDD";',
@@ -140,8 +179,10 @@ def cell_text(cell, header, area, values, library_name, notes=(), ranges=None, t
         lines.append(f"      direction : {pin.direction};")
         lines.append("      related_power_pin : VDD;")
         lines.append("      related_ground_pin : VSS;")
+        lines += _clock_gate_lines(cell, pin)
         if pin.direction == "output":
-            lines.append(f'      function : "{pin.function}";')
+            keyword = "state_function" if cell.storage.kind == "statetable" else "function"
+            lines.append(f'      {keyword} : "{pin.function}";')
             if timing is not None:
                 related = [name for name in cell.inputs]
                 if len(related) != 1 or pin.function.replace(" ", "") != f"!{related[0]}":
