@@ -5,11 +5,12 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from utcap import UtcapError
+from utcap import UtcapError, write_whole
 from utcap.kit import (
     Kit,
     cell_area,
     check_corner,
+    check_node,
     flavour_of,
     header_from_library,
     kit_cell,
@@ -98,6 +99,40 @@ def test_prepared_netlist(kit, tmp_path):
     assert not [line for line in lines if line.startswith(("M", "m"))]
     assert not [line for line in devices if " W=" in line or " w=" in line]
     assert any(line.startswith(".subckt PM_DLLx1_ASAP7_75t_R%") for line in lines)
+
+
+def test_prepared_again_leaves_no_temporary_file(kit, tmp_path):
+    first = prepare_netlist(kit, "DLLx1_ASAP7_75t_R", tmp_path).read_text()
+    second = prepare_netlist(kit, "DLLx1_ASAP7_75t_R", tmp_path).read_text()
+    assert first == second
+    assert [path.name for path in tmp_path.iterdir()] == ["DLLx1_ASAP7_75t_R.sp"]
+
+
+def test_whole_write_replaces(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text("old and longer text\n")
+    write_whole(path, "new\n")
+    assert path.read_text() == "new\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["cell.sp"]
+
+
+def test_whole_write_into_a_missing_folder(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        write_whole(tmp_path / "none" / "cell.sp", "text\n")
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_clock_gate_storage_node_in_netlist(kit, tmp_path, flavour):
+    cell = f"ICGx4_ASAP7_75t_{flavour}"
+    check_node(prepare_netlist(kit, cell, tmp_path), cell, "N_M8_g")
+
+
+def test_storage_node_not_in_netlist(kit, tmp_path):
+    path = prepare_netlist(kit, "ICGx4_ASAP7_75t_R", tmp_path)
+    with pytest.raises(UtcapError) as error:
+        check_node(path, "ICGx4_ASAP7_75t_R", "N_M99_g")
+    assert "N_M99_g" in str(error.value)
+    assert str(path) in str(error.value)
 
 
 def test_subcircuit_ports(kit):
