@@ -1,7 +1,7 @@
 UTCAP datasheet
 ===============
 
-UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes one Liberty file a cell and corner. Each pin is measured two ways. The charge method gives ``rise_capacitance`` and ``fall_capacitance``, the definition of the kit and of switching energy. The delay method gives ``rise_capacitance_range`` and ``fall_capacitance_range``, the delay-effective values that OpenSTA times with. Release 1 writes measured values at TT for DLLx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L and the reference driver INVx1_ASAP7_75t_R. The other cells of the specification stand on ``signoff/pending``.
+UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes one Liberty file a cell and corner. Each pin is measured two ways. The charge method gives ``rise_capacitance`` and ``fall_capacitance``, the definition of the kit and of switching energy. The delay method gives ``rise_capacitance_range`` and ``fall_capacitance_range``, the delay-effective values that OpenSTA times with. Release 1 writes measured values at TT for the eighteen cells of section 5 (six kinds in the R, L and SL flavours) and for the reference driver INVx1_ASAP7_75t_R. The kit ships no ASYNC_DFFHx1 cell, so DFFASRHQNx1 is characterised in its place and the three ASYNC_DFFHx1 cells stand on ``signoff/pending``.
 
 1. Charge method
 ----------------
@@ -17,7 +17,7 @@ The charge method is run three times in every state: at the nominal slew, at the
 
 The reference driver INVx1_ASAP7_75t_R, simulated from the kit's R netlist, drives the pin from a ramp of the nominal slew. Every other input of the cell has its own copy of the driver, so the states are loaded as in the charge method. The delay from the driver input's 50 % point to the pin's 50 % point is measured in every reachable state, together with the pin's 10 % to 90 % transition. In the same ngspice session a second circuit is loaded, in which copies of the driver drive ideal capacitors from 0 fF in steps of 0.05 fF, and the matched capacitance is the capacitor of equal delay, interpolated linearly in the bracketing interval. The sweep does not depend on the state, so it runs once a cell and edge. It starts with 25 values (0 fF to 1.2 fF) and grows by 16 values at a time, for at most three rounds, until every pin of the cell is bracketed. A delay below the sweep, a delay that three rounds do not bracket, or a sweep whose delay does not rise with the capacitor stops the cell.
 
-The driven runs use the run timing of section 5 with a largest time step of 2 ps. ``make lib`` halves every step control on DLLx1_ASAP7_75t_R CLK and reports the change of the matched values (section 8). The delay of INVx1_ASAP7_75t_R moves by about 0.08 ps for 0.01 fF.
+The driven runs use the run timing of section 6 with a largest time step of 2 ps. ``make lib`` halves every step control on the CLK pin of the first cell of the catalogue (DFFHQNx3_ASAP7_75t_R) and reports the change of the matched values (section 10). The delay of INVx1_ASAP7_75t_R moves by about 0.08 ps for 0.01 fF.
 
 A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a step through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges, the delay within 5 % of ln 2 RC and the transition within 5 % of ln 9 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage.
 
@@ -36,7 +36,7 @@ lower        the least, over the states, of the matched value and the charge val
              fastest slew in the same state
 ===========  ==================================================================================  ======================
 
-The charge value at the fastest slew enters the lower end because a strong driver's fast edge draws less Miller charge before its 50 % point than the reference driver's edge. In the run of section 6 it was above the matched value in every state, so every lower end is a matched value. When a range is present, OpenSTA 3.1.0 loads the driver with the lower end in early analysis and the upper end in late analysis, and uses neither ``rise_capacitance`` nor ``fall_capacitance`` for delay. The driver-delay proof checks this on every pin, because it fails when the load that ``report_dcalc`` prints is not the range end. A range whose lower end lies above its upper end stops the writer with the pin named.
+The charge value at the fastest slew enters the lower end because a strong driver's fast edge draws less Miller charge before its 50 % point than the reference driver's edge. In the run of section 7 it gave 12 of the 104 lower ends (SDFLx2 D rise in every flavour, SDFLx2_ASAP7_75t_R CLK fall and SE fall, ICGx4 CLK rise and ENA fall in every flavour, DFFASRHQNx1_ASAP7_75t_R RESETN fall). The other lower ends are matched values. When a range is present, OpenSTA 3.1.0 loads the driver with the lower end in early analysis and the upper end in late analysis, and uses neither ``rise_capacitance`` nor ``fall_capacitance`` for delay. The driver-delay proof checks this on every pin, because it fails when the load that ``report_dcalc`` prints is not the range end. A range whose lower end lies above its upper end stops the writer with the pin named.
 
 4. Reference driver
 -------------------

@@ -21,17 +21,17 @@ The table below holds the first review's findings.
      - high
      - DLLx1 pin D with CLK low and a stored value unlike D: the latch is transparent, the state cannot be held and the state check fails. About 120 of 528 raw combinations cannot be held.
      - States are the reachable combinations, found per pin and edge from the catalogue's storage behaviour. Values are loaded while the element holds, rise and fall run apart where the first edge breaks the second's state, and dropped combinations are listed with their reasons.
-     - ``tests/test_states.py``; ``tests/test_runs.py::test_every_kept_state_of_latch_d_passes_its_check`` (real runs); the dropped list in ``build/reports/tt/DLLx1_ASAP7_75t_R.txt``
+     - ``tests/test_states.py`` (DFFASRHQNx1 with RESETN low and a stored 1 dropped, both low keeping a stored 1, the ICGx4 CLK states set by ENA and SE); ``tests/test_runs.py::test_every_kept_state_of_latch_d_passes_its_check`` (real runs); ``make lib`` on all 18 cells, whose dropped lists stand in ``reports/tt/CELL.txt``
    * - DR-2
      - high
      - SDFLx2 is clocked on the falling edge in all three flavours, but the plan gave it CLK. Every state check of its CLK runs and signoff's logic check would fail.
      - The catalogue gives ``clocked_on "!CLK"``, and the kit stage compares clocking, enable, data, clear, preset and clock gating of every catalogue cell with the kit Liberty by truth table and stops on a mismatch.
-     - ``tests/test_catalogue.py`` (a catalogue with ``clocked_on "CLK"`` is refused, the committed one passes for all 18 cells); ``utcap kit-check``
+     - ``tests/test_catalogue.py`` (a catalogue with ``clocked_on "CLK"``, without the clock gating, with the enable role on SE, or with clear or preset of the wrong polarity is refused, and the committed one passes for all 18 cells and the driver); ``utcap kit-check``
    * - DR-3
      - high
      - A planted fault turns no item from pass to fail when no ``[[spec]]`` row names the bench that catches it.
      - Every proof prints a figure held by a row. The calibration and kit rows stand in the locked file with their benches ``calibration`` and ``kit``.
-     - calibration, kit median, driver table, driver delay and timed path by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``); the direct-run and mapping proofs are not built (``plan:review:DR-3``)
+     - calibration, kit median, driver table, driver delay, timed path and mapping by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``); the direct-run proof is not built (``plan:review:DR-3``)
    * - DR-4
      - high
      - Release 2 corner SS, 0.60 V, -55 C has no kit Liberty for its header and no kit median.
@@ -56,7 +56,7 @@ The table below holds the first review's findings.
      - medium
      - Without ``clock_gate_*_pin`` attributes Yosys clockgate drops the ICGx4 and maps no flop.
      - The writer marks the four pins and GCLK's ``state_function``.
-     - not covered yet; ICGx4 is not written (``plan:review:DR-8``)
+     - ``utcap map`` with the rows ``mapping_unmapped_storage`` and ``mapping_kinds_missing`` (Yosys selects the written ICGx4 of each flavour); ``tests/test_mapping.py`` (a clock gate without the pin attributes maps no clock gate and raises ``mapping_kinds_missing``); ``tests/test_liberty.py`` (the clock-gating group)
    * - DR-9
      - medium
      - No pin's rise and fall differ by more than the tolerance in the kit's tables, so a swap passes the value check.
@@ -66,7 +66,7 @@ The table below holds the first review's findings.
      - medium
      - Faults that rerun the whole library cost 23 to 55 core minutes more than the budget gave.
      - Faults run the checks on their own cell; the benchmark prints their cost.
-     - ``utcap bench`` measures the charge runs (``reports/tt/bench.txt``); the fault runs are not built (``plan:review:DR-10``)
+     - ``utcap bench`` measures every step of a whole TT run (``reports/tt/bench.txt``); the fault runs are not built (``plan:review:DR-10``)
 
 2. Cases of the second review
 -----------------------------
@@ -141,4 +141,4 @@ The table below holds the findings of the review of the delay method and the cap
      - medium
      - Running the delay method in every state raises the release 1 budget to 33 to 121 core minutes.
      - The driven runs' time step is set by a resolution study, and the budget is measured before it is trusted.
-     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` (``reports/tt/bench.txt``); the whole run of every cell is measured with the issue that writes them (``plan:review:DR-15``)
+     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` on the whole TT run of all 19 cells (``reports/tt/bench.txt``); the wall time of ``make test`` on two cores (datasheet, section 12)

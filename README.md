@@ -2,6 +2,8 @@
 
 UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Every value comes from the project's own simulations of the kit's RC-extracted netlists with the BSIM-CMG model cards. A pin is measured two ways in every reachable internal state of its cell. The charge method gives `rise_capacitance` and `fall_capacitance`, the largest values over the states. The delay method, with INVx1_ASAP7_75t_R as the reference driver, gives `rise_capacitance_range` and `fall_capacitance_range`, the least and largest delay-effective values that OpenSTA uses in early and late analysis. The range lies below the charge value on purpose (`doc/datasheet.rst`, section 3). The driver is written with its own delay and transition tables.
 
+The library holds six cell kinds in the R, L and SL flavours: `DFFHQNx3`, `SDFLx2` (falling edge, scan), `DHLx2`, `DLLx1`, `ICGx4` (written as a clock-gating cell) and `DFFASRHQNx1`.
+
 The kit of this machine ships no `ASYNC_DFFHx1` cell in any flavour. `DFFASRHQNx1`, the flip-flop with asynchronous set and reset of the same kit release, is characterised in its place, and the three `ASYNC_DFFHx1` cells stand on the pending list as absent from the kit.
 
 ## 1. Use
@@ -10,18 +12,19 @@ Two commands set up and run everything.
 
 | command     | what it does |
 |-------------|--------------|
-| `make lib`  | creates `.venv`, installs UTCAP, characterises the default cells at TT into `build/lib/tt/` and `build/reports/tt/`, and compares the written values with the kit |
+| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at TT into `build/lib/tt/` and `build/reports/tt/`, and compares the written values with the kit |
 | `make test` | the whole check: pytest, `make lib`, `signoff run signoff/utcap.toml`, the pending list, and the verdict |
 
 A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/tt.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise/failed/`, and the command exits non-zero. Progress is printed on standard error.
 
-Other commands of `utcap` are `calibrate`, `plan --cell CELL` (states, runs and dropped combinations), `kit-check`, `compare-kit --corner tt`, `bench` and `pending`. The proofs read the written library and run ngspice afresh.
+Other commands of `utcap` are `calibrate`, `plan --cell CELL` (states, runs and dropped combinations), `kit-check`, `compare-kit --corner tt` (median and worst error by cell kind and flavour), `bench` (core minutes of every step of a whole TT run) and `pending`. The proofs read the written library. The first three run ngspice afresh.
 
 | command | prints |
 |---------|--------|
 | `utcap driver` | `driver_table_worst_ratio`, the driver table against ngspice at every proof point |
 | `utcap prove-dcalc` | `driver_delay_worst_ratio`, OpenSTA's driver delay into every pin, early and late, against ngspice |
 | `utcap prove-path` | `timed_path_worst_error_pct`, two drivers into four clock pins in OpenSTA against ngspice, with the kit's own Liberty beside it |
+| `utcap map` | `mapping_unmapped_storage` and `mapping_kinds_missing`, Yosys `clockgate` and `dfflibmap` of `tests/cases/registers.v` onto the written cells of each flavour (`yosys/map.tcl`) |
 
 ## 2. Tools
 
@@ -33,7 +36,8 @@ UTCAP needs the tools below on the machine.
 | ngspice 45 with OSDI | every simulation, loading `bsimcmg.osdi` of the kit |
 | ASAP7 kit under `$PDK_ROOT` | cell netlists (`asap7/netlist/*.sp`), model cards and `bsimcmg.osdi` |
 | ORFS asap7 platform under `$FLOW_HOME` | kit Liberty headers and reference values, LEF for cell area |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty; OpenSTA runs the driver-delay and timed-path proofs (`tcl/`) |
+| OpenSTA (`sta`) | the driver-delay and timed-path proofs (`tcl/`) |
+| Yosys | the mapping proof (`yosys/map.tcl`) |
 | `signoff` | the project's sign-off |
 
 ## 3. Sign-off
