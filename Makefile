@@ -46,13 +46,14 @@ test: $(VENV)/installed
 # ----------------------------------------------------------------------------
 
 REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_groups.csv methods.csv \
-           driver.txt driver_check.txt dcalc.txt path.txt map.txt
+           driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt
 
 reports: lib
 	$(BIN)/utcap driver --corner $(CORNER)
 	$(BIN)/utcap prove-dcalc --corner $(CORNER)
 	$(BIN)/utcap prove-path --corner $(CORNER)
 	$(BIN)/utcap map --corner $(CORNER)
+	$(BIN)/utcap verify --corner $(CORNER)
 	mkdir -p reports/$(CORNER) lib/$(CORNER)
 	rm -f lib/$(CORNER)/*.lib reports/$(CORNER)/*_ASAP7_75t_*.txt
 	cp build/lib/$(CORNER)/*.lib lib/$(CORNER)/

@@ -19,7 +19,7 @@ The reference driver INVx1_ASAP7_75t_R, simulated from the kit's R netlist, driv
 
 The driven runs use the run timing of section 6 with a largest time step of 2 ps. ``make lib`` halves every step control on the CLK pin of the first cell of the catalogue (DFFHQNx3_ASAP7_75t_R) and reports the change of the matched values (section 10). The delay of INVx1_ASAP7_75t_R moves by about 0.08 ps for 0.01 fF.
 
-A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a step through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges, the delay within 5 % of ln 2 RC and the transition within 5 % of ln 9 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage.
+A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a fast switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. The test of the transition against ln 9 RC (3.84 ps) is a listed miss (``plan:test:ideal_driver_transition``): the driven runs give 4.08 ps, 3.97 ps with every step control halved and 3.94 ps quartered, so their time step makes a pin transition about 0.14 ps long. Until this issue the test's comparisons took pytest's default absolute tolerance of 1e-12, which passed any value in seconds or farad; every comparison of the tests now states its own bound.
 
 3. Capacitance ranges
 ---------------------

@@ -31,7 +31,7 @@ The table below holds the first review's findings.
      - high
      - A planted fault turns no item from pass to fail when no ``[[spec]]`` row names the bench that catches it.
      - Every proof prints a figure held by a row. The calibration and kit rows stand in the locked file with their benches ``calibration`` and ``kit``.
-     - calibration, kit median, driver table, driver delay, timed path and mapping by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``); the direct-run proof is not built (``plan:review:DR-3``)
+     - calibration, kit median, driver table, driver delay, timed path, mapping and direct runs by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``, ``direct_runs``); the four faults of the direct runs are ``[[fault]]`` entries whose own command, ``utcap verify --cell``, names the cell and pin that fails; the held-out points of release 2 and their Miller fault have no row yet (``plan:review:DR-3``)
    * - DR-4
      - high
      - Release 2 corner SS, 0.60 V, -55 C has no kit Liberty for its header and no kit median.
@@ -61,12 +61,12 @@ The table below holds the first review's findings.
      - medium
      - No pin's rise and fall differ by more than the tolerance in the kit's tables, so a swap passes the value check.
      - The direct runs add an edge-sense item wherever the gap exceeds the method's numerical resolution; the swap is planted on the pin with the largest gap.
-     - the resolution is measured by ``make lib`` (``build/reports/tt/resolution.txt``); the edge-sense item is not built (``plan:review:DR-9``)
+     - ``utcap verify`` judges the order of rise and fall of every charge value and range end wherever the direct gap exceeds the resolution that ``make lib`` measures; ``tests/test_verify.py`` (edge-sense tests); the ``swapped_edges`` fault on SDFLx2_ASAP7_75t_R SE, the pin of the largest measured gap (0.094 fF), in ``signoff run``
    * - DR-10
      - medium
      - Faults that rerun the whole library cost 23 to 55 core minutes more than the budget gave.
      - Faults run the checks on their own cell; the benchmark prints their cost.
-     - ``utcap bench`` measures every step of a whole TT run (``reports/tt/bench.txt``); the fault runs are not built (``plan:review:DR-10``)
+     - every fault runs ``utcap verify --cell`` on its own cell; ``utcap bench`` prints the core minutes of verify over the library and of each fault's runs (``reports/tt/bench.txt``)
 
 2. Cases of the second review
 -----------------------------
@@ -126,7 +126,7 @@ The table below holds the findings of the review of the delay method and the cap
      - high
      - A lower end 0.05 fF high, or swapped rise and fall ranges, passes proofs that only repeat the run the value came from.
      - The direct runs derive both range ends again by the delay method over every reachable state, and the edge-sense item covers the ranges.
-     - not covered yet; the direct runs are not built (``plan:review:DR-12``)
+     - ``utcap verify`` derives both ends of every range again by the delay method and the fastest-slew charge over every reachable state and holds them to 5 % or 0.03 fF, with edge-sense items on the ends; ``tests/test_verify.py`` (range-end selection in both orders)
    * - DR-13
      - high
      - Release 2 writes ranges away from TT that were never simulated there.

@@ -48,9 +48,9 @@ def test_limit_on_exact_values(name):
 
 def test_exact_values():
     # ln 2 and ln 9 times 4 kohm * 20 fF = 80 ps, and C V^2 = 10 fF * 1.44 V^2
-    assert EXACT["rc_delay_ps"] == pytest.approx(80 * math.log(2), rel=1e-12)
-    assert EXACT["rc_slew_ps"] == pytest.approx(80 * math.log(9), rel=1e-12)
-    assert EXACT["supply_energy_fj"] == pytest.approx(14.4, rel=1e-12)
+    assert EXACT["rc_delay_ps"] == pytest.approx(80 * math.log(2), rel=1e-12, abs=0)
+    assert EXACT["rc_slew_ps"] == pytest.approx(80 * math.log(9), rel=1e-12, abs=0)
+    assert EXACT["supply_energy_fj"] == pytest.approx(14.4, rel=1e-12, abs=0)
 
 
 def test_other_limit():

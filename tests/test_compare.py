@@ -35,7 +35,7 @@ def test_median_of_three_exact():
 
 def test_median_of_three():
     # 0.1 / 1.0 = 10 %, 0.05 / 0.5 = 10 %, 0 / 0.5 = 0 %, so the median is 10 %
-    assert median_error([(1.1, 1.0), (0.45, 0.5), (0.5, 0.5)]) == pytest.approx(10.0, rel=1e-9)
+    assert median_error([(1.1, 1.0), (0.45, 0.5), (0.5, 0.5)]) == pytest.approx(10.0, rel=1e-9, abs=0)
 
 
 def test_median_order_free():

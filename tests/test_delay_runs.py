@@ -52,11 +52,27 @@ def test_ideal_driver_matches_its_capacitor(kit, header, load_cell, tmp_path):
     assert set(driven) == {"rise", "fall"}
     for edge in ("rise", "fall"):
         matched = matched_capacitance(driven[edge]["delay_s"], sweep[edge])
-        assert matched == pytest.approx(LOAD_FARAD, rel=0.01)
+        assert matched == pytest.approx(LOAD_FARAD, rel=0.01, abs=0)
 
-        # a step through R into C: ln2 R C to 50 %, ln9 R C from 10 % to 90 %
-        assert driven[edge]["delay_s"] == pytest.approx(math.log(2) * DRIVE_OHM * LOAD_FARAD, rel=0.05)
-        assert driven[edge]["transition_s"] == pytest.approx(math.log(9) * DRIVE_OHM * LOAD_FARAD, rel=0.05)
+        # a step through R into C: ln2 R C to 50 %
+        assert driven[edge]["delay_s"] == pytest.approx(math.log(2) * DRIVE_OHM * LOAD_FARAD, rel=0.05, abs=0)
+
+
+# Listed miss (signoff/pending plan:test:ideal_driver_transition). Until the
+# comparisons of this file took abs=0, pytest's default absolute tolerance
+# of 1e-12 let this one pass whatever the value. The driven transition is
+# 4.08 ps against ln9 R C = 3.84 ps (6.2 %, bound 5 %); with every step
+# control halved it is 3.97 ps and quartered 3.94 ps, so most of the miss is
+# the driven runs' time step, and the rest is the source switching over
+# about 3 ps of its input ramp rather than in a step. It stays in, strict,
+# until the driven runs' transition is mended.
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:ideal_driver_transition: the driven runs' step lengthens the transition")
+def test_ideal_driver_transition_is_a_step_transition(kit, header, load_cell, tmp_path):
+    found = records(kit, header, load_cell, tmp_path)
+    driven = {r["edge"]: r for r in found if r["method"] == "driven"}
+    for edge in ("rise", "fall"):
+        # a step through R into C: ln9 R C from 10 % to 90 %
+        assert driven[edge]["transition_s"] == pytest.approx(math.log(9) * DRIVE_OHM * LOAD_FARAD, rel=0.05, abs=0)
 
 
 def test_chain_of_two_into_four_loads(kit, header, load_cell, tmp_path):
@@ -67,8 +83,8 @@ def test_chain_of_two_into_four_loads(kit, header, load_cell, tmp_path):
     for record in found:
         first, second = record["stage_delays_s"]
         assert abs(first) < 0.05e-12
-        assert second == pytest.approx(math.log(2) * DRIVE_OHM * 4 * LOAD_FARAD, rel=0.05)
-        assert record["delay_s"] == pytest.approx(first + second, rel=1e-9)
+        assert second == pytest.approx(math.log(2) * DRIVE_OHM * 4 * LOAD_FARAD, rel=0.05, abs=0)
+        assert record["delay_s"] == pytest.approx(first + second, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -65,38 +65,38 @@ def test_first_interval():
     # x = (12.5 - 10) / 10 = 0.25, y = (0.9 - 0.5) / 0.5 = 0.8
     # 0.75 * 0.2 * 10 + 0.25 * 0.2 * 13 + 0.75 * 0.8 * 12 + 0.25 * 0.8 * 16
     #   = 1.5 + 0.65 + 7.2 + 3.2 = 12.55
-    assert interpolate(GRID, 12.5, 0.9) == pytest.approx(12.55, rel=1e-12)
+    assert interpolate(GRID, 12.5, 0.9) == pytest.approx(12.55, rel=1e-12, abs=0)
 
 
 def test_last_interval_of_both_axes():
     # x = (35 - 20) / 20 = 0.75, y = (1.5 - 1.0) / 1.0 = 0.5
     # 0.25 * 0.5 * 16 + 0.75 * 0.5 * 23 + 0.25 * 0.5 * 22 + 0.75 * 0.5 * 31
     #   = 2 + 8.625 + 2.75 + 11.625 = 25.0
-    assert interpolate(GRID, 35.0, 1.5) == pytest.approx(25.0, rel=1e-12)
+    assert interpolate(GRID, 35.0, 1.5) == pytest.approx(25.0, rel=1e-12, abs=0)
 
 
 def test_last_slew_interval_first_load_interval():
     # x = (30 - 20) / 20 = 0.5, y = (0.6 - 0.5) / 0.5 = 0.2
     # 0.5 * 0.8 * 13 + 0.5 * 0.8 * 19 + 0.5 * 0.2 * 16 + 0.5 * 0.2 * 23
     #   = 5.2 + 7.6 + 1.6 + 2.3 = 16.7
-    assert interpolate(GRID, 30.0, 0.6) == pytest.approx(16.7, rel=1e-12)
+    assert interpolate(GRID, 30.0, 0.6) == pytest.approx(16.7, rel=1e-12, abs=0)
 
 
 def test_first_slew_interval_last_load_interval():
     # x = (15 - 10) / 10 = 0.5, y = (1.25 - 1.0) / 1.0 = 0.25
     # 0.5 * 0.75 * 12 + 0.5 * 0.75 * 16 + 0.5 * 0.25 * 17 + 0.5 * 0.25 * 22
     #   = 4.5 + 6 + 2.125 + 2.75 = 15.375
-    assert interpolate(GRID, 15.0, 1.25) == pytest.approx(15.375, rel=1e-12)
+    assert interpolate(GRID, 15.0, 1.25) == pytest.approx(15.375, rel=1e-12, abs=0)
 
 
 def test_grid_points():
     for i, slew in enumerate(GRID.index_1):
         for j, load in enumerate(GRID.index_2):
-            assert interpolate(GRID, slew, load) == pytest.approx(GRID.values[i][j], rel=1e-12)
+            assert interpolate(GRID, slew, load) == pytest.approx(GRID.values[i][j], rel=1e-12, abs=0)
 
 
 def test_just_inside_the_far_corner():
-    assert interpolate(GRID, 40.0 - 1e-9, 2.0 - 1e-9) == pytest.approx(31.0, rel=1e-8)
+    assert interpolate(GRID, 40.0 - 1e-9, 2.0 - 1e-9) == pytest.approx(31.0, rel=1e-8, abs=0)
 
 
 @pytest.mark.parametrize("slew, load, name", [
@@ -171,7 +171,7 @@ def test_large_delay_around_the_share_part():
 
 
 def test_share_part_passes_what_the_picosecond_part_would_not():
-    assert table_ratio(100.5, 100.0, PICO) == pytest.approx(0.5, rel=1e-9)
+    assert table_ratio(100.5, 100.0, PICO) == pytest.approx(0.5, rel=1e-9, abs=0)
 
 
 def test_within():
@@ -218,7 +218,7 @@ def test_worst_row_last(points):
     assert rows[-1]["point"] is BAD
     assert rows[-1]["group"] == "fall_transition"
     # |1242 - 1250| / (1 % of 1250) = 8 / 12.5 = 0.64
-    assert rows[-1]["ratio"] == pytest.approx(0.64, rel=1e-9)
+    assert rows[-1]["ratio"] == pytest.approx(0.64, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("records", [POINT_RECORDS, POINT_RECORDS[::-1]])

@@ -141,7 +141,7 @@ def test_subcircuit_ports(kit):
 
 def test_area_matches_kit_liberty(kit):
     group, _ = kit_cell(kit, "DLLx1_ASAP7_75t_R", "tt")
-    assert cell_area(kit, "DLLx1_ASAP7_75t_R") == pytest.approx(float(group["area"]), rel=1e-9)
+    assert cell_area(kit, "DLLx1_ASAP7_75t_R") == pytest.approx(float(group["area"]), rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -176,7 +176,7 @@ def test_corner():
     ("10mA",   "A",   1e-2),
 ])
 def test_unit_scale(text, base, value):
-    assert unit_scale(text, base) == pytest.approx(value, rel=1e-12)
+    assert unit_scale(text, base) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_unit_scale_wrong_base():

@@ -135,7 +135,7 @@ def test_clock_gate_values_read_back(tmp_path, catalogue, header):
     text = cell_text(catalogue.cell("ICGx4_ASAP7_75t_R"), header, 0.5, GATE_VALUES, "utcap")
     values = read_written(written(tmp_path, text))["ICGx4_ASAP7_75t_R"]
     assert set(values) == {"CLK", "ENA", "SE"}
-    assert values["ENA"] == pytest.approx({"rise": 0.3, "fall": 0.31})
+    assert values["ENA"] == pytest.approx({"rise": 0.3, "fall": 0.31}, rel=1e-6, abs=0)
 
 
 def test_clock_gate_without_a_role_refused(catalogue, header):
@@ -158,7 +158,7 @@ def test_picofarad_unit(tmp_path, latch, header):
     found = read_written(written(tmp_path, text))[CELL]
     for pin, edges in VALUES.items():
         for edge, value in edges.items():
-            assert found[pin][edge] == pytest.approx(1000 * value, rel=1e-12)
+            assert found[pin][edge] == pytest.approx(1000 * value, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -232,7 +232,7 @@ def test_ranges_in_picofarad(tmp_path, latch, header):
     found = read_ranges(written(tmp_path, with_ranges(latch, in_picofarad)))[CELL]
     for pin, edges in RANGES.items():
         for edge, (lower, upper) in edges.items():
-            assert found[pin][edge] == pytest.approx((1000 * lower, 1000 * upper), rel=1e-12)
+            assert found[pin][edge] == pytest.approx((1000 * lower, 1000 * upper), rel=1e-12, abs=0)
 
 
 def test_range_of_one_value_written(latch, header):

@@ -26,22 +26,22 @@ CURVE = sweep((0.0, 10.0), (0.05, 11.0), (0.10, 13.0), (0.15, 16.0))
 
 @pytest.mark.parametrize("delay, capacitance", [(10.0, 0.0), (11.0, 0.05), (13.0, 0.10), (16.0, 0.15)])
 def test_delay_on_a_point(delay, capacitance):
-    assert matched_capacitance(delay * PICO, CURVE, WHERE) == pytest.approx(capacitance * FEMTO, rel=1e-12)
+    assert matched_capacitance(delay * PICO, CURVE, WHERE) == pytest.approx(capacitance * FEMTO, rel=1e-12, abs=0)
 
 
 def test_delay_between_points():
     # 12 ps in 11..13 ps: 0.05 + (12 - 11) / (13 - 11) * 0.05 = 0.075 fF
-    assert matched_capacitance(12.0 * PICO, CURVE, WHERE) == pytest.approx(0.075 * FEMTO, rel=1e-12)
+    assert matched_capacitance(12.0 * PICO, CURVE, WHERE) == pytest.approx(0.075 * FEMTO, rel=1e-12, abs=0)
 
 
 def test_delay_in_last_interval():
     # 15 ps in 13..16 ps: 0.10 + (15 - 13) / (16 - 13) * 0.05 = 0.133333 fF
-    assert matched_capacitance(15.0 * PICO, CURVE, WHERE) == pytest.approx(0.4 / 3 * FEMTO, rel=1e-12)
+    assert matched_capacitance(15.0 * PICO, CURVE, WHERE) == pytest.approx(0.4 / 3 * FEMTO, rel=1e-12, abs=0)
 
 
 def test_unsorted_sweep():
     shuffled = [CURVE[2], CURVE[0], CURVE[3], CURVE[1]]
-    assert matched_capacitance(12.0 * PICO, shuffled, WHERE) == pytest.approx(0.075 * FEMTO, rel=1e-12)
+    assert matched_capacitance(12.0 * PICO, shuffled, WHERE) == pytest.approx(0.075 * FEMTO, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -50,7 +50,7 @@ def test_unsorted_sweep():
 
 def test_just_inside_both_ends():
     assert matched_capacitance(10.0 * PICO + 1e-18, CURVE, WHERE) == pytest.approx(0.0, abs=1e-21)
-    assert matched_capacitance(16.0 * PICO - 1e-18, CURVE, WHERE) == pytest.approx(0.15 * FEMTO, rel=1e-6)
+    assert matched_capacitance(16.0 * PICO - 1e-18, CURVE, WHERE) == pytest.approx(0.15 * FEMTO, rel=1e-6, abs=0)
 
 
 def test_below_first_point():
@@ -95,7 +95,7 @@ def test_too_few_points(count):
 
 def test_two_points_are_enough():
     # 10.5 ps in 10..11 ps: 0.5 * 0.05 = 0.025 fF
-    assert matched_capacitance(10.5 * PICO, CURVE[:2], WHERE) == pytest.approx(0.025 * FEMTO, rel=1e-12)
+    assert matched_capacitance(10.5 * PICO, CURVE[:2], WHERE) == pytest.approx(0.025 * FEMTO, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------------

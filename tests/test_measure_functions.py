@@ -124,13 +124,13 @@ def test_wrdata_time_out_of_order(tmp_path):
 def test_crossing_rising_ramp():
     # v = 0.1 t on t = 0..10, so 0.25 is crossed at t = 2.5
     time = numpy.arange(11.0)
-    assert crossing(time, 0.1 * time, 0.25, True) == pytest.approx(2.5, rel=1e-12)
+    assert crossing(time, 0.1 * time, 0.25, True) == pytest.approx(2.5, rel=1e-12, abs=0)
 
 
 def test_crossing_falling_ramp():
     # v = 1 - 0.1 t, so 0.25 is crossed at t = 7.5
     time = numpy.arange(11.0)
-    assert crossing(time, 1 - 0.1 * time, 0.25, False) == pytest.approx(7.5, rel=1e-12)
+    assert crossing(time, 1 - 0.1 * time, 0.25, False) == pytest.approx(7.5, rel=1e-12, abs=0)
 
 
 def test_crossing_direction_respected():
@@ -143,12 +143,12 @@ def test_crossing_window():
     # triangle 0 -> 1 -> 0 -> 1 with corners at t = 0, 4, 8, 12
     time = numpy.arange(13.0)
     value = numpy.interp(time, [0, 4, 8, 12], [0, 1, 0, 1])
-    assert crossing(time, value, 0.5, True) == pytest.approx(2.0, rel=1e-12)
-    assert crossing(time, value, 0.5, True, start=2.5) == pytest.approx(10.0, rel=1e-12)
-    assert crossing(time, value, 0.5, False, start=2.5) == pytest.approx(6.0, rel=1e-12)
+    assert crossing(time, value, 0.5, True) == pytest.approx(2.0, rel=1e-12, abs=0)
+    assert crossing(time, value, 0.5, True, start=2.5) == pytest.approx(10.0, rel=1e-12, abs=0)
+    assert crossing(time, value, 0.5, False, start=2.5) == pytest.approx(6.0, rel=1e-12, abs=0)
 
     # a window that opens between samples still takes the later crossing
-    assert crossing(time, value, 0.5, True, start=9.5, stop=10.5) == pytest.approx(10.0, rel=1e-12)
+    assert crossing(time, value, 0.5, True, start=9.5, stop=10.5) == pytest.approx(10.0, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         crossing(time, value, 0.5, True, start=2.5, stop=9.5)
 
@@ -160,19 +160,19 @@ def test_crossing_window():
 def test_integrate_constant():
     # 3 from 0.5 to 7.25 is 3 * 6.75 = 20.25
     time = numpy.arange(11.0)
-    assert integrate(time, numpy.full(11, 3.0), 0.5, 7.25) == pytest.approx(20.25, rel=1e-12)
+    assert integrate(time, numpy.full(11, 3.0), 0.5, 7.25) == pytest.approx(20.25, rel=1e-12, abs=0)
 
 
 def test_integrate_linear_ramp():
     # 2 t from 1.5 to 6.25 is 6.25^2 - 1.5^2 = 36.8125
     time = numpy.arange(11.0)
-    assert integrate(time, 2 * time, 1.5, 6.25) == pytest.approx(36.8125, rel=1e-12)
+    assert integrate(time, 2 * time, 1.5, 6.25) == pytest.approx(36.8125, rel=1e-12, abs=0)
 
 
 def test_integrate_on_picosecond_grid():
     # 7 uA over 40 ps is 2.8e-16 C
     time = numpy.arange(0, 101) * 1e-12
-    assert integrate(time, numpy.full(101, 7e-6), 25e-12, 65e-12) == pytest.approx(2.8e-16, rel=1e-12)
+    assert integrate(time, numpy.full(101, 7e-6), 25e-12, 65e-12) == pytest.approx(2.8e-16, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(-1.0, 5.0), (5.0, 11.0), (6.0, 5.0), (12.0, 13.0)])
@@ -184,7 +184,7 @@ def test_integrate_outside_waveform(start, stop):
 
 def test_value_at():
     time = numpy.arange(11.0)
-    assert value_at(time, 0.1 * time, 4.5) == pytest.approx(0.45, rel=1e-12)
+    assert value_at(time, 0.1 * time, 4.5) == pytest.approx(0.45, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         value_at(time, 0.1 * time, 10.5)
 
@@ -198,10 +198,10 @@ def test_window_capacitance(edge):
     # window 10 % to 90 % of the ramp is 25 ps to 65 ps for both edges
     time, voltage, current = pin_waveform(edge)
     value, opens, closes, charge = window_capacitance(time, voltage, current, edge, VDD, 0.1, 0.9, 0, 100e-12)
-    assert value == pytest.approx(PIN_FARAD, rel=1e-6)
-    assert opens == pytest.approx(25e-12, rel=1e-9)
-    assert closes == pytest.approx(65e-12, rel=1e-9)
-    assert abs(charge) == pytest.approx(PIN_FARAD * 0.8 * VDD, rel=1e-6)
+    assert value == pytest.approx(PIN_FARAD, rel=1e-6, abs=0)
+    assert opens == pytest.approx(25e-12, rel=1e-9, abs=0)
+    assert closes == pytest.approx(65e-12, rel=1e-9, abs=0)
+    assert abs(charge) == pytest.approx(PIN_FARAD * 0.8 * VDD, rel=1e-6, abs=0)
 
 
 def test_window_capacitance_wrong_sign():
@@ -217,12 +217,12 @@ def test_window_capacitance_without_edge():
 
 
 def test_thresholds(header):
-    assert thresholds(header, "rise") == pytest.approx((0.1, 0.9))
-    assert thresholds(header, "fall") == pytest.approx((0.1, 0.9))
+    assert thresholds(header, "rise") == pytest.approx((0.1, 0.9), rel=1e-6, abs=0)
+    assert thresholds(header, "fall") == pytest.approx((0.1, 0.9), rel=1e-6, abs=0)
 
 
 def test_ramp_time(header):
     # 40 ps between 10 % and 90 % is 40 / 0.8 = 50 ps rail to rail
     assert header.nominal_slew == 40.0
     for edge in ("rise", "fall"):
-        assert ramp_time(header, edge, header.nominal_slew) == pytest.approx(50e-12, rel=1e-12)
+        assert ramp_time(header, edge, header.nominal_slew) == pytest.approx(50e-12, rel=1e-12, abs=0)

@@ -22,7 +22,7 @@ def test_resolution_is_the_largest_difference_in_either_order(tmp_path, order):
     matched = [record("rise", "D=0 IQ=0", 0.3270e-15), record("fall", "D=1 IQ=1", 0.3290e-15)][::order]
     halved = [record("rise", "D=0 IQ=0", 0.3273e-15), record("fall", "D=1 IQ=1", 0.3280e-15)][::order]
     worst = resolution_report("CELL", "CLK", coarse, fine, matched, halved, tmp_path / "resolution.txt")
-    assert worst == pytest.approx((0.002, 0.001), rel=1e-9)
+    assert worst == pytest.approx((0.002, 0.001), rel=1e-9, abs=0)
     assert "numerical resolution = 0.00200 fF (charge), 0.00100 fF (matched)" in (
         tmp_path / "resolution.txt").read_text()
 
@@ -47,7 +47,7 @@ def test_crossing_and_value_in_the_last_interval():
     # last interval runs from 3 ps to 4 ps, 0.5 V to 0.7 V; 0.63 V is 0.65 of the way
     time = numpy.array([0.0, 1e-12, 2e-12, 3e-12, 4e-12])
     volts = numpy.array([0.0, 0.1, 0.3, 0.5, 0.7])
-    assert crossing(time, volts, 0.63, True) == pytest.approx(3.65e-12, rel=1e-12)
-    assert value_at(time, volts, 3.25e-12) == pytest.approx(0.55, rel=1e-12)
+    assert crossing(time, volts, 0.63, True) == pytest.approx(3.65e-12, rel=1e-12, abs=0)
+    assert value_at(time, volts, 3.25e-12) == pytest.approx(0.55, rel=1e-12, abs=0)
     with pytest.raises(UtcapError):
         value_at(time, volts, 4.5e-12)

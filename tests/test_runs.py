@@ -35,8 +35,8 @@ def test_test_pin_rise_exceeds_fall(kit, header, tmp_path):
     records = records_of(run_jobs([job], workers=1, runs_folder=tmp_path))
     assert all(record["ok"] for record in records), records
     values = {record["edge"]: record["capacitance_f"] for record in records}
-    assert values["rise"] == pytest.approx(0.5e-15, rel=0.01)
-    assert values["fall"] == pytest.approx(0.3e-15, rel=0.01)
+    assert values["rise"] == pytest.approx(0.5e-15, rel=0.01, abs=0)
+    assert values["fall"] == pytest.approx(0.3e-15, rel=0.01, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -22,6 +22,18 @@ STEPS = (
     ("prove-dcalc", "OpenSTA driver delay into every pin"),
     ("prove-path", "OpenSTA timed path"),
     ("map", "Yosys mapping of the register design"),
+    ("verify", "direct runs of every written pin by both methods"),
+)
+
+# the runs of each fault of signoff/utcap.toml on its own cell, on the
+# unpatched tree: its build step and its verify command. The one-state fault
+# characterises its cell alone, which leaves only that cell in the library,
+# so it comes last.
+FAULTS = (
+    ("swapped_edges", "SDFLx2_ASAP7_75t_R", "SE", "write"),
+    ("picofarad_unit", "DLLx1_ASAP7_75t_R", "CLK", "write"),
+    ("icg_clock_length", "ICGx4_ASAP7_75t_R", "CLK", None),
+    ("one_state_of_d", "DHLx2_ASAP7_75t_SL", "CLK", "characterise"),
 )
 
 _WRITTEN = re.compile(r"^corner \S+: (\d+) cells written, (\d+) cells failed, (\d+) runs a method", re.M)
@@ -77,6 +89,16 @@ def bench(build_root="build", workers=None, corner="tt"):
         print(f"bench: utcap {name}", file=sys.stderr, flush=True)
         steps.append(run_step(name, arguments, log))
     cells, runs = written_counts((root / "characterise.log").read_text(), root / "characterise.log")
+    faults = []
+    for name, cell, pin, build_step in FAULTS:
+        parts = []
+        for command in ([build_step] if build_step else []) + ["verify"]:
+            arguments = common + [command, "--corner", corner, "--cell", cell] + (["--pin", pin] if command == "verify"
+                                                                                  else [])
+            log = root / f"fault_{name}_{command}.log"
+            print(f"bench: fault {name}: utcap {command} --cell {cell}", file=sys.stderr, flush=True)
+            parts.append(run_step(command, arguments, log))
+        faults.append(Step(name, sum(p.core_s for p in parts), sum(p.wall_s for p in parts)))
     edges = sum(len(plan_cell(catalogue.cell(name)).measures) for name in catalogue.characterised)
 
     total = sum(step.core_s for step in steps)
@@ -88,7 +110,15 @@ def bench(build_root="build", workers=None, corner="tt"):
         print(f"bench_{key}_core_minutes = {step.core_s / 60:.2f}")
         print(f"bench_{key}_wall_seconds = {step.wall_s:.1f}")
     print(f"core_minutes_tt_run = {total / 60:.2f}")
+    for step in faults:
+        print(f"bench_fault_{step.name}_core_minutes = {step.core_s / 60:.2f}")
+        print(f"bench_fault_{step.name}_wall_seconds = {step.wall_s:.1f}")
+    print(f"core_minutes_faults = {sum(step.core_s for step in faults) / 60:.2f}")
     print(f"note: workers {workers or 'one a core'}; signoff's own simulations are not counted here")
     for name, words in STEPS:
         print(f"note: {name}: {words}")
+    for name, cell, pin, build_step in FAULTS:
+        print(f"note: fault {name}: {'utcap ' + build_step + ' and ' if build_step else ''}utcap verify of {cell} "
+              f"pin {pin} on the unpatched tree; signoff runs the verify command once on a clean copy and once on "
+              "the fault copy")
     return 0

@@ -220,6 +220,51 @@ def _map(arguments):
     return 0 if within(unmapped) and within(missing) else 1
 
 
+def _write(arguments):
+    from .flow import write_again
+
+    written = write_again(arguments.corner, arguments.cell, arguments.build, arguments.kit)
+    print(f"written_again = {len(written)}")
+    return 0
+
+
+def _verify(arguments):
+    from .catalogue import load_catalogue
+    from .flow import Build
+    from .kit import check_corner, open_kit
+    from .spice import stderr_progress
+    from .verify import RATIO_LIMIT, worst, write_report
+    from .verify import verify as run_verify
+
+    build = Build(arguments.build)
+    corner = check_corner(arguments.corner)
+    catalogue = load_catalogue()
+    items, derived = run_verify(open_kit(arguments.kit), catalogue, build, corner, arguments.cell, arguments.jobs,
+                                stderr_progress, arguments.pin)
+    every = [item for cell_items in items.values() for item in cell_items]
+    failed = [item for item in every if not item.passed]
+    write_report(items, derived, build.reports(corner) / "verify.txt", build.lib(corner))
+    for item in failed:
+        print(item.line())
+    kinds = {}
+    for name, cell_items in items.items():
+        kinds.setdefault(catalogue.cell(name).kind, []).extend(cell_items)
+    for kind, kind_items in kinds.items():
+        found = worst(kind_items)
+        print(f"note: {kind}: worst value ratio {found.ratio:.4f} at {found.cell}/{found.pin} {found.edge}, "
+              f"{found.text}")
+    found = worst(every)
+    print(f"direct_runs_cells = {len(items)}")
+    print(f"direct_runs_items = {len(every)}")
+    print(f"direct_runs_failed = {len(failed)}")
+    print(f"direct_runs_worst_ratio = {found.ratio:.4f}")
+    print(f"note: worst at {found.cell}/{found.pin} {found.edge}: {found.text}")
+    if found.ratio > RATIO_LIMIT or failed:
+        print(f"utcap: {len(failed)} items of the direct runs fail", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _bench(arguments):
     from .bench import bench
 
@@ -251,6 +296,15 @@ def main(argv=None):
     ):
         proof = commands.add_parser(name, help=words)
         proof.add_argument("--corner", default="tt")
+    write = commands.add_parser("write", help="write Liberty again from build/results, with no simulation")
+    write.add_argument("--corner", default="tt")
+    write.add_argument("--cell", action="append", help="a cell to write again (repeatable; default every "
+                       "characterised cell but the reference driver)")
+    check_runs = commands.add_parser("verify", help="every written value against fresh ngspice runs")
+    check_runs.add_argument("--corner", default="tt")
+    check_runs.add_argument("--cell", action="append", help="a written cell to verify (repeatable; default all)")
+    check_runs.add_argument("--pin", action="append", help="an input pin of every named cell to verify (repeatable; "
+                            "default all)")
     mapping = commands.add_parser("map", help="Yosys mapping of a register design onto the written cells")
     mapping.add_argument("--corner", default="tt")
     pending = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
@@ -270,6 +324,8 @@ def main(argv=None):
         "prove-dcalc": _prove_dcalc,
         "prove-path": _prove_path,
         "map": _map,
+        "write": _write,
+        "verify": _verify,
         "pending": _pending,
     }[arguments.command]
     try:

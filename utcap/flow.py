@@ -9,7 +9,7 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import UtcapError
+from . import UtcapError, write_whole
 from .calibration import figures as calibration_figures
 from .calibration import jobs as calibration_jobs
 from .catalogue import compare_with_kit, load_catalogue
@@ -171,8 +171,9 @@ def _ordered(items):
 # Simulate
 # ----------------------------------------------------------------------------
 
-def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1):
-    """Records of every task, after the retry ladder; failures stay as records."""
+def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1, command="characterise"):
+    """Records of every task, after the retry ladder; failures stay as records.
+    Run folders go under build/runs/COMMAND, so that commands run side by side."""
     records = {task.key: [] for task in tasks}
     by_key = {task.key: task for task in tasks}
     queue = {0: {task.key: _ordered(task.items) for task in tasks if task.items}}
@@ -192,7 +193,7 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
                     job["task"] = key
                     jobs.append(job)
                     orders.append(part)
-            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress)
+            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress)
 
             # lost runs go again at this level; each pass moves at least one failed run on
             waiting = {}
@@ -374,7 +375,7 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     # sweeps grow by count until they bracket every pin
     for name in live:
         try:
-            _grow_sweep(name, records, prepared, kit, corner, build, workers, progress)
+            grow_sweep(name, records, prepared, kit, corner, build, workers, progress)
         except UtcapError as error:
             failures[name] = str(error)
     live = [name for name in cells if name not in failures]
@@ -437,26 +438,8 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
         entry = prepared[name]
         header = entry["header"]
         summary = summaries[name]
-        unit = header.capacitance_farad
-        values = {pin: {edge: record["capacitance_f"] / unit for edge, record in edges.items()}
-                  for pin, edges in summary["worst"].items()}
-        ranges = _ranges_in_unit(summary, header)
-        notes = [
-            f"corner {corner}: {header.operating_conditions}, header from {Path(header.source).name}",
-            f"rise_capacitance and fall_capacitance: charge method at the nominal slew of {header.nominal_slew:g} "
-            "(middle of the delay template's index_1), largest value over every reachable state",
-            f"rise_capacitance_range and fall_capacitance_range: delay method with {DRIVER} driven at the nominal "
-            f"slew, least and largest over the states, the lower end also no larger than the charge value at "
-            f"the fastest slew of {header.slew_index[0]:g} in the same state",
-        ]
-        timing = None
-        if name == DRIVER:
-            timing = tables
-            notes.append(f"{DRIVER} tables: ngspice of the kit netlist into ideal capacitors, input ramps of "
-                         "index_1, loads of index_2")
         (fresh / f"{name}.lib").write_text(
-            cell_text(entry["cell"], header, entry["area"], values, f"utcap_{name}_{corner}", notes, ranges=ranges,
-                      timing=timing)
+            liberty_text(entry["cell"], header, entry["area"], summary, corner, tables if name == DRIVER else None)
         )
         cell_report(entry["cell"], corner, header, plans[name], summary, reports / f"{name}.txt")
         written.append(name)
@@ -493,10 +476,32 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     return written, failed_lines
 
 
-def _grow_sweep(name, records, prepared, kit, corner, build, workers, progress):
+def liberty_text(cell, header, area, summary, corner, timing=None):
+    """Liberty of one characterised cell from its summary; timing holds the
+    reference driver's tables."""
+    unit = header.capacitance_farad
+    values = {pin: {edge: record["capacitance_f"] / unit for edge, record in edges.items()}
+              for pin, edges in summary["worst"].items()}
+    notes = [
+        f"corner {corner}: {header.operating_conditions}, header from {Path(header.source).name}",
+        f"rise_capacitance and fall_capacitance: charge method at the nominal slew of {header.nominal_slew:g} "
+        "(middle of the delay template's index_1), largest value over every reachable state",
+        f"rise_capacitance_range and fall_capacitance_range: delay method with {DRIVER} driven at the nominal "
+        f"slew, least and largest over the states, the lower end also no larger than the charge value at "
+        f"the fastest slew of {header.slew_index[0]:g} in the same state",
+    ]
+    if timing is not None:
+        notes.append(f"{DRIVER} tables: ngspice of the kit netlist into ideal capacitors, input ramps of "
+                     "index_1, loads of index_2")
+    return cell_text(cell, header, area, values, f"utcap_{cell.name}_{corner}", notes,
+                     ranges=_ranges_in_unit(summary, header), timing=timing)
+
+
+def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, key=None, command="characterise"):
     """Sweep sessions with more capacitors above the last, by count, until
-    every pin delay of the cell is bracketed."""
-    key = f"{name}.match"
+    every pin delay of the cell is bracketed; records[key] holds the cell's
+    driven runs and sweep, and gains the added capacitors."""
+    key = key or f"{name}.match"
     count = SWEEP_COUNT
     for round_ in range(SWEEP_ROUNDS + 1):
         sweep = sweep_points(records[key])
@@ -510,13 +515,53 @@ def _grow_sweep(name, records, prepared, kit, corner, build, workers, progress):
         progress(f"{name}: the sweep does not bracket the {', '.join(sorted(above))} edge, "
                  f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
         grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], match_maker(kit, corner))],
-                         prepared, build, workers, progress)[f"{key}.grow{round_}"]
+                         prepared, build, workers, progress, command=command)[f"{key}.grow{round_}"]
         bad = _failed(grown)
         if bad:
             raise UtcapError("; ".join(run_failure(record) for record in bad))
         records[key] += grown
     raise UtcapError(f"{name}: the capacitor sweep up to {(count - 1) * SWEEP_STEP * 1e15:.2f} fF does not bracket "
                      f"the {', '.join(sorted(above))} edge after {SWEEP_ROUNDS} rounds")
+
+
+def write_again(corner="tt", cells=None, build_root="build", kit_name=None, progress=stderr_progress):
+    """Liberty files and state reports of characterised cells written again
+    from build/results/CORNER/CELL.json, with no simulation, after a change
+    to the writer. The reference driver's tables are not stored, so it is
+    refused. Returns the files written."""
+    build = Build(build_root)
+    corner = check_corner(corner)
+    catalogue = load_catalogue()
+    kit = open_kit(kit_name or catalogue.kit)
+    cells = list(cells or [name for name in catalogue.characterised if name != DRIVER])
+    library, reports = build.lib(corner), build.reports(corner)
+    written = []
+    for name in cells:
+        cell = catalogue.cell(name)
+        if name == DRIVER:
+            raise UtcapError(f"{DRIVER} carries timing tables that build/results does not hold; run utcap "
+                             "characterise to write it")
+        path = build.results(corner) / f"{name}.json"
+        if not path.is_file():
+            raise UtcapError(f"{name} has no results in {path}; run utcap characterise --cell {name} first")
+        try:
+            kept = json.loads(path.read_text())
+            records = {f"{name}.{method}": kept[method] for method in ("charge", "fast", "match", "pin_slew")}
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise UtcapError(f"{path} cannot be read as the results of {name}: {error}") from None
+        bad = [record for method_records in records.values() for record in method_records if not record.get("ok")]
+        if bad:
+            raise UtcapError(f"{path} holds {len(bad)} failed runs of {name}, so it is not written again")
+        plan = plan_cell(cell)
+        summary = _summarise(name, plan, records)
+        header = read_header(kit, cell.flavour, corner)
+        library.mkdir(parents=True, exist_ok=True)
+        reports.mkdir(parents=True, exist_ok=True)
+        write_whole(library / f"{name}.lib", liberty_text(cell, header, cell_area(kit, name), summary, corner))
+        cell_report(cell, corner, header, plan, summary, reports / f"{name}.txt")
+        progress(f"{name}: {library / f'{name}.lib'} written again from {path}")
+        written.append(library / f"{name}.lib")
+    return written
 
 
 def _summarise(name, plan, records):

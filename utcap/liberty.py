@@ -230,6 +230,8 @@ def _parse(path):
     except Exception as error:  # the parser raises several types
         raise UtcapError(f"written Liberty {path} cannot be parsed: {str(error).splitlines()[0]}") from None
     unit = library["capacitive_load_unit"]
+    if unit is None:
+        raise UtcapError(f"written Liberty {path} has no capacitive_load_unit, so its capacitances have no unit")
     try:
         scale = float(unit[0]) * {"ff": 1.0, "pf": 1000.0}[str(unit[1]).strip().lower()]
     except (TypeError, IndexError, KeyError, ValueError):

@@ -17,13 +17,14 @@ Two commands set up and run everything.
 
 A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/tt.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise/failed/`, and the command exits non-zero. Progress is printed on standard error.
 
-Other commands of `utcap` are `calibrate`, `plan --cell CELL` (states, runs and dropped combinations), `kit-check`, `compare-kit --corner tt` (median and worst error by cell kind and flavour), `bench` (core minutes of every step of a whole TT run) and `pending`. The proofs read the written library. The first three run ngspice afresh.
+Other commands of `utcap` are `calibrate`, `plan --cell CELL` (states, runs and dropped combinations), `kit-check`, `compare-kit --corner tt` (median and worst error by cell kind and flavour), `write --cell CELL` (the Liberty and report of a cell again from `build/results`, with no simulation, after a change to the writer), `bench` (core minutes of every step of a whole TT run and of each fault's runs) and `pending`. The proofs read the written library. All but `utcap map` run ngspice afresh.
 
 | command | prints |
 |---------|--------|
 | `utcap driver` | `driver_table_worst_ratio`, the driver table against ngspice at every proof point |
 | `utcap prove-dcalc` | `driver_delay_worst_ratio`, OpenSTA's driver delay into every pin, early and late, against ngspice |
 | `utcap prove-path` | `timed_path_worst_error_pct`, two drivers into four clock pins in OpenSTA against ngspice, with the kit's own Liberty beside it |
+| `utcap verify [--cell CELL]` | `direct_runs_worst_ratio`, every written `rise_capacitance`, `fall_capacitance` and range end against fresh runs of every reachable state, which `utcap verify` derives from the catalogue's function with its own code; it also judges the order of rise and fall (edge sense) and that the characteriser's report holds every derived state (coverage), prints each failed item as `fail CELL/PIN EDGE ITEM: ...`, writes `build/reports/tt/verify.txt` and exits 1 when an item fails |
 | `utcap map` | `mapping_unmapped_storage` and `mapping_kinds_missing`, Yosys `clockgate` and `dfflibmap` of `tests/cases/registers.v` onto the written cells of each flavour (`yosys/map.tcl`) |
 
 ## 2. Tools
