@@ -405,3 +405,40 @@ def test_judged_cell_and_report(latch, tmp_path):
     text = (tmp_path / "verify.txt").read_text()
     assert "failed items: 6" in text and "DLLx1_ASAP7_75t_R: 4 dropped" in text
     assert "  CLK rise D=0 IQ=1: the storage element is transparent" in text
+
+
+def test_pins_narrow_the_items(latch):
+    from utcap.verify import QUANTITIES, judge_cell
+
+    found, report = _agreeing_report(latch)
+    found = [c for c in found if c.pin == "CLK"]
+    direct = {("CLK", edge): {quantity: Direct(0.4, "D=0 IQ=0") for quantity, _ in QUANTITIES} for edge in ("rise", "fall")}
+    written = {pin: {"rise": 0.4, "fall": 0.4} for pin in latch.inputs}
+    ranges = {pin: {"rise": (0.4, 0.4), "fall": (0.4, 0.4)} for pin in latch.inputs}
+    items = judge_cell(latch, written, ranges, direct, found, report, (0.00004, 0.00038), ["CLK"])
+    assert {item.pin for item in items} == {"CLK"}
+    assert len(items) == 6 + 3 + 2 and all(item.passed for item in items)
+
+
+def _small_build(root):
+    build = Build(root)
+    for folder in (build.lib("tt"), build.reports("tt")):
+        folder.mkdir(parents=True)
+    (build.lib("tt") / f"{DLL}.lib").write_text(LIB.read_text())
+    (build.reports("tt") / f"{DLL}.txt").write_text(REPORT.read_text())
+    (build.reports("tt") / "summary.txt").write_text("numerical resolution = 0.00004 fF charge, 0.00038 fF matched\n")
+    return build
+
+
+def test_unknown_pin_fails(kit, catalogue, tmp_path):
+    from utcap.verify import verify
+
+    with pytest.raises(UtcapError, match=f"{DLL} has no input pin SE"):
+        verify(kit, catalogue, _small_build(tmp_path), "tt", [DLL], pins=["SE"])
+
+
+def test_verify_without_netlists_fails(kit, catalogue, tmp_path):
+    from utcap.verify import verify
+
+    with pytest.raises(UtcapError, match="does not exist; run utcap characterise first"):
+        verify(kit, catalogue, _small_build(tmp_path), "tt", [DLL])
