@@ -99,7 +99,7 @@ options                     gear          ``rshunt=1e9 method=gear abstol=1e-11`
 7. Measured values
 ------------------
 
-``make reports`` at source commit 47a158e wrote every cell with no failed run (``reports/tt/summary.txt``). The median error of the charge values against the kit is 3.53 % over the 104 written values, against the specification's limit of 10 % for extracted netlists. Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``).
+``make reports`` at source commit 47a158e wrote every cell with no failed run (``reports/tt/summary.txt``), and ``make reports`` at source commit 15fae43 wrote the same files and reports again, value for value. The median error of the charge values against the kit is 3.53 % over the 104 written values, against the specification's limit of 10 % for extracted netlists. Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``).
 
 =============================  =======  ======  ========  =========  ================================
 kind                           flavour  values  median %  worst %    worst at
@@ -265,22 +265,65 @@ The numerical resolution of a method is the largest change of a value when every
 
 ``signoff run signoff/utcap.toml`` simulates the written cells again on its own. Its run on the library of section 7 (source commit 47a158e) ended SIGNOFF OPEN, with only the three ASYNC_DFFHx1 rows of ``signoff/pending`` failing. Its logic check simulated all 19 cells against their functions, the clock gate's statetable and the flop's clear and preset included. Its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.16 ps, at 240 ps and 1.3 fF), and its reference check gave a median error of 2.94 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance items, which hold each written ``capacitance`` within a factor of 1.35 of its own charge over swing, passed on all 52 pins. The furthest was ICGx4_ASAP7_75t_SL SE, written 0.469 fF against 0.363 fF to 0.366 fF in signoff's runs (a factor of 1.28). The written value is the largest over the states and comes from a state with ENA low, and it lies 2.6 % from the kit's value.
 
-12. Budget
+12. Direct runs and faults
+--------------------------
+
+``utcap verify`` (``utcap/verify.py``) holds every written value to fresh transistor-level runs. It reads the written Liberty of ``build/lib`` with its own ``capacitive_load_unit``, so a file in pF is read in pF. It derives each pin's reachable states from the catalogue's function with code of its own, not the characteriser's state plan. A combination of the other inputs and the stored value is dropped when the inputs, held still, set the stored value to the other level, with one of four reasons (clear asserted, preset asserted, both asserted, or a transparent storage element). Otherwise it is kept when some order of single input changes after the catalogue's load sequence reaches it with the stored value still known. Every kept state is then run by the charge method at the nominal and at the fastest slew and by the delay method, on the netlists already in ``build/netlists`` and with the characteriser's ngspice runner, deck templates and measurement functions. ``utcap verify`` reads no stored value. It reads the characteriser's report of each cell only for the states that it lists, and ``summary.txt`` only for the numerical resolution of section 10.
+
+Each written value is judged by three kinds of item, which name the cell, pin and edge when they fail.
+
+==========  ==========================================================================================================
+item        passes when
+==========  ==========================================================================================================
+value       the written value lies within 5 % or 0.03 fF, whichever is larger, of its direct value. For ``rise_capacitance`` and ``fall_capacitance`` this is the largest charge value over the states. For the lower range end it is the least, over the states, of the matched value and the fastest-slew charge value, and for the upper end the largest matched value (section 3).
+edge sense  the written rise and fall keep the order of the direct rise and fall, wherever these differ by more than the numerical resolution (0.00004 fF for the charge values, 0.00038 fF for the range ends).
+coverage    every state that verify keeps is measured in the characteriser's report of that pin, and every state that it drops is dropped there for the same reason.
+==========  ==========================================================================================================
+
+The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 15fae43, verify judged the 19 written cells in 572 items, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end. The worst ratio of every cell kind was 0.0001 or below. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
+
+A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. When the test was written, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
+
+Four faults of the specification are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). Each runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures are from the runs of ``tests/faults`` on copies of the work tree at source commit b435968, and ``signoff run`` there caught all four in 139 s on six cores.
+
+================  ================================================================  ====================================  =====================================================
+fault             what is planted                                                   caught by                             measured
+================  ================================================================  ====================================  =====================================================
+swapped_edges     the writer swaps the rise and fall charge values of               SDFLx2_ASAP7_75t_R SE rise and fall   the pin of the largest measured gap, 1.3685 fF rise
+                  SDFLx2_ASAP7_75t_R SE (a patch)                                   value, and edge sense                 against 1.2743 fF fall; ratios 1.377 and 1.479
+picofarad_unit    the writer writes the unit as pf with the same numbers (a patch)  DLLx1_ASAP7_75t_R CLK rise value      every value 1000 times its direct value
+icg_clock_length  L doubled on the 8 devices whose gates are on CLK in the          ICGx4_ASAP7_75t_R CLK rise value      charge 2.0324 fF written against 2.2751 fF direct
+                  netlist of ICGx4_ASAP7_75t_R, after the library is written                                              (+11.9 %, ratio 2.13); upper end ratio 3.24
+one_state_of_d    the state plan measures CLK only in the states with D = 0         DHLx2_ASAP7_75t_SL CLK rise coverage  the cell whose CLK value moves most with D; the move
+                  (a patch), and DHLx2_ASAP7_75t_SL is characterised again                                                is 0.0074 fF against a bound of 0.03 fF, so the
+                                                                                                                          coverage item catches it and the value item does not
+================  ================================================================  ====================================  =====================================================
+
+The Miller fault of the specification belongs to the surrogate of release 2 and stands on ``signoff/pending``.
+
+13. Budget
 ----------
 
-``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each. The figures below are from source commit 47a158e on 8 cores (``reports/tt/bench.txt``). Core minutes count every process under a step, ngspice included.
+``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives two runs. The first is from source commit 47a158e on 8 cores. The second is from ``make reports`` at source commit 15fae43 on 6 cores, while a CI run used the other two (``reports/tt/bench.txt``). The machine ran slower on the day of the second run: ``make lib`` of the same source took 639 s on 8 workers with nothing else running, against 366 s in the first run.
 
-=============================================================  ============  ===========
-step                                                           core minutes  wall s
-=============================================================  ============  ===========
-characterise, both methods, 19 cells, 463 runs a method         35.98         341
-compare-kit                                                     0.08          4
-driver, 218 proof points                                        0.45          27
-prove-dcalc, 208 rows                                           3.51          43
-prove-path                                                      0.52          8
-map                                                             0.02          1
-whole TT run                                                    40.56
-=============================================================  ============  ===========
+=============================================================  ==============  ======  ==============  ======
+step                                                           47a158e, 8 cores        15fae43, 6 cores
+-------------------------------------------------------------  ----------------------  ----------------------
+\                                                              core minutes    wall s  core minutes    wall s
+=============================================================  ==============  ======  ==============  ======
+characterise, both methods, 19 cells, 463 runs a method         35.98           341     67.50           802
+compare-kit                                                     0.08            4       0.15            9
+driver, 218 proof points                                        0.45            27      0.72            42
+prove-dcalc, 208 rows                                           3.51            43      7.14            105
+prove-path                                                      0.52            8       1.05            16
+map                                                             0.02            1       0.03            1
+verify, 19 cells, 854 states by both methods                    not built               47.31           503
+whole TT run                                                    40.56                   123.90
+fault swapped_edges, SDFLx2_ASAP7_75t_R SE                      not built               2.50            70
+fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     not built               0.34            14
+fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   not built               0.69            22
+fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    not built               0.94            38
+four faults                                                     not built               4.47
+=============================================================  ==============  ======  ==============  ======
 
-``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes on a machine of two cores. A clean clone of source commit 340273a, run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) under ``taskset -c 0,1``, so with two workers, took 1,360 s (22.7 minutes) and ended SIGNOFF OPEN. Of that time pytest took 21 s, the characterisation 1,050 s and the signoff run about 250 s. Other work ran on the machine's remaining six cores during part of it. The whole run fits the budget, so CI characterises every cell, and signoff's rebuilt check compares all 19 built files with the committed samples.
-
+``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes on a machine of two cores. A clean clone of source commit 340273a, before the direct runs, run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) under ``taskset -c 0,1``, so with two workers, took 1,360 s (22.7 minutes). A clean clone of source commit b435968, with the direct runs and the faults, run the same way while ``make reports`` used the other six cores, took 4,135 s (68.9 minutes) and ended SIGNOFF OPEN: the characterisation 1,935 s, and in the signoff run the logic and arcs checks about 665 s, the benches of the ``[[spec]]`` rows 1,911 s (the direct runs most of it) and the faults 189 s. That run misses the budget, with the other cores busy and on the slower day. The run as CI runs it, with nothing else on the machine, is given in the closing note of this change and on ``signoff/pending`` where it misses.

@@ -141,4 +141,4 @@ The table below holds the findings of the review of the delay method and the cap
      - medium
      - Running the delay method in every state raises the release 1 budget to 33 to 121 core minutes.
      - The driven runs' time step is set by a resolution study, and the budget is measured before it is trusted.
-     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` on the whole TT run of all 19 cells (``reports/tt/bench.txt``); the wall time of ``make test`` on two cores (datasheet, section 12)
+     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` on the whole TT run of all 19 cells (``reports/tt/bench.txt``); the wall time of ``make test`` on two cores (datasheet, section 13)
