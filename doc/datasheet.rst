@@ -326,4 +326,4 @@ fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    not built       
 four faults                                                     not built               4.47
 =============================================================  ==============  ======  ==============  ======
 
-``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes on a machine of two cores. A clean clone of source commit 340273a, before the direct runs, run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) under ``taskset -c 0,1``, so with two workers, took 1,360 s (22.7 minutes). A clean clone of source commit b435968, with the direct runs and the faults, run the same way while ``make reports`` used the other six cores, took 4,135 s (68.9 minutes) and ended SIGNOFF OPEN: the characterisation 1,935 s, and in the signoff run the logic and arcs checks about 665 s, the benches of the ``[[spec]]`` rows 1,911 s (the direct runs most of it) and the faults 189 s. That run misses the budget, with the other cores busy and on the slower day. The run as CI runs it, with nothing else on the machine, is given in the closing note of this change and on ``signoff/pending`` where it misses.
+``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes on a machine of two cores. A clean clone of source commit 340273a, before the direct runs, run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) under ``taskset -c 0,1``, so with two workers, took 1,360 s (22.7 minutes). A clean clone of source commit b435968, with the direct runs and the faults, run the same way while ``make reports`` used the other six cores, took 4,135 s (68.9 minutes) and ended SIGNOFF OPEN: the characterisation 1,935 s, and in the signoff run the logic and arcs checks about 665 s, the benches of the ``[[spec]]`` rows 1,911 s (the direct runs most of it) and the faults 189 s. That run misses the budget, with the other six cores busy on the slower day. A clean clone of source commit 93fdeae, run the same way with nothing else on the machine, took 2,771 s (46.2 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 25 s, the characterisation 1,294 s, and in the signoff run the logic and arcs checks about 412 s, the benches of the ``[[spec]]`` rows 1,254 s and the faults 159 s. That run fits the budget, so CI characterises and verifies every cell, and signoff's rebuilt check compares all 19 built files with the committed samples. The margin is 14 minutes, and the first of the two runs shows that a busy or slower machine uses it up.

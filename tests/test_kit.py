@@ -2,6 +2,8 @@
 # test_kit.py   kit paths, netlists, header record and area
 # ============================================================================
 
+import os
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -233,3 +235,12 @@ def test_header_of_kit(header):
     assert header.capacitance_unit == "1,ff"
     assert header.operating_conditions == "PVT_0P7V_25C"
     assert header.slew_index == [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+
+
+def test_whole_file_takes_the_usual_mode(tmp_path):
+    mask = os.umask(0o022)
+    try:
+        write_whole(tmp_path / "cell.sp", "text\n")
+    finally:
+        os.umask(mask)
+    assert (tmp_path / "cell.sp").stat().st_mode & 0o777 == 0o644

@@ -21,6 +21,10 @@ def write_whole(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        # a temporary file is private; the written one takes the usual mode
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(temporary, 0o666 & ~mask)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
