@@ -282,7 +282,7 @@ coverage    every state that verify keeps is measured in the characteriser's rep
 
 The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 15fae43, verify judged the 19 written cells in 572 items, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end. The worst ratio of every cell kind was 0.0001 or below. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
 
-A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. When the test was written, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
+A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. In a run of the test's two simulations at source commit b435968, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
 
 Four faults of the specification are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). Each runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures are from the runs of ``tests/faults`` on copies of the work tree at source commit b435968, and ``signoff run`` there caught all four in 139 s on six cores.
 
