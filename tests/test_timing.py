@@ -447,3 +447,21 @@ def test_delay_of_the_other_edge_fails(edge, delay):
     with pytest.raises(UtcapError, match=f"written cell_{edge} table gives"):
         check_table_delay(delay, driver_tables(), edge, 40.0, 0.4, "INVx1_ASAP7_75t_R A")
 
+
+
+# ----------------------------------------------------------------------------
+# Report columns
+# ----------------------------------------------------------------------------
+
+def test_reports_keep_the_longest_cell_name_apart(tmp_path):
+    from utcap.timing import dcalc_report, path_report
+
+    # DFFASRHQNx1_ASAP7_75t_SL fills the name column of 24 characters
+    row = DcalcRow("DFFASRHQNx1_ASAP7_75t_SL", "CLK", "rise", "early", "D=0 IQ=0", 0.36, 12.6, 12.7, 12.6, 12.7, 0.1)
+    dcalc_report([row], tmp_path / "dcalc.txt")
+    line = next(line for line in (tmp_path / "dcalc.txt").read_text().splitlines() if line.startswith("DFFASR"))
+    assert line.split()[:4] == ["DFFASRHQNx1_ASAP7_75t_SL", "CLK", "rise", "early"]
+    case = PathRow("DFFASRHQNx1_ASAP7_75t_SL", "fall", "late", "D=0 IQ=0", 24.0, 24.1, 25.0)
+    path_report([case], tmp_path / "path.txt")
+    line = next(line for line in (tmp_path / "path.txt").read_text().splitlines() if line.startswith("DFFASR"))
+    assert line.split()[:3] == ["DFFASRHQNx1_ASAP7_75t_SL", "fall", "late"]

@@ -446,12 +446,12 @@ def dcalc_report(rows, path):
         "error = OpenSTA - ngspice into the pin; table part = OpenSTA - ngspice into an ideal capacitor of the "
         "range end; pin part = ngspice into that capacitor - ngspice into the pin",
         "",
-        f"{'cell':<24}{'pin':<7}{'edge':<6}{'analysis':<9}{'load':>9}{'OpenSTA':>10}{'ngspice':>10}{'error':>9}"
+        f"{'cell':<24} {'pin':<7}{'edge':<6}{'analysis':<9}{'load':>9}{'OpenSTA':>10}{'ngspice':>10}{'error':>9}"
         f"{'table':>9}{'pin':>9}{'ratio':>8}  state",
     ]
     for row in rows:
         lines.append(
-            f"{row.cell:<24}{row.pin:<7}{row.edge:<6}{row.analysis:<9}{row.load:>9.5f}{row.sta:>10.4f}"
+            f"{row.cell:<24} {row.pin:<7}{row.edge:<6}{row.analysis:<9}{row.load:>9.5f}{row.sta:>10.4f}"
             f"{row.spice:>10.4f}{row.error:>9.4f}{row.table_part:>9.4f}{row.pin_part:>9.4f}{row.ratio:>8.4f}  "
             f"{row.state or '-'}"
         )
@@ -546,11 +546,11 @@ def path_report(rows, path):
         "early analysis against ngspice with the pins in the state of the lower end, late against the upper end; "
         "the kit column times the same path with the kit's own Liberty and gates nothing",
         "",
-        f"{'case':<24}{'edge':<6}{'analysis':<9}{'OpenSTA':>10}{'ngspice':>10}{'error %':>9}{'kit':>10}"
+        f"{'case':<24} {'edge':<6}{'analysis':<9}{'OpenSTA':>10}{'ngspice':>10}{'error %':>9}{'kit':>10}"
         f"{'kit %':>8}  state",
     ]
     for row in rows:
-        lines.append(f"{row.case:<24}{row.edge:<6}{row.analysis:<9}{row.sta:>10.4f}{row.spice:>10.4f}"
+        lines.append(f"{row.case:<24} {row.edge:<6}{row.analysis:<9}{row.sta:>10.4f}{row.spice:>10.4f}"
                      f"{row.error_pct:>9.3f}{row.kit:>10.4f}{row.kit_error_pct:>8.3f}  {row.state or '-'}")
     found = worst(rows, lambda r: r.error_pct)
     kit = worst(rows, lambda r: r.kit_error_pct)
