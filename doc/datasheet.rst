@@ -99,7 +99,7 @@ options                     gear          ``rshunt=1e9 method=gear abstol=1e-11`
 7. Measured values
 ------------------
 
-``make reports`` at source commit 47a158e wrote every cell with no failed run (``reports/tt/summary.txt``), and ``make reports`` at source commit 15fae43 wrote the same files and reports again, value for value. The median error of the charge values against the kit is 3.53 % over the 104 written values, against the specification's limit of 10 % for extracted netlists. Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``).
+``make reports`` at source commit 47a158e wrote every cell with no failed run (``reports/tt/summary.txt``), and ``make reports`` at source commits 15fae43 and 8615c34 wrote the same files and reports again, value for value. The median error of the charge values against the kit is 3.53 % over the 104 written values, against the specification's limit of 10 % for extracted netlists. Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``).
 
 =============================  =======  ======  ========  =========  ================================
 kind                           flavour  values  median %  worst %    worst at
@@ -280,7 +280,7 @@ edge sense  the written rise and fall keep the order of the direct rise and fall
 coverage    every state that verify keeps is measured in the characteriser's report of that pin, and every state that it drops is dropped there for the same reason.
 ==========  ==========================================================================================================
 
-The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 15fae43, verify judged the 19 written cells in 572 items, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end. The worst ratio of every cell kind was 0.0001 or below. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
+The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 8615c34 (and the same at 15fae43), verify judged the 19 written cells in 572 items, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end. The worst ratio of every cell kind was 0.0001 or below. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
 
 A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. In a run of the test's two simulations at source commit b435968, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
 
@@ -304,26 +304,26 @@ The Miller fault of the specification belongs to the surrogate of release 2 and 
 13. Budget
 ----------
 
-``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives two runs. The first is from source commit 47a158e on 8 cores. The second is from ``make reports`` at source commit 15fae43 on 6 cores, while a CI run used the other two (``reports/tt/bench.txt``). The machine ran slower on the day of the second run: ``make lib`` of the same source took 639 s on 8 workers with nothing else running, against 366 s in the first run.
+``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives two runs. The first is from source commit 47a158e on 8 cores. The second is from ``make reports`` at source commit 8615c34 on 8 cores (``reports/tt/bench.txt``); its bench ran after the CI run that shared the machine with the first half of ``make reports`` had ended. The machine ran slower on the day of the second run: ``make lib`` of the same source took 639 s on 8 workers with nothing else running, against 366 s in the first run.
 
 =============================================================  ==============  ======  ==============  ======
-step                                                           47a158e, 8 cores        15fae43, 6 cores
+step                                                           47a158e, 8 cores        8615c34, 8 cores
 -------------------------------------------------------------  ----------------------  ----------------------
 \                                                              core minutes    wall s  core minutes    wall s
 =============================================================  ==============  ======  ==============  ======
-characterise, both methods, 19 cells, 463 runs a method         35.98           341     67.50           802
-compare-kit                                                     0.08            4       0.15            9
-driver, 218 proof points                                        0.45            27      0.72            42
-prove-dcalc, 208 rows                                           3.51            43      7.14            105
-prove-path                                                      0.52            8       1.05            16
+characterise, both methods, 19 cells, 463 runs a method         35.98           341     55.80           529
+compare-kit                                                     0.08            4       0.16            9
+driver, 218 proof points                                        0.45            27      0.58            34
+prove-dcalc, 208 rows                                           3.51            43      5.69            73
+prove-path                                                      0.52            8       0.87            14
 map                                                             0.02            1       0.03            1
-verify, 19 cells, 854 states by both methods                    not built               47.31           503
-whole TT run                                                    40.56                   123.90
-fault swapped_edges, SDFLx2_ASAP7_75t_R SE                      not built               2.50            70
-fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     not built               0.34            14
-fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   not built               0.69            22
-fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    not built               0.94            38
-four faults                                                     not built               4.47
+verify, 19 cells, 854 states by both methods                    not built               42.25           342
+whole TT run                                                    40.56                   105.38
+fault swapped_edges, SDFLx2_ASAP7_75t_R SE                      not built               1.82            52
+fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     not built               0.29            11
+fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   not built               0.51            16
+fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    not built               0.89            34
+four faults                                                     not built               3.52
 =============================================================  ==============  ======  ==============  ======
 
 ``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes on a machine of two cores. A clean clone of source commit 340273a, before the direct runs, run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) under ``taskset -c 0,1``, so with two workers, took 1,360 s (22.7 minutes). A clean clone of source commit b435968, with the direct runs and the faults, run the same way while ``make reports`` used the other six cores, took 4,135 s (68.9 minutes) and ended SIGNOFF OPEN: the characterisation 1,935 s, and in the signoff run the logic and arcs checks about 665 s, the benches of the ``[[spec]]`` rows 1,911 s (the direct runs most of it) and the faults 189 s. That run misses the budget, with the other six cores busy on the slower day. A clean clone of source commit 93fdeae, run the same way with nothing else on the machine, took 2,771 s (46.2 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 25 s, the characterisation 1,294 s, and in the signoff run the logic and arcs checks about 412 s, the benches of the ``[[spec]]`` rows 1,254 s and the faults 159 s. That run fits the budget, so CI characterises and verifies every cell, and signoff's rebuilt check compares all 19 built files with the committed samples. The margin is 14 minutes, and the first of the two runs shows that a busy or slower machine uses it up.
