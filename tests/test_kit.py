@@ -244,3 +244,13 @@ def test_whole_file_takes_the_usual_mode(tmp_path):
     finally:
         os.umask(mask)
     assert (tmp_path / "cell.sp").stat().st_mode & 0o777 == 0o644
+
+
+def test_netlist_read_again_after_it_changes(tmp_path):
+    from utcap.kit import _subcircuits
+
+    path = tmp_path / "cells.sp"
+    path.write_text(".subckt ONE A Y\n.ends\n")
+    assert list(_subcircuits(path)) == ["ONE"]
+    path.write_text(".subckt ONE A Y\n.ends\n.subckt TWO A B Y\n.ends\n")
+    assert list(_subcircuits(path)) == ["ONE", "TWO"]

@@ -442,3 +442,9 @@ def test_verify_without_netlists_fails(kit, catalogue, tmp_path):
 
     with pytest.raises(UtcapError, match="does not exist; run utcap characterise first"):
         verify(kit, catalogue, _small_build(tmp_path), "tt", [DLL])
+
+
+def test_one_parse_gives_values_and_ranges():
+    from utcap.liberty import read_written_and_ranges
+
+    assert read_written_and_ranges(LIB) == (read_written(LIB), read_ranges(LIB))

@@ -90,9 +90,17 @@ def check_corner(corner):
 # Netlists
 # ----------------------------------------------------------------------------
 
-@functools.lru_cache(maxsize=4)
 def _subcircuits(path):
-    """Subcircuits of a kit netlist as name -> list of joined lines."""
+    """Subcircuits of a kit netlist as name -> list of joined lines. Every
+    cell of a flavour reads the same netlist, so it is read once for each
+    version of the file (a cache by path alone would keep a changed file's
+    old text). Callers must not change them."""
+    stat = Path(path).stat()
+    return _read_subcircuits(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+@functools.lru_cache(maxsize=4)
+def _read_subcircuits(path, mtime_ns, size):
     found, current = {}, None
     for raw in Path(path).read_text().splitlines():
         if raw.startswith("+") and current is not None:

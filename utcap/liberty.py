@@ -295,6 +295,17 @@ def read_ranges(path):
     return _read_edges(path, _range)
 
 
+def read_written_and_ranges(path):
+    """Values and ranges of every input pin of a written file from one
+    parse, as ({cell: {pin: {edge: x}}}, {cell: {pin: {edge: (lower, upper)}}})."""
+    both = _read_edges(path, lambda *found: (_capacitance(*found), _range(*found)))
+    values = {cell: {pin: {edge: pair[0] for edge, pair in edges.items()} for pin, edges in pins.items()}
+              for cell, pins in both.items()}
+    ranges = {cell: {pin: {edge: pair[1] for edge, pair in edges.items()} for pin, edges in pins.items()}
+              for cell, pins in both.items()}
+    return values, ranges
+
+
 def read_tables(path, cell):
     """The four tables of the one timing arc of a written cell, in the file's
     units."""

@@ -19,7 +19,18 @@ from pathlib import Path
 
 from . import UtcapError
 from .kit import read_header, subcircuit_ports
-from .liberty import read_ranges, read_written
+from .flow import (
+    Sweep,
+    Task,
+    charge_maker,
+    grow_sweep,
+    match_maker,
+    matched_records,
+    run_failure,
+    simulate,
+    sweep_points,
+)
+from .liberty import read_written_and_ranges
 from .match import DRIVER, SWEEP_COUNT, sweep_values
 from .states import EDGES, Measure, Run, state_label
 
@@ -533,8 +544,6 @@ def entry(kit, catalogue, name, corner, build):
 
 def failed_runs(name, records):
     """Stop a cell whose direct runs failed at every level of the ladder."""
-    from .flow import run_failure
-
     bad = [record for record in records if not record["ok"]]
     if bad:
         raise UtcapError(f"{name}: the direct runs failed, so no value is judged: "
@@ -552,7 +561,7 @@ def written_library(folder, names=None):
         raise UtcapError(f"{folder} holds no written Liberty; run utcap characterise")
     found = {}
     for path in files:
-        values, ranges = read_written(path), read_ranges(path)
+        values, ranges = read_written_and_ranges(path)
         for name in values:
             found[name] = (values[name], ranges[name])
     for name in names or ():
@@ -565,8 +574,6 @@ def measure(kit, corner, build, entries, runs, workers=None, progress=None):
     """Direct values of every cell, {name: {(pin, edge): {quantity: Direct}}},
     from the charge method at the nominal and the fastest slew and the delay
     method over runs[name]."""
-    from .flow import Sweep, Task, charge_maker, grow_sweep, match_maker, matched_records, simulate, sweep_points
-
     progress = progress or (lambda message: None)
     tasks = []
     for name, cell_runs in runs.items():
