@@ -46,7 +46,7 @@ test: $(VENV)/installed
 # ----------------------------------------------------------------------------
 
 REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_groups.csv methods.csv \
-           driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt
+           driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt history.txt
 
 reports: lib
 	$(BIN)/utcap driver --corner $(CORNER)
@@ -54,6 +54,7 @@ reports: lib
 	$(BIN)/utcap prove-path --corner $(CORNER)
 	$(BIN)/utcap map --corner $(CORNER)
 	$(BIN)/utcap verify --corner $(CORNER)
+	$(BIN)/utcap history-study --corner $(CORNER)
 	mkdir -p reports/$(CORNER) lib/$(CORNER)
 	rm -f lib/$(CORNER)/*.lib reports/$(CORNER)/*_ASAP7_75t_*.txt
 	cp build/lib/$(CORNER)/*.lib lib/$(CORNER)/

@@ -19,7 +19,7 @@ The reference driver INVx1_ASAP7_75t_R, simulated from the kit's R netlist, driv
 
 The driven runs use the run timing of section 6 with a largest time step of 2 ps. ``make lib`` halves every step control on the CLK pin of the first cell of the catalogue (DFFHQNx3_ASAP7_75t_R) and reports the change of the matched values (section 10). The delay of INVx1_ASAP7_75t_R moves by about 0.08 ps for 0.01 fF.
 
-A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a fast switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. The test of the transition against ln 9 RC (3.84 ps) is a listed miss (``plan:test:ideal_driver_transition``): the driven runs give 4.08 ps, 3.97 ps with every step control halved and 3.94 ps quartered, so their time step makes a pin transition about 0.14 ps long. Until this issue the test's comparisons took pytest's default absolute tolerance of 1e-12, which passed any value in seconds or farad; every comparison of the tests now states its own bound.
+A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a tanh switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. Two tests of the pin transition are listed misses. Against ln 9 RC of a step (3.841 ps, bound 5 %, ``plan:test:ideal_driver_transition``) the driven runs give 4.081 ps. The circuit's exact response to the same tanh source, integrated in the test at a 1 fs step, is 3.928 ps, so 0.087 ps of the gap is the source's own edge and 0.153 ps the driven runs' step at the pin's edge. Against that exact response (bound 0.5 %, ``plan:test:ideal_driver_exact_response``) the driven transition is 3.9 % and the delay 0.7 % long, and both come within 0.5 % with every step control quartered. The step share comes mostly from the ramp pieces, because ngspice restarts its time step at every corner of the measured ramp. With a tanh a hundred times sharper the driven transition is 3.803 ps, 1.0 % from ln 9 RC. These figures come from runs of the test's cases with the options of section 6. The step study of section 10 reports the change of the driven pin transition with every step control halved.
 
 3. Capacitance ranges
 ---------------------
@@ -31,9 +31,9 @@ The ends of each range are defined in the table below.
 ===========  ==================================================================================  ======================
 end          value                                                                               used by OpenSTA in
 ===========  ==================================================================================  ======================
-upper        the largest matched value over the reachable states                                  late (max) analysis
-lower        the least, over the states, of the matched value and the charge value at the         early (min) analysis
-             fastest slew in the same state
+upper        the largest matched value over the reachable states and both histories              late (max) analysis
+lower        the least, over the states and histories, of the matched value and the charge        early (min) analysis
+             value at the fastest slew in the same state and history
 ===========  ==================================================================================  ======================
 
 The charge value at the fastest slew enters the lower end because a strong driver's fast edge draws less Miller charge before its 50 % point than the reference driver's edge. In the run of section 7 it gave 12 of the 104 lower ends (SDFLx2 D rise in every flavour, SDFLx2_ASAP7_75t_R CLK fall and SE fall, ICGx4 CLK rise and ENA fall in every flavour, DFFASRHQNx1_ASAP7_75t_R RESETN fall). The other lower ends are matched values. When a range is present, OpenSTA 3.1.0 loads the driver with the lower end in early analysis and the upper end in late analysis, and uses neither ``rise_capacitance`` nor ``fall_capacitance`` for delay. The driver-delay proof checks this on every pin, because it fails when the load that ``report_dcalc`` prints is not the range end. A range whose lower end lies above its upper end stops the writer with the pin named.
@@ -56,17 +56,17 @@ The table must agree with ngspice within 0.3 ps or 1 %, whichever is larger, at 
 5. Cells
 --------
 
-The library holds six cell kinds, each in the R, L and SL flavours. Their functions are written in the project's catalogue (``cells/asap7_seq.toml``) and compared with the kit Liberty by truth table before any run. The kinds are given in the table below, with the runs and measured edges of one flavour and the combinations that the state plan drops.
+The library holds six cell kinds, each in the R, L and SL flavours. Their functions are written in the project's catalogue (``cells/asap7_seq.toml``) and compared with the kit Liberty by truth table before any run. The kinds are given in the table below, with the runs and measured edges of one flavour, each edge a state in one history, and the combinations of state and history that the state plan drops (section 6).
 
 =================================  =====================  ===========================================  ====  =====  =======
 kind                               inputs                 storage group                                runs  edges  dropped
 =================================  =====================  ===========================================  ====  =====  =======
-DFFHQNx3, flip-flop                CLK, D                 ff, clocked on CLK                           10    16     0
-SDFLx2, scan flip-flop             CLK, D, SE, SI         ff, clocked on !CLK, next_state SE ? SI : D  64    128    0
-DHLx2, latch                       CLK, D                 latch, enable CLK                            7     12     4
-DLLx1, latch                       CLK, D                 latch, enable !CLK                           7     12     4
-ICGx4, clock gate                  CLK, ENA, SE           clock-gating cell with a statetable          20    36     12
-DFFASRHQNx1, flop with set, reset  CLK, D, RESETN, SETN   ff with clear !RESETN and preset !SETN       46    80     48
+DFFHQNx3, flip-flop                CLK, D                 ff, clocked on CLK                           12    26     6
+SDFLx2, scan flip-flop             CLK, D, SE, SI         ff, clocked on !CLK, next_state SE ? SI : D  96    216    40
+DHLx2, latch                       CLK, D                 latch, enable CLK                            10    20     12
+DLLx1, latch                       CLK, D                 latch, enable !CLK                           10    20     12
+ICGx4, clock gate                  CLK, ENA, SE           clock-gating cell with a statetable          28    60     36
+DFFASRHQNx1, flop with set, reset  CLK, D, RESETN, SETN   ff with clear !RESETN and preset !SETN       76    146    110
 =================================  =====================  ===========================================  ====  =====  =======
 
 The clock gate is written as a timing tool and Yosys expect it. The cell carries ``clock_gating_integrated_cell : latch_posedge_precontrol``, a statetable over CLK, ENA and SE with the internal node IQ, ``clock_gate_clock_pin`` on CLK, ``clock_gate_enable_pin`` on ENA, ``clock_gate_test_pin`` on SE, and ``clock_gate_out_pin`` with ``state_function : "CLK & IQ"`` on GCLK. The latch is transparent while CLK is low, and GCLK is then low whatever the latch holds. The state check therefore reads the latch output inside the cell, net 9 of the extracted netlist in every flavour, at the gate of device M8 (node ``N_M8_g``). The node was chosen from a probe transient of each flavour's netlist, run outside the project, in which it followed the latched enable while CLK was low and while it was high. The state checks of every ICGx4 run of section 7 read it and passed, and the kit stage stops when the catalogue names a node that the prepared netlist lacks.
@@ -76,9 +76,28 @@ DFFASRHQNx1 carries ``clear : "!RESETN"``, ``preset : "!SETN"``, ``clear_preset_
 6. States and runs
 ------------------
 
-A pin's states are the combinations of the cell's other inputs and its stored value. A combination is dropped, with its reason, where the cell's function fixes the stored value against it (a transparent latch, an asserted clear or preset). Every kept state is reached by the catalogue's load sequence followed by the shortest sequence of single input changes that keeps the stored value known, searched on the catalogue's storage behaviour. A rising and a falling edge share a run where the rise leaves the fall's state in place, and run apart otherwise. The reference driver has no stored value and one state.
+A pin's states are the combinations of the cell's other inputs and its stored value. A combination is dropped, with its reason, where the cell's function fixes the stored value against it (a transparent latch, an asserted clear or preset). Every other state is measured in two histories. Clocked stages and the scan multiplexer hold internal nodes that no transistor drives while their clock or select is off, and such a node keeps the voltage that it had when it was last driven, so a state draws a different charge after a different sequence. The entered history is the pin's first edge after the state is entered. The toggled history is an edge that follows the pin's own opposite edge by 200 ps. The written largest and least values are taken over both.
 
-Before each measured edge every output, and the ICGx4 latch node where GCLK does not show it, is checked against the rail that the state needs, within 10 % of VDD. A run counts only when ngspice exits with status 0, its log holds no error, singular matrix, timestep or step-limit message, the waveform holds every column with finite values up to the stop time, the pin reaches both rails and the state checks pass. Failed runs go through a retry ladder of two alternate option sets, counted by level. A run that fails at every level leaves its whole cell out of the library. The runs of a cell and method are cut into ngspice sessions of at most 16 runs, so that SDFLx2 and DFFASRHQNx1 spread over the workers.
+Both histories are built by one rule from the catalogue's load sequences and the three times of its ``[sequence]`` table. Every input change starts on a grid of 200 ps. The entered sequence of a pin that holds level L from the start is made as follows.
+
+1. The load is the catalogue's load through the pin's own data path where the catalogue gives one (``load_through``: SI and SE of SDFLx2, SE of ICGx4), and otherwise its default load (through D, or ENA in the clock gate). The pin is held at L in every step. The loaded value is tried as the state's stored value and then as its complement.
+2. The load runs up to its loading edge, the first change of the clock. One more clock edge follows where the clock is not at the state's level (at L when the pin is the clock). The last of these is the last clock edge. Every sequence has one, also where an asserted set or reset forces the stored value.
+3. The other inputs then take their state values one at a time, in the catalogue's pin order, 200 ps apart, inside a window of 600 ps after the last clock edge.
+4. The sequence counts only where the function leaves the state's stored value. The pin's first edge comes 800 ps after the last clock edge.
+
+The entered history of a state is the first edge after its own entered sequence. The toggled history is the second edge after the entered sequence of the other level, where that edge meets the same state, and the stored value of the state is tried first there. Where no such sequence exists, because the load needs the pin at its other level at the clock edge (pin D of a flop, which stores D), the toggled edge is the third of a rise, fall and rise run (or fall, rise and fall) entered at the state's own level. A history that no sequence reaches is listed as dropped with its reason. The reference driver has no clock, and its first edge comes 200 ps after the start. One run serves every edge that the rule gives its entered sequence, so a run that enters with the pin low measures the entered rise and then the toggled fall. The sequences of one state of SDFLx2_ASAP7_75t_R are given below, with the start time of each change in ps and the measured edge marked with ``*``.
+
+===========================================  =========  ==================================================================
+pin, edge and state                          history    sequence
+===========================================  =========  ==================================================================
+D fall, CLK=0 SE=0 SI=0 IQ=1                 entered    ``CLK=1,SE=0,SI=0,D=1 200:CLK=0 1000:D=0*``
+D fall, CLK=0 SE=0 SI=0 IQ=1                 toggled    ``CLK=1,SE=0,SI=0,D=1 200:CLK=0 1000:D=0 1200:D=1 1400:D=0*``
+D rise, CLK=0 SE=0 SI=0 IQ=1                 toggled    the second edge of the same run (entered dropped: D at 0 stores 0)
+===========================================  =========  ==================================================================
+
+Each cell report prints the sequence of every state and history that was run. ``utcap verify`` builds its own sequences from the same rule with code of its own (``utcap/verify_states.py``), and a test holds the two codes to the same states, histories, sequences and reasons on all 19 cells. The rule leaves the choice of the load and of the order of the inputs after the clock edge closed, but the charge still depends on them. ``make reports`` therefore runs a study (``utcap history-study``, ``reports/tt/history.txt``) that measures sampled states after every load that the catalogue offers and every order of those inputs, and gives the spread.
+
+Before each measured edge every output, and the ICGx4 latch node where GCLK does not show it, is checked against the rail that the state needs, within 10 % of VDD. A run counts only when ngspice exits with status 0, its log holds no error, singular matrix, timestep, step-limit or refused ``alter`` message, the waveform holds every column with finite values up to the stop time, the pin reaches both rails and the state checks pass. Failed runs go through a retry ladder of two alternate option sets, counted by level, and ``reports/tt/summary.txt`` gives the measured edges that passed at each level. A run that fails at every level leaves its whole cell out of the library. The runs of a cell and method are cut into ngspice sessions of at most 16 runs, so that SDFLx2 and DFFASRHQNx1 spread over the workers.
 
 The run timing is given in the table below.
 
@@ -86,6 +105,9 @@ The run timing is given in the table below.
 item                        value         reason
 ==========================  ============  ==============================================================
 step between input changes  200 ps        every output has settled before the next change
+window                      600 ps        the other inputs after the last clock edge, three at most
+edge after the clock        800 ps        the pin's first edge, a fixed time after the last clock edge
+toggled edge                200 ps        after the pin's own opposite edge
 measured ramp               32 pieces     each corner is a breakpoint, so the window is resolved
 other ramps                 8 pieces      a 20 ps step across a whole edge stalled Newton
 settle corners              5 ps, 100 ps  keep the step fine while the cell switches after an edge
@@ -93,8 +115,12 @@ maximum step                20 ps         charge runs, between edges
 maximum step, driven        2 ps          driven runs and the capacitor sweep
 maximum step, tables        1 ps          driver tables and the driver at the proof points
 step limit                  20,000        accepted time points of one transient, then it fails
-options                     gear          ``rshunt=1e9 method=gear abstol=1e-11``
+options, level 0            gear          ``rshunt=1e12 method=gear abstol=1e-11 pivrel=1e-5``
+options, level 1            gear          ``rshunt=1e12 method=gear abstol=1e-10 pivrel=1e-5``
+options, level 2            trapezoidal   ``rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-5``
 ==========================  ============  ==============================================================
+
+rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and it moved the toggled charge of the pin above by about 12 % over a 20 ns hold. At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck, and ``pivrel=1e-5`` removes it. In a test run of DLLx1_ASAP7_75t_R, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states again with rshunt at 1e9 and gives the change.
 
 7. Measured values
 ------------------
@@ -258,7 +284,7 @@ supply_energy_fj  14.3992    14.4000     0.006
 
 The RC decks are the worked example of Chapter 4, Dynamic Characteristics and Power Consumption of the CMOS Inverter, section 18 (4 kohm into 20 fF), and the energy deck its exercise 23.2 (10 fF charged to 1.2 V), with the delay and slew of sections 8 and 9 and the energy of section 12.
 
-The numerical resolution of a method is the largest change of a value when every step control is halved (time step, ramp pieces and settle corners). On DFFHQNx3_ASAP7_75t_R CLK it is 0.00004 fF for the charge method and 0.00038 fF for the matched value in the run of section 7 (``reports/tt/resolution.txt``).
+The numerical resolution of a method is the largest change of a value when every step control is halved (time step, ramp pieces and settle corners). The study runs every state and history of DFFHQNx3_ASAP7_75t_R CLK. It also reports the largest change of the pin transition that the reference driver gives, which the ideal-driver test of section 2 shows the step lengthens. In the run of section 7 they are 0.00004 fF for the charge method, 0.00032 fF for the matched value and 0.0312 ps for the pin transition (``reports/tt/resolution.txt``).
 
 11. Signoff
 -----------
@@ -268,16 +294,16 @@ The numerical resolution of a method is the largest change of a value when every
 12. Direct runs and faults
 --------------------------
 
-``utcap verify`` (``utcap/verify.py``) holds every written value to fresh transistor-level runs. It reads the written Liberty of ``build/lib`` with its own ``capacitive_load_unit``, so a file in pF is read in pF. It derives each pin's reachable states from the catalogue's function with code of its own, not the characteriser's state plan. A combination of the other inputs and the stored value is dropped when the inputs, held still, set the stored value to the other level, with one of four reasons (clear asserted, preset asserted, both asserted, or a transparent storage element). Otherwise it is kept when some order of single input changes after the catalogue's load sequence reaches it with the stored value still known. Every kept state is then run by the charge method at the nominal and at the fastest slew and by the delay method, on the netlists already in ``build/netlists`` and with the characteriser's ngspice runner, deck templates and measurement functions. ``utcap verify`` reads no stored value. It reads the characteriser's report of each cell only for the states that it lists, and ``summary.txt`` only for the numerical resolution of section 10.
+``utcap verify`` (``utcap/verify.py``) holds every written value to fresh transistor-level runs. It reads the written Liberty of ``build/lib`` with its own ``capacitive_load_unit``, so a file in pF is read in pF. It derives each pin's reachable states, and the input sequence of each state in both histories, from the catalogue's function with code of its own (``utcap/verify_states.py``), not the characteriser's state plan. A combination of the other inputs and the stored value is dropped when the inputs, held still, set the stored value to the other level, with one of four reasons (clear asserted, preset asserted, both asserted, or a transparent storage element). A history that the rule of section 6 cannot reach is dropped with its own reason. Every kept state and history is then run by the charge method at the nominal and at the fastest slew and by the delay method, on the netlists already in ``build/netlists`` and with the characteriser's ngspice runner, deck templates and measurement functions. ``utcap verify`` reads no stored value. It reads the characteriser's report of each cell only for the states, histories and sequences that it lists, and ``summary.txt`` only for the numerical resolution of section 10.
 
 Each written value is judged by three kinds of item, which name the cell, pin and edge when they fail.
 
 ==========  ==========================================================================================================
 item        passes when
 ==========  ==========================================================================================================
-value       the written value lies within 5 % or 0.03 fF, whichever is larger, of its direct value. For ``rise_capacitance`` and ``fall_capacitance`` this is the largest charge value over the states. For the lower range end it is the least, over the states, of the matched value and the fastest-slew charge value, and for the upper end the largest matched value (section 3).
+value       the written value lies within 5 % or 0.03 fF, whichever is larger, of its direct value. For ``rise_capacitance`` and ``fall_capacitance`` this is the largest charge value over the states and histories. For the lower range end it is the least, over the states and histories, of the matched value and the fastest-slew charge value of the same state and history, and for the upper end the largest matched value (section 3).
 edge sense  the written rise and fall keep the order of the direct rise and fall, wherever these differ by more than the numerical resolution (0.00004 fF for the charge values, 0.00038 fF for the range ends).
-coverage    every state that verify keeps is measured in the characteriser's report of that pin, and every state that it drops is dropped there for the same reason.
+coverage    every state and history that verify keeps is measured in the characteriser's report of that pin after the same input sequence, and every one that it drops is dropped there for the same reason.
 ==========  ==========================================================================================================
 
 The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 8615c34 (and the same at 15fae43), verify judged the 19 written cells in 572 items, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end. The worst ratio of every cell kind was 0.0001 or below. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, and from a second review of the plan's delay method and capacitance ranges. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
+The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, from a second review of the plan's delay method and capacitance ranges, and from the third and fourth reviews of the state histories, the kit corners and the release 2 budget. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
 
 1. Findings of the first review
 -------------------------------
@@ -142,3 +142,64 @@ The table below holds the findings of the review of the delay method and the cap
      - Running the delay method in every state raises the release 1 budget to 33 to 121 core minutes.
      - The driven runs' time step is set by a resolution study, and the budget is measured before it is trusted.
      - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` on the whole TT run of all 19 cells (``reports/tt/bench.txt``); the wall time of ``make test`` on two cores (datasheet, section 13)
+
+4. Findings of the third and fourth reviews
+-------------------------------------------
+
+The table below holds the findings of the reviews of the state histories, the kit corners and the release 2 budget. The failing cases were worked in decks written apart from the project, and each was checked before the plan was fixed. Findings of release 2 stand on ``signoff/pending`` until their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-16
+     - high
+     - SDFLx2_ASAP7_75t_R D fall with CLK, SE and SI low and a stored 1 draws 0.504 fF when D has stayed high since the clock edge and 0.423 fF just after D fell and rose, but the library wrote 0.4773 fF from runs in which D fell 200 ps after it rose. Over 206 states of seven cells, 38 moved by more than 5 % between the two.
+     - Every state is measured in the entered and the toggled history, and the written largest and least values are taken over both.
+     - ``tests/test_states.py`` (sequences worked by hand, every entered edge the pin's first, every toggled edge 200 ps after the opposite edge, every state and history planned once); ``tests/test_ranges.py`` and ``tests/test_verify.py`` (range ends and direct values over both histories, in both orders); ``make lib`` (``reports/tt/methods.csv`` holds every state in both histories); ``utcap verify`` runs every state in both histories
+   * - DR-17
+     - high
+     - A release 2 anchor that measures the worst rise and then the worst fall in one run measures the fall in the toggled history, 0.08 fF below the entered value.
+     - An anchor is one deck with entered and toggled copies of the cell and driver copies, and the history is judged at every anchor and held-out point.
+     - not covered yet (``plan:review:DR-17``)
+   * - DR-18
+     - high
+     - ``rshunt=1e9`` sinks about 350 pA at half supply and raised the toggled value of the same pin from 0.423 fF to 0.475 fF over a 20 ns hold.
+     - Every option set of the retry ladder uses rshunt at 1e12, and the report gives the change of the ten most history-sensitive states at 1e9.
+     - ``utcap/spice.py`` (the ladder); ``utcap history-study`` in ``make reports`` (``reports/tt/history.txt``, section 2); ``tests/test_history.py`` (the ranking of the sensitive states in both orders, failed and garbled results)
+   * - DR-19
+     - high
+     - FF, SS and the release 2 state search, anchors and ladders bring the CI run to 30 to 57 minutes.
+     - Levers in a fixed order: shorter transients, then fixed CI samples at each corner. No gate, state, history or corner leaves ``make lib``.
+     - not covered yet (``plan:review:DR-19``)
+   * - DR-20
+     - medium
+     - Under the TT configuration, 30 of 36 FF and SS cell-corners that CI does not build would stand on the pending list with no measured error.
+     - FF and SS get their own configuration whose library is the CI list, and a second one judges the whole library outside CI.
+     - not covered yet (``plan:review:DR-20``)
+   * - DR-21
+     - high
+     - The same state of SDFLx2_ASAP7_75t_R D fall loaded through D, through SI with SE lowered first, and through SI with SI lowered first gives 0.490 fF, 0.458 fF and 0.426 fF, so two codes that each follow a loose rule can differ by twice the bound.
+     - One rule defines the sequence: the load through the pin's own data path, the pin at its start level through the last clock edge, a clock edge in every sequence, and the other inputs after it in the catalogue's pin order. The report prints each sequence, ``utcap verify`` builds its own from the rule, and its coverage item compares sequences.
+     - ``utcap/verify_states.py`` (the rule written a second time, apart from the characteriser's code); ``tests/test_verify.py::test_characteriser_and_verify_agree`` (the two codes give the same states, histories, sequences, checks and reasons on all 19 cells); ``tests/test_verify.py::test_coverage_other_sequence_fails``; ``tests/test_catalogue.py`` (a load through a pin that does not decide the stored value is refused); the permutation study of ``make reports`` (``reports/tt/history.txt``, section 1)
+   * - DR-22
+     - high
+     - The second history adds 60 to 90 core minutes at TT, and all nineteen cells take 23 to 35 minutes.
+     - One run serves both histories where it can, a rise, fall and rise run gives both toggled edges where the entered edge of one level cannot be reached, and the budget is measured before a step grows.
+     - ``utcap bench`` (``reports/tt/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13) at TT; release 2 at ``plan:review:DR-19``
+   * - DR-23
+     - medium
+     - SDFLx2_ASAP7_75t_SL D fall, entered, at 125 C gives 0.550 fF to 0.496 fF as the edge moves from 0.4 ns to 5 ns after the clock edge, so a time fixed from the state's entry leaves 0.038 fF open.
+     - The measured edge follows the last clock edge by a fixed time, and every other input change falls in a fixed window, both given once in the catalogue.
+     - ``cells/asap7_seq.toml`` (``[sequence]``: window 600 ps, edge 800 ps after the last clock edge, toggled edge 200 ps after the opposite edge); ``tests/test_states.py::test_histories_follow_the_rule``; ``tests/test_catalogue.py`` (times that are not whole steps, or an edge inside the window, are refused at their limits)
+   * - DR-24
+     - medium
+     - Without rshunt the operating point fails for SDFLx2_ASAP7_75t_R at -55 C and -40 C and for DLLx1_ASAP7_75t_R at -55 C.
+     - The ladder uses rshunt at 1e12, which converges there, and the comparison with 1e9 is a report figure.
+     - at TT, ``make lib`` with rshunt at 1e12 on every level (``reports/tt/summary.txt`` gives the runs of each ladder level); the cold corners belong to release 2 (``plan:release2:corners``)
+

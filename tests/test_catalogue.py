@@ -207,3 +207,62 @@ def test_unknown_storage_kind(tmp_path):
         load_catalogue(path)
     assert "latch low" in str(error.value)
     assert "register" in str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Sequence times and loads through a pin
+# ----------------------------------------------------------------------------
+
+def test_sequence_times_in_steps(catalogue):
+    cell = catalogue.cell("SDFLx2_ASAP7_75t_R")
+    assert (cell.sequence.window, cell.sequence.edge_after_clock, cell.sequence.toggle_after_edge) == (3, 4, 1)
+    assert cell.clock == "CLK" and catalogue.cell("INVx1_ASAP7_75t_R").clock is None
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("edge_after_clock  = 800e-12", "edge_after_clock  = 900e-12", "is not a whole number of 200 ps steps"),
+    ("edge_after_clock  = 800e-12", "edge_after_clock  = 600e-12", "must come after the window"),
+    ("window            = 600e-12", "window            = 0", "is not a whole number of 200 ps steps"),
+    ("toggle_after_edge = 200e-12", "toggle_after_edge = \"200 ps\"", "must be a time in seconds"),
+    ("toggle_after_edge = 200e-12\n", "", "must be a time in seconds, not None"),
+    ("toggle_after_edge = 200e-12", "toggle_after_edge = 200e-12\nsettle = 100e-12", "unknown keys"),
+    ("[sequence]\n", "[timing]\n", "has no \\[sequence\\] table"),
+])
+def test_sequence_times_refused(tmp_path, old, new, words):
+    with pytest.raises(UtcapError, match=words):
+        load_catalogue(edited(tmp_path, old, new))
+
+
+def test_times_at_their_limits(tmp_path):
+    # a rounding error well inside a thousandth of a step passes, 0.3 ps does not
+    path = edited(tmp_path, "edge_after_clock  = 800e-12", "edge_after_clock  = 800.1e-12")
+    assert load_catalogue(path).cell("DLLx1_ASAP7_75t_R").sequence.edge_after_clock == 4
+    with pytest.raises(UtcapError, match="edge_after_clock = 8.003e-10 s is not a whole number"):
+        load_catalogue(edited(tmp_path, "edge_after_clock  = 800e-12", "edge_after_clock  = 800.3e-12"))
+
+    # the edge on the window's last step is refused, one step later passes
+    with pytest.raises(UtcapError, match="must come after the window"):
+        load_catalogue(edited(tmp_path, "window            = 600e-12", "window            = 800e-12"))
+    later = edited(tmp_path, "window            = 600e-12", "window            = 400e-12")
+    assert load_catalogue(later).cell("DLLx1_ASAP7_75t_R").sequence.window == 2
+
+
+def test_load_through_a_pin_that_does_not_decide(tmp_path):
+    # SE high selects SI, so a load whose SI is fixed stores what SI holds whatever SE is
+    path = edited(tmp_path, 'SE = ["CLK=1 SE=0 D=v SI=!v", "CLK=0", "CLK=1"]',
+                  'SE = ["CLK=1 SE=0 D=v SI=v", "CLK=0", "CLK=1"]')
+    with pytest.raises(UtcapError, match="SDFLx2_ASAP7_75t_R: the load through SE stores the same value whatever SE is"):
+        load_catalogue(path)
+
+
+def test_load_through_the_clock_refused(tmp_path):
+    path = edited(tmp_path, 'load_through = { SE = ["CLK=0 ENA=0 SE=v", "CLK=1"] }',
+                  'load_through = { CLK = ["CLK=0 ENA=v SE=0", "CLK=1"] }')
+    with pytest.raises(UtcapError, match="ICGx4_ASAP7_75t_R: load_through names CLK, which is not a data input"):
+        load_catalogue(path)
+
+
+def test_load_step_that_moves_data_refused(tmp_path):
+    path = edited(tmp_path, 'load      = ["CLK=0 D=v", "CLK=1"]', 'load      = ["CLK=0 D=v", "CLK=1 D=v"]')
+    with pytest.raises(UtcapError, match="DLLx1_ASAP7_75t_R: a load step after the first changes an input other than CLK"):
+        load_catalogue(path)

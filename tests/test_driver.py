@@ -4,10 +4,12 @@
 
 import math
 
+import numpy
 import pytest
 
 from utcap import UtcapError
 from utcap.driver import (
+    LOAD_AXIS,
     ProofPoint,
     Table,
     added_loads,
@@ -15,11 +17,13 @@ from utcap.driver import (
     check_points,
     first_points,
     interpolate,
+    measure_loads,
     path_points,
     stage_one_points,
     table_ratio,
     within,
 )
+from utcap.waveform import MeasurementError
 
 PICO = 1e-12
 PAST = math.nextafter(1.0, 2.0)
@@ -133,6 +137,71 @@ def test_axis_of_one_point():
     table = Table([10.0], GRID.index_2, GRID.values[:1])
     with pytest.raises(UtcapError, match="table axis input transition holds 1 points"):
         interpolate(table, 10.0, 1.0)
+
+
+def test_load_axis_increases():
+    assert all(after > before for before, after in zip(LOAD_AXIS, LOAD_AXIS[1:])), LOAD_AXIS
+
+
+# ----------------------------------------------------------------------------
+# Delay and transition from a driver waveform
+# ----------------------------------------------------------------------------
+
+VDD = 0.7
+
+# corners in ps and shares of VDD; the input falls at 320 ps and rises at
+# 640 ps, and out1 carries the larger load
+WAVES = {
+    "v(in)": [(0, 1), (320, 1), (340, 0), (640, 0), (650, 1), (960, 1)],
+    "v(out0)": [(0, 0), (335, 0), (355, 1), (650, 1), (666, 0), (960, 0)],
+    "v(out1)": [(0, 0), (340, 0), (380, 1), (655, 1), (685, 0), (960, 0)],
+}
+
+# input levels differ by edge: the falling input is timed at 328 ps, the
+# rising one at 644 ps
+DRIVER_POINT = {
+    "vdd": VDD,
+    "stop": 960 * PICO,
+    "slew": 15.0,
+    "loads": [0.5, 2.0],
+    "starts": {"rise": 320 * PICO, "fall": 640 * PICO},
+    "ramps": {"rise": 20 * PICO, "fall": 10 * PICO},
+    "time_second": PICO,
+    "thresholds": {"rise": (0.1, 0.9), "fall": (0.2, 0.8)},
+    "levels": {"input": {"rise": 0.4, "fall": 0.6}, "output": {"rise": 0.5, "fall": 0.5}},
+}
+
+
+def driver_wave(tmp_path, waves=WAVES):
+    times = sorted({moment for corners in waves.values() for moment, _ in corners})
+    columns = [numpy.interp(times, *zip(*corners)) * VDD for corners in waves.values()]
+    lines = ["time " + " ".join(waves)]
+    for index, moment in enumerate(times):
+        lines.append(" ".join(repr(float(x)) for x in [moment * PICO] + [column[index] for column in columns]))
+    path = tmp_path / "run0.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_output_edges_timed_from_the_opposite_input_edge(tmp_path):
+    records = measure_loads(driver_wave(tmp_path), DRIVER_POINT)
+    found = {(r["load"], r["edge"], key): r[key] for r in records for key in ("delay", "transition")}
+    # rise: 345 - 328 and 360 - 328, 0.8 of 20 and 40; fall: 658 - 644 and 670 - 644, 0.6 of 16 and 30
+    assert found == pytest.approx({
+        (0.5, "rise", "delay"): 17.0, (0.5, "rise", "transition"): 16.0,
+        (2.0, "rise", "delay"): 32.0, (2.0, "rise", "transition"): 32.0,
+        (0.5, "fall", "delay"): 14.0, (0.5, "fall", "transition"): 9.6,
+        (2.0, "fall", "delay"): 26.0, (2.0, "fall", "transition"): 18.0,
+    }, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("waves, message", [
+    ({**WAVES, "v(in)": [(0, 0), (320, 0), (340, 1), (640, 1), (650, 0), (960, 0)]}, "driver input: the pin did not"),
+    ({"v(in)": WAVES["v(in)"], "v(out0)": WAVES["v(out0)"]}, "has no column v\\(out1\\)"),
+])
+def test_driver_wave_that_cannot_be_timed(tmp_path, waves, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure_loads(driver_wave(tmp_path, waves), DRIVER_POINT)
 
 
 # ----------------------------------------------------------------------------

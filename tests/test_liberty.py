@@ -3,13 +3,14 @@
 # ============================================================================
 
 import dataclasses
+import math
 
 import pytest
 from liberty.parser import parse_liberty
 
 from utcap import UtcapError
-from utcap.driver import DriverTables, Table
-from utcap.liberty import GENERATOR, cell_text, read_ranges, read_tables, read_written
+from utcap.driver import LOAD_AXIS, DriverTables, Table
+from utcap.liberty import GENERATOR, TEMPLATE, cell_text, read_ranges, read_tables, read_written
 
 CELL = "DLLx1_ASAP7_75t_R"
 AREA = 0.2187
@@ -348,6 +349,52 @@ def test_writer_values_off_the_axes(inverter, header):
     tables = DriverTables({**TABLES.tables, "fall_transition": short})
     with pytest.raises(UtcapError, match="table fall_transition does not fit its axes"):
         with_timing(inverter, header, tables)
+
+
+def bent(group, **axes):
+    return DriverTables({**TABLES.tables, group: dataclasses.replace(TABLES.tables[group], **axes)})
+
+
+# cell_rise is written first, so its axes reach the template check before the table check
+@pytest.mark.parametrize("group, axes, message", [
+    ("fall_transition", {"index_1": [5.0, 5.0]}, "table fall_transition index_1 .*: 5 follows 5 in \\(5, 5\\)"),
+    ("fall_transition", {"index_2": [0.2, 0.6, 0.6]}, "table fall_transition index_2 .*: 0.6 follows 0.6"),
+    ("fall_transition", {"index_2": [0.2, 0.2000001, 1.4]}, "table fall_transition index_2 .*: 0.2 follows 0.2"),
+    ("cell_rise", {"index_1": [40.0, 5.0]}, f"lu_table_template {TEMPLATE} index_1 .*: 5 follows 40"),
+    ("cell_rise", {"index_2": [0.2, 1.4, 0.6]}, f"lu_table_template {TEMPLATE} index_2 .*: 0.6 follows 1.4"),
+], ids=["equal slews", "equal loads", "step lost in print", "template slews", "template loads"])
+def test_writer_index_not_increasing(inverter, header, group, axes, message):
+    with pytest.raises(UtcapError, match=f"^{message}"):
+        with_timing(inverter, header, bent(group, **axes))
+
+
+@pytest.mark.parametrize("group", ["cell_rise", "fall_transition"])
+def test_writer_index_of_a_small_step(tmp_path, inverter, header, group):
+    tables = bent(group, index_1=[5.0, 5.00001], index_2=[0.2, 0.200001, 1.4])
+    assert read_tables(written(tmp_path, with_timing(inverter, header, tables)), DRIVER) == tables
+
+
+@pytest.mark.parametrize("group, prefix", [("cell_rise", f"lu_table_template {TEMPLATE}"),
+                                           ("fall_transition", "table fall_transition")])
+@pytest.mark.parametrize("index_1, problem", [
+    ([], "is empty"),
+    (None, "is empty"),
+    ([5.0, "40"], "holds a value that is not a finite number"),
+    ([5.0, math.nan], "holds a value that is not a finite number"),
+    ([5.0, math.inf], "holds a value that is not a finite number"),
+    ([5.0, True], "holds a value that is not a finite number"),
+], ids=["empty", "missing", "text", "nan", "inf", "bool"])
+def test_writer_index_garbled(inverter, header, group, prefix, index_1, problem):
+    with pytest.raises(UtcapError, match=f"^{prefix} index_1 {problem}"):
+        with_timing(inverter, header, bent(group, index_1=index_1))
+
+
+def test_load_axis_written(tmp_path, inverter, header):
+    loads = list(LOAD_AXIS)
+    tables = DriverTables({group: Table([5.0, 40.0], loads, [[1.0 + load for load in loads],
+                                                               [2.0 + load for load in loads]])
+                           for group in TABLES.tables})
+    assert read_tables(written(tmp_path, with_timing(inverter, header, tables)), DRIVER) == tables
 
 
 def test_timing_only_for_an_inverter(latch, header):

@@ -8,14 +8,16 @@ import pytest
 
 from utcap import UtcapError
 from utcap.ranges import FAST_CHARGE, MATCHED, capacitance_ranges, check_range
+from utcap.states import ENTERED, TOGGLED
 
 CELL = "DLLx1_ASAP7_75t_R"
 FEMTO = 1e-15
 LOW, HIGH = "D=0 IQ=0", "D=1 IQ=1"
 
 
-def record(label, value, pin="CLK", edge="rise"):
-    return {"cell": CELL, "pin": pin, "edge": edge, "label": label, "capacitance_f": value * FEMTO}
+def record(label, value, pin="CLK", edge="rise", history=ENTERED):
+    return {"cell": CELL, "pin": pin, "edge": edge, "label": label, "history": history,
+            "capacitance_f": value * FEMTO}
 
 
 def ends(found):
@@ -53,6 +55,31 @@ def test_least_fast_charge_wins(fast):
     assert ends(found)[0] == (0.43, LOW, FAST_CHARGE)
 
 
+@pytest.mark.parametrize("matched", both_orders([record(LOW, 0.45), record(LOW, 0.41, history=TOGGLED),
+                                                 record(HIGH, 0.44), record(HIGH, 0.48, history=TOGGLED)]))
+def test_ends_over_both_histories(matched):
+    # the least end is LOW toggled, the largest HIGH toggled; fast values lie above them
+    fast = [record(LOW, 0.47), record(LOW, 0.46, history=TOGGLED), record(HIGH, 0.47),
+            record(HIGH, 0.49, history=TOGGLED)]
+    found = capacitance_ranges(matched, fast)[("CLK", "rise")]
+    assert ends(found) == ((0.41, LOW, MATCHED), (0.48, HIGH, MATCHED))
+    assert (found.lower.history, found.upper.history) == (TOGGLED, TOGGLED)
+
+
+@pytest.mark.parametrize("fast", both_orders([record(LOW, 0.46), record(LOW, 0.40, history=TOGGLED)]))
+def test_fast_charge_of_the_same_history_only(fast):
+    # the toggled fast value is least, and pairs with the toggled matched value, not the entered one
+    matched = [record(LOW, 0.45), record(LOW, 0.47, history=TOGGLED)]
+    found = capacitance_ranges(matched, fast)[("CLK", "rise")]
+    assert ends(found) == ((0.40, LOW, FAST_CHARGE), (0.47, LOW, MATCHED))
+    assert (found.lower.history, found.upper.history) == (TOGGLED, TOGGLED)
+
+
+def test_fast_charge_of_the_other_history_does_not_stand_in():
+    with pytest.raises(UtcapError, match=r"state D=0 IQ=0 \(toggled\)"):
+        capacitance_ranges([record(LOW, 0.45), record(LOW, 0.45, history=TOGGLED)], [record(LOW, 0.44)])
+
+
 def test_fast_charge_never_raises_the_upper_end():
     matched = [record(LOW, 0.45), record(HIGH, 0.50)]
     fast = [record(LOW, 0.47), record(HIGH, 0.60)]
@@ -77,7 +104,7 @@ def test_pins_and_edges_kept_apart():
 def test_missing_fast_record():
     matched = [record(LOW, 0.45), record(HIGH, 0.50)]
     with pytest.raises(UtcapError, match=f"^{CELL} pin CLK rise: no charge value at the fastest slew in state "
-                                         f"{HIGH}$"):
+                                         fr"{HIGH} \(entered\)$"):
         capacitance_ranges(matched, [record(LOW, 0.46), record(HIGH, 0.40, edge="fall")])
 
 

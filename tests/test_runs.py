@@ -64,10 +64,12 @@ def latch(kit, tmp_path_factory):
 def test_every_kept_state_of_latch_d_passes_its_check(kit, header, latch, tmp_path):
     cell, netlist, ports = latch
     runs, dropped = plan_pin(cell, "D")
-    assert {(item.edge, item.label) for item in dropped} == {("rise", "CLK=0 IQ=1"), ("fall", "CLK=0 IQ=0")}
+    assert {(item.edge, item.label, item.history) for item in dropped} == {
+        ("rise", "CLK=0 IQ=1", ""), ("fall", "CLK=0 IQ=0", ""), ("rise", "CLK=1 IQ=1", "entered"),
+        ("fall", "CLK=1 IQ=0", "entered")}
     job = charge_job(cell, ports, runs, header, kit.models("tt"), netlist, kit.osdi(), name="latch_d")
     records = records_of(run_jobs([job], workers=1, runs_folder=tmp_path))
-    assert len(records) == 6 and all(record["ok"] for record in records)
+    assert len(records) == 10 and all(record["ok"] for record in records)
     for record in records:
         expected = record["state"]["IQ"] * 0.7
         assert abs(record["checked_v"]["Q"] - expected) < 0.07

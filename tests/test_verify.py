@@ -9,17 +9,13 @@ import pytest
 from utcap import UtcapError
 from utcap.flow import Build
 from utcap.liberty import read_ranges, read_written
-from utcap.states import plan_cell
+from utcap.states import ENTERED, TOGGLED, measure_key, plan_cell, sequence_text
 from utcap.verify import (
-    NO_SEQUENCE,
-    TRANSPARENT,
     CellReport,
     Direct,
     Item,
     characteriser_class,
     coverage_items,
-    derive,
-    direct_runs,
     direct_values,
     edge_sense_item,
     entry,
@@ -32,6 +28,7 @@ from utcap.verify import (
     worst,
     written_library,
 )
+from utcap.verify_states import NO_ENTERED, NO_TOGGLED, TRANSPARENT, derive, direct_runs
 
 CASES = Path(__file__).parent / "cases"
 DLL = "DLLx1_ASAP7_75t_R"
@@ -44,10 +41,10 @@ DLL = "DLLx1_ASAP7_75t_R"
 def test_five_percent_part_decides():
     # 5 % of 1.0 fF is 0.05 fF, above 0.03 fF
     assert tolerance_ff(1.0) == pytest.approx(0.05, rel=1e-6, abs=0)
-    assert value_item("C", "P", "rise", "capacitance", 1.05, Direct(1.0, "s")).passed
+    assert value_item("C", "P", "rise", "capacitance", 1.05, Direct(1.0, "s", ENTERED)).passed
     assert value_ratio(1.05, 1.0) == 1.0
     assert value_ratio(1.04, 1.0) == pytest.approx(0.8, rel=1e-6, abs=0)
-    past = value_item("C", "P", "rise", "capacitance", 1.0501, Direct(1.0, "s"))
+    past = value_item("C", "P", "rise", "capacitance", 1.0501, Direct(1.0, "s", ENTERED))
     assert not past.passed and past.ratio == pytest.approx(1.002, rel=1e-6, abs=0)
 
 
@@ -55,19 +52,19 @@ def test_femtofarad_part_decides():
     # 5 % of 0.4 fF is 0.02 fF, below 0.03 fF
     assert tolerance_ff(0.4) == pytest.approx(0.03, rel=1e-6, abs=0)
     assert value_ratio(0.43, 0.4) == 1.0
-    assert value_item("C", "P", "fall", "capacitance", 0.43, Direct(0.4, "s")).passed
-    assert value_item("C", "P", "fall", "capacitance", 0.38, Direct(0.4, "s")).passed
-    past = value_item("C", "P", "fall", "capacitance", 0.4301, Direct(0.4, "s"))
+    assert value_item("C", "P", "fall", "capacitance", 0.43, Direct(0.4, "s", ENTERED)).passed
+    assert value_item("C", "P", "fall", "capacitance", 0.38, Direct(0.4, "s", ENTERED)).passed
+    past = value_item("C", "P", "fall", "capacitance", 0.4301, Direct(0.4, "s", ENTERED))
     assert not past.passed and past.ratio == pytest.approx(1.00333, rel=1e-4, abs=0)
 
 
 def test_value_written_below_direct_fails_too():
-    assert not value_item("C", "P", "rise", "capacitance", 0.9499, Direct(1.0, "s")).passed
+    assert not value_item("C", "P", "rise", "capacitance", 0.9499, Direct(1.0, "s", ENTERED)).passed
 
 
 def test_picofarad_value_fails():
     # a femtofarad number read as picofarad is 1000 times the direct value
-    item = value_item("C", "CLK", "rise", "capacitance", 462.6, Direct(0.4626, "D=0 IQ=0"))
+    item = value_item("C", "CLK", "rise", "capacitance", 462.6, Direct(0.4626, "D=0 IQ=0", ENTERED))
     assert not item.passed
     assert item.line().startswith("fail C/CLK rise value: capacitance written 462.6")
 
@@ -94,8 +91,8 @@ def test_worst_of_nothing_fails():
         worst([Item("C", "P", "rise", "coverage", True, "")])
 
 
-def _record(pin, edge, label, femto):
-    return {"cell": "C", "pin": pin, "edge": edge, "label": label, "capacitance_f": femto * 1e-15}
+def _record(pin, edge, label, femto, history=ENTERED):
+    return {"cell": "C", "pin": pin, "edge": edge, "label": label, "history": history, "capacitance_f": femto * 1e-15}
 
 
 @pytest.mark.parametrize("first,second", [(0.50, 0.52), (0.52, 0.50)])
@@ -139,11 +136,36 @@ def test_range_end_without_fast_state_fails():
                       [_record("D", "rise", "s1", 0.4), _record("D", "rise", "s2", 0.4)])
 
 
+def test_range_end_without_fast_history_fails():
+    # the same state's fast value of the other history does not stand in
+    with pytest.raises(UtcapError, match=r"state s1 \(toggled\)"):
+        direct_values([], [_record("D", "rise", "s1", 0.4)],
+                      [_record("D", "rise", "s1", 0.4), _record("D", "rise", "s1", 0.4, TOGGLED)])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_histories_of_one_state_in_both_orders(order):
+    # toggled has the larger charge and the least lower end, entered the largest upper end
+    charge = [_record("D", "fall", "s", 0.50), _record("D", "fall", "s", 0.42, TOGGLED)]
+    matched = [_record("D", "fall", "s", 0.41), _record("D", "fall", "s", 0.39, TOGGLED)]
+    fast = [_record("D", "fall", "s", 0.40), _record("D", "fall", "s", 0.38, TOGGLED)]
+    if order:
+        for records in (charge, matched, fast):
+            records.reverse()
+    found = direct_values(charge, fast, matched)[("D", "fall")]
+    assert (found["capacitance"].value_ff, found["capacitance"].history) == (pytest.approx(0.50, rel=1e-9, abs=0),
+                                                                            ENTERED)
+    assert (found["range lower end"].value_ff, found["range lower end"].history) == \
+        (pytest.approx(0.38, rel=1e-9, abs=0), TOGGLED)
+    assert (found["range upper end"].value_ff, found["range upper end"].history) == \
+        (pytest.approx(0.41, rel=1e-9, abs=0), ENTERED)
+
+
 # ----------------------------------------------------------------------------
 # Edge sense
 # ----------------------------------------------------------------------------
 
-DIRECT = {"rise": Direct(1.00, "a"), "fall": Direct(0.90, "b")}
+DIRECT = {"rise": Direct(1.00, "a", ENTERED), "fall": Direct(0.90, "b", ENTERED)}
 
 
 def test_swapped_edges_fail():
@@ -156,7 +178,7 @@ def test_kept_order_passes():
 
 
 def test_fall_larger_swapped_fails():
-    direct = {"rise": Direct(0.90, "a"), "fall": Direct(1.00, "b")}
+    direct = {"rise": Direct(0.90, "a", ENTERED), "fall": Direct(1.00, "b", ENTERED)}
     assert not edge_sense_item("C", "SE", "capacitance", {"rise": 1.00, "fall": 0.90}, direct, 0.01).passed
     assert edge_sense_item("C", "SE", "capacitance", {"rise": 0.90, "fall": 1.00}, direct, 0.01).passed
 
@@ -166,12 +188,12 @@ def test_equal_written_values_fail_where_the_direct_gap_counts():
 
 
 def test_gap_below_resolution_is_not_judged():
-    direct = {"rise": Direct(1.000, "a"), "fall": Direct(0.995, "b")}
+    direct = {"rise": Direct(1.000, "a", ENTERED), "fall": Direct(0.995, "b", ENTERED)}
     assert edge_sense_item("C", "SE", "capacitance", {"rise": 0.995, "fall": 1.000}, direct, 0.01).passed
 
 
 def test_gap_just_past_resolution_is_judged():
-    direct = {"rise": Direct(1.0102, "a"), "fall": Direct(1.0, "b")}
+    direct = {"rise": Direct(1.0102, "a", ENTERED), "fall": Direct(1.0, "b", ENTERED)}
     assert not edge_sense_item("C", "SE", "capacitance", {"rise": 1.0, "fall": 1.0102}, direct, 0.01).passed
 
 
@@ -186,18 +208,21 @@ def latch(catalogue):
 
 def test_latch_states(latch):
     found = derive(latch)
-    kept = {(c.pin, c.edge, c.label) for c in found if c.kept}
-    dropped = {(c.pin, c.edge, c.label): c.reason for c in found if not c.kept}
-    assert ("CLK", "rise", "D=0 IQ=0") in kept and ("CLK", "rise", "D=0 IQ=1") not in kept
-    assert dropped[("CLK", "rise", "D=0 IQ=1")] == TRANSPARENT
-    assert len(kept) == 12 and len(dropped) == 4
+    kept = {(c.pin, c.edge, c.label, c.history) for c in found if c.kept}
+    dropped = {(c.pin, c.edge, c.label, c.history): c.reason for c in found if not c.kept}
+    assert ("CLK", "rise", "D=0 IQ=0", ENTERED) in kept and ("CLK", "rise", "D=0 IQ=1", ENTERED) not in kept
+    assert dropped[("CLK", "rise", "D=0 IQ=1", ENTERED)] == TRANSPARENT
+    assert dropped[("CLK", "rise", "D=0 IQ=1", TOGGLED)] == TRANSPARENT
+    assert dropped[("D", "rise", "CLK=1 IQ=1", ENTERED)] == NO_ENTERED
+    assert dropped[("CLK", "fall", "D=0 IQ=1", TOGGLED)] == NO_TOGGLED
+    assert len(kept) == 20 and len(dropped) == 12
 
 
 def test_runs_carry_every_kept_state(latch):
     found = derive(latch)
     runs = direct_runs(latch, found)
-    measured = sorted((m.pin, m.edge, m.label) for run in runs for m in run.measures)
-    assert measured == sorted((c.pin, c.edge, c.label) for c in found if c.kept)
+    measured = sorted(measure_key(m) for run in runs for m in run.measures)
+    assert measured == sorted((c.pin, c.edge, c.label, c.history) for c in found if c.kept)
     for run in runs:
         for measure in run.measures:
             before = run.steps[measure.step - 1]
@@ -207,26 +232,57 @@ def test_runs_carry_every_kept_state(latch):
 
 def test_async_cell_drops_by_clear_and_preset(catalogue):
     reasons = {c.reason for c in derive(catalogue.cell("DFFASRHQNx1_ASAP7_75t_R")) if not c.kept}
-    assert reasons == {"clear and preset are both asserted", "clear is asserted", "preset is asserted"}
+    assert reasons == {"clear and preset are both asserted", "clear is asserted", "preset is asserted",
+                       NO_ENTERED, NO_TOGGLED}
 
 
-def test_reason_classes_of_the_characteriser(catalogue):
-    for name in (DLL, "DFFASRHQNx1_ASAP7_75t_R", "ICGx4_ASAP7_75t_R"):
-        cell = catalogue.cell(name)
-        mine = {(c.pin, c.edge, c.label): c.reason for c in derive(cell) if not c.kept}
-        for item in plan_cell(cell).dropped:
-            assert characteriser_class(item.reason) == mine[(item.pin, item.edge, item.label)]
-    assert characteriser_class("no sequence of input changes holds this value here") == NO_SEQUENCE
+@pytest.mark.parametrize("name", [
+    "DFFHQNx3_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L", "DFFHQNx3_ASAP7_75t_SL",
+    "SDFLx2_ASAP7_75t_R", "SDFLx2_ASAP7_75t_L", "SDFLx2_ASAP7_75t_SL",
+    "DHLx2_ASAP7_75t_R", "DHLx2_ASAP7_75t_L", "DHLx2_ASAP7_75t_SL",
+    "DLLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_L", "DLLx1_ASAP7_75t_SL",
+    "ICGx4_ASAP7_75t_R", "ICGx4_ASAP7_75t_L", "ICGx4_ASAP7_75t_SL",
+    "DFFASRHQNx1_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_L", "DFFASRHQNx1_ASAP7_75t_SL",
+    "INVx1_ASAP7_75t_R",
+])
+def test_characteriser_and_verify_agree(catalogue, name):
+    # two codes of one rule: the same states, histories, sequences, checks and reasons
+    cell = catalogue.cell(name)
+    plan = plan_cell(cell)
+    ours = {measure_key(m): (sequence_text(run.steps, m.step), m.expect) for run in plan.runs for m in run.measures}
+    theirs = {}
+    for run in direct_runs(cell, derive(cell)):
+        for m in run.measures:
+            theirs[measure_key(m)] = (sequence_text(run.steps, m.step), m.expect)
+    assert ours == theirs
+    assert {key: text for key, (text, _) in ours.items()} == \
+        {(c.pin, c.edge, c.label, c.history): c.sequence for c in derive(cell) if c.kept}
+    dropped = {}
+    for item in plan.dropped:
+        for history in [item.history] if item.history else [ENTERED, TOGGLED]:
+            dropped[(item.pin, item.edge, item.label, history)] = characteriser_class(item.reason)
+    assert dropped == {(c.pin, c.edge, c.label, c.history): c.reason for c in derive(cell) if not c.kept}
+
+
+def test_unknown_reason_has_no_class():
+    assert characteriser_class("no sequence of input changes holds this value here").startswith("unknown")
+    assert characteriser_class("no toggled sequence: no entered sequence followed by a rise") == NO_TOGGLED
+    assert characteriser_class("no entered sequence holds D at 0") == NO_ENTERED
 
 
 def _agreeing_report(cell):
     found = derive(cell)
     report = CellReport()
+    reasons = {TRANSPARENT: "the latch is transparent (!CLK) at CLK=0 D=0, so it follows D",
+               NO_ENTERED: "no entered sequence holds D at 0 through the last clock edge and leaves IQ=1",
+               NO_TOGGLED: "no toggled sequence: no entered sequence followed by a rise of CLK leaves IQ=1"}
     for c in found:
+        key = (c.pin, c.edge, c.history, c.label)
         if c.kept:
-            report.measured.add((c.pin, c.edge, c.label))
+            report.measured.add(key)
+            report.sequences[key] = c.sequence
         else:
-            report.dropped[(c.pin, c.edge, c.label)] = "the latch is transparent (!CLK) at CLK=0 D=0, so it follows D"
+            report.dropped[key] = reasons[c.reason]
     return found, report
 
 
@@ -237,33 +293,55 @@ def test_coverage_agrees(latch):
 
 def test_coverage_missing_state_fails(latch):
     found, report = _agreeing_report(latch)
-    report.measured.discard(("CLK", "fall", "D=1 IQ=0"))
+    report.measured.discard(("CLK", "fall", ENTERED, "D=1 IQ=0"))
     failed = [item for item in coverage_items(latch, found, report) if not item.passed]
     assert [(item.pin, item.edge) for item in failed] == [("CLK", "fall")]
-    assert "D=1 IQ=0 is reachable but not in the characteriser's report" in failed[0].text
+    assert "D=1 IQ=0 (entered) is reachable but not in the characteriser's report" in failed[0].text
+
+
+def test_coverage_missing_history_fails(latch):
+    # the entered value of the state stands, its toggled one is missing
+    found, report = _agreeing_report(latch)
+    report.measured.discard(("D", "fall", TOGGLED, "CLK=0 IQ=1"))
+    failed = [item for item in coverage_items(latch, found, report) if not item.passed]
+    assert [(item.pin, item.edge) for item in failed] == [("D", "fall")]
+    assert "CLK=0 IQ=1 (toggled) is reachable" in failed[0].text
+
+
+def test_coverage_other_sequence_fails(latch):
+    # the same state and history entered through another order of inputs
+    found, report = _agreeing_report(latch)
+    key = ("CLK", "fall", ENTERED, "D=1 IQ=0")
+    report.sequences[key] = "CLK=0,D=1 200:CLK=1 1000:CLK=0*"
+    failed = [item for item in coverage_items(latch, found, report) if not item.passed]
+    assert [(item.pin, item.edge) for item in failed] == [("CLK", "fall")]
+    assert "ran as 'CLK=0,D=1 200:CLK=1 1000:CLK=0*' in the characteriser, where the rule gives " \
+           "'CLK=0,D=0 200:CLK=1 400:D=1 1000:CLK=0*'" in failed[0].text
 
 
 def test_coverage_dropped_reachable_state_fails(latch):
     found, report = _agreeing_report(latch)
-    report.measured.discard(("D", "rise", "CLK=1 IQ=1"))
-    report.dropped[("D", "rise", "CLK=1 IQ=1")] = "no sequence of input changes holds this value here"
+    key = ("D", "rise", ENTERED, "CLK=1 IQ=0")
+    report.measured.discard(key)
+    report.dropped[key] = "no entered sequence holds D at 0 through the last clock edge and leaves IQ=0"
     failed = [item for item in coverage_items(latch, found, report) if not item.passed]
     assert len(failed) == 1 and "characteriser dropped it" in failed[0].text
 
 
 def test_coverage_other_reason_fails(latch):
     found, report = _agreeing_report(latch)
-    key = next(key for key in report.dropped)
-    report.dropped[key] = "no sequence of input changes holds this value here"
+    key = ("CLK", "rise", ENTERED, "D=0 IQ=1")
+    report.dropped[key] = "no entered sequence holds CLK at 0 through the last clock edge and leaves IQ=1"
     failed = [item for item in coverage_items(latch, found, report) if not item.passed]
-    assert len(failed) == 1 and "by the characteriser because no sequence" in failed[0].text
+    assert len(failed) == 1 and "by the characteriser because no entered sequence" in failed[0].text
 
 
 def test_coverage_measured_unreachable_state_fails(latch):
     found, report = _agreeing_report(latch)
-    key = next(key for key in report.dropped)
+    key = ("CLK", "fall", TOGGLED, "D=0 IQ=1")
     del report.dropped[key]
     report.measured.add(key)
+    report.sequences[key] = "CLK=0,D=0 200:CLK=1 1000:CLK=0 1200:CLK=1 1400:CLK=0*"
     failed = [item for item in coverage_items(latch, found, report) if not item.passed]
     assert len(failed) == 1 and "verify drops it" in failed[0].text
 
@@ -278,8 +356,10 @@ REPORT = CASES / "verify_report_DLLx1.txt"
 def test_report_read(latch):
     report = read_cell_report(REPORT, latch)
     found = derive(latch)
-    assert report.measured == {(c.pin, c.edge, c.label) for c in found if c.kept}
-    assert set(report.dropped) == {(c.pin, c.edge, c.label) for c in found if not c.kept}
+    assert report.measured == {(c.pin, c.edge, c.history, c.label) for c in found if c.kept}
+    assert report.sequences == {(c.pin, c.edge, c.history, c.label): c.sequence for c in found if c.kept}
+    assert set(report.dropped) == {(c.pin, c.edge, c.history, c.label) for c in found if not c.kept}
+    assert all(item.passed for item in coverage_items(latch, found, report))
 
 
 def test_report_missing(latch, tmp_path):
@@ -288,9 +368,34 @@ def test_report_missing(latch, tmp_path):
 
 
 def test_report_garbled_line(latch, tmp_path):
-    text = REPORT.read_text().replace("CLK     fall  D=0 IQ=0", "CLK     fall  D=0 IQ=0 x", 1)
+    text = REPORT.read_text().replace("CLK     fall  entered  D=0 IQ=0", "CLK     fall  entered  D=0 IQ=0 x", 1)
     (tmp_path / "r.txt").write_text(text)
     with pytest.raises(UtcapError, match="cannot read the state line"):
+        read_cell_report(tmp_path / "r.txt", latch)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("CLK     fall  entered  D=0 IQ=0", "CLK     fall  rested   D=0 IQ=0", "cannot read the line"),
+    ("CLK     fall  entered  D=0 IQ=0", "QN      fall  entered  D=0 IQ=0", "cannot read the line"),
+    ("  CLK fall entered D=0 IQ=0: CLK=0", "  CLK fall rested D=0 IQ=0: CLK=0", "cannot read the line"),
+    ("  CLK fall entered D=0 IQ=0: CLK=0", "  CLK fall entered D=0 IQ=0 CLK=0", "cannot read the sequence line"),
+    ("  CLK rise both D=0 IQ=1: the", "  QN rise both D=0 IQ=1: the", "cannot read the line"),
+    ("  CLK rise both D=0 IQ=1: the", "  CLK lift both D=0 IQ=1: the", "cannot read the line"),
+    ("  CLK rise both D=0 IQ=1: the", "  CLK rise D=0 IQ=1 the", "cannot read the dropped line"),
+])
+def test_report_garbled_section_lines(latch, tmp_path, old, new, words):
+    # an unknown pin, edge or history must fail in every section, whatever the other tokens
+    text = REPORT.read_text()
+    assert old in text
+    (tmp_path / "r.txt").write_text(text.replace(old, new, 1))
+    with pytest.raises(UtcapError, match=words):
+        read_cell_report(tmp_path / "r.txt", latch)
+
+
+def test_report_sequence_missing_fails(latch, tmp_path):
+    lines = [line for line in REPORT.read_text().splitlines() if not line.startswith("  CLK fall entered D=0 IQ=0:")]
+    (tmp_path / "r.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(UtcapError, match="do not list exactly the measured states"):
         read_cell_report(tmp_path / "r.txt", latch)
 
 
@@ -369,7 +474,7 @@ def test_missing_netlist_fails(kit, catalogue, tmp_path):
 def test_failed_run_fails():
     record = {
         "ok": False,
-        "point": {"cell": DLL, "pin": "CLK", "measures": [{"edge": "rise", "label": "D=0 IQ=0"}]},
+        "point": {"cell": DLL, "pin": "CLK", "measures": [{"edge": "rise", "label": "D=0 IQ=0", "history": ENTERED}]},
         "faults": ["timestep too small"],
         "deck": "build/runs/verify/failed/session.sp",
         "log": "build/runs/verify/failed/session.log",
@@ -377,7 +482,7 @@ def test_failed_run_fails():
     with pytest.raises(UtcapError) as error:
         failed_runs(DLL, [record])
     text = str(error.value)
-    assert "the direct runs failed" in text and "rise D=0 IQ=0" in text and "timestep too small" in text
+    assert "the direct runs failed" in text and "rise D=0 IQ=0 entered" in text and "timestep too small" in text
 
 
 # ----------------------------------------------------------------------------
@@ -388,7 +493,7 @@ def test_judged_cell_and_report(latch, tmp_path):
     from utcap.verify import QUANTITIES, judge_cell, write_report
 
     found, report = _agreeing_report(latch)
-    direct = {(pin, edge): {quantity: Direct(0.40 + (0.05 if edge == "rise" else 0) + 0.01 * n, "D=0 IQ=0")
+    direct = {(pin, edge): {quantity: Direct(0.40 + (0.05 if edge == "rise" else 0) + 0.01 * n, "D=0 IQ=0", ENTERED)
                             for n, (quantity, _) in enumerate(QUANTITIES)}
               for pin in latch.inputs for edge in ("rise", "fall")}
     written = {pin: {"rise": 0.40, "fall": 0.45} for pin in latch.inputs}
@@ -403,8 +508,8 @@ def test_judged_cell_and_report(latch, tmp_path):
     assert len(failed) == 6
     write_report({latch.name: items}, {latch.name: found}, tmp_path / "verify.txt", "test")
     text = (tmp_path / "verify.txt").read_text()
-    assert "failed items: 6" in text and "DLLx1_ASAP7_75t_R: 4 dropped" in text
-    assert "  CLK rise D=0 IQ=1: the storage element is transparent" in text
+    assert "failed items: 6" in text and "DLLx1_ASAP7_75t_R: 12 dropped" in text
+    assert "  CLK rise entered D=0 IQ=1: the storage element is transparent" in text
 
 
 def test_pins_narrow_the_items(latch):
@@ -412,7 +517,7 @@ def test_pins_narrow_the_items(latch):
 
     found, report = _agreeing_report(latch)
     found = [c for c in found if c.pin == "CLK"]
-    direct = {("CLK", edge): {quantity: Direct(0.4, "D=0 IQ=0") for quantity, _ in QUANTITIES} for edge in ("rise", "fall")}
+    direct = {("CLK", edge): {quantity: Direct(0.4, "D=0 IQ=0", ENTERED) for quantity, _ in QUANTITIES} for edge in ("rise", "fall")}
     written = {pin: {"rise": 0.4, "fall": 0.4} for pin in latch.inputs}
     ranges = {pin: {"rise": (0.4, 0.4), "fall": (0.4, 0.4)} for pin in latch.inputs}
     items = judge_cell(latch, written, ranges, direct, found, report, (0.00004, 0.00038), ["CLK"])

@@ -30,7 +30,7 @@ STEPS = (
 # characterises its cell alone, which leaves only that cell in the library,
 # so it comes last.
 FAULTS = (
-    ("swapped_edges", "SDFLx2_ASAP7_75t_R", "SE", "write"),
+    ("swapped_edges", "ICGx4_ASAP7_75t_L", "CLK", "write"),
     ("picofarad_unit", "DLLx1_ASAP7_75t_R", "CLK", "write"),
     ("icg_clock_length", "ICGx4_ASAP7_75t_R", "CLK", None),
     ("one_state_of_d", "DHLx2_ASAP7_75t_SL", "CLK", "characterise"),

@@ -4,13 +4,26 @@
 
 import itertools
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import UtcapError
 from .logic import Expression, Storage, parse_statetable, truth_table
+from .waveform import STEP_TIME
 
 CATALOGUE = Path(__file__).resolve().parent.parent / "cells" / "asap7_seq.toml"
+
+# the times of the catalogue's [sequence] table
+SEQUENCE_TIMES = ("window", "edge_after_clock", "toggle_after_edge")
+
+
+@dataclass
+class Sequence:
+    """Times of the entered and toggled sequences, in steps of the run grid."""
+
+    window: int
+    edge_after_clock: int
+    toggle_after_edge: int
 
 
 @dataclass
@@ -33,6 +46,8 @@ class Cell:
     storage_node: str = ""
     source: str = ""
     family: str = "SEQ"
+    load_through: dict = field(default_factory=dict)
+    sequence: Sequence = None
 
     @property
     def inputs(self):
@@ -52,10 +67,17 @@ class Cell:
                 return pin
         raise UtcapError(f"{self.name} has no pin {name}")
 
-    def load_steps(self, value):
-        """The load sequence for stored value 0 or 1 as a list of input dicts."""
+    @property
+    def clock(self):
+        """The clock input, or None for a cell without one."""
+        found = [pin.name for pin in self.pins if pin.direction == "input" and pin.role == "clock"]
+        return found[0] if found else None
+
+    def load_steps(self, value, pin=None):
+        """The load sequence for stored value 0 or 1 as a list of input dicts,
+        through pin's own data path where the catalogue gives one."""
         steps = []
-        for text in self.load:
+        for text in self.load_through.get(pin, self.load):
             step = {}
             for item in text.split():
                 pin, _, level = item.partition("=")
@@ -141,6 +163,7 @@ def load_catalogue(path=CATALOGUE):
     except tomllib.TOMLDecodeError as error:
         raise UtcapError(f"cell catalogue {path} cannot be read: {error}") from None
 
+    sequence = read_sequence(data.get("sequence"), path)
     cells = {}
     for entry in data.get("kind", []):
         where = f"{path}: kind '{entry.get('name', '?')}'"
@@ -150,6 +173,9 @@ def load_catalogue(path=CATALOGUE):
         except (KeyError, TypeError) as error:
             raise UtcapError(f"{where}: {error}") from None
         storage = _storage(entry, pins, where)
+        through = entry.get("load_through", {})
+        if not isinstance(through, dict) or any(not isinstance(steps, list) for steps in through.values()):
+            raise UtcapError(f"{where}: load_through must give a list of load steps for each pin, as {{ SI = [...] }}")
         nodes = entry.get("storage_node", {})
         if not isinstance(nodes, dict):
             raise UtcapError(f"{where}: storage_node must name a node for each flavour, as {{ R = \"...\" }}")
@@ -167,6 +193,8 @@ def load_catalogue(path=CATALOGUE):
                 storage_node=nodes.get(flavour, ""),
                 source=path.name,
                 family=entry.get("kit_library", "SEQ"),
+                load_through=through,
+                sequence=sequence,
             )
     absent = {}
     for entry in data.get("absent", []):
@@ -178,16 +206,45 @@ def load_catalogue(path=CATALOGUE):
     for cell in cells.values():
         if cell.storage.kind == "none":
             continue
+        if cell.clock is None:
+            raise UtcapError(f"{path}: {cell.name} stores a value but names no input with role clock")
         for value in (0, 1):
             _check_load(cell, value)
+        for pin in cell.load_through:
+            _check_load_through(cell, pin)
     return Catalogue(path, data.get("kit", ""), data.get("library", "utcap"), data.get("characterised", []), cells, absent)
 
 
-def _check_load(cell, value):
-    """A load sequence must set the stored value from an unknown start."""
-    steps = cell.load_steps(value)
+def read_sequence(table, path):
+    """The [sequence] table, each time a whole number of run steps."""
+    if not isinstance(table, dict):
+        raise UtcapError(f"{path}: the catalogue has no [sequence] table of {', '.join(SEQUENCE_TIMES)}")
+    unknown = sorted(set(table) - set(SEQUENCE_TIMES))
+    if unknown:
+        raise UtcapError(f"{path}: [sequence] holds unknown keys {unknown}")
+    steps = {}
+    for key in SEQUENCE_TIMES:
+        value = table.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise UtcapError(f"{path}: [sequence] {key} must be a time in seconds, not {value!r}")
+        count = round(value / STEP_TIME)
+        if count < 1 or abs(count * STEP_TIME - value) > 1e-3 * STEP_TIME:
+            raise UtcapError(f"{path}: [sequence] {key} = {value:g} s is not a whole number of "
+                             f"{STEP_TIME * 1e12:g} ps steps")
+        steps[key] = count
+    if steps["edge_after_clock"] <= steps["window"]:
+        raise UtcapError(f"{path}: [sequence] edge_after_clock must come after the window")
+    return Sequence(**steps)
+
+
+def _check_load(cell, value, pin=None):
+    """A load sequence must set the stored value from an unknown start, and
+    change only the clock after its first step."""
+    steps = cell.load_steps(value, pin)
     if not steps or set(steps[0]) != set(cell.inputs):
         raise UtcapError(f"{cell.name}: the first load step must set every input")
+    if any(set(step) != {cell.clock} for step in steps[1:]):
+        raise UtcapError(f"{cell.name}: a load step after the first changes an input other than {cell.clock}")
     inputs = dict(steps[0])
     state = cell.storage.forced(inputs)
     for step in steps[1:]:
@@ -195,7 +252,30 @@ def _check_load(cell, value):
         state = cell.storage.step(state, inputs, after)
         inputs = after
     if state != value:
-        raise UtcapError(f"{cell.name}: the catalogue's load sequence does not store {value}")
+        raise UtcapError(f"{cell.name}: the catalogue's load sequence{f' through {pin}' if pin else ''} does not "
+                         f"store {value}")
+
+
+def _check_load_through(cell, pin):
+    """A load through a pin must store values that depend on that pin."""
+    if pin not in cell.inputs or pin == cell.clock:
+        raise UtcapError(f"{cell.name}: load_through names {pin}, which is not a data input")
+    for value in (0, 1):
+        _check_load(cell, value, pin)
+    for value in (0, 1):
+        found = set()
+        for level in (0, 1):
+            steps = [dict(step) for step in cell.load_steps(value, pin)]
+            steps[0][pin] = level
+            inputs = steps[0]
+            state = cell.storage.forced(inputs)
+            for step in steps[1:]:
+                after = {**inputs, **step}
+                state = cell.storage.step(state, inputs, after)
+                inputs = after
+            found.add(state)
+        if found != {0, 1}:
+            raise UtcapError(f"{cell.name}: the load through {pin} stores the same value whatever {pin} is")
 
 
 # ----------------------------------------------------------------------------

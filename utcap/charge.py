@@ -87,6 +87,7 @@ def measure_entries(run, measured, slew):
             "edge": m.edge,
             "state": m.state,
             "label": m.label,
+            "history": m.history,
             "expect": m.expect,
             "start": m.step * STEP_TIME,
             "ramp": measured[m.step],
@@ -100,7 +101,8 @@ def run_stop(run, ramps):
     return (len(run.steps) - 1) * STEP_TIME + max(ramps.values()) + TAIL_TIME
 
 
-def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=None, name=None, refine=1):
+def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=None, name=None, refine=1,
+               options=None):
     """One ngspice session job that measures the given runs of one cell;
     refine divides every step control (the step study uses 2). A measure
     with its own slew is driven at that slew, the others at slew."""
@@ -155,7 +157,7 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
         cell=cell.name,
         netlist=netlist,
         sources="\n".join(sources),
-        **deck_values(header, level, models),
+        **deck_values(header, level, models, options),
         ports=" ".join(nodes),
         runs="\n\n".join(blocks),
     )
@@ -186,7 +188,7 @@ def measure_run(data, point):
     records = []
     for measure in point["measures"]:
         edge, start, ramp = measure["edge"], measure["start"], measure["ramp"]
-        label = f"{where} {edge} in state {measure['label']}"
+        label = f"{where} {edge} in state {measure['label']} ({measure['history']})"
         checked = check_state(time, wave, state_columns(measure["expect"]), measure["expect"], start, vdd, label)
         check_rails(time, pin_voltage, edge, vdd, start, start + ramp + TAIL_TIME / 2, label)
         lower, upper = point["thresholds"][edge]
@@ -201,6 +203,7 @@ def measure_run(data, point):
                 "edge": edge,
                 "state": measure["state"],
                 "label": measure["label"],
+                "history": measure["history"],
                 "capacitance_f": value,
                 "charge_c": charge,
                 "window_s": [opens, closes],

@@ -70,17 +70,18 @@ def _compare_kit(arguments):
 
 def _plan(arguments):
     from .catalogue import load_catalogue
-    from .states import plan_cell
+    from .states import plan_cell, sequence_text
 
     catalogue = load_catalogue()
     for name in arguments.cell or catalogue.characterised:
         plan = plan_cell(catalogue.cell(name))
         print(f"{name}: {len(plan.runs)} runs, {len(plan.measures)} measured edges, {len(plan.dropped)} dropped")
         for run in plan.runs:
-            edges = ", ".join(f"{m.edge} {m.label}" for m in run.measures)
-            print(f"  {run.pin}: {edges} after {len(run.steps) - len(run.measures)} input steps")
+            for measure in run.measures:
+                print(f"  {run.pin} {measure.edge} {measure.history} {measure.label}: "
+                      f"{sequence_text(run.steps, measure.step)}")
         for item in plan.dropped:
-            print(f"  dropped {item.pin} {item.edge} {item.label}: {item.reason}")
+            print(f"  dropped {item.pin} {item.edge} {item.history or 'both'} {item.label}: {item.reason}")
     return 0
 
 
@@ -265,6 +266,22 @@ def _verify(arguments):
     return 0
 
 
+def _history_study(arguments):
+    from .catalogue import load_catalogue
+    from .history import study
+
+    build, corner, context, runner, progress = _proof_setup(arguments)
+    lines = study(context.kit, load_catalogue(), corner, build, runner, progress)
+    path = build.reports(corner) / "history.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        if " = " in line:
+            print(line)
+    print(f"note: {path} gates nothing")
+    return 0
+
+
 def _bench(arguments):
     from .bench import bench
 
@@ -293,6 +310,7 @@ def main(argv=None):
         ("driver", "the driver table against ngspice at every proof point"),
         ("prove-dcalc", "OpenSTA driver delay into every written pin against ngspice"),
         ("prove-path", "OpenSTA timed path into four clock pins against ngspice"),
+        ("history-study", "spread of sampled states over other entry sequences, and the rshunt study"),
     ):
         proof = commands.add_parser(name, help=words)
         proof.add_argument("--corner", default="tt")
@@ -327,6 +345,7 @@ def main(argv=None):
         "write": _write,
         "verify": _verify,
         "pending": _pending,
+        "history-study": _history_study,
     }[arguments.command]
     try:
         return handler(arguments)

@@ -31,7 +31,7 @@ from .match import (
 from .ranges import capacitance_ranges, check_range, worst_values
 from .report import cell_report, driver_report, methods_report, resolution_report
 from .spice import LADDER, default_workers, run_jobs, stderr_progress
-from .states import Run, plan_cell
+from .states import Run, measure_key, plan_cell, record_key
 from .waveform import library_slew
 
 # the pin of the step study, the first characterised cell's clock
@@ -220,7 +220,7 @@ def run_failure(record):
     point = record["point"]
     if "measures" in point:
         what = f"{point['cell']} pin {point['pin']} (" + "; ".join(
-            f"{m['edge']} {m['label']}" for m in point["measures"]) + ")"
+            f"{m['edge']} {m['label']} {m['history']}" for m in point["measures"]) + ")"
     else:
         what = f"{point['cell']} capacitor sweep"
     return (
@@ -230,8 +230,8 @@ def run_failure(record):
 
 
 def _check_complete(plan, records, what):
-    expected = {(m.pin, m.edge, m.label) for m in plan.measures}
-    found = {(r["pin"], r["edge"], r["label"]) for r in records}
+    expected = {measure_key(m) for m in plan.measures}
+    found = {record_key(r) for r in records}
     missing = expected - found
     if missing:
         raise UtcapError(f"{plan.cell}: no {what} value for {sorted(missing)}")
@@ -256,7 +256,7 @@ def unbracketed(cell, records, sweep):
     for record in records:
         if record["method"] != "driven":
             continue
-        where = f"{cell} pin {record['pin']} {record['edge']} in state {record['label']}"
+        where = f"{cell} pin {record['pin']} {record['edge']} in state {record['label']} ({record['history']})"
         try:
             matched_capacitance(record["delay_s"], sweep[record["edge"]], where)
         except SweepError as error:
@@ -272,7 +272,7 @@ def matched_records(cell, records, sweep):
     for record in records:
         if record["method"] != "driven":
             continue
-        where = f"{cell} pin {record['pin']} {record['edge']} in state {record['label']}"
+        where = f"{cell} pin {record['pin']} {record['edge']} in state {record['label']} ({record['history']})"
         value = matched_capacitance(record["delay_s"], sweep[record["edge"]], where)
         found.append(dict(record, method="matched", capacitance_f=value))
     return found
@@ -281,12 +281,12 @@ def matched_records(cell, records, sweep):
 def pin_slew_runs(plan, driven, header):
     """The plan's runs with every measured edge at the pin transition that the
     driver gave it in the same state."""
-    transitions = {(r["pin"], r["edge"], r["label"]): r["transition_s"] for r in driven if r["method"] == "driven"}
+    transitions = {record_key(r): r["transition_s"] for r in driven if r["method"] == "driven"}
     runs = []
     for run in plan.runs:
         copied = copy.deepcopy(run)
         for measure in copied.measures:
-            seconds = transitions[(measure.pin, measure.edge, measure.label)]
+            seconds = transitions[measure_key(measure)]
             measure.slew = library_slew(header, measure.edge, seconds)
         runs.append(copied)
     return runs
@@ -459,9 +459,17 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
                       f"{', '.join(f'{load:g}' for load in tables.tables['cell_rise'].index_2)}")
 
     failed_lines = [f"{name} is left out: {failures[name]}" for name in cells if name in failures]
+    levels = [0] * len(LADDER)
+    for key, found in records.items():
+        if key.split(".")[-1] in ("charge", "fast", "match", "pin_slew"):
+            for record in found:
+                if record["ok"] and record.get("method") != "sweep":
+                    levels[record["level"]] += 1
     summary = [
         f"corner {corner}: {len(written)} cells written, {len(failed_lines)} cells failed, "
         f"{count} runs a method in {time.time() - started:.0f} s on {workers} workers",
+        "measured edges by the retry ladder's level that passed: "
+        + ", ".join(f"level {level} ({LADDER[level]}) {number}" for level, number in enumerate(levels)),
     ]
     if study_note:
         summary.append(study_note)
@@ -469,6 +477,7 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     if study is not None:
         summary.append(f"numerical resolution = {study[0]:.5f} fF charge, {study[1]:.5f} fF matched "
                        f"({cells[0]} {STUDY_PIN}, every step control halved)")
+        summary.append(f"transition resolution = {study[2]:.4f} ps, the driven pin transition of the same study")
     summary += [f"failed: {line}" for line in failed_lines]
     (reports / "summary.txt").write_text("\n".join(summary) + "\n")
     for line in summary:
@@ -600,7 +609,7 @@ def _write_range_states(summaries, prepared, path):
         for (pin, edge), ends in summary["ranges"].items():
             found.setdefault(name, {}).setdefault(pin, {})[edge] = {
                 end: {"value": getattr(ends, end).value_f / unit, "label": getattr(ends, end).label,
-                      "source": getattr(ends, end).source}
+                      "history": getattr(ends, end).history, "source": getattr(ends, end).source}
                 for end in ("lower", "upper")
             }
     Path(path).write_text(json.dumps(found, indent=1) + "\n")

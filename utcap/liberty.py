@@ -2,6 +2,8 @@
 # liberty.py   Liberty writer and reader of the written files
 # ============================================================================
 
+import math
+from numbers import Real
 from pathlib import Path
 
 from . import UtcapError, __version__
@@ -56,12 +58,14 @@ def _header_lines(header, library_name, notes, timing=None):
     ]
     if timing is not None:
         first = next(iter(timing.tables.values()))
+        index_1 = _axis(first.index_1, f"lu_table_template {TEMPLATE} index_1")
+        index_2 = _axis(first.index_2, f"lu_table_template {TEMPLATE} index_2")
         lines += [
             f"  lu_table_template ({TEMPLATE}) {{",
             "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
-            f'    index_1 ("{_index(first.index_1)}");',
-            f'    index_2 ("{_index(first.index_2)}");',
+            f'    index_1 ("{index_1}");',
+            f'    index_2 ("{index_2}");',
             "  }",
         ]
     return lines
@@ -74,6 +78,21 @@ def _index(values):
     return ", ".join(_number(value) for value in values)
 
 
+def _axis(values, where):
+    """Index text of a written table. The check is made on the values as
+    written, because two points closer than six digits print the same."""
+    if not values:
+        raise UtcapError(f"{where} is empty")
+    if any(isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) for value in values):
+        raise UtcapError(f"{where} holds a value that is not a finite number: {list(values)}")
+    written = [float(_number(value)) for value in values]
+    for before, after in zip(written, written[1:]):
+        if after <= before:
+            raise UtcapError(f"{where} does not increase strictly: {_number(after)} follows {_number(before)} "
+                             f"in ({_index(values)})")
+    return _index(values)
+
+
 def _timing_lines(related, sense, timing):
     lines = [
         "      timing () {",
@@ -83,12 +102,14 @@ def _timing_lines(related, sense, timing):
     ]
     for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         table = timing.tables[group]
+        index_1 = _axis(table.index_1, f"table {group} index_1")
+        index_2 = _axis(table.index_2, f"table {group} index_2")
         if any(len(row) != len(table.index_2) for row in table.values) or len(table.values) != len(table.index_1):
             raise UtcapError(f"table {group} does not fit its axes")
         lines += [
             f"        {group} ({TEMPLATE}) {{",
-            f'          index_1 ("{_index(table.index_1)}");',
-            f'          index_2 ("{_index(table.index_2)}");',
+            f'          index_1 ("{index_1}");',
+            f'          index_2 ("{index_2}");',
             "          values ( \\",
         ]
         rows = [f'            "{_index(row)}"' for row in table.values]

@@ -284,7 +284,7 @@ def measure_driven(data, point):
     records = []
     for measure in point["measures"]:
         edge, start, ramp = measure["edge"], measure["start"], measure["ramp"]
-        label = f"{where} {edge} in state {measure['label']}"
+        label = f"{where} {edge} in state {measure['label']} ({measure['history']})"
         checked = {}
         for instance in range(1, point["fanout"] + 1):
             suffix = _suffix(instance, point["fanout"])
@@ -315,6 +315,7 @@ def measure_driven(data, point):
                 "edge": edge,
                 "state": measure["state"],
                 "label": measure["label"],
+                "history": measure["history"],
                 "delay_s": delay,
                 "stage_delays_s": stages,
                 "transition_s": pin_transition,

@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from . import UtcapError
+from .states import record_key
 
 # where a range end comes from
 MATCHED = "matched"
@@ -16,6 +17,7 @@ class RangeEnd:
     value_f: float
     label: str
     source: str
+    history: str
 
 
 @dataclass
@@ -25,7 +27,8 @@ class CapacitanceRange:
 
 
 def worst_values(records):
-    """Largest value over the states for every pin and edge, with its state."""
+    """Largest value over the states and histories for every pin and edge,
+    with its record."""
     worst = {}
     for record in records:
         key = (record["pin"], record["edge"])
@@ -35,27 +38,29 @@ def worst_values(records):
 
 
 def capacitance_ranges(matched, fast):
-    """Range of every pin and edge from the matched values of its states and
-    the charge values at the fastest slew of the same states.
+    """Range of every pin and edge from the matched values of its states in
+    both histories and the charge values at the fastest slew of the same
+    state and history.
 
     The upper end is the largest matched value. The lower end is the least,
     over the states, of the matched value and the fast charge value of that
     state, because a strong driver's fast edge draws less Miller charge
     before its 50 % point than the reference driver's edge."""
-    fast_by_state = {(r["pin"], r["edge"], r["label"]): r["capacitance_f"] for r in fast}
+    fast_by_state = {record_key(r): r["capacitance_f"] for r in fast}
     ranges = {}
     for record in matched:
         key = (record["pin"], record["edge"])
-        state = (record["pin"], record["edge"], record["label"])
+        state = record_key(record)
         if state not in fast_by_state:
             raise UtcapError(
                 f"{record['cell']} pin {record['pin']} {record['edge']}: no charge value at the fastest slew in "
-                f"state {record['label']}"
+                f"state {record['label']} ({record['history']})"
             )
-        lower = RangeEnd(record["capacitance_f"], record["label"], MATCHED)
+        history = record["history"]
+        lower = RangeEnd(record["capacitance_f"], record["label"], MATCHED, history)
         if fast_by_state[state] < lower.value_f:
-            lower = RangeEnd(fast_by_state[state], record["label"], FAST_CHARGE)
-        upper = RangeEnd(record["capacitance_f"], record["label"], MATCHED)
+            lower = RangeEnd(fast_by_state[state], record["label"], FAST_CHARGE, history)
+        upper = RangeEnd(record["capacitance_f"], record["label"], MATCHED, history)
         if key not in ranges:
             ranges[key] = CapacitanceRange(lower, upper)
             continue

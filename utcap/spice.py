@@ -25,11 +25,16 @@ DECKS = ROOT / "decks"
 # and slows the run tenfold. abstol is 10 pA: the kit's gate leakage (about
 # 13 nA into a held clock pin) kept Newton from meeting 1 pA on some SDFLx2
 # states, and the step then stalled near 1e-16 s. rshunt holds the latches'
-# operating point, which failed at 25 C with ngspice's defaults.
+# operating point, which failed at 25 C with ngspice's defaults. It is 1e12
+# on every level: at 1e9 it sinks about 350 pA at half supply, more than the
+# off current that holds an undriven node, and it raised the toggled charge
+# of SDFLx2_ASAP7_75t_R D fall by 12 % over a 20 ns hold. At 1e12 the
+# BSIM-CMG thermal node (shmod=0, tied to nothing else) gave a singular
+# matrix in the driver table deck, which pivrel=1e-5 avoids.
 LADDER = (
-    "rshunt=1e9 method=gear abstol=1e-11",
-    "rshunt=1e9 method=gear abstol=1e-10 itl1=500 itl4=100 gminsteps=100 srcsteps=100",
-    "rshunt=1e9 abstol=1e-10 itl4=100",
+    "rshunt=1e12 method=gear abstol=1e-11 pivrel=1e-5",
+    "rshunt=1e12 method=gear abstol=1e-10 pivrel=1e-5",
+    "rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-5",
 )
 
 # accepted time points of one transient before it is stopped as stuck
@@ -43,6 +48,9 @@ FAILURES = (
     re.compile(r"singular", re.I),
     re.compile(r"timestep too small", re.I),
     re.compile(r"too many iterations", re.I),
+    # an alter line of more than about 480 PWL points is refused, and the
+    # source keeps its old value without any error word
+    re.compile(r"too many args", re.I),
     re.compile(r"interrupted", re.I),
     re.compile(r"condition met", re.I),
     re.compile(r"\bfatal\b", re.I),
@@ -71,14 +79,15 @@ def render(template, **values):
         raise UtcapError(f"deck template {path} needs {error}") from None
 
 
-def deck_values(header, level, models):
-    """Template values that every cell deck of a corner shares."""
+def deck_values(header, level, models, options=None):
+    """Template values that every cell deck of a corner shares; options
+    replaces the ladder's option set of the level where a study needs it."""
     return {
         "corner": header.corner,
         "level": level,
         "models": models,
         "temperature": f"{header.temperature:g}",
-        "options": LADDER[level],
+        "options": options or LADDER[level],
         "vdd": f"{header.voltage:g}",
     }
 
@@ -90,7 +99,10 @@ def session_job(name, cell, deck, osdi, points, level, files=None):
 
 
 def spiceinit(osdi):
-    return f"set num_threads=1\nosdi {osdi}\n"
+    # ngspice's last operating-point method, a transient from the start
+    # values, defaults to 100 ns steps over 10 us, far too coarse for these
+    # cells; with rshunt at 1e12 the path deck of four latches needed it
+    return f"set num_threads=1\nosdi {osdi}\noptran 1 1 1 10p 10n 0\n"
 
 
 def number(value):

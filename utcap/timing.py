@@ -16,7 +16,7 @@ from .flow import kit_stage
 from .kit import FAMILIES, flavour_of
 from .liberty import read_ranges, read_tables
 from .match import match_job
-from .states import plan_cell
+from .states import measure_key, plan_cell, record_key
 
 ROOT = Path(__file__).resolve().parent.parent
 TCL = ROOT / "tcl"
@@ -292,11 +292,12 @@ def range_states(results_folder):
 
 
 def runs_for(cell, wanted):
-    """Plan runs that measure every wanted (pin, edge, label), each kept once."""
+    """Plan runs that measure every wanted (pin, edge, label, history), each
+    kept once."""
     plan = plan_cell(cell)
     runs, found = [], set()
     for run in plan.runs:
-        keys = {(m.pin, m.edge, m.label) for m in run.measures}
+        keys = {measure_key(m) for m in run.measures}
         if keys & wanted:
             runs.append(run)
             found |= keys
@@ -309,7 +310,7 @@ def runs_for(cell, wanted):
 def _driven(results, what):
     found = {}
     for record in collect(results, what):
-        found[(record["pin"], record["edge"], record["label"])] = record
+        found[record_key(record)] = record
     return found
 
 
@@ -380,10 +381,11 @@ def _dcalc_case(context, driver_lib, path, cell_name, pins, states):
         for edge in ("rise", "fall"):
             for end in ("lower", "upper"):
                 try:
-                    wanted[(pin, edge, end)] = states[cell_name][pin][edge][end]["label"]
+                    found = states[cell_name][pin][edge][end]
+                    wanted[(pin, edge, end)] = (found["label"], found["history"])
                 except KeyError:
                     raise UtcapError(f"ranges.json holds no {end} end of {cell_name} {pin} {edge}") from None
-    runs = runs_for(entry["cell"], {(pin, edge, label) for (pin, edge, _), label in wanted.items()})
+    runs = runs_for(entry["cell"], {(pin, edge) + state for (pin, edge, _), state in wanted.items()})
     jobs = [
         match_job(entry["cell"], entry["ports"], runs, header, context.models, entry["netlist"],
                   context.driver_netlist, context.osdi, name=f"{cell_name}.dcalc"),
@@ -404,7 +406,7 @@ def _dcalc_rows(context, case, results):
     for pin in pins:
         for edge in ("rise", "fall"):
             for analysis, end in ENDS.items():
-                label = case["wanted"][(pin, edge, end)]
+                label, history = case["wanted"][(pin, edge, end)]
                 port = case["ports"][(pin, edge, end)]
                 pin_report = _report(case["reports"], f"drv_{pin}", analysis, cell_name)[edge]
                 cap_report = _report(case["reports"], f"ref_{port}", analysis, cell_name)[edge]
@@ -416,10 +418,10 @@ def _dcalc_rows(context, case, results):
                     )
                 check_table_delay(pin_report["delay"], case["tables"], edge, header.nominal_slew, load,
                                   f"{cell_name} pin {pin} {edge} {ANALYSES[analysis]}")
-                spice = driven[(pin, edge, label)]["delay_s"] / unit
+                spice = driven[(pin, edge, label, history)]["delay_s"] / unit
                 spice_cap = caps[(load, edge)]["delay"]
-                rows.append(DcalcRow(cell_name, pin, edge, ANALYSES[analysis], label, load, pin_report["delay"],
-                                     spice, cap_report["delay"], spice_cap,
+                rows.append(DcalcRow(cell_name, pin, edge, ANALYSES[analysis], f"{label or '-'} ({history})", load,
+                                     pin_report["delay"], spice, cap_report["delay"], spice_cap,
                                      dcalc_ratio(pin_report["delay"], spice, unit)))
     return rows
 
@@ -479,9 +481,9 @@ def prove_path(context, runner, progress):
         driven = _driven([results[jobs.index(job)] for job in case["jobs"]], f"{case['cell']} path runs")
         for edge in ("rise", "fall"):
             for analysis, end in ENDS.items():
-                label = case["labels"][(edge, end)]
-                spice = driven[(case["pin"], edge, label)]["delay_s"] / case["header"].time_second
-                rows.append(PathRow(case["cell"], edge, ANALYSES[analysis], label,
+                label, history = case["labels"][(edge, end)]
+                spice = driven[(case["pin"], edge, label, history)]["delay_s"] / case["header"].time_second
+                rows.append(PathRow(case["cell"], edge, ANALYSES[analysis], f"{label or '-'} ({history})",
                                     case["arrivals"][("utcap", edge, analysis)], spice,
                                     case["arrivals"][("kit", edge, analysis)]))
     return rows
@@ -529,10 +531,11 @@ def _path_case(context, driver_lib, states, cell_name, pin):
     for edge in ("rise", "fall"):
         for end in ("lower", "upper"):
             try:
-                labels[(edge, end)] = states[cell_name][pin][edge][end]["label"]
+                found = states[cell_name][pin][edge][end]
+                labels[(edge, end)] = (found["label"], found["history"])
             except KeyError:
                 raise UtcapError(f"ranges.json holds no {end} end of {cell_name} {pin} {edge}") from None
-    runs = runs_for(cell, {(pin, edge, label) for (edge, _), label in labels.items()})
+    runs = runs_for(cell, {(pin, edge) + state for (edge, _), state in labels.items()})
     jobs = [match_job(cell, entry["ports"], [run], header, context.models, entry["netlist"], context.driver_netlist,
                       context.osdi, name=f"{cell_name}.path.r{index}", stages=PATH_STAGES, fanout=PATH_FANOUT)
             for index, run in enumerate(runs)]

@@ -3,16 +3,17 @@
 # ============================================================================
 #
 # utcap verify reads the written Liberty of build/lib, derives each pin's
-# reachable states from the catalogue's function with the code below (not
-# the characteriser's state plan), runs every pin, edge and state again on
-# build/netlists by the charge method at the nominal and the fastest slew and
-# by the delay method, and holds every written value to those runs. It shares
-# the ngspice runner, the deck makers and the measurement functions, and reads
-# no stored result: the characteriser's report is read only for the states it
-# measured and dropped (the coverage item), and summary.txt only for the
-# numerical resolution of the step study (the edge-sense item).
+# reachable states and the input sequence of each history from the
+# catalogue's function with code of its own (verify_states.py, not the
+# characteriser's state plan), runs every pin, edge, state and history again
+# on build/netlists by the charge method at the nominal and the fastest slew
+# and by the delay method, and holds every written value to those runs. It
+# shares the ngspice runner, the deck makers and the measurement functions,
+# and reads no stored result: the characteriser's report is read only for
+# the states, histories and sequences it measured and dropped (the coverage
+# item), and summary.txt only for the numerical resolution of the step study
+# (the edge-sense item).
 
-import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,7 +33,18 @@ from .flow import (
 )
 from .liberty import read_written_and_ranges
 from .match import DRIVER, SWEEP_COUNT, sweep_values
-from .states import EDGES, Measure, Run, state_label
+from .states import EDGES
+from .verify_states import (
+    BOTH_ASSERTED,
+    CLEAR_ASSERTED,
+    HISTORIES,
+    NO_ENTERED,
+    NO_TOGGLED,
+    PRESET_ASSERTED,
+    TRANSPARENT,
+    derive,
+    direct_runs,
+)
 
 # the specification's bound of a written value against a direct run
 TOLERANCE_PCT = 5.0
@@ -46,46 +58,22 @@ QUANTITIES = (
     ("range upper end", "upper"),
 )
 
-# reason classes of a dropped combination, and the words that name them
-BOTH_ASSERTED = "clear and preset are both asserted"
-CLEAR_ASSERTED = "clear is asserted"
-PRESET_ASSERTED = "preset is asserted"
-TRANSPARENT = "the storage element is transparent"
-NO_SEQUENCE = "no sequence of input changes holds the value"
-
-
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
 
 @dataclass
-class Combination:
-    """One pin, edge and state: kept with the input vectors that reach it,
-    or dropped with the reason class."""
-
-    pin: str
-    edge: str
-    state: dict
-    inputs: dict
-    stored: int
-    vectors: list = None
-    reason: str = ""
-
-    @property
-    def kept(self):
-        return not self.reason
-
-    @property
-    def label(self):
-        return state_label(self.state)
-
-
-@dataclass
 class Direct:
-    """The direct value of one written quantity with the state it came from."""
+    """The direct value of one written quantity with the state and history
+    it came from."""
 
     value_ff: float
     label: str
+    history: str
+
+    @property
+    def where(self):
+        return f"{self.label or 'its only state'} ({self.history})"
 
 
 @dataclass
@@ -110,173 +98,13 @@ class Item:
 
 @dataclass
 class CellReport:
-    """What the characteriser's report of a cell says it measured and dropped."""
+    """What the characteriser's report of a cell says it measured, with the
+    input sequence of each, and what it dropped, with the reason; keys are
+    (pin, edge, state, history)."""
 
     measured: set = field(default_factory=set)
+    sequences: dict = field(default_factory=dict)
     dropped: dict = field(default_factory=dict)
-
-
-# ----------------------------------------------------------------------------
-# Reachable states, derived from the catalogue's function
-# ----------------------------------------------------------------------------
-
-def reason_class(storage, inputs):
-    """Why the inputs hold the storage element at one value whatever it
-    stored, as one of the reason classes."""
-    if storage.kind in ("ff", "latch"):
-        clear = storage.clear(inputs) == 1 if storage.clear else False
-        preset = storage.preset(inputs) == 1 if storage.preset else False
-        if clear and preset:
-            return BOTH_ASSERTED
-        if clear:
-            return CLEAR_ASSERTED
-        if preset:
-            return PRESET_ASSERTED
-    return TRANSPARENT
-
-
-def held_value(storage, inputs):
-    """(value, fixed): fixed when the inputs, held still, set the storage
-    element whatever it stored; value is None where they leave it unknown."""
-    after = {storage.step(stored, inputs, inputs) for stored in (0, 1)}
-    if after == {0, 1}:
-        return None, False
-    if len(after) == 1:
-        return after.pop(), True
-    return None, True
-
-
-def _load(cell, value):
-    """Vectors of the catalogue's load sequence and the state they leave."""
-    vectors, state = [], None
-    for step in cell.load_steps(value):
-        before = vectors[-1] if vectors else dict(step)
-        after = {**before, **step}
-        state = cell.storage.step(state, before, after)
-        vectors.append(after)
-    return vectors, state
-
-
-def hold_sequence(cell, target, stored):
-    """The shortest input vectors that load a value and then change the
-    differing inputs one at a time, in some order, to reach target with the
-    stored value known and equal to stored; None when no order does."""
-    best = None
-    for value in (0, 1):
-        vectors, state = _load(cell, value)
-        if state is None:
-            continue
-        start = vectors[-1]
-        changed = [pin for pin in cell.inputs if start[pin] != target[pin]]
-        for order in itertools.permutations(changed):
-            now, held, path = dict(start), state, []
-            for pin in order:
-                after = {**now, pin: target[pin]}
-                held = cell.storage.step(held, now, after)
-                if held is None:
-                    break
-                path.append(after)
-                now = after
-            if held != stored:
-                continue
-            candidate = vectors + path
-            if best is None or len(candidate) < len(best):
-                best = candidate
-    return best
-
-
-def derive(cell):
-    """Every pin, edge and state combination of a cell, kept or dropped."""
-    found = []
-    storage = cell.storage
-    for pin in cell.inputs:
-        others = [name for name in cell.inputs if name != pin]
-        for edge in EDGES:
-            before = 0 if edge == "rise" else 1
-            if storage.kind == "none":
-                for bits in itertools.product((0, 1), repeat=len(others)):
-                    state = dict(zip(others, bits))
-                    inputs = {name: state.get(name, before) for name in cell.inputs}
-                    found.append(Combination(pin, edge, state, inputs, None, [dict(inputs)]))
-                continue
-            variable = storage.variables[0]
-            for bits in itertools.product((0, 1), repeat=len(others) + 1):
-                state = dict(zip(others, bits[:-1]))
-                state[variable] = bits[-1]
-                inputs = {name: state.get(name, before) for name in cell.inputs}
-                stored = bits[-1]
-                value, fixed = held_value(storage, inputs)
-                if fixed and value != stored:
-                    found.append(Combination(pin, edge, state, inputs, stored, None, reason_class(storage, inputs)))
-                    continue
-                vectors = hold_sequence(cell, inputs, stored)
-                if vectors is None and fixed:
-                    # the inputs set the value themselves, so they alone reach the state
-                    vectors = [dict(inputs)]
-                if vectors is None:
-                    found.append(Combination(pin, edge, state, inputs, stored, None, NO_SEQUENCE))
-                    continue
-                found.append(Combination(pin, edge, state, inputs, stored, vectors))
-    return found
-
-
-def expected(cell, inputs, stored):
-    """Outputs, and the storage node where no output shows the stored value,
-    that a run must hold before its edge."""
-    storage = cell.storage
-    expect = storage.output_values(stored, inputs)
-    if storage.kind == "none":
-        return expect
-    _, fixed = held_value(storage, inputs)
-    asynchronous = fixed and reason_class(storage, inputs) != TRANSPARENT
-    if not asynchronous and storage.output_values(0, inputs) == storage.output_values(1, inputs):
-        if not cell.storage_node:
-            raise UtcapError(f"{cell.name}: no output shows the stored value at {state_label(inputs)}, and the "
-                             "catalogue names no storage_node")
-        expect[f"storage:{cell.storage_node}"] = stored
-    return expect
-
-
-def direct_runs(cell, combinations):
-    """Runs of the kept combinations: a rise, and the fall of the same run
-    where the rise leaves a kept fall state; the other falls alone."""
-    kept = {(c.pin, c.edge, c.label): c for c in combinations if c.kept}
-    storage = cell.storage
-    variable = storage.variables[0] if storage.variables else None
-    runs, done = [], set()
-    for key, combination in kept.items():
-        if combination.edge != "rise":
-            continue
-        pin = combination.pin
-        run = Run(cell.name, pin, [dict(vector) for vector in combination.vectors])
-        run.measures.append(Measure(pin, "rise", combination.state,
-                                    expected(cell, combination.inputs, combination.stored), len(run.steps)))
-        after = {**combination.inputs, pin: 1}
-        run.steps.append(after)
-        done.add(key)
-        if storage.kind == "none":
-            stored_after = None
-        else:
-            stored_after = storage.step(combination.stored, combination.inputs, after)
-        fall_state = {name: after[name] for name in cell.inputs if name != pin}
-        if variable is not None:
-            fall_state[variable] = stored_after
-        fall_key = (pin, "fall", state_label(fall_state))
-        if (variable is None or stored_after is not None) and fall_key in kept and fall_key not in done:
-            fall = kept[fall_key]
-            run.measures.append(Measure(pin, "fall", fall.state, expected(cell, after, stored_after), len(run.steps)))
-            run.steps.append({**after, pin: 0})
-            done.add(fall_key)
-        runs.append(run)
-    for key, combination in kept.items():
-        if key in done:
-            continue
-        run = Run(cell.name, combination.pin, [dict(vector) for vector in combination.vectors])
-        run.measures.append(Measure(combination.pin, "fall", combination.state,
-                                    expected(cell, combination.inputs, combination.stored), len(run.steps)))
-        run.steps.append({**combination.inputs, combination.pin: 0})
-        runs.append(run)
-    return runs
 
 
 # ----------------------------------------------------------------------------
@@ -295,30 +123,31 @@ def value_ratio(written_ff, direct_ff):
 
 
 def direct_values(charge, fast, matched):
-    """{(pin, edge): {quantity: Direct}} from the direct records: the largest
-    charge value, the least over the states of the matched value and the
-    fastest-slew charge value, and the largest matched value."""
-    fast_by_state = {(r["pin"], r["edge"], r["label"]): r["capacitance_f"] * 1e15 for r in fast}
+    """{(pin, edge): {quantity: Direct}} from the direct records over every
+    state and history: the largest charge value, the least of the matched
+    value and the fastest-slew charge value of the same state and history,
+    and the largest matched value."""
+    fast_by_state = {(r["pin"], r["edge"], r["label"], r["history"]): r["capacitance_f"] * 1e15 for r in fast}
     found = {}
     for record in charge:
         key = (record["pin"], record["edge"])
         value = record["capacitance_f"] * 1e15
         entry = found.setdefault(key, {})
         if "capacitance" not in entry or value > entry["capacitance"].value_ff:
-            entry["capacitance"] = Direct(value, record["label"])
+            entry["capacitance"] = Direct(value, record["label"], record["history"])
     for record in matched:
         key = (record["pin"], record["edge"])
-        state = (record["pin"], record["edge"], record["label"])
+        state = (record["pin"], record["edge"], record["label"], record["history"])
         if state not in fast_by_state:
             raise UtcapError(f"{record['cell']} pin {record['pin']} {record['edge']}: the direct runs hold no "
-                             f"fastest-slew charge value in state {record['label']}")
+                             f"fastest-slew charge value in state {record['label']} ({record['history']})")
         value = record["capacitance_f"] * 1e15
         lower = min(value, fast_by_state[state])
         entry = found.setdefault(key, {})
         if "range lower end" not in entry or lower < entry["range lower end"].value_ff:
-            entry["range lower end"] = Direct(lower, record["label"])
+            entry["range lower end"] = Direct(lower, record["label"], record["history"])
         if "range upper end" not in entry or value > entry["range upper end"].value_ff:
-            entry["range upper end"] = Direct(value, record["label"])
+            entry["range upper end"] = Direct(value, record["label"], record["history"])
     return found
 
 
@@ -337,8 +166,8 @@ def written_values(values, ranges):
 
 def value_item(cell, pin, edge, quantity, written_ff, direct):
     ratio = value_ratio(written_ff, direct.value_ff)
-    text = (f"{quantity} written {written_ff:.5f} fF, direct {direct.value_ff:.5f} fF in state "
-            f"{direct.label or 'its only state'}, ratio {ratio:.4f}")
+    text = (f"{quantity} written {written_ff:.5f} fF, direct {direct.value_ff:.5f} fF in state {direct.where}, "
+            f"ratio {ratio:.4f}")
     return Item(cell, pin, edge, "value", ratio <= RATIO_LIMIT, text, ratio, quantity, written_ff, direct)
 
 
@@ -374,8 +203,15 @@ def _number(text):
         return None
 
 
+def _report_key(tokens, cell, histories, where, line):
+    if len(tokens) < 3 or tokens[0] not in cell.inputs or tokens[1] not in EDGES or tokens[2] not in histories:
+        raise UtcapError(f"{where}: cannot read the line '{line}'")
+    return tokens[0], tokens[1], tokens[2], " ".join(tokens[3:])
+
+
 def read_cell_report(path, cell):
-    """States measured and dropped in the characteriser's report of a cell."""
+    """States measured, with their sequences, and dropped in the
+    characteriser's report of a cell."""
     path = Path(path)
     if not path.is_file():
         raise UtcapError(f"the characteriser's report {path} of {cell.name} does not exist; run utcap characterise")
@@ -384,21 +220,43 @@ def read_cell_report(path, cell):
     try:
         table = next(n for n, line in enumerate(lines) if line.startswith("pin ") and "matched" in line)
         written = lines.index("written values")
+        sequences = lines.index("input sequences")
         dropped = lines.index("dropped combinations")
     except (StopIteration, ValueError):
-        raise UtcapError(f"{path} lacks its state table, written values or dropped combinations") from None
+        raise UtcapError(f"{path} lacks its state table, written values, input sequences or dropped "
+                         "combinations") from None
+    if not table < written < sequences < dropped:
+        raise UtcapError(f"{path}: its sections are out of order")
+
+    # state table
     for line in lines[table + 1:written]:
         if not line.strip():
             continue
         tokens = line.split()
-        state = [token for token in tokens[2:] if "=" in token]
-        rest = tokens[2 + len(state):]
+        state = [token for token in tokens[3:] if "=" in token]
+        rest = tokens[3 + len(state):]
         numbers = [_number(token) for token in rest[:5]]
         marks = rest[5:]
-        if (len(tokens) < 7 or tokens[0] not in cell.inputs or tokens[1] not in EDGES or None in numbers
-                or len(numbers) != 5 or len(marks) > 1 or (marks and not _MARKS.match(marks[0]))):
+        if (len(tokens) < 8 or None in numbers or len(numbers) != 5 or len(marks) > 1
+                or (marks and not _MARKS.match(marks[0]))):
             raise UtcapError(f"{path}: cannot read the state line '{line}'")
-        found.measured.add((tokens[0], tokens[1], " ".join(state)))
+        key = _report_key(tokens[:3] + state, cell, HISTORIES, path, line)
+        if key in found.measured:
+            raise UtcapError(f"{path}: the state line '{line}' comes twice")
+        found.measured.add(key)
+
+    # input sequences
+    for line in lines[sequences + 1:dropped]:
+        if not line.strip() or line.strip().startswith("times in ps"):
+            continue
+        head, colon, text = line.strip().partition(": ")
+        if not colon or not text:
+            raise UtcapError(f"{path}: cannot read the sequence line '{line}'")
+        found.sequences[_report_key(head.split(), cell, HISTORIES, path, line)] = text
+    if set(found.sequences) != found.measured:
+        raise UtcapError(f"{path}: the input sequences do not list exactly the measured states")
+
+    # dropped combinations, a row for both histories or for one
     rows = lines[dropped + 1:]
     if rows == ["  none"]:
         return found
@@ -406,10 +264,11 @@ def read_cell_report(path, cell):
         raise UtcapError(f"{path}: the dropped combinations are not listed, not even as none")
     for line in rows:
         head, colon, reason = line.strip().partition(": ")
-        tokens = head.split()
-        if not colon or len(tokens) < 2 or tokens[0] not in cell.inputs or tokens[1] not in EDGES:
+        if not colon or not reason:
             raise UtcapError(f"{path}: cannot read the dropped line '{line}'")
-        found.dropped[(tokens[0], tokens[1], " ".join(tokens[2:]))] = reason
+        pin, edge, history, label = _report_key(head.split(), cell, HISTORIES + ("both",), path, line)
+        for each in HISTORIES if history == "both" else (history,):
+            found.dropped[(pin, edge, each, label)] = reason
     return found
 
 
@@ -424,27 +283,33 @@ def characteriser_class(reason):
         return PRESET_ASSERTED
     if "transparent" in text:
         return TRANSPARENT
-    if "no sequence" in text:
-        return NO_SEQUENCE
+    if text.startswith("no entered sequence"):
+        return NO_ENTERED
+    if text.startswith("no toggled sequence"):
+        return NO_TOGGLED
     return f"unknown ({reason})"
 
 
 def coverage_items(cell, combinations, report, pins=None):
-    """One item a pin and edge: every kept state measured by the
-    characteriser, every dropped one dropped there for the same reason."""
+    """One item a pin and edge: every state and history that verify keeps is
+    measured by the characteriser with the same input sequence, and every
+    one that verify drops is dropped there for the same reason."""
     items = []
     for pin in pins or cell.inputs:
         for edge in EDGES:
             misses = []
             for c in (c for c in combinations if c.pin == pin and c.edge == edge):
-                key = (pin, edge, c.label)
-                where = c.label or "its only state"
+                key = (pin, edge, c.history, c.label)
+                where = f"{c.label or 'its only state'} ({c.history})"
                 if c.kept and key not in report.measured:
                     if key in report.dropped:
                         misses.append(f"{where} is reachable but the characteriser dropped it "
                                       f"({report.dropped[key]})")
                     else:
                         misses.append(f"{where} is reachable but not in the characteriser's report")
+                elif c.kept and report.sequences.get(key) != c.sequence:
+                    misses.append(f"{where} ran as '{report.sequences.get(key)}' in the characteriser, where the "
+                                  f"rule gives '{c.sequence}'")
                 elif not c.kept:
                     if key in report.measured:
                         misses.append(f"{where} is measured by the characteriser, verify drops it: {c.reason}")
@@ -459,7 +324,7 @@ def coverage_items(cell, combinations, report, pins=None):
                 items.append(Item(cell.name, pin, edge, "coverage", False, "; ".join(misses)))
             else:
                 items.append(Item(cell.name, pin, edge, "coverage", True,
-                                  f"{counted} derived states agree with the characteriser's report"))
+                                  f"{counted} derived states and histories agree with the characteriser's report"))
     return items
 
 
@@ -659,6 +524,6 @@ def write_report(items, derived, path, source):
     for name, combinations in derived.items():
         dropped = [c for c in combinations if not c.kept]
         lines.append(f"{name}: {len(dropped)} dropped" + ("" if dropped else ", none"))
-        lines += [f"  {c.pin} {c.edge} {c.label}: {c.reason}" for c in dropped]
+        lines += [f"  {c.pin} {c.edge} {c.history} {c.label}: {c.reason}" for c in dropped]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
