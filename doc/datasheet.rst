@@ -19,7 +19,7 @@ The reference driver INVx1_ASAP7_75t_R, simulated from the kit's R netlist, driv
 
 The driven runs use the run timing of section 6 with a largest time step of 2 ps. ``make lib`` halves every step control on the CLK pin of the first cell of the catalogue (DFFHQNx3_ASAP7_75t_R) and reports the change of the matched values (section 10). The delay of INVx1_ASAP7_75t_R moves by about 0.08 ps for 0.01 fF.
 
-A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a tanh switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. Two tests of the pin transition are listed misses. Against ln 9 RC of a step (3.841 ps, bound 5 %, ``plan:test:ideal_driver_transition``) the driven runs give 4.081 ps. The circuit's exact response to the same tanh source, integrated in the test at a 1 fs step, is 3.928 ps, so 0.087 ps of the gap is the source's own edge and 0.153 ps the driven runs' step at the pin's edge. Against that exact response (bound 0.5 %, ``plan:test:ideal_driver_exact_response``) the driven transition is 3.9 % and the delay 0.7 % long, and both come within 0.5 % with every step control quartered. The step share comes mostly from the ramp pieces, because ngspice restarts its time step at every corner of the measured ramp. With a tanh a hundred times sharper the driven transition is 3.803 ps, 1.0 % from ln 9 RC. These figures come from runs of the test's cases with the options of section 6. The step study of section 10 reports the change of the driven pin transition with every step control halved.
+A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a tanh switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. Two tests of the pin transition are listed misses. Against ln 9 RC of a step (3.841 ps, bound 5 %, ``plan:test:ideal_driver_transition``) the driven runs give 4.081 ps. The circuit's exact response to the same tanh source, integrated in the test at a 1 fs step, is 3.928 ps, so 0.087 ps of the gap is the source's own edge and 0.153 ps the driven runs' step at the pin's edge. Against that exact response (bound 0.5 %, ``plan:test:ideal_driver_exact_response``) the driven transition is 3.9 % and the delay 0.7 % long, and both come within 0.5 % with every step control quartered. The step share comes mostly from the ramp pieces, because ngspice restarts its time step at every corner of the measured ramp. With a tanh a hundred times sharper the driven transition is 3.803 ps, 1.0 % from ln 9 RC. These figures come from runs of the test's cases at source commit 40c17f5. The step study of section 10 reports the change of the driven pin transition with every step control halved.
 
 3. Capacitance ranges
 ---------------------
@@ -36,7 +36,7 @@ lower        the least, over the states and histories, of the matched value and 
              value at the fastest slew in the same state and history
 ===========  ==================================================================================  ======================
 
-The charge value at the fastest slew enters the lower end because a strong driver's fast edge draws less Miller charge before its 50 % point than the reference driver's edge. In the run of section 7 it gave 12 of the 104 lower ends (SDFLx2 D rise in every flavour, SDFLx2_ASAP7_75t_R CLK fall and SE fall, ICGx4 CLK rise and ENA fall in every flavour, DFFASRHQNx1_ASAP7_75t_R RESETN fall). The other lower ends are matched values. When a range is present, OpenSTA 3.1.0 loads the driver with the lower end in early analysis and the upper end in late analysis, and uses neither ``rise_capacitance`` nor ``fall_capacitance`` for delay. The driver-delay proof checks this on every pin, because it fails when the load that ``report_dcalc`` prints is not the range end. A range whose lower end lies above its upper end stops the writer with the pin named.
+The charge value at the fastest slew enters the lower end because a strong driver's fast edge draws less Miller charge before its 50 % point than the reference driver's edge. In the run of section 7 it gave 13 of the 104 lower ends (SDFLx2 D rise in every flavour, SDFLx2_ASAP7_75t_R CLK fall and SE fall, ICGx4 CLK rise and ENA fall in every flavour, DFFASRHQNx1_ASAP7_75t_R CLK fall and RESETN fall). The other lower ends are matched values. When a range is present, OpenSTA 3.1.0 loads the driver with the lower end in early analysis and the upper end in late analysis, and uses neither ``rise_capacitance`` nor ``fall_capacitance`` for delay. The driver-delay proof checks this on every pin, because it fails when the load that ``report_dcalc`` prints is not the range end. A range whose lower end lies above its upper end stops the writer with the pin named.
 
 4. Reference driver
 -------------------
@@ -95,7 +95,7 @@ D fall, CLK=0 SE=0 SI=0 IQ=1                 toggled    ``CLK=1,SE=0,SI=0,D=1 20
 D rise, CLK=0 SE=0 SI=0 IQ=1                 toggled    the second edge of the same run (entered dropped: D at 0 stores 0)
 ===========================================  =========  ==================================================================
 
-Each cell report prints the sequence of every state and history that was run. ``utcap verify`` builds its own sequences from the same rule with code of its own (``utcap/verify_states.py``), and a test holds the two codes to the same states, histories, sequences and reasons on all 19 cells. The rule leaves the choice of the load and of the order of the inputs after the clock edge closed, but the charge still depends on them. ``make reports`` therefore runs a study (``utcap history-study``, ``reports/tt/history.txt``) that measures sampled states after every load that the catalogue offers and every order of those inputs, and gives the spread.
+Each cell report prints the sequence of every state and history that was run. ``utcap verify`` builds its own sequences from the same rule with code of its own (``utcap/verify_states.py``), and a test holds the two codes to the same states, histories, sequences and reasons on all 19 cells. The rule leaves the choice of the load and of the order of the inputs after the clock edge closed, but the charge still depends on them. ``make reports`` therefore runs a study (``utcap history-study``, ``reports/tt/history.txt``) that measures sampled states after every load that the catalogue offers and every order of those inputs, and gives the spread. In the run of section 7, SDFLx2_ASAP7_75t_R D fall with CLK, SE and SI low and a stored 1 gave 0.4903 fF after the rule's load through D, 0.4576 fF and 0.4285 fF after a load through SI with SE and then SI lowered or the other way round, and 0.5061 fF after a load through D with SI high at the clock edge and lowered after it, a spread of 0.078 fF (15.8 %). The widest spread in fF was 0.087 fF (7.0 %), on SDFLx2_ASAP7_75t_R SE rise, where the rule's sequence gave the least value. Both are larger than the 0.03 fF bound of the direct runs, so a written value is the largest over the states in the two histories that the rule defines, and not over every sequence that could enter a state. The clock pins of the sample moved by 0.0002 fF or less.
 
 Before each measured edge every output, and the ICGx4 latch node where GCLK does not show it, is checked against the rail that the state needs, within 10 % of VDD. A run counts only when ngspice exits with status 0, its log holds no error, singular matrix, timestep, step-limit or refused ``alter`` message, the waveform holds every column with finite values up to the stop time, the pin reaches both rails and the state checks pass. Failed runs go through a retry ladder of two alternate option sets, counted by level, and ``reports/tt/summary.txt`` gives the measured edges that passed at each level. A run that fails at every level leaves its whole cell out of the library. The runs of a cell and method are cut into ngspice sessions of at most 16 runs, so that SDFLx2 and DFFASRHQNx1 spread over the workers.
 
@@ -120,97 +120,99 @@ options, level 1            gear          ``rshunt=1e12 method=gear abstol=1e-10
 options, level 2            trapezoidal   ``rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-5``
 ==========================  ============  ==============================================================
 
-rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and it moved the toggled charge of the pin above by about 12 % over a 20 ns hold. At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck, and ``pivrel=1e-5`` removes it. In a test run of DLLx1_ASAP7_75t_R, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states again with rshunt at 1e9 and gives the change.
+rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck, and ``pivrel=1e-5`` removes it. In a test run of DLLx1_ASAP7_75t_R, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
 
 7. Measured values
 ------------------
 
-``make reports`` at source commit 47a158e wrote every cell with no failed run (``reports/tt/summary.txt``), and ``make reports`` at source commits 15fae43 and 8615c34 wrote the same files and reports again, value for value. The median error of the charge values against the kit is 3.53 % over the 104 written values, against the specification's limit of 10 % for extracted netlists. Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``).
+``make reports`` at source commit 40c17f5 wrote every cell with no failed run, each state in both histories (``reports/tt/summary.txt``). Of the 5,872 measured edges of the charge and delay runs, two passed at the first alternate option set of the ladder and none needed the second. The median error of the charge values against the kit is 3.27 % over the 104 written values, against the specification's limit of 10 % for extracted netlists (3.53 % in the library before the histories, source commit 8615c34). Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``). Every kind and flavour lies closer to the kit than before, except the flip-flop in the L flavour (1.15 % before), the flop with set and reset in the SL flavour (2.43 % before) and the reference driver (4.95 % before).
 
 =============================  =======  ======  ========  =========  ================================
 kind                           flavour  values  median %  worst %    worst at
 =============================  =======  ======  ========  =========  ================================
-flip-flop                      R        4       5.09      10.74      DFFHQNx3_ASAP7_75t_R CLK fall
-flip-flop                      L        4       1.15      4.88       DFFHQNx3_ASAP7_75t_L CLK fall
-flip-flop                      SL       4       2.74      3.10       DFFHQNx3_ASAP7_75t_SL D rise
-scan flip-flop                 R        8       9.74      14.36      SDFLx2_ASAP7_75t_R CLK fall
-scan flip-flop                 L        8       3.95      8.24       SDFLx2_ASAP7_75t_L CLK fall
-scan flip-flop                 SL       8       2.14      4.79       SDFLx2_ASAP7_75t_SL CLK fall
-latch high                     R        4       8.62      10.70      DHLx2_ASAP7_75t_R CLK fall
-latch high                     L        4       4.52      6.75       DHLx2_ASAP7_75t_L D fall
-latch high                     SL       4       2.64      5.19       DHLx2_ASAP7_75t_SL D fall
-latch low                      R        4       7.07      8.49       DLLx1_ASAP7_75t_R CLK fall
-latch low                      L        4       3.00      5.00       DLLx1_ASAP7_75t_L D fall
-latch low                      SL       4       2.41      3.39       DLLx1_ASAP7_75t_SL CLK rise
-clock gate                     R        6       5.45      18.74      ICGx4_ASAP7_75t_R ENA fall
-clock gate                     L        6       4.93      12.48      ICGx4_ASAP7_75t_L ENA fall
-clock gate                     SL       6       3.07      8.13       ICGx4_ASAP7_75t_SL ENA fall
-flop with set and reset        R        8       4.26      12.34      DFFASRHQNx1_ASAP7_75t_R CLK fall
-flop with set and reset        L        8       0.91      6.33       DFFASRHQNx1_ASAP7_75t_L CLK fall
-flop with set and reset        SL       8       2.43      3.55       DFFASRHQNx1_ASAP7_75t_SL CLK fall
-reference driver               R        2       4.95      5.18       INVx1_ASAP7_75t_R A rise
+flip-flop                      R        4       4.07      10.59      DFFHQNx3_ASAP7_75t_R CLK fall
+flip-flop                      L        4       1.53      4.75       DFFHQNx3_ASAP7_75t_L CLK fall
+flip-flop                      SL       4       2.62      3.41       DFFHQNx3_ASAP7_75t_SL D rise
+scan flip-flop                 R        8       7.03      14.25      SDFLx2_ASAP7_75t_R CLK fall
+scan flip-flop                 L        8       3.65      8.14       SDFLx2_ASAP7_75t_L CLK fall
+scan flip-flop                 SL       8       1.54      4.69       SDFLx2_ASAP7_75t_SL CLK fall
+latch high                     R        4       6.92      10.56      DHLx2_ASAP7_75t_R CLK fall
+latch high                     L        4       3.82      5.47       DHLx2_ASAP7_75t_L D fall
+latch high                     SL       4       2.38      4.74       DHLx2_ASAP7_75t_SL D fall
+latch low                      R        4       4.88      8.36       DLLx1_ASAP7_75t_R CLK fall
+latch low                      L        4       2.68      3.84       DLLx1_ASAP7_75t_L CLK fall
+latch low                      SL       4       2.14      3.29       DLLx1_ASAP7_75t_SL CLK rise
+clock gate                     R        6       4.44      18.65      ICGx4_ASAP7_75t_R ENA fall
+clock gate                     L        6       4.05      12.40      ICGx4_ASAP7_75t_L ENA fall
+clock gate                     SL       6       2.08      8.05       ICGx4_ASAP7_75t_SL ENA fall
+flop with set and reset        R        8       4.16      12.23      DFFASRHQNx1_ASAP7_75t_R CLK fall
+flop with set and reset        L        8       0.79      6.20       DFFASRHQNx1_ASAP7_75t_L CLK fall
+flop with set and reset        SL       8       2.90      3.69       DFFASRHQNx1_ASAP7_75t_SL D rise
+reference driver               R        2       4.96      5.10       INVx1_ASAP7_75t_R A rise
 =============================  =======  ======  ========  =========  ================================
 
-The R flavour lies furthest from the kit in every kind. The written values of that run are given below in fF, with the error of each charge value against the kit. The states of every range end and the values of every state are listed in the per-cell reports (``reports/tt/CELL.txt``).
+The R flavour lies furthest from the kit in every kind. The written values of that run are given below in fF, with the error of each charge value against the kit. The states and histories of every range end and the values of every state are listed in the per-cell reports (``reports/tt/CELL.txt``).
 
 ========================  ======  ======  ======  ===============  ===============  =======  =======
 cell                      pin     rise    fall    rise range       fall range       kit r %  kit f %
 ========================  ======  ======  ======  ===============  ===============  =======  =======
-DFFHQNx3_ASAP7_75t_R      CLK     0.4462  0.4240  0.3302..0.3315   0.3315..0.3319   6.12     10.74
-DFFHQNx3_ASAP7_75t_R      D       0.5526  0.5334  0.4220..0.4295   0.4169..0.4252   1.08     4.05
-DFFHQNx3_ASAP7_75t_L      CLK     0.4929  0.4664  0.3480..0.3484   0.3490..0.3493   0.15     4.88
-DFFHQNx3_ASAP7_75t_L      D       0.6001  0.5833  0.4477..0.4674   0.4478..0.4646   1.45     0.86
-DFFHQNx3_ASAP7_75t_SL     CLK     0.5201  0.4950  0.3703..0.3713   0.3681..0.3686   2.76     2.72
-DFFHQNx3_ASAP7_75t_SL     D       0.6389  0.6262  0.4800..0.5285   0.4842..0.5169   3.10     1.35
-SDFLx2_ASAP7_75t_R        CLK     0.4088  0.3911  0.3192..0.3197   0.3198..0.3208   10.39    14.36
-SDFLx2_ASAP7_75t_R        D       0.4559  0.4773  0.3452..0.4129   0.2927..0.4152   10.25    7.04
-SDFLx2_ASAP7_75t_R        SE      1.3685  1.2743  0.8398..0.9757   0.9639..0.9911   0.68     6.69
-SDFLx2_ASAP7_75t_R        SI      0.4974  0.4955  0.2937..0.4321   0.3079..0.4331   9.24     10.83
-SDFLx2_ASAP7_75t_L        CLK     0.4574  0.4331  0.3356..0.3360   0.3365..0.3370   3.42     8.24
-SDFLx2_ASAP7_75t_L        D       0.4966  0.5250  0.3584..0.4379   0.3074..0.4384   7.66     3.66
-SDFLx2_ASAP7_75t_L        SE      1.4522  1.3768  0.9061..1.0632   1.0296..1.0483   2.80     3.04
-SDFLx2_ASAP7_75t_L        SI      0.5543  0.5463  0.3113..0.4595   0.3208..0.4512   4.23     6.99
-SDFLx2_ASAP7_75t_SL       CLK     0.4889  0.4646  0.3560..0.3563   0.3542..0.3544   0.17     4.79
-SDFLx2_ASAP7_75t_SL       D       0.5410  0.5710  0.3722..0.4782   0.3260..0.4691   4.62     0.31
-SDFLx2_ASAP7_75t_SL       SE      1.5227  1.4610  0.9738..1.1441   1.0897..1.1077   3.78     0.60
-SDFLx2_ASAP7_75t_SL       SI      0.6000  0.5961  0.3346..0.4985   0.3381..0.4779   1.40     2.88
-DHLx2_ASAP7_75t_R         CLK     0.4451  0.4236  0.3278..0.3282   0.3290..0.3298   6.12     10.70
-DHLx2_ASAP7_75t_R         D       0.5155  0.4969  0.4110..0.4202   0.4071..0.4168   7.45     9.79
-DHLx2_ASAP7_75t_L         CLK     0.4905  0.4655  0.3457..0.3459   0.3466..0.3470   0.82     5.04
-DHLx2_ASAP7_75t_L         D       0.5620  0.5424  0.4372..0.4581   0.4383..0.4555   4.01     6.75
-DHLx2_ASAP7_75t_SL        CLK     0.5221  0.4932  0.3688..0.3692   0.3658..0.3659   2.74     2.54
-DHLx2_ASAP7_75t_SL        D       0.6021  0.5804  0.4699..0.5199   0.4745..0.5065   1.82     5.19
-DLLx1_ASAP7_75t_R         CLK     0.4626  0.4392  0.3271..0.3283   0.3287..0.3292   2.86     8.49
-DLLx1_ASAP7_75t_R         D       0.5310  0.5114  0.4149..0.4236   0.4111..0.4201   5.81     8.33
-DLLx1_ASAP7_75t_L         CLK     0.5012  0.4773  0.3463..0.3466   0.3471..0.3472   1.75     3.96
-DLLx1_ASAP7_75t_L         D       0.5799  0.5590  0.4411..0.4619   0.4423..0.4595   2.04     5.00
-DLLx1_ASAP7_75t_SL        CLK     0.5256  0.5055  0.3702..0.3714   0.3672..0.3676   3.39     1.49
-DLLx1_ASAP7_75t_SL        D       0.6262  0.5986  0.4740..0.5248   0.4785..0.5115   1.09     3.33
-ICGx4_ASAP7_75t_R         CLK     2.0324  2.0529  1.3757..1.5703   1.2978..1.5384   4.64     6.26
-ICGx4_ASAP7_75t_R         ENA     0.4285  0.3466  0.2193..0.2937   0.2531..0.2986   0.27     18.74
-ICGx4_ASAP7_75t_R         SE      0.4069  0.3825  0.3218..0.3259   0.3162..0.3164   3.50     10.48
-ICGx4_ASAP7_75t_L         CLK     2.1366  2.1612  1.4675..1.6718   1.3626..1.6394   3.12     4.89
-ICGx4_ASAP7_75t_L         ENA     0.4644  0.3870  0.2295..0.3124   0.2634..0.3131   4.97     12.48
-ICGx4_ASAP7_75t_L         SE      0.4448  0.4214  0.3379..0.3419   0.3342..0.3387   1.18     5.10
-ICGx4_ASAP7_75t_SL        CLK     2.2809  2.2660  1.5549..1.7915   1.4314..1.7540   0.19     3.58
-ICGx4_ASAP7_75t_SL        ENA     0.4856  0.4208  0.2412..0.3388   0.2730..0.3259   6.02     8.13
-ICGx4_ASAP7_75t_SL        SE      0.4691  0.4522  0.3576..0.3582   0.3558..0.3678   2.56     1.71
-DFFASRHQNx1_ASAP7_75t_R   CLK     0.4233  0.4042  0.3220..0.3234   0.3232..0.3240   8.55     12.34
-DFFASRHQNx1_ASAP7_75t_R   D       0.5521  0.5302  0.4232..0.4310   0.4180..0.4267   1.70     5.11
-DFFASRHQNx1_ASAP7_75t_R   RESETN  0.7187  0.7210  0.5782..0.5844   0.5874..0.6002   2.84     2.21
-DFFASRHQNx1_ASAP7_75t_R   SETN    1.0279  1.0369  0.7847..0.7898   0.7871..0.8096   4.58     3.94
-DFFASRHQNx1_ASAP7_75t_L   CLK     0.4717  0.4463  0.3391..0.3396   0.3402..0.3407   1.00     6.33
-DFFASRHQNx1_ASAP7_75t_L   D       0.6033  0.5855  0.4487..0.4685   0.4488..0.4656   1.65     0.91
-DFFASRHQNx1_ASAP7_75t_L   RESETN  0.7709  0.7679  0.6121..0.6315   0.6140..0.6272   0.06     0.16
-DFFASRHQNx1_ASAP7_75t_L   SETN    1.1251  1.1192  0.8313..0.8617   0.8256..0.8452   0.92     0.16
-DFFASRHQNx1_ASAP7_75t_SL  CLK     0.5025  0.4760  0.3598..0.3607   0.3583..0.3589   2.08     3.55
-DFFASRHQNx1_ASAP7_75t_SL  D       0.6427  0.6302  0.4811..0.5293   0.4852..0.5175   3.45     1.63
-DFFASRHQNx1_ASAP7_75t_SL  RESETN  0.8136  0.8189  0.6464..0.6881   0.6423..0.6539   1.91     2.79
-DFFASRHQNx1_ASAP7_75t_SL  SETN    1.1887  1.1768  0.8764..0.9384   0.8700..0.8929   3.06     1.94
-INVx1_ASAP7_75t_R         A       0.6520  0.6489  0.4400..0.4400   0.4440..0.4440   5.18     4.73
+DFFHQNx3_ASAP7_75t_R      CLK     0.4455  0.4247  0.3300..0.3314   0.3320..0.3322   6.27     10.59
+DFFHQNx3_ASAP7_75t_R      D       0.5652  0.5455  0.4218..0.4294   0.4175..0.4270   1.17     1.88
+DFFHQNx3_ASAP7_75t_L      CLK     0.4923  0.4671  0.3478..0.3483   0.3494..0.3495   0.03     4.75
+DFFHQNx3_ASAP7_75t_L      D       0.6068  0.5911  0.4473..0.4677   0.4485..0.4667   2.59     0.48
+DFFHQNx3_ASAP7_75t_SL     CLK     0.5195  0.4956  0.3701..0.3712   0.3686..0.3688   2.65     2.60
+DFFHQNx3_ASAP7_75t_SL     D       0.6409  0.6311  0.4798..0.5287   0.4845..0.5197   3.41     2.14
+SDFLx2_ASAP7_75t_R        CLK     0.4082  0.3916  0.3191..0.3192   0.3198..0.3212   10.52    14.25
+SDFLx2_ASAP7_75t_R        D       0.4595  0.4903  0.3455..0.4165   0.2927..0.4163   9.54     4.51
+SDFLx2_ASAP7_75t_R        SE      1.3580  1.3122  0.8369..0.9758   0.9633..0.9925   0.10     3.91
+SDFLx2_ASAP7_75t_R        SI      0.5019  0.5244  0.2931..0.4320   0.3081..0.4331   8.43     5.62
+SDFLx2_ASAP7_75t_L        CLK     0.4569  0.4335  0.3355..0.3356   0.3370..0.3374   3.52     8.14
+SDFLx2_ASAP7_75t_L        D       0.4974  0.5334  0.3587..0.4379   0.3072..0.4387   7.52     2.13
+SDFLx2_ASAP7_75t_L        SE      1.4537  1.4116  0.8996..1.0666   1.0311..1.0498   2.90     0.60
+SDFLx2_ASAP7_75t_L        SI      0.5570  0.5579  0.3103..0.4597   0.3216..0.4526   3.77     5.02
+SDFLx2_ASAP7_75t_SL       CLK     0.4883  0.4650  0.3559..0.3560   0.3545..0.3548   0.04     4.69
+SDFLx2_ASAP7_75t_SL       D       0.5414  0.5779  0.3725..0.4781   0.3249..0.4704   4.54     0.90
+SDFLx2_ASAP7_75t_SL       SE      1.5221  1.4758  0.9715..1.1445   1.0912..1.1092   3.73     0.41
+SDFLx2_ASAP7_75t_SL       SI      0.6010  0.6025  0.3323..0.4984   0.3402..0.4790   1.24     1.83
+DHLx2_ASAP7_75t_R         CLK     0.4444  0.4243  0.3275..0.3279   0.3296..0.3304   6.26     10.56
+DHLx2_ASAP7_75t_R         D       0.5282  0.5091  0.4107..0.4203   0.4074..0.4184   5.16     7.57
+DHLx2_ASAP7_75t_L         CLK     0.4900  0.4666  0.3455..0.3456   0.3470..0.3474   0.93     4.83
+DHLx2_ASAP7_75t_L         D       0.5690  0.5499  0.4368..0.4583   0.4389..0.4574   2.81     5.47
+DHLx2_ASAP7_75t_SL        CLK     0.5215  0.4953  0.3685..0.3688   0.3663..0.3666   2.61     2.14
+DHLx2_ASAP7_75t_SL        D       0.6041  0.5832  0.4696..0.5198   0.4747..0.5095   1.48     4.74
+DLLx1_ASAP7_75t_R         CLK     0.4620  0.4398  0.3268..0.3282   0.3291..0.3296   3.00     8.36
+DLLx1_ASAP7_75t_R         D       0.5436  0.5234  0.4146..0.4235   0.4112..0.4218   3.58     6.18
+DLLx1_ASAP7_75t_L         CLK     0.5007  0.4780  0.3460..0.3464   0.3475..0.3476   1.64     3.84
+DLLx1_ASAP7_75t_L         D       0.5867  0.5666  0.4407..0.4621   0.4428..0.4615   0.88     3.71
+DLLx1_ASAP7_75t_SL        CLK     0.5250  0.5060  0.3700..0.3712   0.3676..0.3680   3.29     1.39
+DLLx1_ASAP7_75t_SL        D       0.6283  0.6016  0.4737..0.5247   0.4788..0.5145   1.42     2.85
+ICGx4_ASAP7_75t_R         CLK     2.0305  2.0991  1.3754..1.5696   1.3005..1.5419   4.73     4.15
+ICGx4_ASAP7_75t_R         ENA     0.4282  0.3470  0.2192..0.2935   0.2523..0.2992   0.20     18.65
+ICGx4_ASAP7_75t_R         SE      0.4067  0.3884  0.3217..0.3258   0.3163..0.3183   3.57     9.09
+ICGx4_ASAP7_75t_L         CLK     2.1348  2.2169  1.4672..1.6707   1.3653..1.6440   3.20     2.44
+ICGx4_ASAP7_75t_L         ENA     0.4641  0.3873  0.2294..0.3122   0.2623..0.3135   4.91     12.40
+ICGx4_ASAP7_75t_L         SE      0.4446  0.4217  0.3377..0.3417   0.3342..0.3397   1.12     5.04
+ICGx4_ASAP7_75t_SL        CLK     2.2788  2.3264  1.5547..1.7906   1.4343..1.7598   0.10     1.01
+ICGx4_ASAP7_75t_SL        ENA     0.4854  0.4211  0.2411..0.3386   0.2717..0.3262   5.96     8.05
+ICGx4_ASAP7_75t_SL        SE      0.4689  0.4525  0.3574..0.3581   0.3558..0.3692   2.50     1.65
+DFFASRHQNx1_ASAP7_75t_R   CLK     0.4229  0.4047  0.3219..0.3234   0.3235..0.3242   8.64     12.23
+DFFASRHQNx1_ASAP7_75t_R   D       0.5634  0.5422  0.4229..0.4308   0.4187..0.4286   0.30     2.96
+DFFASRHQNx1_ASAP7_75t_R   RESETN  0.7215  0.7064  0.5781..0.5837   0.5866..0.6012   2.47     4.20
+DFFASRHQNx1_ASAP7_75t_R   SETN    1.0267  1.0351  0.7833..0.7915   0.7887..0.8112   4.69     4.11
+DFFASRHQNx1_ASAP7_75t_L   CLK     0.4713  0.4469  0.3389..0.3396   0.3406..0.3408   1.10     6.20
+DFFASRHQNx1_ASAP7_75t_L   D       0.6098  0.5935  0.4483..0.4687   0.4496..0.4678   2.75     0.44
+DFFASRHQNx1_ASAP7_75t_L   RESETN  0.7736  0.7678  0.6117..0.6323   0.6144..0.6281   0.41     0.18
+DFFASRHQNx1_ASAP7_75t_L   SETN    1.1259  1.1240  0.8304..0.8640   0.8265..0.8468   0.98     0.60
+DFFASRHQNx1_ASAP7_75t_SL  CLK     0.5021  0.4769  0.3597..0.3607   0.3587..0.3590   1.99     3.38
+DFFASRHQNx1_ASAP7_75t_SL  D       0.6442  0.6336  0.4809..0.5294   0.4855..0.5205   3.69     2.17
+DFFASRHQNx1_ASAP7_75t_SL  RESETN  0.8156  0.8225  0.6435..0.6916   0.6426..0.6556   2.16     3.25
+DFFASRHQNx1_ASAP7_75t_SL  SETN    1.1903  1.1845  0.8757..0.9444   0.8706..0.8942   3.20     2.60
+INVx1_ASAP7_75t_R         A       0.6516  0.6494  0.4398..0.4399   0.4441..0.4444   5.10     4.81
 ========================  ======  ======  ======  ===============  ===============  =======  =======
 
-Over the 854 pin states of the run, the matched value is 0.672 to 1.135 of the charge value at the nominal slew (median 0.819), and 0.680 to 1.131 of the charge value at the pin's own transition (``reports/tt/methods.csv``). The lowest ratio belongs to ICGx4_ASAP7_75t_L ENA rise. The matched value lies above the charge value in 44 states: on SDFLx2 D rise and SI in every flavour, in states where the scan multiplexer does not select the pin, and on ICGx4 ENA fall in three states of every flavour. In each of these pins another state has a larger charge value, so every written upper end still lies below its pin's ``rise_capacitance`` or ``fall_capacitance``.
+Over the 614 states that both histories reach, the charge at the nominal slew differs by more than 5 % between the two in 92 states, and in 86 of them the entered history draws more. The largest difference is 25 %, on SDFLx2_ASAP7_75t_SL D fall with CLK low, SE high, SI low and a stored 1 (0.4848 fF entered, 0.3878 fF toggled). The written ``rise_capacitance`` and ``fall_capacitance`` come from the entered history on 76 pin edges and from the toggled history on 28. Against the library before the histories (source commit 8615c34), 30 of the 104 written charge values rose by more than 1 %, the most SDFLx2_ASAP7_75t_R SI fall (0.4955 fF to 0.5245 fF, 5.8 %), and no range end moved by 1 %. The other charge values moved by less than 1 % either way, because the new sequences also wait 800 ps after the last clock edge and rshunt moved from 1e9 to 1e12 (section 6).
+
+Over the 1,468 measured edges of the run, the matched value is 0.672 to 1.137 of the charge value at the nominal slew (median 0.811), and 0.680 to 1.130 of the charge value at the pin's own transition (``reports/tt/methods.csv``). The lowest ratio belongs to ICGx4_ASAP7_75t_L ENA rise. The matched value lies above the charge value in 66 edges: on SDFLx2 D rise and SI in every flavour, in states where the scan multiplexer does not select the pin, and on ICGx4 ENA fall. In each of these pins another state has a larger charge value, so every written upper end still lies below its pin's ``rise_capacitance`` or ``fall_capacitance``.
 
 8. Timing proofs
 ----------------
@@ -219,32 +221,32 @@ The driver-delay proof (``utcap prove-dcalc``, ``tcl/dcalc.tcl``) reads the driv
 
 The timed path (``utcap prove-path``, ``tcl/path.tcl``) is a chain of two INVx1_ASAP7_75t_R stages whose second output drives the CLK pins of four DFFHQNx3_ASAP7_75t_L, and in a second case of four DLLx1_ASAP7_75t_R. ngspice runs the whole chain with the four cells loaded into the state of the lower end, and again of the upper end, for both edges. OpenSTA's early path delay is compared with the first and its late path delay with the second. The same path timed with the kit's own Liberty is printed beside it and gates nothing.
 
-The figures of the proofs from ``make reports`` at source commit 47a158e are given below (``reports/tt/driver_check.txt``, ``dcalc.txt`` and ``path.txt``). The driver-delay proof covers every pin of the 19 written cells, 208 rows of pin, edge and analysis.
+The figures of the proofs from ``make reports`` at source commit 40c17f5 are given below (``reports/tt/driver_check.txt``, ``dcalc.txt`` and ``path.txt``). Each proof runs the pin in the state and history of the range end that it checks. The driver-delay proof covers every pin of the 19 written cells, 208 rows of pin, edge and analysis.
 
 ==============================  ========  ========  ==============================================================
 figure                          value     limit     worst at
 ==============================  ========  ========  ==============================================================
-driver_table_worst_ratio        0.334     1         fall_transition, path into 4 x DFFHQNx3_ASAP7_75t_L CLK (218 points)
-driver_delay_worst_ratio        0.210     1         SDFLx2_ASAP7_75t_R D rise early (error -0.42 ps)
-timed_path_worst_error_pct      0.399     10        DFFHQNx3_ASAP7_75t_L fall early
+driver_table_worst_ratio        0.333     1         fall_transition, path into 4 x DFFHQNx3_ASAP7_75t_L CLK (220 points)
+driver_delay_worst_ratio        0.209     1         SDFLx2_ASAP7_75t_R D rise early (error -0.42 ps)
+timed_path_worst_error_pct      0.407     10        DFFHQNx3_ASAP7_75t_L fall early
 kit_path_worst_error_pct        19.1      none      DLLx1_ASAP7_75t_R fall late, with the kit's Liberty
 ==============================  ========  ========  ==============================================================
 
-The worst driver-delay row is a lower end that comes from the charge value at the fastest slew (0.345 fF against a least matched value of 0.389 fF, section 3). OpenSTA's early delay into it is 0.42 ps below ngspice of the reference driver into the pin, of which 0.41 ps is the pin part. This is the optimism that section 3 accepts on purpose for a fast edge. The next worst row has a ratio below 0.01.
+The worst driver-delay row is a lower end that comes from the charge value at the fastest slew (0.3455 fF against a least matched value of 0.3888 fF, section 3). OpenSTA's early delay into it is 0.42 ps below ngspice of the reference driver into the pin, of which 0.40 ps is the pin part. This is the optimism that section 3 accepts on purpose for a fast edge. The next worst rows are the same kind of lower end, on SDFLx2_ASAP7_75t_L D rise (0.181) and ICGx4_ASAP7_75t_R ENA fall (0.147).
 
 The path delays of the same run are given below in ps, with the error of OpenSTA against ngspice and the error of the kit's Liberty on the same path.
 
 ======================  ====  ========  =======  =======  ========  ===========
 case                    edge  analysis  OpenSTA  ngspice  error %   kit error %
 ======================  ====  ========  =======  =======  ========  ===========
-DFFHQNx3_ASAP7_75t_L    rise  early     23.678   23.634   0.186     3.48
-DFFHQNx3_ASAP7_75t_L    rise  late      23.685   23.636   0.207     17.19
-DFFHQNx3_ASAP7_75t_L    fall  early     24.506   24.604   0.399     5.23
-DFFHQNx3_ASAP7_75t_L    fall  late      24.510   24.605   0.383     18.10
-DLLx1_ASAP7_75t_R       rise  early     23.329   23.237   0.394     3.63
-DLLx1_ASAP7_75t_R       rise  late      23.349   23.258   0.389     18.01
-DLLx1_ASAP7_75t_R       fall  early     24.219   24.271   0.216     5.15
-DLLx1_ASAP7_75t_R       fall  late      24.225   24.277   0.214     19.11
+DFFHQNx3_ASAP7_75t_L    rise  early     23.679   23.637   0.175     3.47
+DFFHQNx3_ASAP7_75t_L    rise  late      23.691   23.642   0.210     17.17
+DFFHQNx3_ASAP7_75t_L    fall  early     24.512   24.612   0.407     5.19
+DFFHQNx3_ASAP7_75t_L    fall  late      24.513   24.612   0.401     18.07
+DLLx1_ASAP7_75t_R       rise  early     23.329   23.242   0.373     3.61
+DLLx1_ASAP7_75t_R       rise  late      23.355   23.265   0.386     17.97
+DLLx1_ASAP7_75t_R       fall  early     24.223   24.280   0.234     5.11
+DLLx1_ASAP7_75t_R       fall  late      24.230   24.286   0.230     19.06
 ======================  ====  ========  =======  =======  ========  ===========
 
 Note that the driver-delay proof uses the same driver, slew and corner as the delay method, so its small errors show that OpenSTA applies the written range end and that the table holds there. It does not show that a different driver sees the same value. The timed path, whose second stage is driven by a slower edge from the first, is the proof of that.
@@ -289,7 +291,7 @@ The numerical resolution of a method is the largest change of a value when every
 11. Signoff
 -----------
 
-``signoff run signoff/utcap.toml`` simulates the written cells again on its own. Its run on the library of section 7 (source commit 47a158e) ended SIGNOFF OPEN, with only the three ASYNC_DFFHx1 rows of ``signoff/pending`` failing. Its logic check simulated all 19 cells against their functions, the clock gate's statetable and the flop's clear and preset included. Its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.16 ps, at 240 ps and 1.3 fF), and its reference check gave a median error of 2.94 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance items, which hold each written ``capacitance`` within a factor of 1.35 of its own charge over swing, passed on all 52 pins. The furthest was ICGx4_ASAP7_75t_SL SE, written 0.469 fF against 0.363 fF to 0.366 fF in signoff's runs (a factor of 1.28). The written value is the largest over the states and comes from a state with ENA low, and it lies 2.6 % from the kit's value.
+``signoff run signoff/utcap.toml`` simulates the written cells again on its own. Its run in the clean-clone CI of source commit e024c74, on the library of section 7, ended SIGNOFF OPEN, with only the three ASYNC_DFFHx1 rows of ``signoff/pending`` failing. Its logic check simulated all 19 cells against their functions, the clock gate's statetable and the flop's clear and preset included. Its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.17 ps, a slew at 240 ps and 1.3 fF), and its reference check gave a median error of 2.93 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance items, which hold each written ``capacitance`` within a factor of 1.35 of its own charge over swing, passed on all 52 pins. The furthest was ICGx4_ASAP7_75t_SL SE, written 0.469 fF against 0.363 fF to 0.366 fF in signoff's runs (a factor of 1.28), and the next DFFASRHQNx1_ASAP7_75t_SL D, written 0.644 fF against 0.500 fF to 0.504 fF (1.28). Both written values are the largest over the states and histories, from states that signoff's own runs do not set up, and their rise values lie 2.5 % and 3.7 % from the kit's.
 
 12. Direct runs and faults
 --------------------------
@@ -306,50 +308,54 @@ edge sense  the written rise and fall keep the order of the direct rise and fall
 coverage    every state and history that verify keeps is measured in the characteriser's report of that pin after the same input sequence, and every one that it drops is dropped there for the same reason.
 ==========  ==========================================================================================================
 
-The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 8615c34 (and the same at 15fae43), verify judged the 19 written cells in 572 items, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end. The worst ratio of every cell kind was 0.0001 or below. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
+The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 40c17f5, verify judged the 19 written cells in 572 items over 1,468 states and histories, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end, and 155 edge-sense items were judged. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan, the sequence rule or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
 
 A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. In a run of the test's two simulations at source commit b435968, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
 
-Four faults of the specification are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). Each runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures are from the runs of ``tests/faults`` on copies of the work tree at source commit b435968, and ``signoff run`` there caught all four in 139 s on six cores.
+Four faults of the specification are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). Each runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures are from ``signoff run --only faults`` on the work tree whose sources became commit e024c74, which caught all four in 52 s on 8 cores.
 
-================  ================================================================  ====================================  =====================================================
-fault             what is planted                                                   caught by                             measured
-================  ================================================================  ====================================  =====================================================
-swapped_edges     the writer swaps the rise and fall charge values of               SDFLx2_ASAP7_75t_R SE rise and fall   the pin of the largest measured gap, 1.3685 fF rise
-                  SDFLx2_ASAP7_75t_R SE (a patch)                                   value, and edge sense                 against 1.2743 fF fall; ratios 1.377 and 1.479
-picofarad_unit    the writer writes the unit as pf with the same numbers (a patch)  DLLx1_ASAP7_75t_R CLK rise value      every value 1000 times its direct value
-icg_clock_length  L doubled on the 8 devices whose gates are on CLK in the          ICGx4_ASAP7_75t_R CLK rise value      charge 2.0324 fF written against 2.2751 fF direct
-                  netlist of ICGx4_ASAP7_75t_R, after the library is written                                              (+11.9 %, ratio 2.13); upper end ratio 3.24
-one_state_of_d    the state plan measures CLK only in the states with D = 0         DHLx2_ASAP7_75t_SL CLK rise coverage  the cell whose CLK value moves most with D; the move
-                  (a patch), and DHLx2_ASAP7_75t_SL is characterised again                                                is 0.0074 fF against a bound of 0.03 fF, so the
-                                                                                                                          coverage item catches it and the value item does not
-================  ================================================================  ====================================  =====================================================
+================  ================================================================  ========================================  =====================================================
+fault             what is planted                                                   caught by                                 measured
+================  ================================================================  ========================================  =====================================================
+swapped_edges     the writer swaps the rise and fall charge values of               ICGx4_ASAP7_75t_L CLK rise/fall edge      the pin of the largest measured gap, 2.1348 fF rise
+                  ICGx4_ASAP7_75t_L CLK (a patch)                                   sense                                     against 2.2169 fF fall; the gap of 0.082 fF lies
+                                                                                                                              below the value bound, so the value items pass at
+                                                                                                                              ratios 0.77 and 0.74 and the edge sense fails
+picofarad_unit    the writer writes the unit as pf with the same numbers (a patch)  DLLx1_ASAP7_75t_R CLK rise value          every value 1000 times its direct value
+icg_clock_length  L doubled on the 8 devices whose gates are on CLK in the          ICGx4_ASAP7_75t_R CLK rise value          charge 2.0305 fF written against 2.2730 fF direct
+                  netlist of ICGx4_ASAP7_75t_R, after the library is written                                                  (ratio 2.13); upper end ratio 3.24
+one_state_of_d    the state plan measures CLK only in the states with D = 0         DHLx2_ASAP7_75t_SL CLK rise coverage      the cell whose CLK value moves most with D; the move
+                  (a patch), and DHLx2_ASAP7_75t_SL is characterised again                                                    is 0.0073 fF against a bound of 0.03 fF, so the
+                                                                                                                              coverage item catches it and the value item does not
+================  ================================================================  ========================================  =====================================================
 
 The Miller fault of the specification belongs to the surrogate of release 2 and stands on ``signoff/pending``.
 
 13. Budget
 ----------
 
-``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives two runs. The first is from source commit 47a158e on 8 cores. The second is from ``make reports`` at source commit 8615c34 on 8 cores (``reports/tt/bench.txt``); its bench ran after the CI run that shared the machine with the first half of ``make reports`` had ended. The machine ran slower on the day of the second run: ``make lib`` of the same source took 639 s on 8 workers with nothing else running, against 366 s in the first run.
+``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives the run of ``make reports`` at source commit 8615c34, before the second history, and at source commit 40c17f5 (``reports/tt/bench.txt``), both on 8 cores.
 
 =============================================================  ==============  ======  ==============  ======
-step                                                           47a158e, 8 cores        8615c34, 8 cores
+step                                                           8615c34, 8 cores        40c17f5, 8 cores
 -------------------------------------------------------------  ----------------------  ----------------------
 \                                                              core minutes    wall s  core minutes    wall s
 =============================================================  ==============  ======  ==============  ======
-characterise, both methods, 19 cells, 463 runs a method         35.98           341     55.80           529
-compare-kit                                                     0.08            4       0.16            9
-driver, 218 proof points                                        0.45            27      0.58            34
-prove-dcalc, 208 rows                                           3.51            43      5.69            73
-prove-path                                                      0.52            8       0.87            14
-map                                                             0.02            1       0.03            1
-verify, 19 cells, 854 states by both methods                    not built               42.25           342
-whole TT run                                                    40.56                   105.38
-fault swapped_edges, SDFLx2_ASAP7_75t_R SE                      not built               1.82            52
-fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     not built               0.29            11
-fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   not built               0.51            16
-fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    not built               0.89            34
-four faults                                                     not built               3.52
+characterise, both methods, 19 cells                            55.80           529     89.59           806
+compare-kit                                                     0.16            9       0.16            9
+driver                                                          0.58            34      0.75            44
+prove-dcalc, 208 rows                                           5.69            73      9.59            119
+prove-path                                                      0.87            14      1.79            27
+map                                                             0.03            1       0.03            1
+verify, 19 cells                                                42.25           342     83.13           721
+whole TT run                                                    105.38                  185.04
+fault swapped_edges                                             1.82            52      0.99            29
+fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     0.29            11      0.37            14
+fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   0.51            16      0.80            25
+fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    0.89            34      1.24            49
+four faults                                                     3.52                    3.40
 =============================================================  ==============  ======  ==============  ======
 
-``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes on a machine of two cores. A clean clone of source commit 340273a, before the direct runs, run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) under ``taskset -c 0,1``, so with two workers, took 1,360 s (22.7 minutes). A clean clone of source commit b435968, with the direct runs and the faults, run the same way while ``make reports`` used the other six cores, took 4,135 s (68.9 minutes) and ended SIGNOFF OPEN: the characterisation 1,935 s, and in the signoff run the logic and arcs checks about 665 s, the benches of the ``[[spec]]`` rows 1,911 s (the direct runs most of it) and the faults 189 s. That run misses the budget, with the other six cores busy on the slower day. A clean clone of source commit 93fdeae, run the same way with nothing else on the machine, took 2,771 s (46.2 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 25 s, the characterisation 1,294 s, and in the signoff run the logic and arcs checks about 412 s, the benches of the ``[[spec]]`` rows 1,254 s and the faults 159 s. That run fits the budget, so CI characterises and verifies every cell, and signoff's rebuilt check compares all 19 built files with the committed samples. The margin is 14 minutes, and the first of the two runs shows that a busy or slower machine uses it up.
+The first run holds 463 runs a method and 854 measured edges, the second 698 runs and 1,468 edges, each a state in one history. The whole run grew by 80 core minutes, inside the 60 to 90 core minutes that the plan priced for the second history. The two runs were made on different days, and on the first the machine ran slow (``make lib`` of one source took 639 s there against 366 s on an earlier day), so the difference is not a measurement of the second history alone. The swapped_edges fault moved from SDFLx2_ASAP7_75t_R SE to ICGx4_ASAP7_75t_L CLK with the largest measured gap (section 12), so its two rows are of different pins. One run serves both histories where it can: a run that enters with the pin low measures the entered rise and the toggled fall, and the rise, fall and rise runs give both toggled edges where one entered edge cannot be reached. The transients also grew, because each entered edge waits 800 ps after the last clock edge.
+
+``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores. A clean clone of source commit e024c74 (the sources of 40c17f5), run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) on 8 cores with nothing else running, took 1,699 s (28.3 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 49 s, the characterisation 786 s, and in the signoff run the logic check 103 s, the arcs check 98 s, the benches of the ``[[spec]]`` rows 720 s and the faults 88 s. That fits the budget with 17 minutes to spare, so CI characterises and verifies every cell, no fixed sample of cells is needed, and signoff's rebuilt check compares all 19 built files with the committed samples.

@@ -61,7 +61,7 @@ The table below holds the first review's findings.
      - medium
      - No pin's rise and fall differ by more than the tolerance in the kit's tables, so a swap passes the value check.
      - The direct runs add an edge-sense item wherever the gap exceeds the method's numerical resolution; the swap is planted on the pin with the largest gap.
-     - ``utcap verify`` judges the order of rise and fall of every charge value and range end wherever the direct gap exceeds the resolution that ``make lib`` measures; ``tests/test_verify.py`` (edge-sense tests); the ``swapped_edges`` fault on SDFLx2_ASAP7_75t_R SE, the pin of the largest measured gap (0.094 fF in ``make reports`` at source commit 8615c34), in ``signoff run``
+     - ``utcap verify`` judges the order of rise and fall of every charge value and range end wherever the direct gap exceeds the resolution that ``make lib`` measures; ``tests/test_verify.py`` (edge-sense tests); the ``swapped_edges`` fault on ICGx4_ASAP7_75t_L CLK, the pin of the largest measured gap (0.082 fF in ``make reports`` at source commit 40c17f5, below the value bound, so the edge-sense item catches it), in ``signoff run``
    * - DR-10
      - medium
      - Faults that rerun the whole library cost 23 to 55 core minutes more than the budget gave.
