@@ -120,7 +120,7 @@ options, level 1            gear          ``rshunt=1e12 method=gear abstol=1e-10
 options, level 2            trapezoidal   ``rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-5``
 ==========================  ============  ==============================================================
 
-rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck, and ``pivrel=1e-5`` removes it. In a test run of DLLx1_ASAP7_75t_R, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
+rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck, and ``pivrel=1e-5`` removes it. In two runs of ``utcap characterise --cell DLLx1_ASAP7_75t_R`` on the work tree before commit e024c74, with the same options but for pivrel, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
 
 7. Measured values
 ------------------
