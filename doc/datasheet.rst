@@ -312,22 +312,47 @@ The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its 
 
 A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. In a run of the test's two simulations at source commit b435968, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
 
-Four faults of the specification are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). Each runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures are from ``signoff run --only faults`` on the work tree whose sources became commit e024c74, which caught all four in 52 s on 8 cores.
+Six faults are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). The four faults of the specification sit on pins where the fault moves a written value past its bound, so a value item catches each of them. Two more keep the swapped edges and the one-state plan on pins where the values move less than the bound, as the proofs of the edge-sense and the coverage item. Each fault runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures of picofarad_unit and icg_clock_length are from ``signoff run --only faults`` on the work tree whose sources became commit e024c74. The other four are from runs of each fault's build step and verify command with two workers, on a copy of the sources of 40c17f5 with the fault entries of this section, in the build of a ``make lib`` whose 19 Liberty files equal the committed ones. Each of those commands also passed on the clean copy.
 
-================  ================================================================  ========================================  =====================================================
-fault             what is planted                                                   caught by                                 measured
-================  ================================================================  ========================================  =====================================================
-swapped_edges     the writer swaps the rise and fall charge values of               ICGx4_ASAP7_75t_L CLK rise/fall edge      the pin of the largest measured gap, 2.1348 fF rise
-                  ICGx4_ASAP7_75t_L CLK (a patch)                                   sense                                     against 2.2169 fF fall; the gap of 0.082 fF lies
-                                                                                                                              below the value bound, so the value items pass at
-                                                                                                                              ratios 0.77 and 0.74 and the edge sense fails
-picofarad_unit    the writer writes the unit as pf with the same numbers (a patch)  DLLx1_ASAP7_75t_R CLK rise value          every value 1000 times its direct value
-icg_clock_length  L doubled on the 8 devices whose gates are on CLK in the          ICGx4_ASAP7_75t_R CLK rise value          charge 2.0305 fF written against 2.2730 fF direct
-                  netlist of ICGx4_ASAP7_75t_R, after the library is written                                                  (ratio 2.13); upper end ratio 3.24
-one_state_of_d    the state plan measures CLK only in the states with D = 0         DHLx2_ASAP7_75t_SL CLK rise coverage      the cell whose CLK value moves most with D; the move
-                  (a patch), and DHLx2_ASAP7_75t_SL is characterised again                                                    is 0.0073 fF against a bound of 0.03 fF, so the
-                                                                                                                              coverage item catches it and the value item does not
-================  ================================================================  ========================================  =====================================================
+==========================  ====================================================  ====================================  ====================================================
+fault                       what is planted                                       caught by                             measured
+==========================  ====================================================  ====================================  ====================================================
+swapped_edges               the writer swaps the rise and fall charge values of   ICGx4_ASAP7_75t_R ENA rise value      rise written 0.34695 fF against 0.42821 fF direct,
+                            ICGx4_ASAP7_75t_R ENA (a patch)                       (capacitance), also its fall value    fall the reverse, both at ratio 2.71
+                                                                                  and edge sense
+swapped_edges_within_bound  the same swap on ICGx4_ASAP7_75t_L CLK (a patch)      ICGx4_ASAP7_75t_L CLK rise/fall edge  rise 2.13484 fF and fall 2.21693 fF lie 0.082 fF
+                                                                                  sense                                 apart, less than the value bound, so the value items
+                                                                                                                        pass (worst ratio 0.77) and only the edge sense
+                                                                                                                        fails
+picofarad_unit              the writer writes the unit as pf with the same        DLLx1_ASAP7_75t_R CLK rise value      every value 1000 times its direct value
+                            numbers (a patch)
+icg_clock_length            L doubled on the 8 devices whose gates are on CLK in  ICGx4_ASAP7_75t_R CLK rise value      charge 2.0305 fF written against 2.2730 fF direct
+                            the netlist of ICGx4_ASAP7_75t_R, after the library                                         (ratio 2.13), upper end ratio 3.24
+                            is written
+one_state_of_d              the state plan measures the clock gate's CLK only in  ICGx4_ASAP7_75t_SL CLK rise value     lower end 1.77653 fF written against 1.55465 fF
+                            the states with ENA = 1 (a patch), and                (range lower end), also the pin's     direct in state ENA=0 SE=0 IQ=0 (ratio 2.85)
+                            ICGx4_ASAP7_75t_SL is characterised again             edge sense and coverage
+one_state_of_d_latch        the state plan measures CLK only in the states with   DHLx2_ASAP7_75t_SL CLK rise           D moves the pin's values by less than the value
+                            D = 0 (a patch), and DHLx2_ASAP7_75t_SL is            coverage, also fall coverage          bound, so the value items pass (worst ratio 0.24)
+                            characterised again                                                                         and only the coverage fails
+==========================  ====================================================  ====================================  ====================================================
+
+A fault of one state of D needs a pin whose written value D moves by more than the value bound, and no clock pin of a flip-flop or latch qualifies. On the clock gate, ENA plays the part of D, because it is the data input of the clock gate's latch (the latch takes ENA OR SE, so SE enters it the same way). The table below gives the largest move of a written CLK value (the charge value or either range end) when only the states with D, or ENA on the clock gate, at 0 or only those at 1 are kept. The ratio is the move over the value bound, taken of the value over every state. The figures are computed from ``reports/tt/methods.csv`` of ``make reports`` at source commit 40c17f5.
+
+========================  ==========  ================================================  =======
+kind                      move fF     at                                                ratio
+========================  ==========  ================================================  =======
+flip-flop                 0.0074      DFFHQNx3_ASAP7_75t_R CLK rise charge, D at 1      0.25
+scan flip-flop            0.0002      SDFLx2_ASAP7_75t_SL CLK rise charge, D at 0       0.01
+latch high                0.0073      DHLx2_ASAP7_75t_SL CLK rise charge, D at 0        0.24
+latch low                 0.0072      DLLx1_ASAP7_75t_R CLK rise charge, D at 1         0.24
+flop with set and reset   0.0072      DFFASRHQNx1_ASAP7_75t_R CLK rise charge, D at 1   0.24
+clock gate R              0.1508      ICGx4_ASAP7_75t_R CLK rise lower end, ENA at 1    2.19
+clock gate L              0.1854      ICGx4_ASAP7_75t_L CLK rise lower end, ENA at 1    2.53
+clock gate SL             0.2219      ICGx4_ASAP7_75t_SL CLK rise lower end, ENA at 1   2.85
+========================  ==========  ================================================  =======
+
+The lower end of the clock gate's CLK rise comes from the state ENA=0 SE=0 IQ=0, in which the clock edge does not pass to GCLK. With ENA at 1 only, that state is lost and the lower end rises. The clock gate's other CLK values move by less than the bound, at most 0.059 fF on the charge values (ratio 0.50) and 0.0025 fF on the upper ends.
 
 The Miller fault of the specification belongs to the surrogate of release 2 and stands on ``signoff/pending``.
 

@@ -156,6 +156,29 @@ def test_sharp_driver_transition_is_a_step_transition(kit, header, load_cell, tm
         assert driven[edge]["transition_s"] == pytest.approx(math.log(9) * DRIVE_OHM * LOAD_FARAD, rel=0.05, abs=0)
 
 
+# Listed miss (signoff/pending plan:test:sharp_switch_delay). Against
+# ln2 R C = 1.2116 ps the driven 50 % delay on the rising and falling pin edge
+# is 1.0664 and 1.0664 ps at the normal step controls (-12.0 %), 1.1773 and
+# 1.1303 ps halved (refine=2) and 1.1601 and 1.1560 ps quartered (refine=4).
+# The switch sits exactly on a ramp corner, where ngspice places a time
+# point with the source half switched. The implicit step into that point
+# charges the load as if the source had stood at half supply over the whole
+# step before it, so the pin leads the exact response from the corner on.
+# That step was 0.69 ps at the normal controls and 0.09 to 0.26 ps at the
+# finer ones, set by the step control of ngspice rather than by refine.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss plan:test:sharp_switch_delay: the driven 50 % delay is 1.066 ps at normal, "
+                          "1.130 to 1.177 ps at halved and 1.156 to 1.160 ps at quartered step controls against "
+                          "ln2 R C = 1.212 ps, bound 0.5 %")
+@pytest.mark.parametrize("refine", [1, 2, 4])
+def test_sharp_driver_delay_is_a_step_delay(kit, header, load_cell, tmp_path, refine):
+    found = records(kit, header, load_cell, tmp_path, driver_netlist=SHARP, driver="UTCAP_SHARP_DRIVER", refine=refine)
+    driven = {r["edge"]: r for r in found if r["method"] == "driven"}
+    delays = {edge: driven[edge]["delay_s"] for edge in ("rise", "fall")}
+    exact = math.log(2) * DRIVE_OHM * LOAD_FARAD
+    assert delays == pytest.approx({"rise": exact, "fall": exact}, rel=0.005, abs=0)
+
+
 # Listed miss (signoff/pending plan:test:ideal_driver_exact_response). The
 # bound is the 0.5 % to which the rc_delay and rc_slew rows of the
 # specification hold a measured delay and transition against the exact

@@ -28,6 +28,21 @@ def test_every_fault_has_its_entry():
             assert (ROOT / fault["patch"]).is_file()
 
 
+def test_fault_build_steps_match_their_entries():
+    entries = {fault["name"]: fault for fault in CONFIG["fault"]}
+    for name, cell, _, build_step in FAULTS:
+        if build_step:
+            assert entries[name]["build"].endswith(f"-m utcap {build_step} --corner tt --cell {cell}")
+        else:
+            assert "-m utcap" not in entries[name]["build"]
+
+
+def test_characterise_faults_come_last():
+    steps = [build_step for _, _, _, build_step in FAULTS]
+    assert "characterise" in steps
+    assert set(steps[steps.index("characterise"):]) == {"characterise"}
+
+
 @pytest.mark.parametrize("path", PATCHES, ids=lambda path: path.name)
 def test_patch_says_it_is_a_test_bug(path):
     assert path.read_text().splitlines()[0].startswith("Deliberate test bug")

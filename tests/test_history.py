@@ -52,6 +52,17 @@ def test_every_sampled_state_holds_its_rule(catalogue):
             assert [m.step for m in run.measures] == [len(run.steps) - 1]
 
 
+def test_reset_under_set_in_both_orders_of_data_and_set(catalogue):
+    cell = catalogue.cell("DFFASRHQNx1_ASAP7_75t_L")
+    label = "CLK=0 D=0 SETN=0 IQ=1"
+    found = variants(cell, "RESETN", "fall", label)
+    data_first = "CLK=0,D=1,RESETN=1,SETN=1 200:CLK=1 400:CLK=0 600:D=0 800:SETN=0 1200:RESETN=0*"
+    set_first = "CLK=0,D=1,RESETN=1,SETN=1 200:CLK=1 400:CLK=0 600:SETN=0 800:D=0 1200:RESETN=0*"
+    assert {data_first, set_first} <= set(found)
+    assert rule(cell, "RESETN", "fall", label) == data_first
+    assert ("DFFASRHQNx1_ASAP7_75t_L", "RESETN", "fall", label) in SAMPLE
+
+
 def test_state_of_other_pins_fails(catalogue):
     with pytest.raises(UtcapError, match="is not a state of its other inputs"):
         variants(catalogue.cell(SCAN), "D", "fall", "CLK=0 SE=0 IQ=1")

@@ -137,6 +137,32 @@ def test_storage_node_not_in_netlist(kit, tmp_path):
     assert str(path) in str(error.value)
 
 
+# hand netlists for the node check
+NODE_LINES = {
+    "device": "Nm1 q iq vss vss nmos_rvt l=20e-9 nfin=2",
+    "comment": "* iq is the storage node",
+    "control": ".save iq",
+}
+
+
+@pytest.mark.parametrize("place", ["device", "comment", "control"])
+def test_storage_node_line_kinds(tmp_path, place):
+    path = tmp_path / "cell.sp"
+    path.write_text("\n".join([
+        ".subckt CELL vss vdd q",
+        NODE_LINES[place],
+        "Nm2 q a vss vss nmos_rvt l=20e-9 nfin=2",
+        ".ends CELL",
+        "",
+    ]))
+    if place == "device":
+        check_node(path, "CELL", "IQ")
+        return
+    with pytest.raises(UtcapError) as error:
+        check_node(path, "CELL", "IQ")
+    assert "IQ" in str(error.value)
+
+
 def test_subcircuit_ports(kit):
     assert set(subcircuit_ports(kit, "DLLx1_ASAP7_75t_R")) == {"VSS", "VDD", "CLK", "D", "Q"}
 

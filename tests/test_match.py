@@ -2,10 +2,13 @@
 # test_match.py   matched capacitance and the capacitor sweep
 # ============================================================================
 
+import dataclasses
+
 import pytest
 
 from utcap import UtcapError
-from utcap.match import SWEEP_STEP, SweepError, SweepPoint, matched_capacitance, sweep_values
+from utcap.match import SWEEP_STEP, SweepError, SweepPoint, _sweep_deck, matched_capacitance, sweep_values
+from utcap.waveform import FINE_STEP, RAMP_PIECES, ramp_time
 
 WHERE = "DLLx1_ASAP7_75t_R pin D rise"
 FEMTO = 1e-15
@@ -109,3 +112,38 @@ def test_sweep_values():
 
 def test_empty_sweep_values():
     assert sweep_values(0) == []
+
+
+# ----------------------------------------------------------------------------
+# Sweep stimulus
+# ----------------------------------------------------------------------------
+
+def edge_lengths(deck, vdd):
+    """Lengths of the falling and then the rising edge of the sweep source."""
+    line = next(line for line in deck.splitlines() if line.startswith("v_sweep sweep 0 pwl("))
+    values = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
+    corners = list(zip(values[0::2], values[1::2]))
+    lengths, start = [], 0
+    for target in (0.0, vdd):
+        end = next(k for k in range(start, len(corners)) if corners[k][1] == pytest.approx(target, rel=0, abs=1e-9))
+        begin = max(k for k in range(end) if corners[k][1] == pytest.approx(vdd - target, rel=0, abs=1e-9))
+        lengths.append(corners[end][0] - corners[begin][0])
+        start = end
+    return lengths
+
+
+# rise and fall slew thresholds unequal, both ways round
+@pytest.mark.parametrize("rise, fall", [((20, 80), (10, 90)), ((10, 90), (30, 70))])
+def test_sweep_edges_take_their_own_thresholds(header, rise, fall):
+    edited = dataclasses.replace(
+        header,
+        slew_lower_threshold_pct_rise=rise[0], slew_upper_threshold_pct_rise=rise[1],
+        slew_lower_threshold_pct_fall=fall[0], slew_upper_threshold_pct_fall=fall[1],
+    )
+    slew = edited.nominal_slew
+    deck = _sweep_deck(edited, slew, edited.voltage, [0.0, SWEEP_STEP], "models.pm", "driver.sp", 0,
+                       RAMP_PIECES, FINE_STEP, "INVx1_ASAP7_75t_R")
+    falling, rising = edge_lengths(deck, edited.voltage)
+    assert ramp_time(edited, "fall", slew) != pytest.approx(ramp_time(edited, "rise", slew), rel=0.01)
+    assert falling == pytest.approx(ramp_time(edited, "fall", slew), rel=1e-6, abs=0)
+    assert rising == pytest.approx(ramp_time(edited, "rise", slew), rel=1e-6, abs=0)

@@ -553,3 +553,63 @@ def test_one_parse_gives_values_and_ranges():
     from utcap.liberty import read_written_and_ranges
 
     assert read_written_and_ranges(LIB) == (read_written(LIB), read_ranges(LIB))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_ratios_in_both_orders(order):
+    from utcap.verify import largest_ratios
+
+    items = [_item(0.2, "A"), _item(0.7, "B"), _item(0.5, "C")]
+    if order:
+        items.reverse()
+    assert [item.pin for item in largest_ratios(items + [Item("C", "E", "rise", "coverage", True, "")], 2)] == \
+        ["B", "C"]
+
+
+# ----------------------------------------------------------------------------
+# The direct runs' sweep grows by count
+# ----------------------------------------------------------------------------
+
+def _sweep(values, edges=("rise", "fall")):
+    # 10 ps plus 10 ps a fF
+    return [{"ok": True, "method": "sweep", "edge": edge, "capacitance_f": value, "delay_s": 10e-12 + value * 1e4}
+            for value in values for edge in edges]
+
+
+def _driven(femto):
+    return [{"ok": True, "method": "driven", "pin": "CLK", "edge": edge, "label": "s", "history": ENTERED,
+             "delay_s": 10e-12 + femto * 1e-15 * 1e4} for edge in ("rise", "fall")]
+
+
+def _grow(monkeypatch, tmp_path, femto):
+    from utcap import direct, verify as module
+
+    calls = []
+
+    def simulate(tasks, entries, build, workers, progress=None, refine=1, command="characterise"):
+        calls.append((len(tasks), command))
+        return {task.key: _sweep(task.items[0].values) for task in tasks}
+
+    monkeypatch.setattr(module, "simulate", simulate)
+    records = {"k": _driven(femto) + _sweep(direct.sweep_values(module.SWEEP_COUNT))}
+    module.grow("C", records, {}, None, "tt", Build(tmp_path), 1, lambda line: None, "k")
+    return calls, records["k"]
+
+
+def test_direct_sweep_grows_until_it_brackets(monkeypatch, tmp_path):
+    # 1.6 fF lies past the first sweep (to 1.20 fF) and inside the first growth (to 2.00 fF)
+    calls, records = _grow(monkeypatch, tmp_path, 1.6)
+    assert calls == [(1, "verify")]
+    assert max(r["capacitance_f"] for r in records if r["method"] == "sweep") == pytest.approx(2.0e-15, rel=1e-9)
+
+
+def test_direct_sweep_that_never_brackets_fails(monkeypatch, tmp_path):
+    with pytest.raises(UtcapError, match="does not bracket the fall, rise edge after 3 rounds"):
+        _grow(monkeypatch, tmp_path, 9.0)
+
+
+def test_direct_sweep_below_the_pin_fails(monkeypatch, tmp_path):
+    from utcap.direct import OutsideSweep
+
+    with pytest.raises(OutsideSweep, match="outside the sweep"):
+        _grow(monkeypatch, tmp_path, -1.0)

@@ -26,14 +26,15 @@ STEPS = (
 )
 
 # the runs of each fault of signoff/utcap.toml on its own cell, on the
-# unpatched tree: its build step and its verify command. The one-state fault
-# characterises its cell alone, which leaves only that cell in the library,
-# so it comes last.
+# unpatched tree: its build step and its verify command. A characterise
+# fault leaves only its own cell in the library, so these come last.
 FAULTS = (
-    ("swapped_edges", "ICGx4_ASAP7_75t_L", "CLK", "write"),
+    ("swapped_edges", "ICGx4_ASAP7_75t_R", "ENA", "write"),
+    ("swapped_edges_within_bound", "ICGx4_ASAP7_75t_L", "CLK", "write"),
     ("picofarad_unit", "DLLx1_ASAP7_75t_R", "CLK", "write"),
     ("icg_clock_length", "ICGx4_ASAP7_75t_R", "CLK", None),
-    ("one_state_of_d", "DHLx2_ASAP7_75t_SL", "CLK", "characterise"),
+    ("one_state_of_d", "ICGx4_ASAP7_75t_SL", "CLK", "characterise"),
+    ("one_state_of_d_latch", "DHLx2_ASAP7_75t_SL", "CLK", "characterise"),
 )
 
 _WRITTEN = re.compile(r"^corner \S+: (\d+) cells written, (\d+) cells failed, (\d+) runs a method", re.M)

@@ -506,7 +506,8 @@ def liberty_text(cell, header, area, summary, corner, timing=None):
                      ranges=_ranges_in_unit(summary, header), timing=timing)
 
 
-def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, key=None, command="characterise"):
+def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, key=None, command="characterise",
+               refine=1):
     """Sweep sessions with more capacitors above the last, by count, until
     every pin delay of the cell is bracketed; records[key] holds the cell's
     driven runs and sweep, and gains the added capacitors."""
@@ -524,7 +525,7 @@ def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, k
         progress(f"{name}: the sweep does not bracket the {', '.join(sorted(above))} edge, "
                  f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
         grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], match_maker(kit, corner))],
-                         prepared, build, workers, progress, command=command)[f"{key}.grow{round_}"]
+                         prepared, build, workers, progress, refine=refine, command=command)[f"{key}.grow{round_}"]
         bad = _failed(grown)
         if bad:
             raise UtcapError("; ".join(run_failure(record) for record in bad))
@@ -640,6 +641,11 @@ def _step_study(first, plans, prepared, records, summaries, kit, corner, build, 
     if _failed(study_match):
         raise UtcapError(f"step study of {first} {STUDY_PIN} failed: "
                          + "; ".join(run_failure(record) for record in _failed(study_match)))
+
+    # the study's sweep grows as the cell's own did, at the same halved steps
+    grow_sweep(first, refined, prepared, kit, corner, build, workers, progress, key=f"{first}.study.match",
+               refine=2)
+    study_match = refined[f"{first}.study.match"]
     halved = matched_records(first, study_match, sweep_points(study_match))
     summary = summaries[first]
     return resolution_report(first, STUDY_PIN, records[f"{first}.charge"], refined[f"{first}.study.charge"],

@@ -21,6 +21,7 @@ SAMPLE = (
     ("SDFLx2_ASAP7_75t_R", "CLK", "fall", "D=1 SE=1 SI=1 IQ=0"),
     ("DFFASRHQNx1_ASAP7_75t_R", "D", "rise", "CLK=0 RESETN=0 SETN=0 IQ=1"),
     ("DFFASRHQNx1_ASAP7_75t_R", "CLK", "rise", "D=0 RESETN=1 SETN=0 IQ=1"),
+    ("DFFASRHQNx1_ASAP7_75t_L", "RESETN", "fall", "CLK=0 D=0 SETN=0 IQ=1"),
     ("ICGx4_ASAP7_75t_R", "CLK", "fall", "ENA=1 SE=1 IQ=1"),
 )
 

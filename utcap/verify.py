@@ -7,32 +7,26 @@
 # catalogue's function with code of its own (verify_states.py, not the
 # characteriser's state plan), runs every pin, edge, state and history again
 # on build/netlists by the charge method at the nominal and the fastest slew
-# and by the delay method, and holds every written value to those runs. It
-# shares the ngspice runner, the deck makers and the measurement functions,
-# and reads no stored result: the characteriser's report is read only for
-# the states, histories and sequences it measured and dropped (the coverage
-# item), and summary.txt only for the numerical resolution of the step study
-# (the edge-sense item).
+# and by the delay method, and holds every written value to those runs. The
+# runs go on decks of their own (direct.py, decks/verify_*.sp), where
+# ngspice's own measure statements give the charge and the delays, so no
+# measurement code of the characteriser lies between the simulator and the
+# direct value. Only the ngspice runner, its retry ladder and the stimulus
+# with its step controls are shared, and no stored result is read: the
+# characteriser's report is read only for the states, histories and
+# sequences it measured and dropped (the coverage item), and summary.txt
+# only for the numerical resolution of the step study (the edge-sense item).
 
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import UtcapError
+from . import direct
 from .kit import read_header, subcircuit_ports
-from .flow import (
-    Sweep,
-    Task,
-    charge_maker,
-    grow_sweep,
-    match_maker,
-    matched_records,
-    run_failure,
-    simulate,
-    sweep_points,
-)
+from .flow import Sweep, Task, run_failure, simulate
 from .liberty import read_written_and_ranges
-from .match import DRIVER, SWEEP_COUNT, sweep_values
+from .match import DRIVER, SWEEP_COUNT, SWEEP_GROWTH, SWEEP_ROUNDS, SWEEP_STEP
 from .states import EDGES
 from .verify_states import (
     BOTH_ASSERTED,
@@ -50,6 +44,9 @@ from .verify_states import (
 TOLERANCE_PCT = 5.0
 TOLERANCE_FF = 0.03
 RATIO_LIMIT = 1.0
+
+# value items listed by their ratio in the report
+LARGEST_COUNT = 10
 
 # written quantities: (name in the report, range end or None)
 QUANTITIES = (
@@ -346,6 +343,13 @@ def read_resolution(path):
     return charge, matched
 
 
+def largest_ratios(items, count=LARGEST_COUNT):
+    """The value items of the largest ratios, largest first; equal ratios
+    keep their order."""
+    valued = [item for item in items if item.ratio is not None]
+    return sorted(valued, key=lambda item: -item.ratio)[:count]
+
+
 def worst(items):
     """The value item of the largest ratio; the first of equal ones."""
     found = None
@@ -404,7 +408,31 @@ def entry(kit, catalogue, name, corner, build):
         "netlist": netlist.resolve(),
         "ports": subcircuit_ports(kit, name),
         "driver": driver.resolve(),
+        "driver_ports": subcircuit_ports(kit, DRIVER),
     }
+
+
+def charge_maker(kit, corner, slew=None):
+    def make(entry, items, level, name, refine):
+        if refine != 1:
+            raise UtcapError("the direct runs use the characteriser's step controls only")
+        return direct.charge_session(entry["cell"], entry["ports"], items, entry["header"], kit.models(corner),
+                                     entry["netlist"], kit.osdi(), level=level, slew=slew, name=name)
+
+    return make
+
+
+def driven_maker(kit, corner):
+    def make(entry, items, level, name, refine):
+        if refine != 1:
+            raise UtcapError("the direct runs use the characteriser's step controls only")
+        runs = [item for item in items if not isinstance(item, Sweep)]
+        sweeps = [item.values for item in items if isinstance(item, Sweep)]
+        return direct.driven_session(entry["cell"], entry["ports"], entry["driver_ports"], runs, entry["header"],
+                                     kit.models(corner), entry["netlist"], entry["driver"], kit.osdi(), level=level,
+                                     name=name, sweep=sweeps[0] if sweeps else ())
+
+    return make
 
 
 def failed_runs(name, records):
@@ -413,6 +441,28 @@ def failed_runs(name, records):
     if bad:
         raise UtcapError(f"{name}: the direct runs failed, so no value is judged: "
                          + "; ".join(run_failure(record) for record in bad))
+
+
+def grow(name, records, entries, kit, corner, build, workers, progress, key):
+    """More capacitors above the sweep, by count, until it brackets every
+    pin delay of the cell; records[key] gains them."""
+    count = SWEEP_COUNT
+    for round_ in range(SWEEP_ROUNDS + 1):
+        above = direct.unbracketed(name, records[key])
+        if not above:
+            return
+        if round_ == SWEEP_ROUNDS:
+            break
+        values = direct.sweep_values(count + SWEEP_GROWTH, count)
+        count += SWEEP_GROWTH
+        progress(f"verify {name}: the sweep does not bracket the {', '.join(sorted(above))} edge, "
+                 f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
+        grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], driven_maker(kit, corner))],
+                         entries, build, workers, progress, command="verify")[f"{key}.grow{round_}"]
+        failed_runs(name, grown)
+        records[key] += grown
+    raise UtcapError(f"{name}: the direct runs' sweep up to {(count - 1) * SWEEP_STEP * 1e15:.2f} fF does not "
+                     f"bracket the {', '.join(sorted(above))} edge after {SWEEP_ROUNDS} rounds")
 
 
 def written_library(folder, names=None):
@@ -438,7 +488,7 @@ def written_library(folder, names=None):
 def measure(kit, corner, build, entries, runs, workers=None, progress=None):
     """Direct values of every cell, {name: {(pin, edge): {quantity: Direct}}},
     from the charge method at the nominal and the fastest slew and the delay
-    method over runs[name]."""
+    method over runs[name], on the direct runs' own decks."""
     progress = progress or (lambda message: None)
     tasks = []
     for name, cell_runs in runs.items():
@@ -446,8 +496,8 @@ def measure(kit, corner, build, entries, runs, workers=None, progress=None):
         tasks += [
             Task(f"{name}.verify.charge", name, list(cell_runs), charge_maker(kit, corner)),
             Task(f"{name}.verify.fast", name, list(cell_runs), charge_maker(kit, corner, fastest)),
-            Task(f"{name}.verify.match", name, list(cell_runs) + [Sweep(sweep_values(SWEEP_COUNT))],
-                 match_maker(kit, corner)),
+            Task(f"{name}.verify.match", name, list(cell_runs) + [Sweep(direct.sweep_values(SWEEP_COUNT))],
+                 driven_maker(kit, corner)),
         ]
     records = simulate(tasks, entries, build, workers, progress, command="verify")
     found = {}
@@ -455,8 +505,8 @@ def measure(kit, corner, build, entries, runs, workers=None, progress=None):
         key = f"{name}.verify.match"
         for method in ("charge", "fast", "match"):
             failed_runs(name, records[f"{name}.verify.{method}"])
-        grow_sweep(name, records, entries, kit, corner, build, workers, progress, key=key, command="verify")
-        matched = matched_records(name, records[key], sweep_points(records[key]))
+        grow(name, records, entries, kit, corner, build, workers, progress, key)
+        matched = direct.matched_records(name, records[key])
         found[name] = direct_values(records[f"{name}.verify.charge"], records[f"{name}.verify.fast"], matched)
     return found
 
@@ -515,6 +565,10 @@ def write_report(items, derived, path, source):
             row += "  " + ("missing" if found is None else "pass" if found.passed else "fail")
             lines.append(row)
     every = [item for cell_items in items.values() for item in cell_items]
+    largest = largest_ratios(every)
+    lines += ["", f"largest value ratios: {len(largest)} of {sum(1 for i in every if i.ratio is not None)} items"]
+    lines += [f"  {i.ratio:.6f}  {i.cell}/{i.pin} {i.edge} {i.quantity}: written {i.written_ff:.5f} fF, direct "
+              f"{i.direct.value_ff:.7f} fF in state {i.direct.where}" for i in largest]
     judged = [i for i in every if i.kind == "edge sense" and "not judged" not in i.text]
     lines += ["", f"edge sense judged where the direct gap exceeds the resolution: {len(judged)} items"]
     lines += [f"  {item.line()}" for item in judged]
