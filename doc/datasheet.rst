@@ -19,7 +19,7 @@ The reference driver INVx1_ASAP7_75t_R, simulated from the kit's R netlist, driv
 
 The driven runs use the run timing of section 6 with a largest time step of 2 ps. ``make lib`` halves every step control on the CLK pin of the first cell of the catalogue (DFFHQNx3_ASAP7_75t_R) and reports the change of the matched values (section 10). The delay of INVx1_ASAP7_75t_R moves by about 0.08 ps for 0.01 fF.
 
-A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a tanh switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. Two tests of the pin transition are listed misses. Against ln 9 RC of a step (3.841 ps, bound 5 %, ``plan:test:ideal_driver_transition``) the driven runs give 4.081 ps. The circuit's exact response to the same tanh source, integrated in the test at a 1 fs step, is 3.928 ps, so 0.087 ps of the gap is the source's own edge and 0.153 ps the driven runs' step at the pin's edge. Against that exact response (bound 0.5 %, ``plan:test:ideal_driver_exact_response``) the driven transition is 3.9 % and the delay 0.7 % long, and both come within 0.5 % with every step control quartered. The step share comes mostly from the ramp pieces, because ngspice restarts its time step at every corner of the measured ramp. With a tanh a hundred times sharper the driven transition is 3.803 ps, 1.0 % from ln 9 RC. These figures come from runs of the test's cases at source commit 40c17f5. The step study of section 10 reports the change of the driven pin transition with every step control halved.
+A test in ``tests/test_delay_runs.py`` runs the same deck with an ideal driver (a tanh switch through 4 kohm) into an ideal 0.437 fF capacitor and requires the matched value within 1 % for both edges and the delay within 5 % of ln 2 RC. The same driver in a chain of two into four such loads must give ln 2 R (4 C) for the second stage. Two tests of the pin transition are listed misses. Against ln 9 RC of a step (3.841 ps, bound 5 %, ``plan:test:ideal_driver_transition``) the driven runs give 4.081 ps. The circuit's exact response to the same tanh source, integrated in the test at a 1 fs step, is 3.928 ps, so 0.087 ps of the gap is the source's own edge and 0.153 ps the driven runs' step at the pin's edge. Against that exact response (bound 0.5 %, ``plan:test:ideal_driver_exact_response``) the driven transition is 3.9 % and the delay 0.7 % long, and both come within 0.5 % with every step control quartered. The step share comes mostly from the ramp pieces, because ngspice restarts its time step at every corner of the measured ramp. With a tanh a hundred times sharper the driven transition is 3.803 ps, 1.0 % from ln 9 RC. These figures come from runs of the test's cases at source commit 40c17f5. The driven 50 % delay of that sharper switch is a third listed miss (``plan:test:sharp_switch_delay``), held to the 0.5 % of the calibration rows. It is 1.066 ps on both edges at the normal step controls against ln 2 RC = 1.212 ps (-12.0 %), 1.177 ps rise and 1.130 ps fall with every control halved, and 1.160 ps and 1.156 ps quartered. The switch falls on a corner of the driver's input ramp, where ngspice places a time point with the source half switched, and the implicit step into that point charges the load as if the source had stood at half supply over the whole step before it. That step is set by ngspice's own step control (0.69 ps at the normal controls), so the error does not shrink steadily with finer controls. The reference driver's edges at the cell pins take 9.9 ps to 28.4 ps between the slew thresholds (``reports/tt/methods.csv``), against the 8 fs in which this switch moves. These delays come from runs of the test's case on the work tree that became source commit 3030e1f. The step study of section 10 reports the change of the driven pin transition with every step control halved.
 
 3. Capacitance ranges
 ---------------------
@@ -95,7 +95,7 @@ D fall, CLK=0 SE=0 SI=0 IQ=1                 toggled    ``CLK=1,SE=0,SI=0,D=1 20
 D rise, CLK=0 SE=0 SI=0 IQ=1                 toggled    the second edge of the same run (entered dropped: D at 0 stores 0)
 ===========================================  =========  ==================================================================
 
-Each cell report prints the sequence of every state and history that was run. ``utcap verify`` builds its own sequences from the same rule with code of its own (``utcap/verify_states.py``), and a test holds the two codes to the same states, histories, sequences and reasons on all 19 cells. The rule leaves the choice of the load and of the order of the inputs after the clock edge closed, but the charge still depends on them. ``make reports`` therefore runs a study (``utcap history-study``, ``reports/tt/history.txt``) that measures sampled states after every load that the catalogue offers and every order of those inputs, and gives the spread. In the run of section 7, SDFLx2_ASAP7_75t_R D fall with CLK, SE and SI low and a stored 1 gave 0.4903 fF after the rule's load through D, 0.4576 fF and 0.4285 fF after a load through SI with SE and then SI lowered or the other way round, and 0.5061 fF after a load through D with SI high at the clock edge and lowered after it, a spread of 0.078 fF (15.8 %). The widest spread in fF was 0.087 fF (7.0 %), on SDFLx2_ASAP7_75t_R SE rise, where the rule's sequence gave the least value. Both are larger than the 0.03 fF bound of the direct runs, so a written value is the largest over the states in the two histories that the rule defines, and not over every sequence that could enter a state. The clock pins of the sample moved by 0.0002 fF or less.
+Each cell report prints the sequence of every state and history that was run. ``utcap verify`` builds its own sequences from the same rule with code of its own (``utcap/verify_states.py``), and a test holds the two codes to the same states, histories, sequences and reasons on all 19 cells. The rule leaves the choice of the load and of the order of the inputs after the clock edge closed, but the charge still depends on them. ``make reports`` therefore runs a study (``utcap history-study``, ``reports/tt/history.txt``) that measures sampled states after every load that the catalogue offers and every order of those inputs, and gives the spread. In the run of section 7, SDFLx2_ASAP7_75t_R D fall with CLK, SE and SI low and a stored 1 gave 0.4903 fF after the rule's load through D, 0.4576 fF and 0.4285 fF after a load through SI with SE and then SI lowered or the other way round, and 0.5061 fF after a load through D with SI high at the clock edge and lowered after it, a spread of 0.078 fF (15.8 %). The widest spread in fF was 0.087 fF (7.0 %), on SDFLx2_ASAP7_75t_R SE rise, where the rule's sequence gave the least value. DFFASRHQNx1_ASAP7_75t_L RESETN fall with CLK, D and SETN low and a stored 1 gave 0.70073 fF after the rule's sequence, which lowers D before SETN, and 0.74508 fF with SETN lowered first (6.3 %, in the run of ``make reports`` at source commit 3030e1f). The written value of that edge, 0.76777 fF from another state, lies above both. Both are larger than the 0.03 fF bound of the direct runs, so a written value is the largest over the states in the two histories that the rule defines, and not over every sequence that could enter a state. The clock pins of the sample moved by 0.0002 fF or less.
 
 Before each measured edge every output, and the ICGx4 latch node where GCLK does not show it, is checked against the rail that the state needs, within 10 % of VDD. A run counts only when ngspice exits with status 0, its log holds no error, singular matrix, timestep, step-limit or refused ``alter`` message, the waveform holds every column with finite values up to the stop time, the pin reaches both rails and the state checks pass. Failed runs go through a retry ladder of two alternate option sets, counted by level, and ``reports/tt/summary.txt`` gives the measured edges that passed at each level. A run that fails at every level leaves its whole cell out of the library. The runs of a cell and method are cut into ngspice sessions of at most 16 runs, so that SDFLx2 and DFFASRHQNx1 spread over the workers.
 
@@ -125,7 +125,7 @@ rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more
 7. Measured values
 ------------------
 
-``make reports`` at source commit 40c17f5 wrote every cell with no failed run, each state in both histories (``reports/tt/summary.txt``). Of the 5,872 measured edges of the charge and delay runs, two passed at the first alternate option set of the ladder and none needed the second. The median error of the charge values against the kit is 3.27 % over the 104 written values, against the specification's limit of 10 % for extracted netlists (3.53 % in the library before the histories, source commit 8615c34). Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``). Every kind and flavour lies closer to the kit than before, except the flip-flop in the L flavour (1.15 % before), the flop with set and reset in the SL flavour (2.43 % before) and the reference driver (4.95 % before).
+``make reports`` at source commit 3030e1f wrote every cell with no failed run, with the same written values, proofs and kit comparison as at source commit 40c17f5 before it, each state in both histories (``reports/tt/summary.txt``). Of the 5,872 measured edges of the charge and delay runs, two passed at the first alternate option set of the ladder and none needed the second. The median error of the charge values against the kit is 3.27 % over the 104 written values, against the specification's limit of 10 % for extracted netlists (3.53 % in the library before the histories, source commit 8615c34). Each cell is also held to that limit by its own median, and a cell that misses it is moved out of the library by ``utcap compare-kit``. No cell missed. The errors by kind and flavour are given below (``reports/tt/kit_groups.csv``). Every kind and flavour lies closer to the kit than before, except the flip-flop in the L flavour (1.15 % before), the flop with set and reset in the SL flavour (2.43 % before) and the reference driver (4.95 % before).
 
 =============================  =======  ======  ========  =========  ================================
 kind                           flavour  values  median %  worst %    worst at
@@ -221,7 +221,7 @@ The driver-delay proof (``utcap prove-dcalc``, ``tcl/dcalc.tcl``) reads the driv
 
 The timed path (``utcap prove-path``, ``tcl/path.tcl``) is a chain of two INVx1_ASAP7_75t_R stages whose second output drives the CLK pins of four DFFHQNx3_ASAP7_75t_L, and in a second case of four DLLx1_ASAP7_75t_R. ngspice runs the whole chain with the four cells loaded into the state of the lower end, and again of the upper end, for both edges. OpenSTA's early path delay is compared with the first and its late path delay with the second. The same path timed with the kit's own Liberty is printed beside it and gates nothing.
 
-The figures of the proofs from ``make reports`` at source commit 40c17f5 are given below (``reports/tt/driver_check.txt``, ``dcalc.txt`` and ``path.txt``). Each proof runs the pin in the state and history of the range end that it checks. The driver-delay proof covers every pin of the 19 written cells, 208 rows of pin, edge and analysis.
+The figures of the proofs from ``make reports`` at source commit 3030e1f, equal to those at 40c17f5, are given below (``reports/tt/driver_check.txt``, ``dcalc.txt`` and ``path.txt``). Each proof runs the pin in the state and history of the range end that it checks. The driver-delay proof covers every pin of the 19 written cells, 208 rows of pin, edge and analysis.
 
 ==============================  ========  ========  ==============================================================
 figure                          value     limit     worst at
@@ -286,7 +286,7 @@ supply_energy_fj  14.3992    14.4000     0.006
 
 The RC decks are the worked example of Chapter 4, Dynamic Characteristics and Power Consumption of the CMOS Inverter, section 18 (4 kohm into 20 fF), and the energy deck its exercise 23.2 (10 fF charged to 1.2 V), with the delay and slew of sections 8 and 9 and the energy of section 12.
 
-The numerical resolution of a method is the largest change of a value when every step control is halved (time step, ramp pieces and settle corners). The study runs every state and history of DFFHQNx3_ASAP7_75t_R CLK. It also reports the largest change of the pin transition that the reference driver gives, which the ideal-driver test of section 2 shows the step lengthens. In the run of section 7 they are 0.00004 fF for the charge method, 0.00032 fF for the matched value and 0.0312 ps for the pin transition (``reports/tt/resolution.txt``).
+The numerical resolution of a method is the largest change of a value when every step control is halved (time step, ramp pieces and settle corners). The study runs every state and history of the CLK pin of the first characterised cell, DFFHQNx3_ASAP7_75t_R in ``make lib``. Its capacitor sweep grows by count, at the halved controls, until it brackets every state of that pin, as the sweep of the main runs does, so a command that characterises a clock gate alone (whose CLK states match between 1.43 fF and 1.79 fF, above the first sweep's 1.20 fF) reaches its Liberty. A test characterises ICGx4_ASAP7_75t_SL alone (``tests/test_step_study.py``). It also reports the largest change of the pin transition that the reference driver gives, which the ideal-driver test of section 2 shows the step lengthens. In the run of section 7 they are 0.00004 fF for the charge method, 0.00032 fF for the matched value and 0.0312 ps for the pin transition (``reports/tt/resolution.txt``).
 
 11. Signoff
 -----------
@@ -296,7 +296,13 @@ The numerical resolution of a method is the largest change of a value when every
 12. Direct runs and faults
 --------------------------
 
-``utcap verify`` (``utcap/verify.py``) holds every written value to fresh transistor-level runs. It reads the written Liberty of ``build/lib`` with its own ``capacitive_load_unit``, so a file in pF is read in pF. It derives each pin's reachable states, and the input sequence of each state in both histories, from the catalogue's function with code of its own (``utcap/verify_states.py``), not the characteriser's state plan. A combination of the other inputs and the stored value is dropped when the inputs, held still, set the stored value to the other level, with one of four reasons (clear asserted, preset asserted, both asserted, or a transparent storage element). A history that the rule of section 6 cannot reach is dropped with its own reason. Every kept state and history is then run by the charge method at the nominal and at the fastest slew and by the delay method, on the netlists already in ``build/netlists`` and with the characteriser's ngspice runner, deck templates and measurement functions. ``utcap verify`` reads no stored value. It reads the characteriser's report of each cell only for the states, histories and sequences that it lists, and ``summary.txt`` only for the numerical resolution of section 10.
+``utcap verify`` (``utcap/verify.py``) holds every written value to fresh transistor-level runs. It reads the written Liberty of ``build/lib`` with its own ``capacitive_load_unit``, so a file in pF is read in pF. It derives each pin's reachable states, and the input sequence of each state in both histories, from the catalogue's function with code of its own (``utcap/verify_states.py``), not the characteriser's state plan. A combination of the other inputs and the stored value is dropped when the inputs, held still, set the stored value to the other level, with one of four reasons (clear asserted, preset asserted, both asserted, or a transparent storage element). A history that the rule of section 6 cannot reach is dropped with its own reason. Every kept state and history is then run by the charge method at the nominal and at the fastest slew and by the delay method, on the netlists already in ``build/netlists``. ``utcap verify`` reads no stored value. It reads the characteriser's report of each cell only for the states, histories and sequences that it lists, and ``summary.txt`` only for the numerical resolution of section 10.
+
+The direct runs have decks of their own (``decks/verify_charge.sp``, ``decks/verify_driven.sp`` and ``decks/verify_sweep.sp``, filled by ``utcap/direct.py``), and ngspice's own measure statements give every figure. An ``integ`` measure of the pin's ammeter current between the slew thresholds gives the charge, ``trig`` and ``targ`` measures give the 50 % delay from the driver input to the pin and to each capacitor of the sweep, and ``find`` measures give the state nodes before each edge and the pin at both rails. The matched value, its interpolation in the sweep and the growth of the sweep are verify's own code too. No measurement function of the characteriser lies between the simulator and a direct value. The direct runs share only the ngspice runner with its retry ladder and the stimulus with its step controls (measured ramps in 32 pieces, other edges in 8, settle corners every 5 ps, a largest step of 20 ps for the charge method and 2 ps for the delay method), which each deck states in its title comment. A second set of step controls would double the cost of the direct runs. An error of the method itself, such as a window that is wrong for the kit or a history that the rule leaves out, is therefore still invisible to them.
+
+The pin of a charge run follows an ideal source, so the times at which it passes its slew thresholds are known before the run and are written into the ``integ`` measure with nine digits. Note that ngspice 45 keeps a number of a ``meas`` line in the control block, and the value that a measure stores, to seven significant digits, whatever the deck writes. A ``find`` of a node that equals the simulated time returned 1.234568 at 1.23456789 ns in a deck written to check this. The direct runs therefore stop a run where that rounding would move a window time by more than 1e-4 of its window. The thresholds of this kit fall on times that seven digits hold exactly. ``when`` measures of the same two thresholds stand beside the integral and must agree with the written times within 1 fs and the rounding. Every crossing measure starts at its own edge (``td``) and counts ``rise=1`` or ``fall=1`` from there, because one run can hold the entered and the toggled edge of the same sense. Each run must print every measure that it asked for, once and finite, or it fails.
+
+Three tests hold the direct runs to hand values. They measure the ideal 0.437 fF capacitor of the ideal-driver case of section 2 at 0.4370 fF by the charge method at both slews and at 0.43721 fF by the delay method, on both edges, within the 0.5 % of the calibration rows (``tests/test_direct.py``). They run the 0.3 fF test pin with 0.2 fF behind an ideal diode through a rise, a fall and a rise, and must find 0.5 fF on the first rise and 0.3 fF on the second. They apply a deliberate integrator error to a copy of the package (``tests/faults/integrator_factor.patch``, the characteriser's pin charge taken 10 % too large), characterise DLLx1_ASAP7_75t_R there and require verify to fail both CLK charge values (``tests/test_verify_own_deck.py``). In a run of that test's two commands at source commit 3030e1f with two workers, verify failed all four charge values of the cell (CLK and D, both edges) at ratios 1.47 to 1.81. The verify of source commit 205b9b0, which shared the characteriser's integrator, passed the same written library at a worst ratio of 0.0000.
 
 Each written value is judged by three kinds of item, which name the cell, pin and edge when they fail.
 
@@ -308,11 +314,11 @@ edge sense  the written rise and fall keep the order of the direct rise and fall
 coverage    every state and history that verify keeps is measured in the characteriser's report of that pin after the same input sequence, and every one that it drops is dropped there for the same reason.
 ==========  ==========================================================================================================
 
-The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 40c17f5, verify judged the 19 written cells in 572 items over 1,468 states and histories, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001, at SDFLx2_ASAP7_75t_L SE fall, upper range end, and 155 edge-sense items were judged. verify runs the same decks at the same step controls as the characteriser, so its values agree with the written ones to the six digits of the file. It finds a value that the writer, the state plan, the sequence rule or the choice of the worst state got wrong. The numerical error of the method itself is the resolution of section 10.
+The figure ``direct_runs_worst_ratio`` is the largest ratio of the error to its bound over every value item, and the ``[[spec]]`` row ``direct_runs`` holds it to 1.0. In ``make reports`` at source commit 3030e1f, verify judged the 19 written cells in 572 items over 1,468 states and histories on its own decks, and none failed (``reports/tt/verify.txt``). The worst ratio was 0.0001 (0.000076, ICGx4_ASAP7_75t_R CLK fall, lower range end, written 1.30046 fF against 1.3004650 fF direct), and 155 edge-sense items were judged. The report lists the ten largest ratios, from 0.000051 to 0.000076. Each is smaller than the rounding of the file's five decimals (up to 0.000005 fF, a ratio of 0.00017 at the 0.03 fF bound), so ngspice's measures and the characteriser's measurement code agree to the digits that the library holds. The direct runs find a value that the writer, the state plan, the sequence rule, the choice of the worst state or the characteriser's measurement code got wrong. The numerical error of the method itself is the resolution of section 10, and an error of the method that both codes follow is left to decks written apart from the project.
 
 A test (``tests/test_verify_hand.py``) compares verify's charge values of INVx1_ASAP7_75t_R pin A with a plain ngspice deck of its own (``tests/cases/hand_charge.sp``), one straight ramp each way and ``meas ... integ`` of the pin current between the slew thresholds. In a run of the test's two simulations at source commit b435968, verify gave 0.65202 fF rise and 0.64893 fF fall, and the plain deck 0.65155 fF and 0.64941 fF, 0.07 % apart. The test holds them within 0.1 % and also requires each edge to miss the other edge's plain value, so a swapped edge fails it.
 
-Six faults are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). The four faults of the specification sit on pins where the fault moves a written value past its bound, so a value item catches each of them. Two more keep the swapped edges and the one-state plan on pins where the values move less than the bound, as the proofs of the edge-sense and the coverage item. Each fault runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures of picofarad_unit and icg_clock_length are from ``signoff run --only faults`` on the work tree whose sources became commit e024c74. The other four are from runs of each fault's build step and verify command with two workers, on a copy of the sources of 40c17f5 with the fault entries of this section, in the build of a ``make lib`` whose 19 Liberty files equal the committed ones. Each of those commands also passed on the clean copy.
+Six faults are planted by ``signoff run`` in a copy of the project and its build (``[[fault]]`` entries of ``signoff/utcap.toml``). The four faults of the specification sit on pins where the fault moves a written value past its bound, so a value item catches each of them. Two more keep the swapped edges and the one-state plan on pins where the values move less than the bound, as the proofs of the edge-sense and the coverage item. Each fault runs ``utcap verify`` on its own cell and pin, on a clean copy, where it must pass, and on the faulty copy, where it must fail and print the line in the table. The figures are from ``signoff run --only faults`` on the work tree whose sources are commit 3030e1f, in the build of its ``make reports``, which caught all six in 189 s on 8 cores.
 
 ==========================  ====================================================  ====================================  ====================================================
 fault                       what is planted                                       caught by                             measured
@@ -337,7 +343,7 @@ one_state_of_d_latch        the state plan measures CLK only in the states with 
                             characterised again                                                                         and only the coverage fails
 ==========================  ====================================================  ====================================  ====================================================
 
-A fault of one state of D needs a pin whose written value D moves by more than the value bound, and no clock pin of a flip-flop or latch qualifies. On the clock gate, ENA plays the part of D, because it is the data input of the clock gate's latch (the latch takes ENA OR SE, so SE enters it the same way). The table below gives the largest move of a written CLK value (the charge value or either range end) when only the states with D, or ENA on the clock gate, at 0 or only those at 1 are kept. The ratio is the move over the value bound, taken of the value over every state. The figures are computed from ``reports/tt/methods.csv`` of ``make reports`` at source commit 40c17f5.
+A fault of one state of D needs a pin whose written value D moves by more than the value bound, and no clock pin of a flip-flop or latch qualifies. On the clock gate, ENA plays the part of D, because it is the data input of the clock gate's latch (the latch takes ENA OR SE, so SE enters it the same way). The table below gives the largest move of a written CLK value (the charge value or either range end) when only the states with D, or ENA on the clock gate, at 0 or only those at 1 are kept. The ratio is the move over the value bound, taken of the value over every state. The figures are computed from ``reports/tt/methods.csv`` of ``make reports`` at source commit 40c17f5, which ``make reports`` at 3030e1f wrote again with the same values.
 
 ========================  ==========  ================================================  =======
 kind                      move fF     at                                                ratio
@@ -359,28 +365,30 @@ The Miller fault of the specification belongs to the surrogate of release 2 and 
 13. Budget
 ----------
 
-``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives the run of ``make reports`` at source commit 8615c34, before the second history, and at source commit 40c17f5 (``reports/tt/bench.txt``), both on 8 cores.
+``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives the run of ``make reports`` at source commit 40c17f5 and at source commit 3030e1f (``reports/tt/bench.txt``), both on 8 cores. Both hold 698 runs a method and 1,468 measured edges.
 
 =============================================================  ==============  ======  ==============  ======
-step                                                           8615c34, 8 cores        40c17f5, 8 cores
+step                                                           40c17f5, 8 cores        3030e1f, 8 cores
 -------------------------------------------------------------  ----------------------  ----------------------
 \                                                              core minutes    wall s  core minutes    wall s
 =============================================================  ==============  ======  ==============  ======
-characterise, both methods, 19 cells                            55.80           529     89.59           806
+characterise, both methods, 19 cells                            89.59           806     95.25           841
 compare-kit                                                     0.16            9       0.16            9
-driver                                                          0.58            34      0.75            44
-prove-dcalc, 208 rows                                           5.69            73      9.59            119
-prove-path                                                      0.87            14      1.79            27
+driver                                                          0.75            44      0.66            39
+prove-dcalc, 208 rows                                           9.59            119     8.95            117
+prove-path                                                      1.79            27      1.61            23
 map                                                             0.03            1       0.03            1
-verify, 19 cells                                                42.25           342     83.13           721
-whole TT run                                                    105.38                  185.04
-fault swapped_edges                                             1.82            52      0.99            29
-fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     0.29            11      0.37            14
-fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   0.51            16      0.80            25
-fault one_state_of_d, DHLx2_ASAP7_75t_SL CLK                    0.89            34      1.24            49
-four faults                                                     3.52                    3.40
+verify, 19 cells                                                83.13           721     79.73           663
+whole TT run                                                    185.04                  186.39
+fault swapped_edges                                             0.99            29      0.89            28
+fault swapped_edges_within_bound, ICGx4_ASAP7_75t_L CLK                                 1.08            34
+fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     0.37            14      0.41            15
+fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   0.80            25      0.89            27
+fault one_state_of_d                                            1.24            49      4.94            127
+fault one_state_of_d_latch, DHLx2_ASAP7_75t_SL CLK                                      1.26            48
+faults                                                          3.40                    9.46
 =============================================================  ==============  ======  ==============  ======
 
-The first run holds 463 runs a method and 854 measured edges, the second 698 runs and 1,468 edges, each a state in one history. The whole run grew by 80 core minutes, inside the 60 to 90 core minutes that the plan priced for the second history. The two runs were made on different days, and on the first the machine ran slow (``make lib`` of one source took 639 s there against 366 s on an earlier day), so the difference is not a measurement of the second history alone. The swapped_edges fault moved from SDFLx2_ASAP7_75t_R SE to ICGx4_ASAP7_75t_L CLK with the largest measured gap (section 12), so its two rows are of different pins. One run serves both histories where it can: a run that enters with the pin low measures the entered rise and the toggled fall, and the rise, fall and rise runs give both toggled edges where one entered edge cannot be reached. The transients also grew, because each entered edge waits 800 ps after the last clock edge.
+At 40c17f5 the direct runs shared the characteriser's decks and measurement code, and at 3030e1f they run on their own decks with ngspice's measure statements, in the same transients and at the same step controls. Their cost did not grow (79.73 against 83.13 core minutes, on different days). At 40c17f5 swapped_edges sat on ICGx4_ASAP7_75t_L CLK and one_state_of_d on DHLx2_ASAP7_75t_SL CLK, the pins of the two kept entries at 3030e1f, and at 3030e1f they sit on ICGx4_ASAP7_75t_R ENA and ICGx4_ASAP7_75t_SL CLK (section 12). The one_state_of_d row grew to 127 s because it characterises the clock gate alone, whose step study then runs on its own CLK pin with every step control halved and a grown sweep. One run serves both histories where it can: a run that enters with the pin low measures the entered rise and the toggled fall, and the rise, fall and rise runs give both toggled edges where one entered edge cannot be reached.
 
 ``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores. A clean clone of source commit e024c74 (the sources of 40c17f5), run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) on 8 cores with nothing else running, took 1,699 s (28.3 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 49 s, the characterisation 786 s, and in the signoff run the logic check 103 s, the arcs check 98 s, the benches of the ``[[spec]]`` rows 720 s and the faults 88 s. That fits the budget with 17 minutes to spare, so CI characterises and verifies every cell, no fixed sample of cells is needed, and signoff's rebuilt check compares all 19 built files with the committed samples.

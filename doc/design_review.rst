@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, from a second review of the plan's delay method and capacitance ranges, and from the third and fourth reviews of the state histories, the kit corners and the release 2 budget. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
+The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, from a second review of the plan's delay method and capacitance ranges, from the third and fourth reviews of the state histories, the kit corners and the release 2 budget, and from a fifth review of the library with both histories, its faults and its direct runs. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
 
 1. Findings of the first review
 -------------------------------
@@ -31,7 +31,7 @@ The table below holds the first review's findings.
      - high
      - A planted fault turns no item from pass to fail when no ``[[spec]]`` row names the bench that catches it.
      - Every proof prints a figure held by a row. The calibration and kit rows stand in the locked file with their benches ``calibration`` and ``kit``.
-     - calibration, kit median, driver table, driver delay, timed path, mapping and direct runs by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``, ``direct_runs``); the four faults of the direct runs are ``[[fault]]`` entries whose own command, ``utcap verify --cell``, names the cell and pin that fails; the held-out points of release 2 and their Miller fault have no row yet (``plan:review:DR-3``)
+     - calibration, kit median, driver table, driver delay, timed path, mapping and direct runs by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``, ``direct_runs``); the six faults of the direct runs (the four of the specification and the two kept proofs of the edge-sense and coverage items) are ``[[fault]]`` entries whose own command, ``utcap verify --cell``, names the cell and pin that fails; the held-out points of release 2 and their Miller fault have no row yet (``plan:review:DR-3``)
    * - DR-4
      - high
      - Release 2 corner SS, 0.60 V, -55 C has no kit Liberty for its header and no kit median.
@@ -61,7 +61,7 @@ The table below holds the first review's findings.
      - medium
      - No pin's rise and fall differ by more than the tolerance in the kit's tables, so a swap passes the value check.
      - The direct runs add an edge-sense item wherever the gap exceeds the method's numerical resolution; the swap is planted on the pin with the largest gap.
-     - ``utcap verify`` judges the order of rise and fall of every charge value and range end wherever the direct gap exceeds the resolution that ``make lib`` measures; ``tests/test_verify.py`` (edge-sense tests); the ``swapped_edges`` fault on ICGx4_ASAP7_75t_L CLK, the pin of the largest measured gap (0.082 fF in ``make reports`` at source commit 40c17f5, below the value bound, so the edge-sense item catches it), in ``signoff run``
+     - ``utcap verify`` judges the order of rise and fall of every charge value and range end wherever the direct gap exceeds the resolution that ``make lib`` measures; ``tests/test_verify.py`` (edge-sense tests); the ``swapped_edges_within_bound`` fault on ICGx4_ASAP7_75t_L CLK, the pin of the largest measured gap in fF (0.082 fF in ``make reports`` at source commit 40c17f5, below the value bound, so only the edge-sense item catches it), in ``signoff run``; the ``swapped_edges`` fault itself sits where the gap exceeds the value bound (DR-25)
    * - DR-10
      - medium
      - Faults that rerun the whole library cost 23 to 55 core minutes more than the budget gave.
@@ -203,3 +203,55 @@ The table below holds the findings of the reviews of the state histories, the ki
      - The ladder uses rshunt at 1e12, which converges there, and the comparison with 1e9 is a report figure.
      - at TT, ``make lib`` with rshunt at 1e12 on every level (``reports/tt/summary.txt`` gives the runs of each ladder level); the cold corners belong to release 2 (``plan:release2:corners``)
 
+
+5. Findings of the fifth review
+-------------------------------
+
+The table below holds the findings of a review of the library with both histories (commit 205b9b0), its named faults and its direct runs. The reviewer had the requirements, the plan and the project's committed reports, and worked each case in small ngspice decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-25
+     - high
+     - The swap fault sat on ICGx4_ASAP7_75t_L CLK, whose rise of 2.1348 fF and fall of 2.2169 fF differ by 0.082 fF against a bound of 0.107 fF, so the value items passed (ratios 0.77 and 0.74) and only the edge sense caught it. The specification plants the swap where the edges differ by more than the tolerance, and ICGx4_ASAP7_75t_R ENA (0.4282 fF against 0.3470 fF) differs by 2.7 times it.
+     - ``swapped_edges`` sits on the pin whose gap over the tolerance is largest, ICGx4_ASAP7_75t_R ENA, and names the value item of the charge value. The old entry stays as ``swapped_edges_within_bound``, the proof of the edge-sense item.
+     - the faults check of ``signoff run`` (``fail ICGx4_ASAP7_75t_R/ENA rise value: capacitance``, ratio 2.71, datasheet section 12); ``tests/test_fault_pins.py`` (the committed ``lib/tt`` file of the fault's cell must keep the pin's rise and fall apart by more than either value bound, and the patch must name the pin of the entry)
+   * - DR-26
+     - high
+     - The one-state-of-D fault sat on DHLx2_ASAP7_75t_SL CLK, which D moves by 0.0073 fF. No flip-flop or latch clock pin moves by more than 0.0074 fF with D, so only the coverage item could catch it. The clock gate's CLK lower range end moves by 0.151 fF to 0.222 fF with ENA, the data input of its latch.
+     - ``one_state_of_d`` measures ICGx4_ASAP7_75t_SL CLK with ENA at 1 only and names the value item of the lower range end. The latch entry stays as ``one_state_of_d_latch``, the proof of the coverage item.
+     - the faults check of ``signoff run`` (``fail ICGx4_ASAP7_75t_SL/CLK rise value: range lower end``, ratio 2.85); ``tests/test_fault_pins.py`` (the committed ``reports/tt/methods.csv`` must show the lower end moving past its bound with the input that the patch holds, and that input must be the one that the catalogue's load sets to the stored value); datasheet section 12 (the move of every flip-flop and latch clock pin with D)
+   * - DR-27
+     - high
+     - The direct runs reused the characteriser's deck template and its Python integrator, so a factor error in that integrator moved the written and the direct value alike and the ratio stayed at 0.0001.
+     - The direct runs have their own decks, and ngspice's measure statements give the charge and the 50 % crossings. Only the runner, its ladder and the stimulus with its step controls are shared.
+     - ``utcap/direct.py`` and ``decks/verify_*.sp``; ``tests/test_verify_own_deck.py`` (the characteriser's pin charge taken 10 % too large in a copy; verify fails the cell's charge values at ratios 1.47 to 1.81, where the verify of 205b9b0 passed at 0.0000); ``tests/test_direct.py`` (the ideal 0.437 fF capacitor by both methods within 0.5 %)
+   * - DR-28
+     - high
+     - The moved fault's build, ``utcap characterise --cell ICGx4_ASAP7_75t_SL``, ran the step study with a fixed sweep to 1.20 fF while every CLK state matched between 1.43 fF and 1.79 fF, so it stopped before writing anything, on the clean copy too.
+     - The step study grows its sweep as the main runs do, at its halved step controls, and the direct runs grow their own sweep.
+     - ``tests/test_step_study.py`` (ICGx4_ASAP7_75t_SL characterised alone in real runs; the grown sessions keep the study's halved controls, with a stand-in runner); ``tests/test_verify.py`` (the direct runs' sweep grows until it brackets, and fails past its last round or below the pin); the build of ``one_state_of_d`` in ``signoff run``
+   * - DR-29
+     - high
+     - A verify that derives the lower end by the delay method alone fails a correct library: SDFLx2_ASAP7_75t_R D rise is written 0.34547 fF, the fastest-slew charge, while the least matched value is 0.38876 fF.
+     - The direct lower end is the least of the matched value and the fastest-slew charge of the same state and history, as written.
+     - ``tests/test_verify.py`` (the fastest-slew charge below the matched value in one state and above it in another, both orders of the records, and a state or history without its fastest-slew value fails); the direct runs of ``make reports`` (``reports/tt/verify.txt``)
+   * - DR-30
+     - high
+     - One run holds the entered fall (1000 ps, 0.4903 fF) and the toggled fall (1400 ps, 0.4231 fF) of SDFLx2_ASAP7_75t_R D. ``fall=LAST`` reads the second edge for both measures and ``fall=1`` the first, and every value item would still pass.
+     - Each crossing measure starts at its own edge (``td``) and counts ``rise=1`` or ``fall=1`` from there.
+     - ``tests/test_direct.py`` (the 0.3 fF test pin with 0.2 fF behind an ideal diode gives 0.5 fF on its first rise and 0.3 fF on its second, in one run; the deck starts each measure at its own edge)
+   * - DR-31
+     - low
+     - ``meas ... integ from=$&t10 to=$&t90`` expands the times to six significant digits, and a 2.31 fF test integral of a 5 ps ramp at 1.2 ns fell by 0.2 %.
+     - The threshold times of the ideal source are written into the deck with nine digits, and ``when`` measures of the same thresholds stand beside them. ngspice 45 still keeps seven significant digits of any number of a control-block ``meas`` line, so a run stops where that rounding would move a window time by more than 1e-4 of its window. The thresholds of this kit fall on times that seven digits hold.
+     - ``tests/test_direct.py`` (window times just inside and just past that limit, the ``when`` cross-check just inside and past 1 fs and the rounding, and a missing, repeated, garbled or non-finite measure)
+
+One case of the same review shows the limit of the two-history rule rather than a fault in it. DFFASRHQNx1_ASAP7_75t_L RESETN fall with CLK, D and SETN low and a stored 1 gave 0.744 fF in the reviewer's decks that lower SETN before D, against 0.7007 fF after the rule's sequence (6 %, 1.15 times the bound of the direct runs). The written largest value of that edge (0.7678 fF) lies above every deck. The permutation study of ``make reports`` (``reports/tt/history.txt``) now samples the state, so its spread is printed beside the others.
