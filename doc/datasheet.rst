@@ -291,7 +291,7 @@ The numerical resolution of a method is the largest change of a value when every
 11. Signoff
 -----------
 
-``signoff run signoff/utcap.toml`` simulates the written cells again on its own. Its run in the clean-clone CI of source commit e024c74, on the library of section 7, ended SIGNOFF OPEN, with only the three ASYNC_DFFHx1 rows of ``signoff/pending`` failing. Its logic check simulated all 19 cells against their functions, the clock gate's statetable and the flop's clear and preset included. Its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.17 ps, a slew at 240 ps and 1.3 fF), and its reference check gave a median error of 2.93 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance items, which hold each written ``capacitance`` within a factor of 1.35 of its own charge over swing, passed on all 52 pins. The furthest was ICGx4_ASAP7_75t_SL SE, written 0.469 fF against 0.363 fF to 0.366 fF in signoff's runs (a factor of 1.28), and the next DFFASRHQNx1_ASAP7_75t_SL D, written 0.644 fF against 0.500 fF to 0.504 fF (1.28). Both written values are the largest over the states and histories, from states that signoff's own runs do not set up, and their rise values lie 2.5 % and 3.7 % from the kit's.
+``signoff run signoff/utcap.toml`` simulates the written cells again on its own. Its run in the clean-clone CI of commit d06f967 (the sources of 3030e1f), on the library of section 7, ended SIGNOFF OPEN, with only the three ASYNC_DFFHx1 rows of ``signoff/pending`` failing. Its logic check simulated all 19 cells against their functions, the clock gate's statetable and the flop's clear and preset included. Its arcs check compared the INVx1_ASAP7_75t_R tables with its own ngspice runs at a grid point and between points (largest difference 1.17 ps, a slew at 240 ps and 1.3 fF), and its reference check gave a median error of 2.93 % against the kit's INVBUF tables, held to 10 % because the kit netlists are extracted. Its capacitance items, which hold each written ``capacitance`` within a factor of 1.35 of its own charge over swing, passed on all 52 pins. The furthest was ICGx4_ASAP7_75t_SL SE, written 0.469 fF against 0.363 fF to 0.366 fF in signoff's runs (a factor of 1.28), and the next DFFASRHQNx1_ASAP7_75t_SL D, written 0.644 fF against 0.500 fF to 0.504 fF (1.28). Both written values are the largest over the states and histories, from states that signoff's own runs do not set up, and their rise values lie 2.5 % and 3.7 % from the kit's.
 
 12. Direct runs and faults
 --------------------------
@@ -391,4 +391,4 @@ faults                                                          3.40            
 
 At 40c17f5 the direct runs shared the characteriser's decks and measurement code, and at 3030e1f they run on their own decks with ngspice's measure statements, in the same transients and at the same step controls. Their cost did not grow (79.73 against 83.13 core minutes, on different days). At 40c17f5 swapped_edges sat on ICGx4_ASAP7_75t_L CLK and one_state_of_d on DHLx2_ASAP7_75t_SL CLK, the pins of the two kept entries at 3030e1f, and at 3030e1f they sit on ICGx4_ASAP7_75t_R ENA and ICGx4_ASAP7_75t_SL CLK (section 12). The one_state_of_d row grew to 127 s because it characterises the clock gate alone, whose step study then runs on its own CLK pin with every step control halved and a grown sweep. One run serves both histories where it can: a run that enters with the pin low measures the entered rise and the toggled fall, and the rise, fall and rise runs give both toggled edges where one entered edge cannot be reached.
 
-``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores. A clean clone of source commit e024c74 (the sources of 40c17f5), run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) on 8 cores with nothing else running, took 1,699 s (28.3 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 49 s, the characterisation 786 s, and in the signoff run the logic check 103 s, the arcs check 98 s, the benches of the ``[[spec]]`` rows 720 s and the faults 88 s. That fits the budget with 17 minutes to spare, so CI characterises and verifies every cell, no fixed sample of cells is needed, and signoff's rebuilt check compares all 19 built files with the committed samples.
+``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores. A clean clone of commit d06f967 (the sources of 3030e1f), run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) on 8 cores with nothing else running, took 1,887 s (31.4 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 197 s, the characterisation 693 s, and in the signoff run the logic check 131 s, the arcs check 118 s, the benches of the ``[[spec]]`` rows 775 s and the six faults 170 s. Against the clean clone of e024c74 before it (the sources of 40c17f5, 1,699 s), pytest grew by about 150 s with the tests that characterise the clock gate alone and a cell with a planted integrator error, and the faults by about 80 s with the two kept entries and the clock gate's own characterisation. That fits the budget with 13 minutes to spare, so CI characterises and verifies every cell, no fixed sample of cells is needed, and signoff's rebuilt check compares all 19 built files with the committed samples.
