@@ -298,7 +298,7 @@ The numerical resolution of a method is the largest change of a value when every
 
 ``utcap verify`` (``utcap/verify.py``) holds every written value to fresh transistor-level runs. It reads the written Liberty of ``build/lib`` with its own ``capacitive_load_unit``, so a file in pF is read in pF. It derives each pin's reachable states, and the input sequence of each state in both histories, from the catalogue's function with code of its own (``utcap/verify_states.py``), not the characteriser's state plan. A combination of the other inputs and the stored value is dropped when the inputs, held still, set the stored value to the other level, with one of four reasons (clear asserted, preset asserted, both asserted, or a transparent storage element). A history that the rule of section 6 cannot reach is dropped with its own reason. Every kept state and history is then run by the charge method at the nominal and at the fastest slew and by the delay method, on the netlists already in ``build/netlists``. ``utcap verify`` reads no stored value. It reads the characteriser's report of each cell only for the states, histories and sequences that it lists, and ``summary.txt`` only for the numerical resolution of section 10.
 
-The direct runs have decks of their own (``decks/verify_charge.sp``, ``decks/verify_driven.sp`` and ``decks/verify_sweep.sp``, filled by ``utcap/direct.py``), and ngspice's own measure statements give every figure. An ``integ`` measure of the pin's ammeter current between the slew thresholds gives the charge, ``trig`` and ``targ`` measures give the 50 % delay from the driver input to the pin and to each capacitor of the sweep, and ``find`` measures give the state nodes before each edge and the pin at both rails. The matched value, its interpolation in the sweep and the growth of the sweep are verify's own code too. No measurement function of the characteriser lies between the simulator and a direct value. The direct runs share only the ngspice runner with its retry ladder and the stimulus with its step controls (measured ramps in 32 pieces, other edges in 8, settle corners every 5 ps, a largest step of 20 ps for the charge method and 2 ps for the delay method), which each deck states in its title comment. A second set of step controls would double the cost of the direct runs. An error of the method itself, such as a window that is wrong for the kit or a history that the rule leaves out, is therefore still invisible to them.
+The direct runs have decks of their own (``decks/verify_charge.sp``, ``decks/verify_driven.sp`` and ``decks/verify_sweep.sp``, filled by ``utcap/direct.py``), and ngspice's own measure statements give every figure. An ``integ`` measure of the pin's ammeter current between the slew thresholds gives the charge, ``trig`` and ``targ`` measures give the 50 % delay from the driver input to the pin and to each capacitor of the sweep, and ``find`` measures give the state nodes before each edge and the pin at both rails. The matched value and its interpolation in the sweep are verify's own code too. Its sweep grows by the characteriser's loop, with sessions on verify's own deck and the bracket judged by verify's own interpolation. No measurement function of the characteriser lies between the simulator and a direct value. The direct runs share only the ngspice runner with its retry ladder, the loop that grows a sweep, and the stimulus with its step controls (measured ramps in 32 pieces, other edges in 8, settle corners every 5 ps, a largest step of 20 ps for the charge method and 2 ps for the delay method), which each deck states in its title comment. A second set of step controls would double the cost of the direct runs. An error of the method itself, such as a window that is wrong for the kit or a history that the rule leaves out, is therefore still invisible to them.
 
 The pin of a charge run follows an ideal source, so the times at which it passes its slew thresholds are known before the run and are written into the ``integ`` measure with nine digits. Note that ngspice 45 keeps a number of a ``meas`` line in the control block, and the value that a measure stores, to seven significant digits, whatever the deck writes. A ``find`` of a node that equals the simulated time returned 1.234568 at 1.23456789 ns in a deck written to check this. The direct runs therefore stop a run where that rounding would move a window time by more than 1e-4 of its window. The thresholds of this kit fall on times that seven digits hold exactly. ``when`` measures of the same two thresholds stand beside the integral and must agree with the written times within 1 fs and the rounding. Every crossing measure starts at its own edge (``td``) and counts ``rise=1`` or ``fall=1`` from there, because one run can hold the entered and the toggled edge of the same sense. Each run must print every measure that it asked for, once and finite, or it fails.
 

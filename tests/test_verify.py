@@ -582,7 +582,7 @@ def _driven(femto):
 
 
 def _grow(monkeypatch, tmp_path, femto):
-    from utcap import direct, verify as module
+    from utcap import direct, flow, verify as module
 
     calls = []
 
@@ -590,7 +590,7 @@ def _grow(monkeypatch, tmp_path, femto):
         calls.append((len(tasks), command))
         return {task.key: _sweep(task.items[0].values) for task in tasks}
 
-    monkeypatch.setattr(module, "simulate", simulate)
+    monkeypatch.setattr(flow, "simulate", simulate)
     records = {"k": _driven(femto) + _sweep(direct.sweep_values(module.SWEEP_COUNT))}
     module.grow("C", records, {}, None, "tt", Build(tmp_path), 1, lambda line: None, "k")
     return calls, records["k"]

@@ -507,31 +507,34 @@ def liberty_text(cell, header, area, summary, corner, timing=None):
 
 
 def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, key=None, command="characterise",
-               refine=1):
+               refine=1, make=None, above=None):
     """Sweep sessions with more capacitors above the last, by count, until
     every pin delay of the cell is bracketed; records[key] holds the cell's
-    driven runs and sweep, and gains the added capacitors."""
+    driven runs and sweep, and gains the added capacitors. make builds the
+    sweep sessions and above(records) gives the edges that lie above the
+    sweep, so the direct runs grow their own sweep on their own deck."""
     key = key or f"{name}.match"
+    make = make or match_maker(kit, corner)
+    above = above or (lambda found: unbracketed(name, found, sweep_points(found)))
     count = SWEEP_COUNT
     for round_ in range(SWEEP_ROUNDS + 1):
-        sweep = sweep_points(records[key])
-        above = unbracketed(name, records[key], sweep)
-        if not above:
+        edges = above(records[key])
+        if not edges:
             return
         if round_ == SWEEP_ROUNDS:
             break
         values = [index * SWEEP_STEP for index in range(count, count + SWEEP_GROWTH)]
         count += SWEEP_GROWTH
-        progress(f"{name}: the sweep does not bracket the {', '.join(sorted(above))} edge, "
+        progress(f"{name}: the sweep does not bracket the {', '.join(sorted(edges))} edge, "
                  f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
-        grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], match_maker(kit, corner))],
+        grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], make)],
                          prepared, build, workers, progress, refine=refine, command=command)[f"{key}.grow{round_}"]
         bad = _failed(grown)
         if bad:
             raise UtcapError("; ".join(run_failure(record) for record in bad))
         records[key] += grown
     raise UtcapError(f"{name}: the capacitor sweep up to {(count - 1) * SWEEP_STEP * 1e15:.2f} fF does not bracket "
-                     f"the {', '.join(sorted(above))} edge after {SWEEP_ROUNDS} rounds")
+                     f"the {', '.join(sorted(edges))} edge after {SWEEP_ROUNDS} rounds")
 
 
 def write_again(corner="tt", cells=None, build_root="build", kit_name=None, progress=stderr_progress):

@@ -11,11 +11,12 @@
 # runs go on decks of their own (direct.py, decks/verify_*.sp), where
 # ngspice's own measure statements give the charge and the delays, so no
 # measurement code of the characteriser lies between the simulator and the
-# direct value. Only the ngspice runner, its retry ladder and the stimulus
-# with its step controls are shared, and no stored result is read: the
-# characteriser's report is read only for the states, histories and
-# sequences it measured and dropped (the coverage item), and summary.txt
-# only for the numerical resolution of the step study (the edge-sense item).
+# direct value. Only the ngspice runner, its retry ladder, the sweep growth
+# loop and the stimulus with its step controls are shared, and no stored
+# result is read: the characteriser's report is read only for the states,
+# histories and sequences it measured and dropped (the coverage item), and
+# summary.txt only for the numerical resolution of the step study (the
+# edge-sense item).
 
 import re
 from dataclasses import dataclass, field
@@ -24,9 +25,9 @@ from pathlib import Path
 from . import UtcapError
 from . import direct
 from .kit import read_header, subcircuit_ports
-from .flow import Sweep, Task, run_failure, simulate
+from .flow import Sweep, Task, grow_sweep, run_failure, simulate
 from .liberty import read_written_and_ranges
-from .match import DRIVER, SWEEP_COUNT, SWEEP_GROWTH, SWEEP_ROUNDS, SWEEP_STEP
+from .match import DRIVER, SWEEP_COUNT
 from .states import EDGES
 from .verify_states import (
     BOTH_ASSERTED,
@@ -444,25 +445,11 @@ def failed_runs(name, records):
 
 
 def grow(name, records, entries, kit, corner, build, workers, progress, key):
-    """More capacitors above the sweep, by count, until it brackets every
-    pin delay of the cell; records[key] gains them."""
-    count = SWEEP_COUNT
-    for round_ in range(SWEEP_ROUNDS + 1):
-        above = direct.unbracketed(name, records[key])
-        if not above:
-            return
-        if round_ == SWEEP_ROUNDS:
-            break
-        values = direct.sweep_values(count + SWEEP_GROWTH, count)
-        count += SWEEP_GROWTH
-        progress(f"verify {name}: the sweep does not bracket the {', '.join(sorted(above))} edge, "
-                 f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
-        grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], driven_maker(kit, corner))],
-                         entries, build, workers, progress, command="verify")[f"{key}.grow{round_}"]
-        failed_runs(name, grown)
-        records[key] += grown
-    raise UtcapError(f"{name}: the direct runs' sweep up to {(count - 1) * SWEEP_STEP * 1e15:.2f} fF does not "
-                     f"bracket the {', '.join(sorted(above))} edge after {SWEEP_ROUNDS} rounds")
+    """The flow's sweep growth, with sessions on the direct runs' deck and
+    the bracket judged by their own matching code; records[key] gains the
+    added capacitors."""
+    grow_sweep(name, records, entries, kit, corner, build, workers, progress, key=key, command="verify",
+               make=driven_maker(kit, corner), above=lambda found: direct.unbracketed(name, found))
 
 
 def written_library(folder, names=None):
