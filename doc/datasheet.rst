@@ -286,7 +286,7 @@ supply_energy_fj  14.3992    14.4000     0.006
 
 The RC decks are the worked example of Chapter 4, Dynamic Characteristics and Power Consumption of the CMOS Inverter, section 18 (4 kohm into 20 fF), and the energy deck its exercise 23.2 (10 fF charged to 1.2 V), with the delay and slew of sections 8 and 9 and the energy of section 12.
 
-The numerical resolution of a method is the largest change of a value when every step control is halved (time step, ramp pieces and settle corners). The study runs every state and history of the CLK pin of the first characterised cell, DFFHQNx3_ASAP7_75t_R in ``make lib``. Its capacitor sweep grows by count, at the halved controls, until it brackets every state of that pin, as the sweep of the main runs does, so a command that characterises a clock gate alone (whose CLK states match between 1.43 fF and 1.79 fF, above the first sweep's 1.20 fF) reaches its Liberty. A test characterises ICGx4_ASAP7_75t_SL alone (``tests/test_step_study.py``). It also reports the largest change of the pin transition that the reference driver gives, which the ideal-driver test of section 2 shows the step lengthens. In the run of section 7 they are 0.00004 fF for the charge method, 0.00032 fF for the matched value and 0.0312 ps for the pin transition (``reports/tt/resolution.txt``).
+The numerical resolution of a method is the largest change of a value when every step control is halved (time step, ramp pieces and settle corners). The study runs every state and history of the CLK pin of the first characterised cell, DFFHQNx3_ASAP7_75t_R in ``make lib``. Its capacitor sweep grows by count, at the halved controls, until it brackets every state of that pin, as the sweep of the main runs does, so a command that characterises a clock gate alone (whose CLK states of ICGx4_ASAP7_75t_SL match between 1.43 fF and 1.79 fF in ``reports/tt/methods.csv`` of ``make reports`` at source commit 3030e1f, above the first sweep's 1.20 fF) reaches its Liberty. A test characterises ICGx4_ASAP7_75t_SL alone (``tests/test_step_study.py``). It also reports the largest change of the pin transition that the reference driver gives, which the ideal-driver test of section 2 shows the step lengthens. In the run of section 7 they are 0.00004 fF for the charge method, 0.00032 fF for the matched value and 0.0312 ps for the pin transition (``reports/tt/resolution.txt``).
 
 11. Signoff
 -----------
@@ -302,7 +302,7 @@ The direct runs have decks of their own (``decks/verify_charge.sp``, ``decks/ver
 
 The pin of a charge run follows an ideal source, so the times at which it passes its slew thresholds are known before the run and are written into the ``integ`` measure with nine digits. Note that ngspice 45 keeps a number of a ``meas`` line in the control block, and the value that a measure stores, to seven significant digits, whatever the deck writes. A ``find`` of a node that equals the simulated time returned 1.234568 at 1.23456789 ns in a deck written to check this. The direct runs therefore stop a run where that rounding would move a window time by more than 1e-4 of its window. The thresholds of this kit fall on times that seven digits hold exactly. ``when`` measures of the same two thresholds stand beside the integral and must agree with the written times within 1 fs and the rounding. Every crossing measure starts at its own edge (``td``) and counts ``rise=1`` or ``fall=1`` from there, because one run can hold the entered and the toggled edge of the same sense. Each run must print every measure that it asked for, once and finite, or it fails.
 
-Three tests hold the direct runs to hand values. They measure the ideal 0.437 fF capacitor of the ideal-driver case of section 2 at 0.4370 fF by the charge method at both slews and at 0.43721 fF by the delay method, on both edges, within the 0.5 % of the calibration rows (``tests/test_direct.py``). They run the 0.3 fF test pin with 0.2 fF behind an ideal diode through a rise, a fall and a rise, and must find 0.5 fF on the first rise and 0.3 fF on the second. They apply a deliberate integrator error to a copy of the package (``tests/faults/integrator_factor.patch``, the characteriser's pin charge taken 10 % too large), characterise DLLx1_ASAP7_75t_R there and require verify to fail both CLK charge values (``tests/test_verify_own_deck.py``). In a run of that test's two commands at source commit 3030e1f with two workers, verify failed all four charge values of the cell (CLK and D, both edges) at ratios 1.47 to 1.81. The verify of source commit 205b9b0, which shared the characteriser's integrator, passed the same written library at a worst ratio of 0.0000.
+Three tests hold the direct runs to hand values. They measure the ideal 0.437 fF capacitor of the ideal-driver case of section 2 by the charge method at both slews and by the delay method, on both edges, within the 0.5 % of the calibration rows (``tests/test_direct.py``). A run of the same sessions on the work tree that became source commit 3030e1f gave 0.43700 fF and 0.43721 fF. They run the 0.3 fF test pin with 0.2 fF behind an ideal diode through a rise, a fall and a rise, and must find 0.5 fF on the first rise and 0.3 fF on the second. They apply a deliberate integrator error to a copy of the package (``tests/faults/integrator_factor.patch``, the characteriser's pin charge taken 10 % too large), characterise DLLx1_ASAP7_75t_R there and require verify to fail both CLK charge values (``tests/test_verify_own_deck.py``). In a run of that test's two commands at source commit 3030e1f with two workers, verify failed all four charge values of the cell (CLK and D, both edges) at ratios 1.47 to 1.81. The verify of source commit 205b9b0, which shared the characteriser's integrator, passed the same written library at a worst ratio of 0.0000.
 
 Each written value is judged by three kinds of item, which name the cell, pin and edge when they fail.
 
