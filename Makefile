@@ -2,15 +2,15 @@
 # Makefile   make lib and make test
 # ============================================================================
 
-PYTHON ?= python3.11
-VENV   := .venv
-BIN    := $(VENV)/bin
-CORNER := tt
+PYTHON  ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+CORNERS := tt ff ss
 
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: lib test reports clean
+.PHONY: lib ci-lib test reports clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -25,9 +25,27 @@ $(VENV)/installed: pyproject.toml
 # Library
 # ----------------------------------------------------------------------------
 
+# The corners run side by side, each on every core, so that one corner's
+# sweeps and study fill the cores that another leaves idle. Each line is
+# prefixed with its corner. A cell left out for a failed run (exit 1) is
+# judged by signoff and its pending row; any other stop fails.
+define characterise_corners
+	status=0; pids=(); \
+	for corner in $(CORNERS); do \
+	    { $(BIN)/utcap characterise --corner $$corner $(1) 2>&1 | sed -u "s/^/$$corner: /"; } & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid && code=0 || code=$$?; [ $$code -le 1 ] || status=1; done; \
+	for corner in $(CORNERS); do $(BIN)/utcap compare-kit --corner $$corner || status=1; done; \
+	exit $$status
+endef
+
+# every cell at every kit corner
 lib: $(VENV)/installed
-	$(BIN)/utcap characterise --corner $(CORNER)
-	$(BIN)/utcap compare-kit --corner $(CORNER)
+	$(call characterise_corners,)
+
+# the cells that CI builds at each corner (ci_cells of cells/asap7_seq.toml)
+ci-lib: $(VENV)/installed
+	$(call characterise_corners,--ci)
 
 # ----------------------------------------------------------------------------
 # Whole check
@@ -35,35 +53,49 @@ lib: $(VENV)/installed
 
 test: $(VENV)/installed
 	$(BIN)/python -m pytest -q
-	$(MAKE) lib
+	$(MAKE) ci-lib
 	mkdir -p build
-	signoff run signoff/utcap.toml | tee build/signoff.txt
-	$(BIN)/utcap pending
-	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	status=0; \
+	for config in utcap utcap-corners; do \
+	    signoff run signoff/$$config.toml | tee build/signoff-$$config.txt || status=1; \
+	done; \
+	$(BIN)/utcap pending || status=1; \
+	for config in utcap utcap-corners; do \
+	    tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Committed reports
 # ----------------------------------------------------------------------------
 
 REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_groups.csv methods.csv \
-           driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt history.txt
+           kit_missed.txt driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt
 
+# The whole library at every corner, judged by the two signoff
+# configurations of the whole library, whose benches run every proof
+# command into build/reports/CORNER; then the history study at TT and the
+# bench of the CI cells.
 reports: lib
-	$(BIN)/utcap driver --corner $(CORNER)
-	$(BIN)/utcap prove-dcalc --corner $(CORNER)
-	$(BIN)/utcap prove-path --corner $(CORNER)
-	$(BIN)/utcap map --corner $(CORNER)
-	$(BIN)/utcap verify --corner $(CORNER)
-	$(BIN)/utcap history-study --corner $(CORNER)
-	mkdir -p reports/$(CORNER) lib/$(CORNER)
-	rm -f lib/$(CORNER)/*.lib reports/$(CORNER)/*_ASAP7_75t_*.txt
-	cp build/lib/$(CORNER)/*.lib lib/$(CORNER)/
-	for name in $(REPORTS) $$(cd build/reports/$(CORNER) && ls *_ASAP7_75t_*.txt); do \
-	    { echo "# copied by make reports from build/reports/$(CORNER) of make lib and the proof commands, source commit $$(git rev-parse --short HEAD)"; \
-	      cat build/reports/$(CORNER)/$$name; } > reports/$(CORNER)/$$name; \
+	for config in utcap-full utcap-corners-full; do \
+	    { echo "# signoff run signoff/$$config.toml after make lib, source commit $$(git rev-parse --short HEAD)"; \
+	      signoff run signoff/$$config.toml; } | tee reports/signoff-$$config.txt; \
+	done
+	$(BIN)/utcap history-study --corner tt
+	commit=$$(git rev-parse --short HEAD); \
+	for corner in $(CORNERS); do \
+	    mkdir -p reports/$$corner lib/$$corner; \
+	    rm -f lib/$$corner/*.lib reports/$$corner/*_ASAP7_75t_*.txt; \
+	    cp build/lib/$$corner/*.lib lib/$$corner/; \
+	    names="$(REPORTS) $$(cd build/reports/$$corner && ls *_ASAP7_75t_*.txt)"; \
+	    [ $$corner != tt ] || names="$$names history.txt"; \
+	    for name in $$names; do \
+	        { echo "# copied by make reports from build/reports/$$corner of make lib and signoff's runs of the proof commands, source commit $$commit"; \
+	          cat build/reports/$$corner/$$name; } > reports/$$corner/$$name; \
+	    done; \
 	done
 	{ echo "# utcap bench, source commit $$(git rev-parse --short HEAD), $$(nproc) cores"; \
-	  $(BIN)/utcap bench; } > reports/$(CORNER)/bench.txt
+	  $(BIN)/utcap bench; } > reports/bench.txt
 
 clean:
 	rm -rf build $(VENV)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from utcap.catalogue import load_catalogue
-from utcap.kit import open_kit, read_header
+from utcap.kit import corner_record, open_kit, read_header
 
 SEQ_LIBERTY = "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
 
@@ -21,6 +21,12 @@ def kit():
 @pytest.fixture(scope="session")
 def catalogue():
     return load_catalogue()
+
+
+@pytest.fixture(scope="session")
+def tt(kit):
+    """The corner record of TT."""
+    return corner_record(kit, "tt")
 
 
 @pytest.fixture(scope="session")

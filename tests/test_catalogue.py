@@ -6,7 +6,7 @@ import pytest
 
 from utcap import UtcapError
 from utcap.catalogue import CATALOGUE, compare_with_kit, load_catalogue
-from utcap.kit import kit_cell
+from utcap.kit import corner_record, kit_cell
 
 CELLS = list(load_catalogue().cells)
 
@@ -28,7 +28,7 @@ def edited_file(path, old, new):
 
 
 def refusal(kit, catalogue, name):
-    group, source = kit_cell(kit, name, "tt")
+    group, source = kit_cell(corner_record(kit, "tt"), name)
     with pytest.raises(UtcapError) as error:
         compare_with_kit(catalogue.cell(name), group, source)
     return str(error.value)
@@ -40,7 +40,7 @@ def refusal(kit, catalogue, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_catalogue_agrees_with_kit(kit, catalogue, name):
-    group, source = kit_cell(kit, name, "tt", catalogue.cell(name).family)
+    group, source = kit_cell(corner_record(kit, "tt"), name, catalogue.cell(name).family)
     compare_with_kit(catalogue.cell(name), group, source)
 
 

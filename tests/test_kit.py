@@ -11,7 +11,6 @@ from utcap import UtcapError, write_whole
 from utcap.kit import (
     Kit,
     cell_area,
-    check_corner,
     check_node,
     flavour_of,
     header_from_library,
@@ -83,9 +82,9 @@ def test_cell_not_in_netlist(kit, tmp_path):
     assert not (tmp_path / "ASYNC_DFFHx1_ASAP7_75t_R.sp").exists()
 
 
-def test_cell_not_in_kit_liberty(kit):
+def test_cell_not_in_kit_liberty(tt):
     with pytest.raises(UtcapError, match="ASYNC_DFFHx1_ASAP7_75t_R"):
-        kit_cell(kit, "ASYNC_DFFHx1_ASAP7_75t_R", "tt")
+        kit_cell(tt, "ASYNC_DFFHx1_ASAP7_75t_R")
 
 
 # ----------------------------------------------------------------------------
@@ -167,8 +166,8 @@ def test_subcircuit_ports(kit):
     assert set(subcircuit_ports(kit, "DLLx1_ASAP7_75t_R")) == {"VSS", "VDD", "CLK", "D", "Q"}
 
 
-def test_area_matches_kit_liberty(kit):
-    group, _ = kit_cell(kit, "DLLx1_ASAP7_75t_R", "tt")
+def test_area_matches_kit_liberty(kit, tt):
+    group, _ = kit_cell(tt, "DLLx1_ASAP7_75t_R")
     assert cell_area(kit, "DLLx1_ASAP7_75t_R") == pytest.approx(float(group["area"]), rel=1e-9, abs=0)
 
 
@@ -188,12 +187,6 @@ def test_flavour_of(name, flavour):
 def test_flavour_missing():
     with pytest.raises(UtcapError, match="DLLx1"):
         flavour_of("DLLx1")
-
-
-def test_corner():
-    assert check_corner("ss") == "ss"
-    with pytest.raises(UtcapError, match="'xx'"):
-        check_corner("xx")
 
 
 @pytest.mark.parametrize("text, base, value", [

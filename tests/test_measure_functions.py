@@ -117,6 +117,28 @@ def test_wrdata_time_out_of_order(tmp_path):
     assert str(path) in message_of(error)
 
 
+def test_wrdata_equal_times_keep_the_last(tmp_path):
+    path = wrdata(tmp_path, [HEAD, "0 0 0", "1.40612269e-09 0.30 -1e-6", "1.40612269e-09 0.35 -2e-6",
+                             "1.40612269e-09 0.36 -3e-6", "2e-09 0.7 0"])
+    wave = read_wrdata(path, ["v(clk)", "i(vam_clk)"])
+    assert list(wave["time"]) == [0, 1.40612269e-09, 2e-09]
+    assert list(wave["v(clk)"]) == [0, 0.36, 0.7]
+    assert list(wave["i(vam_clk)"]) == [0, -3e-6, 0]
+
+
+def test_wrdata_equal_times_then_out_of_order(tmp_path):
+    path = wrdata(tmp_path, [HEAD, "0 0 0", "2e-12 0.35 0", "2e-12 0.4 0", "1e-12 0.7 0"])
+    with pytest.raises(MeasurementError, match="out of order"):
+        read_wrdata(path, ["v(clk)"])
+
+
+def test_wrdata_one_time_only(tmp_path):
+    path = wrdata(tmp_path, [HEAD, "1e-12 0 0", "1e-12 0.35 0", "1e-12 0.7 0"])
+    with pytest.raises(MeasurementError) as error:
+        read_wrdata(path, ["v(clk)"])
+    assert str(path) in message_of(error) and "two distinct" in message_of(error)
+
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------

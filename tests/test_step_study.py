@@ -40,7 +40,7 @@ def fake_simulate(calls, matched_f):
     """Stands in for simulate: every driven state matches matched_f, and
     each call's refine is kept in calls."""
 
-    def simulate(tasks, prepared, build, workers, progress=None, refine=1, command="characterise"):
+    def simulate(tasks, prepared, build, workers, progress=None, refine=1, command="characterise", cache=None):
         calls.append(refine)
         found = {}
         for task in tasks:
@@ -72,7 +72,7 @@ def test_step_study_grows_its_sweep_at_halved_steps(monkeypatch, tmp_path):
     prepared = {CELL: {"cell": SimpleNamespace(inputs=["CLK", "ENA", "SE"])}}
     records = {f"{CELL}.charge": pin_records("charge", 2.0e-15)}
     summaries = {CELL: {"matched": [dict(r, method="matched") for r in pin_records("driven", matched_f)]}}
-    study, note = flow._step_study(CELL, plans, prepared, records, summaries, None, "tt", Build(tmp_path), 1,
+    study, note = flow._step_study(CELL, plans, prepared, records, summaries, "tt", Build(tmp_path), 1,
                                    lambda line: None, tmp_path)
     assert calls == [2, 2] and note == ""
     assert study == (0.0, pytest.approx(0.0, abs=1e-9), 0.0)
@@ -82,7 +82,7 @@ def test_grown_sessions_keep_the_refine_given(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(flow, "simulate", fake_simulate(calls, 1.6e-15))
     records = {"study": pin_records("driven", 1.6e-15) + first_sweep()}
-    grow_sweep(CELL, records, {}, None, "tt", Build(tmp_path), 1, lambda line: None, key="study", refine=2)
+    grow_sweep(CELL, records, {}, "tt", Build(tmp_path), 1, lambda line: None, key="study", refine=2)
     assert calls == [2]
     assert max(r["capacitance_f"] for r in records["study"] if r["method"] == "sweep") > 1.6e-15
 
@@ -91,7 +91,7 @@ def test_grown_sessions_default_to_the_main_steps(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(flow, "simulate", fake_simulate(calls, 1.6e-15))
     records = {f"{CELL}.match": pin_records("driven", 1.6e-15) + first_sweep()}
-    grow_sweep(CELL, records, {}, None, "tt", Build(tmp_path), 1, lambda line: None)
+    grow_sweep(CELL, records, {}, "tt", Build(tmp_path), 1, lambda line: None)
     assert calls == [1]
 
 
@@ -100,7 +100,7 @@ def test_study_past_every_round_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "simulate", fake_simulate(calls, 9e-15))
     records = {"study": pin_records("driven", 9e-15) + first_sweep()}
     with pytest.raises(UtcapError, match="does not bracket"):
-        grow_sweep(CELL, records, {}, None, "tt", Build(tmp_path), 1, lambda line: None, key="study", refine=2)
+        grow_sweep(CELL, records, {}, "tt", Build(tmp_path), 1, lambda line: None, key="study", refine=2)
     assert calls == [2, 2, 2]
 
 
@@ -109,7 +109,7 @@ def test_study_below_the_sweep_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "simulate", fake_simulate(calls, -1e-15))
     records = {"study": pin_records("driven", -1e-15) + first_sweep()}
     with pytest.raises(SweepError):
-        grow_sweep(CELL, records, {}, None, "tt", Build(tmp_path), 1, lambda line: None, key="study", refine=2)
+        grow_sweep(CELL, records, {}, "tt", Build(tmp_path), 1, lambda line: None, key="study", refine=2)
     assert calls == []
 
 

@@ -466,9 +466,9 @@ def test_written_cell_missing_fails(tmp_path):
         written_library(tmp_path, ["DHLx2_ASAP7_75t_R"])
 
 
-def test_missing_netlist_fails(kit, catalogue, tmp_path):
+def test_missing_netlist_fails(kit, catalogue, tt, tmp_path):
     with pytest.raises(UtcapError, match=f"netlist .*{DLL}.sp does not exist"):
-        entry(kit, catalogue, DLL, "tt", Build(tmp_path))
+        entry(kit, catalogue, DLL, tt, Build(tmp_path))
 
 
 def test_failed_run_fails():
@@ -535,18 +535,18 @@ def _small_build(root):
     return build
 
 
-def test_unknown_pin_fails(kit, catalogue, tmp_path):
+def test_unknown_pin_fails(kit, catalogue, tt, tmp_path):
     from utcap.verify import verify
 
     with pytest.raises(UtcapError, match=f"{DLL} has no input pin SE"):
-        verify(kit, catalogue, _small_build(tmp_path), "tt", [DLL], pins=["SE"])
+        verify(kit, catalogue, _small_build(tmp_path), tt, [DLL], pins=["SE"])
 
 
-def test_verify_without_netlists_fails(kit, catalogue, tmp_path):
+def test_verify_without_netlists_fails(kit, catalogue, tt, tmp_path):
     from utcap.verify import verify
 
     with pytest.raises(UtcapError, match="does not exist; run utcap characterise first"):
-        verify(kit, catalogue, _small_build(tmp_path), "tt", [DLL])
+        verify(kit, catalogue, _small_build(tmp_path), tt, [DLL])
 
 
 def test_one_parse_gives_values_and_ranges():
@@ -586,20 +586,20 @@ def _grow(monkeypatch, tmp_path, femto):
 
     calls = []
 
-    def simulate(tasks, entries, build, workers, progress=None, refine=1, command="characterise"):
+    def simulate(tasks, entries, build, workers, progress=None, refine=1, command="characterise", cache=None):
         calls.append((len(tasks), command))
         return {task.key: _sweep(task.items[0].values) for task in tasks}
 
     monkeypatch.setattr(flow, "simulate", simulate)
     records = {"k": _driven(femto) + _sweep(direct.sweep_values(module.SWEEP_COUNT))}
-    module.grow("C", records, {}, None, "tt", Build(tmp_path), 1, lambda line: None, "k")
+    module.grow("C", records, {}, "tt", Build(tmp_path), 1, lambda line: None, "k")
     return calls, records["k"]
 
 
 def test_direct_sweep_grows_until_it_brackets(monkeypatch, tmp_path):
     # 1.6 fF lies past the first sweep (to 1.20 fF) and inside the first growth (to 2.00 fF)
     calls, records = _grow(monkeypatch, tmp_path, 1.6)
-    assert calls == [(1, "verify")]
+    assert calls == [(1, "verify-tt")]
     assert max(r["capacitance_f"] for r in records if r["method"] == "sweep") == pytest.approx(2.0e-15, rel=1e-9)
 
 

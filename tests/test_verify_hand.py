@@ -51,14 +51,14 @@ def plain_deck(kit, header, netlist, folder):
     return {"rise": float(found["q_rise"]) / swing, "fall": -float(found["q_fall"]) / swing}
 
 
-def test_direct_runs_against_plain_deck(kit, catalogue, tmp_path):
+def test_direct_runs_against_plain_deck(kit, catalogue, tt, tmp_path):
     cell = catalogue.cell(DRIVER)
     build = Build(tmp_path / "build")
     netlist = prepare_netlist(kit, DRIVER, build.netlists()).resolve()
-    entries = {DRIVER: verify.entry(kit, catalogue, DRIVER, "tt", build)}
+    entries = {DRIVER: verify.entry(kit, catalogue, DRIVER, tt, build)}
     header = entries[DRIVER]["header"]
     runs = {DRIVER: verify.direct_runs(cell, verify.derive(cell))}
-    direct = verify.measure(kit, "tt", build, entries, runs, workers=2)[DRIVER]
+    direct = verify.measure(tt, build, entries, runs, workers=2)[DRIVER]
     plain = plain_deck(kit, header, netlist, tmp_path)
 
     values = {edge: direct[("A", edge)]["capacitance"].value_ff * 1e-15 for edge in ("rise", "fall")}

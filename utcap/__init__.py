@@ -19,7 +19,7 @@ def write_whole(path, text):
     path = Path(path)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     try:
-        with os.fdopen(handle, "w") as stream:
+        with os.fdopen(handle, "wb" if isinstance(text, bytes) else "w") as stream:
             stream.write(text)
         # a temporary file is private; the written one takes the usual mode
         mask = os.umask(0)

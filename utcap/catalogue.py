@@ -96,6 +96,7 @@ class Catalogue:
     characterised: list
     cells: dict
     absent: dict
+    ci: dict = field(default_factory=dict)
 
     def cell(self, name):
         if name in self.cells:
@@ -103,6 +104,11 @@ class Catalogue:
         if name in self.absent:
             raise UtcapError(f"{name} is not in the kit: {self.absent[name]}")
         raise UtcapError(f"{name} is not in the cell catalogue {self.path}")
+
+    def ci_cells(self, corner):
+        """The cells that CI characterises at a corner: its list, or every
+        characterised cell where the catalogue gives none."""
+        return list(self.ci.get(corner, self.characterised))
 
     @property
     def specified(self):
@@ -212,7 +218,15 @@ def load_catalogue(path=CATALOGUE):
             _check_load(cell, value)
         for pin in cell.load_through:
             _check_load_through(cell, pin)
-    return Catalogue(path, data.get("kit", ""), data.get("library", "utcap"), data.get("characterised", []), cells, absent)
+    ci = data.get("ci_cells", {})
+    for corner, names in ci.items():
+        if not isinstance(names, list):
+            raise UtcapError(f"{path}: ci_cells.{corner} is not a list of cell names")
+        for name in names:
+            if name not in data.get("characterised", []):
+                raise UtcapError(f"{path}: ci_cells.{corner} names {name}, which make lib does not characterise")
+    return Catalogue(path, data.get("kit", ""), data.get("library", "utcap"), data.get("characterised", []), cells, absent,
+                     ci)
 
 
 def read_sequence(table, path):

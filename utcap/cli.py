@@ -3,6 +3,8 @@
 # ============================================================================
 
 import argparse
+import os
+import shutil
 import sys
 
 from . import UtcapError
@@ -11,7 +13,13 @@ from . import UtcapError
 def _calibrate(arguments):
     from .flow import Build, calibrate
 
-    checked = calibrate(Build(arguments.build), arguments.jobs, "calibrate")
+    # its own run folders, because two signoff runs can calibrate at once;
+    # they are removed once the decks have passed
+    build = Build(arguments.build)
+    command = f"calibrate-{os.getpid()}"
+    checked = calibrate(build, arguments.jobs, command)
+    if all(figure.passed for figure in checked):
+        shutil.rmtree(build.runs(command), ignore_errors=True)
     for figure in checked:
         print(f"{figure.name} = {figure.value:.4f}")
     failed = [figure for figure in checked if not figure.passed]
@@ -21,9 +29,15 @@ def _calibrate(arguments):
 
 
 def _characterise(arguments):
+    from .catalogue import load_catalogue
     from .flow import characterise
 
-    written, failures = characterise(arguments.corner, arguments.cell, arguments.build, arguments.jobs,
+    cells = arguments.cell
+    if arguments.ci:
+        if cells:
+            raise UtcapError("characterise takes --cell or --ci, not both")
+        cells = load_catalogue().ci_cells(arguments.corner)
+    written, failures = characterise(arguments.corner, cells, arguments.build, arguments.jobs,
                                      kit_name=arguments.kit)
     for line in failures:
         print(f"utcap: {line}", file=sys.stderr)
@@ -34,22 +48,32 @@ def _compare_kit(arguments):
     from .catalogue import load_catalogue
     from .compare import KIT_MEDIAN_LIMIT_PCT, compare_kit, group_errors, leave_out, missed_cells, write_groups
     from .flow import Build
-    from .kit import check_corner, open_kit
+    from .kit import open_kit
 
     build = Build(arguments.build)
-    corner = check_corner(arguments.corner)
+    corner = build.corner(open_kit(arguments.kit), arguments.corner)
     catalogue = load_catalogue()
     families = {name: cell.family for name, cell in catalogue.cells.items()}
     library = build.lib(corner)
-    rows, median = compare_kit(open_kit(arguments.kit), corner, library, build.reports(corner), families)
+    rows, median = compare_kit(corner, library, build.reports(corner), families)
 
     missed = missed_cells(rows, KIT_MEDIAN_LIMIT_PCT)
+    lines = [f"# cells left out at {corner.name} by utcap compare-kit, each with its own median error against the "
+             f"kit above {KIT_MEDIAN_LIMIT_PCT:g} %"]
     for group in missed:
         moved = leave_out(library, group.name)
-        print(f"note: {group.name} is left out of the library ({moved}): its median error against the kit is "
-              f"{group.median:.2f} %, above {KIT_MEDIAN_LIMIT_PCT:g} %, worst {group.worst:.2f} % at {group.worst_at}")
+        line = (f"{group.name} is left out of the library ({moved}): its median error against the kit is "
+                f"{group.median:.2f} %, above {KIT_MEDIAN_LIMIT_PCT:g} %, worst {group.worst:.2f} % at {group.worst_at}")
+        lines.append(line)
+        print(f"note: {line}")
+    if not missed:
+        lines.append("none")
+    (build.reports(corner) / "kit_missed.txt").write_text("\n".join(lines) + "\n")
+    if missed and not any(library.glob("*.lib")):
+        raise UtcapError(f"every written cell at corner {corner.name} is left out, so the corner has no library; "
+                         f"{build.reports(corner) / 'kit_missed.txt'} gives each cell's median error")
     if missed:
-        rows, median = compare_kit(open_kit(arguments.kit), corner, library, build.reports(corner), families)
+        rows, median = compare_kit(corner, library, build.reports(corner), families)
 
     def kind_and_flavour(row):
         cell = catalogue.cell(row[0])
@@ -58,11 +82,16 @@ def _compare_kit(arguments):
     kinds = list(dict.fromkeys(cell.kind for cell in catalogue.cells.values()))
     groups = sorted(group_errors(rows, kind_and_flavour),
                     key=lambda group: (kinds.index(group.name[0]), ("R", "L", "SL").index(group.name[1])))
-    write_groups(groups, build.reports(corner) / "kit_groups.csv", corner, library)
+    write_groups(groups, build.reports(corner) / "kit_groups.csv", corner.name, library)
     for group in groups:
         kind, flavour = group.name
         print(f"note: {kind} {flavour}: {group.count} values, median {group.median:.2f} %, "
               f"worst {group.worst:.2f} % at {group.worst_at}")
+    for label, key in (("kind", lambda row: catalogue.cell(row[0]).kind),
+                       ("flavour", lambda row: catalogue.cell(row[0]).flavour)):
+        for group in group_errors(rows, key):
+            print(f"note: {label} {group.name}: {group.count} values, median {group.median:.2f} %, "
+                  f"worst {group.worst:.2f} % at {group.worst_at}")
     print(f"kit_cells_missed = {len(missed)}")
     print(f"capacitance_median_error_pct = {median:.3f}")
     return 0
@@ -87,12 +116,13 @@ def _plan(arguments):
 
 def _kit_check(arguments):
     from .catalogue import compare_with_kit, load_catalogue
+    from .flow import Build
     from .kit import kit_cell, open_kit
 
     catalogue = load_catalogue()
-    kit = open_kit(arguments.kit)
+    corner = Build(arguments.build).corner(open_kit(arguments.kit), arguments.corner)
     for name, cell in catalogue.cells.items():
-        group, source = kit_cell(kit, name, arguments.corner, cell.family)
+        group, source = kit_cell(corner, name, cell.family)
         compare_with_kit(cell, group, source)
         print(f"{name}: agrees with {source.name}")
     return 0
@@ -114,17 +144,19 @@ def _pending(arguments):
 def _proof_setup(arguments):
     from .catalogue import load_catalogue
     from .flow import Build
-    from .kit import check_corner, open_kit
+    from .kit import open_kit
     from .spice import default_workers, run_jobs, stderr_progress
     from .timing import ProofContext
 
     build = Build(arguments.build)
-    corner = check_corner(arguments.corner)
+    kit = open_kit(arguments.kit)
+    corner = build.corner(kit, arguments.corner)
     workers = arguments.jobs or default_workers()
-    context = ProofContext(open_kit(arguments.kit), load_catalogue(), corner, build)
+    context = ProofContext(kit, load_catalogue(), corner, build)
 
     def runner(jobs):
-        return run_jobs(jobs, workers=workers, runs_folder=build.runs(arguments.command), progress=stderr_progress)
+        return run_jobs(jobs, workers=workers, runs_folder=build.runs(arguments.command, corner),
+                        progress=stderr_progress)
 
     return build, corner, context, runner, stderr_progress
 
@@ -201,12 +233,12 @@ def _prove_path(arguments):
 def _map(arguments):
     from .catalogue import load_catalogue
     from .flow import Build
-    from .kit import check_corner
+    from .kit import open_kit
     from .mapping import figures, map_corner, notes, within
 
     build = Build(arguments.build)
-    corner = check_corner(arguments.corner)
-    records = map_corner(build.lib(corner), build.root / "map" / corner, load_catalogue())
+    corner = build.corner(open_kit(arguments.kit), arguments.corner)
+    records = map_corner(build.lib(corner), build.root / "map" / corner.name, load_catalogue())
     unmapped, missing = figures(records)
     lines = [f"note: {line}" for line in notes(records)]
     lines += [f"mapping_unmapped_storage = {unmapped}", f"mapping_kinds_missing = {missing}"]
@@ -232,16 +264,17 @@ def _write(arguments):
 def _verify(arguments):
     from .catalogue import load_catalogue
     from .flow import Build
-    from .kit import check_corner, open_kit
+    from .kit import open_kit
     from .spice import stderr_progress
     from .verify import worst, write_report
     from .verify import verify as run_verify
 
     build = Build(arguments.build)
-    corner = check_corner(arguments.corner)
+    kit = open_kit(arguments.kit)
+    corner = build.corner(kit, arguments.corner)
     catalogue = load_catalogue()
-    items, derived = run_verify(open_kit(arguments.kit), catalogue, build, corner, arguments.cell, arguments.jobs,
-                                stderr_progress, arguments.pin)
+    items, derived = run_verify(kit, catalogue, build, corner, arguments.cell, arguments.jobs, stderr_progress,
+                                arguments.pin)
     every = [item for cell_items in items.values() for item in cell_items]
     failed = [item for item in every if not item.passed]
     write_report(items, derived, build.reports(corner) / "verify.txt", build.lib(corner))
@@ -285,7 +318,7 @@ def _history_study(arguments):
 def _bench(arguments):
     from .bench import bench
 
-    return bench(arguments.build, arguments.jobs)
+    return bench(arguments.build, arguments.jobs, arguments.corner)
 
 
 def main(argv=None):
@@ -299,13 +332,16 @@ def main(argv=None):
     characterise = commands.add_parser("characterise", help="measure and write Liberty for one corner")
     characterise.add_argument("--corner", default="tt")
     characterise.add_argument("--cell", action="append", help="a cell to characterise (repeatable)")
+    characterise.add_argument("--ci", action="store_true", help="the cells that CI characterises at the corner")
     compare = commands.add_parser("compare-kit", help="median error of the written values against the kit")
     compare.add_argument("--corner", default="tt")
     plan = commands.add_parser("plan", help="print the states, runs and dropped combinations")
     plan.add_argument("--cell", action="append")
     check = commands.add_parser("kit-check", help="compare every catalogue entry with the kit Liberty")
     check.add_argument("--corner", default="tt")
-    commands.add_parser("bench", help="core minutes and wall time of every step of a whole TT run")
+    benchmark = commands.add_parser("bench", help="core minutes and wall time of a CI run at every corner, warm "
+                                    "over cold and cost over bare ngspice")
+    benchmark.add_argument("--corner", action="append", help="a corner to bench (repeatable; default all three)")
     for name, words in (
         ("driver", "the driver table against ngspice at every proof point"),
         ("prove-dcalc", "OpenSTA driver delay into every written pin against ngspice"),

@@ -2,6 +2,7 @@
 # compare.py   written capacitance against the kit Liberty
 # ============================================================================
 
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,8 +60,10 @@ def group_errors(rows, key):
 
 
 def missed_cells(rows, limit):
-    """Cells whose own median error is above the limit, worst first."""
-    cells = [group for group in group_errors(rows, lambda row: row[0]) if group.median > limit]
+    """Cells whose own median error is above the limit, worst first. The
+    median is rounded to 1e-6 %, far below the six digits of a written
+    value, so that float noise on a value at the limit does not miss."""
+    cells = [group for group in group_errors(rows, lambda row: row[0]) if round(group.median, 6) > limit]
     return sorted(cells, key=lambda group: -group.median)
 
 
@@ -87,7 +90,19 @@ def write_groups(groups, path, corner, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compare_kit(kit, corner, library_folder, report_folder, families=None):
+def written_corner(path, corner):
+    """Stop unless a written file's nominal supply and temperature are the
+    corner's."""
+    text = Path(path).read_text()
+    for key, value in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temperature)):
+        found = re.search(rf"^\s*{key}\s*:\s*([-0-9.eE+]+)\s*;", text, re.M)
+        if found is None:
+            raise UtcapError(f"{path} has no {key}")
+        if abs(float(found.group(1)) - value) > 1e-9:
+            raise UtcapError(f"{path} was written for {key} {found.group(1)}, not corner {corner.name}'s {value:g}")
+
+
+def compare_kit(corner, library_folder, report_folder, families=None):
     """Rows of every written rise and fall value with its kit value, and the
     median error; writes the table to the report folder. families names the
     kit Liberty family of a cell that is not in the SEQ files."""
@@ -96,8 +111,11 @@ def compare_kit(kit, corner, library_folder, report_folder, families=None):
         raise UtcapError(f"no written Liberty in {library_folder}")
     rows = []
     for path in files:
+        written_corner(path, corner)
         for cell, pins in read_written(path).items():
-            reference = kit_capacitance(kit, cell, corner, (families or {}).get(cell, "SEQ"))
+            reference = kit_capacitance(corner, cell, (families or {}).get(cell, "SEQ"))
+            if set(reference) - set(pins):
+                raise UtcapError(f"{path}: {cell} lacks the kit's input pins {', '.join(sorted(set(reference) - set(pins)))}")
             for pin, edges in pins.items():
                 if pin not in reference:
                     raise UtcapError(f"{path}: {cell} pin {pin} has no kit value")
@@ -109,7 +127,7 @@ def compare_kit(kit, corner, library_folder, report_folder, families=None):
     report_folder = Path(report_folder)
     report_folder.mkdir(parents=True, exist_ok=True)
     lines = [
-        f"# kit comparison at {corner}, written by utcap compare-kit from {library_folder}",
+        f"# kit comparison at {corner.name}, written by utcap compare-kit from {library_folder}",
         "cell,pin,edge,utcap_ff,kit_ff,error_pct",
     ]
     lines += [f"{c},{p},{e},{v:.6f},{k:.6f},{x:.2f}" for c, p, e, v, k, x in rows]

@@ -10,12 +10,13 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import UtcapError, write_whole
+from .cache import Cache
 from .calibration import figures as calibration_figures
 from .calibration import jobs as calibration_jobs
 from .catalogue import compare_with_kit, load_catalogue
 from .charge import charge_job
 from .driver import DRIVER, characterise_tables
-from .kit import cell_area, check_corner, check_node, kit_cell, open_kit, prepare_netlist, read_header, subcircuit_ports
+from .kit import cell_area, check_node, corner_record, kit_cell, open_kit, prepare_netlist, subcircuit_ports
 from .liberty import cell_text
 from .match import (
     SWEEP_COUNT,
@@ -41,8 +42,13 @@ STUDY_PIN = "CLK"
 SESSION_RUNS = 16
 
 
+def corner_name(corner):
+    """The name of a corner record, or a name as it is."""
+    return getattr(corner, "name", corner)
+
+
 class Build:
-    """Folders of one build tree."""
+    """Folders of one build tree, by corner record or corner name."""
 
     def __init__(self, root="build"):
         self.root = Path(root)
@@ -51,20 +57,31 @@ class Build:
         return self.root / "netlists"
 
     def plan(self, corner):
-        return self.root / "plan" / corner
+        return self.root / "plan" / corner_name(corner)
 
     def results(self, corner):
-        return self.root / "results" / corner
+        return self.root / "results" / corner_name(corner)
 
     def lib(self, corner):
-        return self.root / "lib" / corner
+        return self.root / "lib" / corner_name(corner)
 
     def reports(self, corner):
-        return self.root / "reports" / corner
+        return self.root / "reports" / corner_name(corner)
 
-    def runs(self, command="characterise"):
-        """Run folders of one command, so that commands run side by side."""
-        return self.root / "runs" / command
+    def cache(self):
+        return self.root / "cache"
+
+    def facts(self):
+        """Kit facts cached by file."""
+        return self.cache() / "kit"
+
+    def corner(self, kit, name):
+        return corner_record(kit, name, self.facts())
+
+    def runs(self, command="characterise", corner=None):
+        """Run folders of one command at one corner, so that commands and
+        corners run side by side."""
+        return self.root / "runs" / (f"{command}-{corner_name(corner)}" if corner else command)
 
 
 @dataclass
@@ -101,19 +118,16 @@ def kit_stage(kit, catalogue, cells, corner, build):
     """Netlists, header records and areas; stops on a catalogue mismatch.
     The reference driver's netlist is prepared for every run."""
     prepared = {}
-    headers = {}
     for name in cells:
         cell = catalogue.cell(name)
-        group, source = kit_cell(kit, name, corner, cell.family)
+        group, source = kit_cell(corner, name, cell.family)
         compare_with_kit(cell, group, source)
-        if cell.flavour not in headers:
-            headers[cell.flavour] = read_header(kit, cell.flavour, corner)
         netlist = prepare_netlist(kit, name, build.netlists()).resolve()
         if cell.storage_node:
             check_node(netlist, name, cell.storage_node)
         prepared[name] = {
             "cell": cell,
-            "header": headers[cell.flavour],
+            "header": corner.header(cell.flavour),
             "netlist": netlist,
             "ports": subcircuit_ports(kit, name),
             "area": cell_area(kit, name),
@@ -128,20 +142,20 @@ def kit_stage(kit, catalogue, cells, corner, build):
 # Job makers
 # ----------------------------------------------------------------------------
 
-def charge_maker(kit, corner, slew=None):
+def charge_maker(corner, slew=None):
     def make(entry, items, level, name, refine):
-        return charge_job(entry["cell"], entry["ports"], items, entry["header"], kit.models(corner),
-                          entry["netlist"], kit.osdi(), level=level, slew=slew, name=name, refine=refine)
+        return charge_job(entry["cell"], entry["ports"], items, entry["header"], corner.models,
+                          entry["netlist"], corner.osdi(), level=level, slew=slew, name=name, refine=refine)
 
     return make
 
 
-def match_maker(kit, corner):
+def match_maker(corner):
     def make(entry, items, level, name, refine):
         runs = [item for item in items if isinstance(item, Run)]
         sweeps = [item for item in items if isinstance(item, Sweep)]
-        return match_job(entry["cell"], entry["ports"], runs, entry["header"], kit.models(corner),
-                         entry["netlist"], entry["driver"], kit.osdi(), level=level, name=name, refine=refine,
+        return match_job(entry["cell"], entry["ports"], runs, entry["header"], corner.models,
+                         entry["netlist"], entry["driver"], corner.osdi(), level=level, name=name, refine=refine,
                          sweep=sweeps[0].values if sweeps else ())
 
     return make
@@ -171,9 +185,10 @@ def _ordered(items):
 # Simulate
 # ----------------------------------------------------------------------------
 
-def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1, command="characterise"):
+def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1, command="characterise", cache=None):
     """Records of every task, after the retry ladder; failures stay as records.
-    Run folders go under build/runs/COMMAND, so that commands run side by side."""
+    Run folders go under build/runs/COMMAND, so that commands run side by side.
+    Only the characteriser hands in a cache; the proofs simulate afresh."""
     records = {task.key: [] for task in tasks}
     by_key = {task.key: task for task in tasks}
     queue = {0: {task.key: _ordered(task.items) for task in tasks if task.items}}
@@ -193,7 +208,7 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
                     job["task"] = key
                     jobs.append(job)
                     orders.append(part)
-            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress)
+            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress, cache=cache)
 
             # lost runs go again at this level; each pass moves at least one failed run on
             waiting = {}
@@ -296,8 +311,8 @@ def pin_slew_runs(plan, driven, header):
 # Characterise
 # ----------------------------------------------------------------------------
 
-def _calibration_gate(build, corner, workers, reports):
-    checked = calibrate(build, workers)
+def _calibration_gate(build, command, workers, reports):
+    checked = calibrate(build, workers, command)
     (reports / "calibration.txt").write_text(
         "".join(f"{f.name} = {f.value:.4f} (exact {f.exact:.4f}, error {f.error_pct:.3f} %)\n" for f in checked)
     )
@@ -332,21 +347,24 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     """The whole flow for one corner; returns (written cells, failures)."""
     started = time.time()
     build = Build(build_root)
-    corner = check_corner(corner)
     catalogue = load_catalogue(catalogue_path) if catalogue_path else load_catalogue()
     kit = open_kit(kit_name or catalogue.kit)
+    corner = build.corner(kit, corner)
     cells = list(cells or catalogue.characterised)
     for name in cells:
         catalogue.cell(name)
     workers = workers or default_workers()
-    shutil.rmtree(build.runs() / "failed", ignore_errors=True)
+    cache = Cache(build.cache())
+    command = build.runs("characterise", corner).name
+    shutil.rmtree(build.runs(command) / "failed", ignore_errors=True)
     reports = build.reports(corner)
     reports.mkdir(parents=True, exist_ok=True)
 
     progress(f"calibration: {len(calibration_jobs())} decks")
-    _calibration_gate(build, corner, workers, reports)
+    _calibration_gate(build, command, workers, reports)
 
-    progress(f"kit stage: {len(cells)} cells at {corner}")
+    progress(f"kit stage: {len(cells)} cells at {corner.name} ({corner.process}, {corner.vdd:g} V, "
+             f"{corner.temperature:g} C, {corner.models.name})")
     prepared = kit_stage(kit, catalogue, cells, corner, build)
     plans = {name: plan_cell(prepared[name]["cell"]) for name in cells}
     _write_plans(plans, build, corner)
@@ -359,11 +377,11 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     fastest = {name: prepared[name]["header"].slew_index[0] for name in cells}
     tasks = []
     for name in cells:
-        tasks.append(Task(f"{name}.charge", name, list(plans[name].runs), charge_maker(kit, corner)))
-        tasks.append(Task(f"{name}.fast", name, list(plans[name].runs), charge_maker(kit, corner, fastest[name])))
+        tasks.append(Task(f"{name}.charge", name, list(plans[name].runs), charge_maker(corner)))
+        tasks.append(Task(f"{name}.fast", name, list(plans[name].runs), charge_maker(corner, fastest[name])))
         tasks.append(Task(f"{name}.match", name, list(plans[name].runs) + [Sweep(sweep_values(SWEEP_COUNT))],
-                          match_maker(kit, corner)))
-    records = simulate(tasks, prepared, build, workers, progress)
+                          match_maker(corner)))
+    records = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache)
 
     failures = {}
     for name in cells:
@@ -375,16 +393,16 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     # sweeps grow by count until they bracket every pin
     for name in live:
         try:
-            grow_sweep(name, records, prepared, kit, corner, build, workers, progress)
+            grow_sweep(name, records, prepared, corner, build, workers, progress, command=command, cache=cache)
         except UtcapError as error:
             failures[name] = str(error)
     live = [name for name in cells if name not in failures]
 
     # charge at the pin slew of each state
     tasks = [Task(f"{name}.pin_slew", name, pin_slew_runs(plans[name], records[f"{name}.match"],
-                                                           prepared[name]["header"]), charge_maker(kit, corner))
+                                                           prepared[name]["header"]), charge_maker(corner))
              for name in live]
-    records.update(simulate(tasks, prepared, build, workers, progress))
+    records.update(simulate(tasks, prepared, build, workers, progress, command=command, cache=cache))
     for name in live:
         bad = _failed(records[f"{name}.pin_slew"])
         if bad:
@@ -408,8 +426,8 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
     live = [name for name in cells if name in summaries]
 
     # step study on one pin, both methods
-    study, study_note = _step_study(cells[0], plans, prepared, records, summaries, kit, corner, build, workers,
-                                    progress, reports)
+    study, study_note = _step_study(cells[0], plans, prepared, records, summaries, corner, build, workers,
+                                    progress, reports, cache, command)
 
     # driver tables at the proof points of every written pin
     tables, driver_rows = None, []
@@ -418,8 +436,9 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
         header = prepared[DRIVER]["header"]
         try:
             tables, driver_rows, rounds = characterise_tables(
-                ranges_lib, header, kit.models(corner), prepared[DRIVER]["driver"], kit.osdi(),
-                lambda jobs: run_jobs(jobs, workers=workers, runs_folder=build.runs(), progress=progress),
+                ranges_lib, header, corner.models, prepared[DRIVER]["driver"], corner.osdi(),
+                lambda jobs: run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress,
+                                      cache=cache),
                 progress,
             )
         except UtcapError as error:
@@ -427,7 +446,7 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
             live.remove(DRIVER)
 
     # write the passing cells into a new folder, then swap it in
-    fresh = build.lib(corner).with_name(f"{corner}.new")
+    fresh = build.lib(corner).with_name(f"{corner.name}.new")
     shutil.rmtree(fresh, ignore_errors=True)
     fresh.mkdir(parents=True)
     written = []
@@ -439,13 +458,13 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
         header = entry["header"]
         summary = summaries[name]
         (fresh / f"{name}.lib").write_text(
-            liberty_text(entry["cell"], header, entry["area"], summary, corner, tables if name == DRIVER else None)
+            liberty_text(entry["cell"], header, entry["area"], summary, corner.name, tables if name == DRIVER else None)
         )
-        cell_report(entry["cell"], corner, header, plans[name], summary, reports / f"{name}.txt")
+        cell_report(entry["cell"], corner.name, header, plans[name], summary, reports / f"{name}.txt")
         written.append(name)
 
     target = build.lib(corner)
-    previous = target.with_name(f"{corner}.previous")
+    previous = target.with_name(f"{corner.name}.previous")
     if target.exists():
         shutil.rmtree(previous, ignore_errors=True)
         target.rename(previous)
@@ -466,7 +485,7 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
                 if record["ok"] and record.get("method") != "sweep":
                     levels[record["level"]] += 1
     summary = [
-        f"corner {corner}: {len(written)} cells written, {len(failed_lines)} cells failed, "
+        f"corner {corner.name}: {len(written)} cells written, {len(failed_lines)} cells failed, "
         f"{count} runs a method in {time.time() - started:.0f} s on {workers} workers",
         "measured edges by the retry ladder's level that passed: "
         + ", ".join(f"level {level} ({LADDER[level]}) {number}" for level, number in enumerate(levels)),
@@ -478,6 +497,8 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
         summary.append(f"numerical resolution = {study[0]:.5f} fF charge, {study[1]:.5f} fF matched "
                        f"({cells[0]} {STUDY_PIN}, every step control halved)")
         summary.append(f"transition resolution = {study[2]:.4f} ps, the driven pin transition of the same study")
+    summary.append(cache.summary())
+    summary += cache.reports
     summary += [f"failed: {line}" for line in failed_lines]
     (reports / "summary.txt").write_text("\n".join(summary) + "\n")
     for line in summary:
@@ -506,15 +527,15 @@ def liberty_text(cell, header, area, summary, corner, timing=None):
                      ranges=_ranges_in_unit(summary, header), timing=timing)
 
 
-def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, key=None, command="characterise",
-               refine=1, make=None, above=None):
+def grow_sweep(name, records, prepared, corner, build, workers, progress, key=None, command="characterise",
+               refine=1, make=None, above=None, cache=None):
     """Sweep sessions with more capacitors above the last, by count, until
     every pin delay of the cell is bracketed; records[key] holds the cell's
     driven runs and sweep, and gains the added capacitors. make builds the
     sweep sessions and above(records) gives the edges that lie above the
     sweep, so the direct runs grow their own sweep on their own deck."""
     key = key or f"{name}.match"
-    make = make or match_maker(kit, corner)
+    make = make or match_maker(corner)
     above = above or (lambda found: unbracketed(name, found, sweep_points(found)))
     count = SWEEP_COUNT
     for round_ in range(SWEEP_ROUNDS + 1):
@@ -528,7 +549,8 @@ def grow_sweep(name, records, prepared, kit, corner, build, workers, progress, k
         progress(f"{name}: the sweep does not bracket the {', '.join(sorted(edges))} edge, "
                  f"{SWEEP_GROWTH} capacitors up to {values[-1] * 1e15:.2f} fF added")
         grown = simulate([Task(f"{key}.grow{round_}", name, [Sweep(values)], make)],
-                         prepared, build, workers, progress, refine=refine, command=command)[f"{key}.grow{round_}"]
+                         prepared, build, workers, progress, refine=refine, command=command,
+                         cache=cache)[f"{key}.grow{round_}"]
         bad = _failed(grown)
         if bad:
             raise UtcapError("; ".join(run_failure(record) for record in bad))
@@ -543,9 +565,9 @@ def write_again(corner="tt", cells=None, build_root="build", kit_name=None, prog
     to the writer. The reference driver's tables are not stored, so it is
     refused. Returns the files written."""
     build = Build(build_root)
-    corner = check_corner(corner)
     catalogue = load_catalogue()
     kit = open_kit(kit_name or catalogue.kit)
+    corner = build.corner(kit, corner)
     cells = list(cells or [name for name in catalogue.characterised if name != DRIVER])
     library, reports = build.lib(corner), build.reports(corner)
     written = []
@@ -567,11 +589,11 @@ def write_again(corner="tt", cells=None, build_root="build", kit_name=None, prog
             raise UtcapError(f"{path} holds {len(bad)} failed runs of {name}, so it is not written again")
         plan = plan_cell(cell)
         summary = _summarise(name, plan, records)
-        header = read_header(kit, cell.flavour, corner)
+        header = corner.header(cell.flavour)
         library.mkdir(parents=True, exist_ok=True)
         reports.mkdir(parents=True, exist_ok=True)
-        write_whole(library / f"{name}.lib", liberty_text(cell, header, cell_area(kit, name), summary, corner))
-        cell_report(cell, corner, header, plan, summary, reports / f"{name}.txt")
+        write_whole(library / f"{name}.lib", liberty_text(cell, header, cell_area(kit, name), summary, corner.name))
+        cell_report(cell, corner.name, header, plan, summary, reports / f"{name}.txt")
         progress(f"{name}: {library / f'{name}.lib'} written again from {path}")
         written.append(library / f"{name}.lib")
     return written
@@ -627,7 +649,8 @@ def _ranges_in_unit(summary, header):
     return ranges
 
 
-def _step_study(first, plans, prepared, records, summaries, kit, corner, build, workers, progress, reports):
+def _step_study(first, plans, prepared, records, summaries, corner, build, workers, progress, reports, cache=None,
+                command="characterise"):
     """Charge and matched values of one pin with every step control halved."""
     if STUDY_PIN not in prepared[first]["cell"].inputs:
         return None, f"step study not run: {first} has no pin {STUDY_PIN}"
@@ -636,18 +659,18 @@ def _step_study(first, plans, prepared, records, summaries, kit, corner, build, 
     runs = [run for run in plans[first].runs if run.pin == STUDY_PIN]
     sweep = Sweep(sweep_values(SWEEP_COUNT))
     tasks = [
-        Task(f"{first}.study.charge", first, list(runs), charge_maker(kit, corner)),
-        Task(f"{first}.study.match", first, list(runs) + [sweep], match_maker(kit, corner)),
+        Task(f"{first}.study.charge", first, list(runs), charge_maker(corner)),
+        Task(f"{first}.study.match", first, list(runs) + [sweep], match_maker(corner)),
     ]
-    refined = simulate(tasks, prepared, build, workers, progress, refine=2)
+    refined = simulate(tasks, prepared, build, workers, progress, refine=2, command=command, cache=cache)
     study_match = refined[f"{first}.study.match"]
     if _failed(study_match):
         raise UtcapError(f"step study of {first} {STUDY_PIN} failed: "
                          + "; ".join(run_failure(record) for record in _failed(study_match)))
 
     # the study's sweep grows as the cell's own did, at the same halved steps
-    grow_sweep(first, refined, prepared, kit, corner, build, workers, progress, key=f"{first}.study.match",
-               refine=2)
+    grow_sweep(first, refined, prepared, corner, build, workers, progress, key=f"{first}.study.match",
+               refine=2, command=command, cache=cache)
     study_match = refined[f"{first}.study.match"]
     halved = matched_records(first, study_match, sweep_points(study_match))
     summary = summaries[first]

@@ -130,8 +130,8 @@ def study(kit, catalogue, corner, build, runner, progress):
 
     def job(name, runs, label, options=None):
         entry = prepared[name]
-        return charge_job(entry["cell"], entry["ports"], runs, entry["header"], kit.models(corner), entry["netlist"],
-                          kit.osdi(), name=label, options=options)
+        return charge_job(entry["cell"], entry["ports"], runs, entry["header"], corner.models, entry["netlist"],
+                          corner.osdi(), name=label, options=options)
 
     # every load and order of the sampled states, one session a state
     cases, jobs = [], []
@@ -158,7 +158,7 @@ def study(kit, catalogue, corner, build, runner, progress):
     shunts = results[len(jobs):]
 
     lines = [
-        f"history study at {corner}, written by utcap history-study; charge at the nominal slew, values in fF",
+        f"history study at {corner.name}, written by utcap history-study; charge at the nominal slew, values in fF",
         "",
         "1. Permutation study",
         "",

@@ -4,17 +4,21 @@
 
 import functools
 import gzip
+import hashlib
 import math
 import os
+import pickle
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import UtcapError, write_whole
 
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
-CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
 KITS = ("asap7",)
+
+# the kit's own corners, which make lib characterises
+CORNERS = ("tt", "ff", "ss")
 
 # kit Liberty families: release tag and file ending
 FAMILIES = {"SEQ": ("220123", ".lib"), "INVBUF": ("220122", ".lib.gz")}
@@ -33,19 +37,19 @@ class Kit:
     def netlist(self, flavour):
         return self.pdk_root / "asap7" / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
 
-    def models(self, corner):
-        return self.pdk_root / "asap7" / "models" / "ngspice" / f"7nm_{CORNERS[corner]}.pm"
+    def models(self, process):
+        return self.pdk_root / "asap7" / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
 
     def osdi(self):
         return self.pdk_root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
-    def liberty(self, flavour, corner, family="SEQ"):
+    def liberty(self, flavour, process, family="SEQ"):
         if family not in FAMILIES:
             raise UtcapError(f"kit Liberty family '{family}' is not one of {', '.join(FAMILIES)}")
         release, ending = FAMILIES[family]
         return (
             self.flow_home / "platforms" / "asap7" / "lib" / "NLDM"
-            / f"asap7sc7p5t_{family}_{FLAVOURS[flavour]}_{CORNERS[corner]}_nldm_{release}{ending}"
+            / f"asap7sc7p5t_{family}_{FLAVOURS[flavour]}_{process.upper()}_nldm_{release}{ending}"
         )
 
     def lef(self, flavour):
@@ -79,11 +83,6 @@ def flavour_of(cell):
         raise UtcapError(f"cell name {cell} carries no ASAP7 flavour suffix (_R, _L or _SL)")
     return match.group(1)
 
-
-def check_corner(corner):
-    if corner not in CORNERS:
-        raise UtcapError(f"unknown corner '{corner}': the kit has {', '.join(CORNERS)}")
-    return corner
 
 
 # ----------------------------------------------------------------------------
@@ -191,32 +190,75 @@ def check_node(netlist, cell, node):
 # Kit Liberty
 # ----------------------------------------------------------------------------
 
+# pin groups that no kit fact needs, left out of the cached copy
+_UNUSED = ("timing", "internal_power", "leakage_power")
+
+
+def _strip(group):
+    from liberty.types import Group
+
+    kept = [_strip(child) for child in group.groups if child.group_name not in _UNUSED]
+    return Group(group.group_name, list(group.args), list(group.attributes), kept)
+
+
 @functools.lru_cache(maxsize=8)
-def kit_library(path):
+def _parsed(path):
     from liberty.parser import parse_liberty
 
-    path = need_file(path, "kit Liberty")
     opener = gzip.open if path.suffix == ".gz" else open
     with opener(path, "rt") as handle:
         text = handle.read()
     try:
-        return parse_liberty(text)
+        return _strip(parse_liberty(text))
     except Exception as error:  # the parser raises several types
         raise UtcapError(f"kit Liberty {path} cannot be parsed: {error}") from None
 
 
-def kit_cell(kit, cell, corner, family="SEQ"):
-    path = kit.liberty(flavour_of(cell), corner, family)
-    library = kit_library(need_file(path, "kit Liberty"))
+def kit_library(path, folder=None):
+    """The kit Liberty without its timing and power tables. With a folder,
+    the parsed copy is kept there under the hash of the file, the parser's
+    version and this module, because the parse costs about a second a file
+    on every command while the facts read from it are few."""
+    path = need_file(path, "kit Liberty")
+    if folder is None:
+        return _parsed(path)
+    key = hashlib.sha256(path.read_bytes() + _FACTS_CODE).hexdigest()
+    entry = Path(folder) / f"{path.name}.{key[:24]}.pickle"
+    if entry.is_file():
+        try:
+            found = pickle.loads(entry.read_bytes())
+            if found.group_name == "library":
+                return found
+        except Exception:  # a truncated or garbled entry is parsed again
+            pass
+    library = _parsed(path)
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    write_whole(entry, pickle.dumps(library))
+    return library
+
+
+def _facts_code():
+    import liberty
+
+    version = getattr(liberty, "__version__", "")
+    return Path(__file__).read_bytes() + version.encode()
+
+
+_FACTS_CODE = _facts_code()
+
+
+def kit_cell(corner, cell, family="SEQ"):
+    path = corner.liberty(flavour_of(cell), family)
+    library = corner.library(path)
     groups = library.get_groups("cell", cell)
     if not groups:
         raise UtcapError(f"cell {cell} is not in the kit Liberty {path}")
     return groups[0], path
 
 
-def kit_capacitance(kit, cell, corner, family="SEQ"):
+def kit_capacitance(corner, cell, family="SEQ"):
     """The kit's rise and fall capacitance of every input pin, in the kit's unit."""
-    group, path = kit_cell(kit, cell, corner, family)
+    group, path = kit_cell(corner, cell, family)
     values = {}
     for pin in group.get_groups("pin"):
         if str(pin["direction"]) != "input":
@@ -385,9 +427,88 @@ def header_from_library(library, source, flavour, corner):
     )
 
 
-def read_header(kit, flavour, corner):
-    path = need_file(kit.liberty(flavour, check_corner(corner)), "kit Liberty")
-    return header_from_library(kit_library(path), path, flavour, corner)
+def read_header(kit, flavour, corner, folder=None):
+    """The header record of one flavour at the corner named corner."""
+    path = need_file(kit.liberty(flavour, corner), "kit Liberty")
+    return header_from_library(kit_library(path, folder), path, flavour, corner)
+
+
+# ----------------------------------------------------------------------------
+# Corner record
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    """One kit corner, read once by the kit stage and passed down: every
+    file, supply and temperature below it comes from here."""
+
+    name: str
+    process: str
+    models: Path
+    vdd: float
+    temperature: float
+    headers: dict
+    kit: Kit = field(repr=False)
+    facts: Path = field(default=None, repr=False)
+
+    def header(self, flavour):
+        if flavour not in self.headers:
+            raise UtcapError(f"corner {self.name} has no header record of flavour {flavour}")
+        return self.headers[flavour]
+
+    def liberty(self, flavour, family="SEQ"):
+        return self.kit.liberty(flavour, self.process, family)
+
+    def library(self, path):
+        return kit_library(path, self.facts)
+
+    def osdi(self):
+        return self.kit.osdi()
+
+
+def _library_process(library, path, process):
+    """Stop unless the kit Liberty's library name carries the process."""
+    name = str(library.args[0]) if library.args else ""
+    tags = [tag for tag in name.split("_") if tag in ("TT", "FF", "SS", "SF", "FS")]
+    if tags != [process]:
+        raise UtcapError(f"kit Liberty {path} holds library '{name}', which is not of process {process}")
+
+
+def corner_record(kit, name, facts=None):
+    """The corner record of a kit corner: its model card, and the supply,
+    temperature and header record of every flavour, read from the kit
+    Liberty of that corner. facts names the folder of cached kit facts."""
+    if not re.fullmatch(r"[a-z]+", str(name)):
+        raise UtcapError(f"corner name '{name}' must be lower-case letters, such as tt")
+    process = name.upper()
+    models = kit.models(process)
+    if not models.is_file():
+        raise UtcapError(f"corner {name}: the kit has no model card {models}")
+    headers = {}
+    for flavour in FLAVOURS:
+        path = kit.liberty(flavour, process)
+        if not path.is_file():
+            raise UtcapError(f"corner {name}: the kit has no Liberty {path}")
+        library = kit_library(path, facts)
+        _library_process(library, path, process)
+        header = header_from_library(library, path, flavour, name)
+        supply = header.voltage_map["VDD"]
+        if not (header.voltage == header.nom_voltage == supply) or header.temperature != header.nom_temperature:
+            raise UtcapError(
+                f"kit Liberty {path}: operating_conditions ({header.operating_conditions}) give "
+                f"{header.voltage:g} V {header.temperature:g} C, nom_voltage {header.nom_voltage:g}, voltage_map "
+                f"VDD {supply:g} and nom_temperature {header.nom_temperature:g}, which must agree"
+            )
+        headers[flavour] = header
+    first = next(iter(headers.values()))
+    for header in headers.values():
+        if (header.voltage, header.temperature) != (first.voltage, first.temperature):
+            raise UtcapError(
+                f"corner {name}: {header.source} gives {header.voltage:g} V {header.temperature:g} C and "
+                f"{first.source} {first.voltage:g} V {first.temperature:g} C"
+            )
+    return Corner(name, process, models, first.voltage, first.temperature, headers, kit,
+                  Path(facts) if facts else None)
 
 
 # ----------------------------------------------------------------------------

@@ -30,10 +30,13 @@ DECKS = ROOT / "decks"
 # off current that holds an undriven node, and it raised the toggled charge
 # of SDFLx2_ASAP7_75t_R D fall by 12 % over a 20 ns hold. At 1e12 the
 # BSIM-CMG thermal node (shmod=0, tied to nothing else) gave a singular
-# matrix in the driver table deck, which pivrel=1e-5 avoids.
+# matrix in the driver table deck, which pivrel=1e-5 avoids. At FF (0 C)
+# SDFLx2 runs stopped with "timestep too small" on an internal gate node
+# while SE or SI fell after the clock edge, at every level; chgtol=1e-16
+# on the second level lets them finish.
 LADDER = (
     "rshunt=1e12 method=gear abstol=1e-11 pivrel=1e-5",
-    "rshunt=1e12 method=gear abstol=1e-10 pivrel=1e-5",
+    "rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-16 pivrel=1e-5",
     "rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-5",
 )
 
@@ -254,30 +257,59 @@ def default_workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None):
-    """Run session jobs on a process pool; results in the order of jobs."""
-    workers = min(workers or default_workers(), max(1, len(jobs)))
+def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None, cache=None):
+    """Run session jobs on a process pool; results in the order of jobs.
+    With a cache, hits skip the pool and passing misses are stored."""
     Path(runs_folder).mkdir(parents=True, exist_ok=True)
     for job in jobs:
         job["runs_folder"] = str(runs_folder)
     results = [None] * len(jobs)
+    keys = [None] * len(jobs)
+    done = 0
+
+    # cache lookups
+    if cache is not None:
+        for position, job in enumerate(jobs):
+            # a deck whose included file is missing has no key; it runs
+            # uncached and fails there with its own deck and log
+            try:
+                keys[position], results[position] = cache.lookup(job)
+            except UtcapError as error:
+                cache.reports.append(f"cache: session {job['name']} runs without the cache: {error}")
+                continue
+            if results[position] is not None:
+                done += 1
+                _report(progress, done, jobs, position, results[position], ", from the cache")
+    waiting = [position for position, result in enumerate(results) if result is None]
+    if not waiting:
+        return results
+
+    # pool
+    workers = min(workers or default_workers(), len(waiting))
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)
     with ProcessPoolExecutor(
         max_workers=workers, mp_context=context, initializer=_take_folder, initargs=(counter, runs_folder)
     ) as pool:
-        futures = {pool.submit(run_session, job): number for number, job in enumerate(jobs)}
-        for done, future in enumerate(as_completed(futures), start=1):
+        futures = {pool.submit(run_session, jobs[position]): position for position in waiting}
+        for future in as_completed(futures):
             position = futures[future]
             try:
                 results[position] = future.result()
             except BrokenProcessPool:
                 raise UtcapError(f"a worker process died while it ran session {jobs[position]['name']}") from None
-            if progress:
-                failed = sum(1 for record in results[position]["records"] if not record["ok"])
-                progress(f"session {done}/{len(jobs)} {jobs[position]['name']}: "
-                         f"{len(jobs[position]['points'])} runs, {failed} failed")
+            if cache is not None and keys[position] is not None:
+                cache.store(jobs[position], results[position], keys[position])
+            done += 1
+            _report(progress, done, jobs, position, results[position], "")
     return results
+
+
+def _report(progress, done, jobs, position, result, source):
+    if progress:
+        failed = sum(1 for record in result["records"] if not record["ok"])
+        progress(f"session {done}/{len(jobs)} {jobs[position]['name']}: "
+                 f"{len(jobs[position]['points'])} runs, {failed} failed{source}")
 
 
 def stderr_progress(message):

@@ -576,9 +576,9 @@ class ProofContext:
         self.corner = corner
         self.library = build.lib(corner).resolve()
         self.results = build.results(corner).resolve()
-        self.work = (build.root / "prove" / corner).resolve()
-        self.models = kit.models(corner)
-        self.osdi = kit.osdi()
+        self.work = (build.root / "prove" / corner.name).resolve()
+        self.models = corner.models
+        self.osdi = corner.osdi()
         self._catalogue = catalogue
         self._build = build
         self._entries = {}
@@ -590,7 +590,7 @@ class ProofContext:
         return self._entries[cell]
 
     def kit_liberty(self, cell, family):
-        path = self.kit.liberty(flavour_of(cell), self.corner, family)
+        path = self.corner.liberty(flavour_of(cell), family)
         if family not in FAMILIES or not path.is_file():
             raise UtcapError(f"kit Liberty {path} does not exist")
         return path

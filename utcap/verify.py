@@ -24,7 +24,7 @@ from pathlib import Path
 
 from . import UtcapError
 from . import direct
-from .kit import read_header, subcircuit_ports
+from .kit import subcircuit_ports
 from .flow import Sweep, Task, grow_sweep, run_failure, simulate
 from .liberty import read_written_and_ranges
 from .match import DRIVER, SWEEP_COUNT
@@ -405,7 +405,7 @@ def entry(kit, catalogue, name, corner, build):
             raise UtcapError(f"netlist {path} does not exist; run utcap characterise first")
     return {
         "cell": cell,
-        "header": read_header(kit, cell.flavour, corner),
+        "header": corner.header(cell.flavour),
         "netlist": netlist.resolve(),
         "ports": subcircuit_ports(kit, name),
         "driver": driver.resolve(),
@@ -413,24 +413,24 @@ def entry(kit, catalogue, name, corner, build):
     }
 
 
-def charge_maker(kit, corner, slew=None):
+def charge_maker(corner, slew=None):
     def make(entry, items, level, name, refine):
         if refine != 1:
             raise UtcapError("the direct runs use the characteriser's step controls only")
-        return direct.charge_session(entry["cell"], entry["ports"], items, entry["header"], kit.models(corner),
-                                     entry["netlist"], kit.osdi(), level=level, slew=slew, name=name)
+        return direct.charge_session(entry["cell"], entry["ports"], items, entry["header"], corner.models,
+                                     entry["netlist"], corner.osdi(), level=level, slew=slew, name=name)
 
     return make
 
 
-def driven_maker(kit, corner):
+def driven_maker(corner):
     def make(entry, items, level, name, refine):
         if refine != 1:
             raise UtcapError("the direct runs use the characteriser's step controls only")
         runs = [item for item in items if not isinstance(item, Sweep)]
         sweeps = [item.values for item in items if isinstance(item, Sweep)]
         return direct.driven_session(entry["cell"], entry["ports"], entry["driver_ports"], runs, entry["header"],
-                                     kit.models(corner), entry["netlist"], entry["driver"], kit.osdi(), level=level,
+                                     corner.models, entry["netlist"], entry["driver"], corner.osdi(), level=level,
                                      name=name, sweep=sweeps[0] if sweeps else ())
 
     return make
@@ -444,12 +444,13 @@ def failed_runs(name, records):
                          + "; ".join(run_failure(record) for record in bad))
 
 
-def grow(name, records, entries, kit, corner, build, workers, progress, key):
+def grow(name, records, entries, corner, build, workers, progress, key):
     """The flow's sweep growth, with sessions on the direct runs' deck and
     the bracket judged by their own matching code; records[key] gains the
     added capacitors."""
-    grow_sweep(name, records, entries, kit, corner, build, workers, progress, key=key, command="verify",
-               make=driven_maker(kit, corner), above=lambda found: direct.unbracketed(name, found))
+    grow_sweep(name, records, entries, corner, build, workers, progress, key=key,
+               command=build.runs("verify", corner).name,
+               make=driven_maker(corner), above=lambda found: direct.unbracketed(name, found))
 
 
 def written_library(folder, names=None):
@@ -472,7 +473,7 @@ def written_library(folder, names=None):
     return found
 
 
-def measure(kit, corner, build, entries, runs, workers=None, progress=None):
+def measure(corner, build, entries, runs, workers=None, progress=None):
     """Direct values of every cell, {name: {(pin, edge): {quantity: Direct}}},
     from the charge method at the nominal and the fastest slew and the delay
     method over runs[name], on the direct runs' own decks."""
@@ -481,18 +482,18 @@ def measure(kit, corner, build, entries, runs, workers=None, progress=None):
     for name, cell_runs in runs.items():
         fastest = entries[name]["header"].slew_index[0]
         tasks += [
-            Task(f"{name}.verify.charge", name, list(cell_runs), charge_maker(kit, corner)),
-            Task(f"{name}.verify.fast", name, list(cell_runs), charge_maker(kit, corner, fastest)),
+            Task(f"{name}.verify.charge", name, list(cell_runs), charge_maker(corner)),
+            Task(f"{name}.verify.fast", name, list(cell_runs), charge_maker(corner, fastest)),
             Task(f"{name}.verify.match", name, list(cell_runs) + [Sweep(direct.sweep_values(SWEEP_COUNT))],
-                 driven_maker(kit, corner)),
+                 driven_maker(corner)),
         ]
-    records = simulate(tasks, entries, build, workers, progress, command="verify")
+    records = simulate(tasks, entries, build, workers, progress, command=build.runs("verify", corner).name)
     found = {}
     for name in runs:
         key = f"{name}.verify.match"
         for method in ("charge", "fast", "match"):
             failed_runs(name, records[f"{name}.verify.{method}"])
-        grow(name, records, entries, kit, corner, build, workers, progress, key)
+        grow(name, records, entries, corner, build, workers, progress, key)
         matched = direct.matched_records(name, records[key])
         found[name] = direct_values(records[f"{name}.verify.charge"], records[f"{name}.verify.fast"], matched)
     return found
@@ -520,7 +521,7 @@ def verify(kit, catalogue, build, corner, names=None, workers=None, progress=Non
         progress(f"verify: {len(cells)} cells, {sum(len(r) for r in runs.values())} runs a method, "
                  f"{sum(1 for c in derived.values() for x in c if x.kept)} states, each by the charge method at "
                  "the nominal and the fastest slew and by the delay method")
-    direct = measure(kit, corner, build, entries, runs, workers, progress)
+    direct = measure(corner, build, entries, runs, workers, progress)
     items = {}
     for name in cells:
         values, ranges = library[name]

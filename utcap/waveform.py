@@ -39,8 +39,16 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"waveform {path} has a line that is not numbers: {error}") from None
     if not numpy.all(numpy.isfinite(data)):
         raise MeasurementError(f"waveform {path} holds a value that is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+    steps = numpy.diff(data[:, 0])
+    if numpy.any(steps < 0):
         raise MeasurementError(f"waveform {path} has time points out of order")
+
+    # wrdata prints eight digits, so steps below about 1e-17 s near 1 ns (seen
+    # at FF) print as one time; the last point of each such group is kept
+    if numpy.any(steps == 0):
+        data = data[numpy.append(steps > 0, True)]
+        if len(data) < 2:
+            raise MeasurementError(f"waveform {path} holds fewer than two distinct time points")
     result = {"time": data[:, 0]}
     for column in columns:
         if column.lower() not in names:

@@ -1,0 +1,91 @@
+# ============================================================================
+# test_ci_cells.py   CI cell lists against the signoff configurations
+# ============================================================================
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from utcap import UtcapError
+from utcap.catalogue import load_catalogue
+from utcap.driver import DRIVER, PATH_CASES
+from utcap.kit import CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF = ROOT / "signoff"
+
+# configuration of each corner in CI and outside it
+CONFIGS = {"utcap": ("tt",), "utcap-corners": ("ff", "ss")}
+FULL = {"utcap-full": ("tt",), "utcap-corners-full": ("ff", "ss")}
+
+
+def config(name):
+    return tomllib.loads((SIGNOFF / f"{name}.toml").read_text())
+
+
+def kinds_and_flavours(catalogue, names):
+    return {catalogue.cell(name).kind for name in names}, {catalogue.cell(name).flavour for name in names}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_kind_and_flavour_in_ci(catalogue, corner):
+    names = catalogue.ci_cells(corner)
+    every = kinds_and_flavours(catalogue, catalogue.characterised)
+    assert kinds_and_flavours(catalogue, names) == every
+    assert DRIVER in names
+    assert {cell for cell, _ in PATH_CASES} <= set(names)
+    assert len(names) == len(set(names))
+
+
+def test_fault_cells_are_built_at_tt(catalogue):
+    faults = config("utcap")["fault"]
+    cells = {re.search(r"--cell (\S+)", entry["command"]).group(1) for entry in faults}
+    assert all("--corner tt" in entry["command"] for entry in faults)
+    assert cells <= set(catalogue.ci_cells("tt"))
+
+
+@pytest.mark.parametrize("name", list(CONFIGS))
+def test_ci_configuration_judges_exactly_the_ci_cells(catalogue, name):
+    data = config(name)
+    corners = CONFIGS[name]
+    assert [corner["name"] for corner in data["corner"]] == list(corners)
+    built = catalogue.ci_cells(corners[0])
+    assert all(catalogue.ci_cells(corner) == built for corner in corners)
+    assert set(data["library"]["cells"]) == set(built) | set(catalogue.absent)
+    rebuilt = {(entry["committed"], entry["built"]) for entry in data["rebuilt"]}
+    assert rebuilt == {(f"lib/{corner}/{cell}.lib", f"build/lib/{corner}/{cell}.lib")
+                       for corner in corners for cell in built}
+
+
+@pytest.mark.parametrize("name", list(FULL))
+def test_full_configuration_judges_every_cell(catalogue, name):
+    data = config(name)
+    corners = FULL[name]
+    assert [corner["name"] for corner in data["corner"]] == list(corners)
+    assert set(data["library"]["cells"]) == set(catalogue.characterised) | set(catalogue.absent)
+    assert {(entry["committed"], entry["built"]) for entry in data["rebuilt"]} == {
+        (f"lib/{corner}/*.lib", f"build/lib/{corner}/*.lib") for corner in corners}
+
+
+def test_limits_of_the_corners_match_the_locked_rows():
+    locked = tomllib.loads((SIGNOFF / "utcap.limits.toml").read_text())
+    corners = tomllib.loads((SIGNOFF / "utcap-corners.limits.toml").read_text())
+    assert corners["spec"] == locked["spec"] and corners["limits"] == locked["limits"]
+    assert (corners["kind"], corners["kit"]) == (locked["kind"], locked["kit"])
+    assert [corner["name"] for corner in corners["corner"]] == ["ff", "ss"]
+
+
+def test_unknown_ci_cell_fails(tmp_path):
+    text = (ROOT / "cells" / "asap7_seq.toml").read_text()
+    edited = text.replace('ff = [\n  "DFFHQNx3_ASAP7_75t_L"', 'ff = [\n  "nokit_cell"', 1)
+    assert edited != text
+    path = tmp_path / "catalogue.toml"
+    path.write_text(edited)
+    with pytest.raises(UtcapError, match="ci_cells.ff names nokit_cell"):
+        load_catalogue(path)
+
+
+def test_corner_without_list_takes_every_cell(catalogue):
+    assert catalogue.ci_cells("nokit") == catalogue.characterised
