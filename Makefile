@@ -72,21 +72,29 @@ test: $(VENV)/installed
 REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_groups.csv methods.csv \
            kit_missed.txt driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt
 
-# The whole library at every corner, judged by the two signoff
-# configurations of the whole library, whose benches run every proof
-# command into build/reports/CORNER; then the history study at TT and the
-# bench of the CI cells.
+# The whole library at every corner is copied to lib/, then judged by the
+# two signoff configurations of the whole library side by side, whose
+# benches run every proof command into build/reports/CORNER; then the
+# history study at TT, the reports and the bench of the CI cells.
 reports: lib
+	for corner in $(CORNERS); do \
+	    mkdir -p lib/$$corner; \
+	    rm -f lib/$$corner/*.lib; \
+	    cp build/lib/$$corner/*.lib lib/$$corner/; \
+	done
+	status=0; pids=(); \
 	for config in utcap-full utcap-corners-full; do \
 	    { echo "# signoff run signoff/$$config.toml after make lib, source commit $$(git rev-parse --short HEAD)"; \
-	      signoff run signoff/$$config.toml; } | tee reports/signoff-$$config.txt; \
-	done
+	      signoff run signoff/$$config.toml; } > reports/signoff-$$config.txt 2>&1 & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	tail -n 3 reports/signoff-utcap-full.txt reports/signoff-utcap-corners-full.txt; \
+	exit $$status
 	$(BIN)/utcap history-study --corner tt
 	commit=$$(git rev-parse --short HEAD); \
 	for corner in $(CORNERS); do \
-	    mkdir -p reports/$$corner lib/$$corner; \
-	    rm -f lib/$$corner/*.lib reports/$$corner/*_ASAP7_75t_*.txt; \
-	    cp build/lib/$$corner/*.lib lib/$$corner/; \
+	    mkdir -p reports/$$corner; \
+	    rm -f reports/$$corner/*_ASAP7_75t_*.txt; \
 	    names="$(REPORTS) $$(cd build/reports/$$corner && ls *_ASAP7_75t_*.txt)"; \
 	    [ $$corner != tt ] || names="$$names history.txt"; \
 	    for name in $$names; do \

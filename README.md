@@ -12,19 +12,19 @@ Two commands set up and run everything.
 
 | command     | what it does |
 |-------------|--------------|
-| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at TT into `build/lib/tt/` and `build/reports/tt/`, and compares the written values with the kit |
-| `make test` | the whole check: pytest, `make lib`, `signoff run signoff/utcap.toml`, the pending list, and the verdict |
+| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at the kit's three corners TT, FF and SS into `build/lib/CORNER/` and `build/reports/CORNER/`, and compares the written values with the kit at each corner |
+| `make test` | the whole check: pytest, the CI cells of each corner (`ci_cells` of `cells/asap7_seq.toml`, every kind and flavour and the reference driver), `signoff run` of `signoff/utcap.toml` (TT) and `signoff/utcap-corners.toml` (FF and SS), the pending list, and both verdicts |
 
-A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/tt.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise/failed/`, and the command exits non-zero. Progress is printed on standard error.
+Every supply, temperature, model card and header is read from the kit files of the corner (`doc/datasheet.rst`, section 14). A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/CORNER.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise-CORNER/failed/`, and the command exits non-zero. Progress is printed on standard error, in `make` with the corner at the start of each line. The characteriser keeps every passing ngspice session in `build/cache`, keyed by the deck, the files it includes, UTCAP's code and the ngspice version, so a second run of the same cells takes seconds. The direct runs and the proofs never read the cache.
 
-Other commands of `utcap` are `calibrate`, `plan --cell CELL` (states, histories, input sequences and dropped combinations), `kit-check`, `compare-kit --corner tt` (median and worst error by cell kind and flavour), `write --cell CELL` (the Liberty and report of a cell again from `build/results`, with no simulation, after a change to the writer), `bench` (core minutes of every step of a whole TT run and of each fault's runs) and `pending`. The proofs read the written library. All but `utcap map` run ngspice afresh.
+Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrate`, `characterise --ci` (the CI cells of the corner), `plan --cell CELL` (states, histories, input sequences and dropped combinations), `kit-check`, `compare-kit` (median and worst error overall, by cell kind and flavour, by kind and by flavour; a cell whose own median misses the bound is moved out of the library and listed in `build/reports/CORNER/kit_missed.txt`), `write --cell CELL` (the Liberty and report of a cell again from `build/results`, with no simulation, after a change to the writer), `bench` (core minutes of every step of the CI cells at each corner and of each fault's runs, a second characterisation on the warm cache, and the cost a transient over bare ngspice) and `pending`. The proofs read the written library. All but `utcap map` run ngspice afresh.
 
 | command | prints |
 |---------|--------|
 | `utcap driver` | `driver_table_worst_ratio`, the driver table against ngspice at every proof point |
 | `utcap prove-dcalc` | `driver_delay_worst_ratio`, OpenSTA's driver delay into every pin, early and late, against ngspice |
 | `utcap prove-path` | `timed_path_worst_error_pct`, two drivers into four clock pins in OpenSTA against ngspice, with the kit's own Liberty beside it |
-| `utcap verify [--cell CELL]` | `direct_runs_worst_ratio`, every written `rise_capacitance`, `fall_capacitance` and range end against fresh runs of every reachable state, which `utcap verify` derives from the catalogue's function with its own code and runs on its own decks (`decks/verify_*.sp`), where ngspice's measure statements give the charge and the delays; it also judges the order of rise and fall (edge sense) and that the characteriser's report holds every derived state (coverage), prints each failed item as `fail CELL/PIN EDGE ITEM: ...`, writes `build/reports/tt/verify.txt` and exits 1 when an item fails |
+| `utcap verify [--cell CELL]` | `direct_runs_worst_ratio`, every written `rise_capacitance`, `fall_capacitance` and range end against fresh runs of every reachable state, which `utcap verify` derives from the catalogue's function with its own code and runs on its own decks (`decks/verify_*.sp`), where ngspice's measure statements give the charge and the delays; it also judges the order of rise and fall (edge sense) and that the characteriser's report holds every derived state (coverage), prints each failed item as `fail CELL/PIN EDGE ITEM: ...`, writes `build/reports/CORNER/verify.txt` and exits 1 when an item fails |
 | `utcap map` | `mapping_unmapped_storage` and `mapping_kinds_missing`, Yosys `clockgate` and `dfflibmap` of `tests/cases/registers.v` onto the written cells of each flavour (`yosys/map.tcl`) |
 | `utcap history-study` | the spread of sampled states' charge over the catalogue's other loads and every order of the inputs after the clock edge, and the change of the ten most history-sensitive states with rshunt at 1e9, in `build/reports/tt/history.txt`; `make reports` runs it and it gates nothing |
 
@@ -44,4 +44,13 @@ UTCAP needs the tools below on the machine.
 
 ## 3. Sign-off
 
-`signoff run signoff/utcap.toml` is the project's sign-off. It simulates the written cells again on its own and holds the printed figures to the rows of `signoff/utcap.limits.toml` and `signoff/utcap.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every cell, row and fault of the specification that is not built yet. No accuracy gate may stand there, and `make test` fails when one does.
+`signoff` is the project's sign-off. It simulates the written cells again on its own and holds the printed figures to the rows of the limits files. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every cell, row and fault of the specification that is not built yet, and every cell or corner left out with its measured error. No accuracy gate may stand there, and `make test` fails when one does. signoff judges every cell of a configuration at every corner of it, so each configuration below lists exactly the cells that are built there.
+
+| configuration | corners | cells | run by |
+|---------------|---------|-------|--------|
+| `signoff/utcap.toml` | TT (`signoff/utcap.limits.toml`) | the CI cells of TT, with the faults | `make test` |
+| `signoff/utcap-corners.toml` | FF, SS (`signoff/utcap-corners.limits.toml`) | the CI cells of FF and SS | `make test` |
+| `signoff/utcap-full.toml` | TT | every cell | `make reports` |
+| `signoff/utcap-corners-full.toml` | FF, SS | every cell | `make reports` |
+
+The benches of the rows (`signoff/proofs.toml`) are shared by the four configurations.
