@@ -51,10 +51,16 @@ ci-lib: $(VENV)/installed
 # Whole check
 # ----------------------------------------------------------------------------
 
+# pytest runs beside the characterisation, whose cores it shares; both must
+# pass before signoff judges the library
 test: $(VENV)/installed
-	$(BIN)/python -m pytest -q
-	$(MAKE) ci-lib
 	mkdir -p build
+	status=0; \
+	$(BIN)/python -m pytest -q > build/pytest.txt 2>&1 & tests=$$!; \
+	$(MAKE) ci-lib || status=1; \
+	wait $$tests || status=1; \
+	cat build/pytest.txt; \
+	exit $$status
 	status=0; \
 	for config in utcap utcap-corners; do \
 	    signoff run signoff/$$config.toml | tee build/signoff-$$config.txt || status=1; \
@@ -72,11 +78,12 @@ test: $(VENV)/installed
 REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_groups.csv methods.csv \
            kit_missed.txt driver.txt driver_check.txt dcalc.txt path.txt map.txt verify.txt
 
-# The whole library at every corner is copied to lib/, then judged by the
-# two signoff configurations of the whole library side by side, whose
-# benches run every proof command into build/reports/CORNER; then the
-# history study at TT, the reports and the bench of the CI cells.
-reports: lib
+# The library that make lib built at every corner is copied to lib/, then
+# judged by the two signoff configurations of the whole library side by
+# side, whose benches run every proof command into build/reports/CORNER;
+# then the history study at TT, the window study at TT and SS, the reports
+# and the bench of the CI cells. Run it as make lib reports.
+reports: $(VENV)/installed
 	for corner in $(CORNERS); do \
 	    mkdir -p lib/$$corner; \
 	    rm -f lib/$$corner/*.lib; \
@@ -84,21 +91,23 @@ reports: lib
 	done
 	status=0; pids=(); \
 	for config in utcap-full utcap-corners-full; do \
-	    { echo "# signoff run signoff/$$config.toml after make lib, source commit $$(git rev-parse --short HEAD)"; \
+	    { echo "# signoff run signoff/$$config.toml by make reports at source commit $$(git rev-parse --short HEAD)"; \
 	      signoff run signoff/$$config.toml; } > reports/signoff-$$config.txt 2>&1 & pids+=($$!); \
 	done; \
 	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	tail -n 3 reports/signoff-utcap-full.txt reports/signoff-utcap-corners-full.txt; \
 	exit $$status
 	$(BIN)/utcap history-study --corner tt
+	for corner in tt ss; do $(BIN)/utcap window-study --corner $$corner; done
 	commit=$$(git rev-parse --short HEAD); \
 	for corner in $(CORNERS); do \
 	    mkdir -p reports/$$corner; \
 	    rm -f reports/$$corner/*_ASAP7_75t_*.txt; \
 	    names="$(REPORTS) $$(cd build/reports/$$corner && ls *_ASAP7_75t_*.txt)"; \
 	    [ $$corner != tt ] || names="$$names history.txt"; \
+	    [ $$corner == ff ] || names="$$names window.txt"; \
 	    for name in $$names; do \
-	        { echo "# copied by make reports from build/reports/$$corner of make lib and signoff's runs of the proof commands, source commit $$commit"; \
+	        { echo "# copied by make reports at source commit $$commit from build/reports/$$corner of make lib and of signoff's runs of the proof commands"; \
 	          cat build/reports/$$corner/$$name; } > reports/$$corner/$$name; \
 	    done; \
 	done

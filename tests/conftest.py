@@ -24,9 +24,15 @@ def catalogue():
 
 
 @pytest.fixture(scope="session")
-def tt(kit):
+def facts(tmp_path_factory):
+    """Kit facts shared by every test, so that each kit file is parsed once."""
+    return tmp_path_factory.mktemp("facts")
+
+
+@pytest.fixture(scope="session")
+def tt(kit, facts):
     """The corner record of TT."""
-    return corner_record(kit, "tt")
+    return corner_record(kit, "tt", facts)
 
 
 @pytest.fixture(scope="session")

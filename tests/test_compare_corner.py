@@ -62,17 +62,11 @@ def kit_values(corner, cell):
 # Written files and build tree
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def facts(kit, tmp_path_factory):
-    """Kit facts of FF and SS, parsed once and copied into every build tree."""
-    folder = tmp_path_factory.mktemp("facts")
-    for name in ("ff", "ss"):
-        corner_record(kit, name, folder)
-    return folder
-
-
 @pytest.fixture
-def build(tmp_path, facts):
+def build(kit, tmp_path, facts):
+    """A build tree whose kit facts of FF and SS are parsed once a session."""
+    for name in ("ff", "ss"):
+        corner_record(kit, name, facts)
     root = tmp_path / "build"
     shutil.copytree(facts, root / "cache" / "kit")
     return root

@@ -12,12 +12,6 @@ from utcap.kit import FLAVOURS, Kit, corner_record
 CORNERS = ("tt", "ff", "ss")
 
 
-@pytest.fixture(scope="module")
-def facts(tmp_path_factory):
-    """Kit facts shared by the tests of this file, so each kit file is parsed once."""
-    return tmp_path_factory.mktemp("facts")
-
-
 def library_number(path, key):
     """A library attribute read from the file text, apart from the parser."""
     found = re.search(rf"^\s*{key}\s*:\s*([-0-9.eE+]+)\s*;", path.read_text(), re.M)
@@ -47,8 +41,8 @@ def fake_kit(kit, tmp_path, files):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", CORNERS)
-def test_fields_come_from_the_kit_header(kit, tmp_path, name):
-    record = corner_record(kit, name, tmp_path / "facts")
+def test_fields_come_from_the_kit_header(kit, facts, name):
+    record = corner_record(kit, name, facts)
     process = name.upper()
     assert record.name == name and record.process == process
     assert record.models == kit.models(process) and record.models.name == f"7nm_{process}.pm"

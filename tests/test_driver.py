@@ -9,6 +9,7 @@ import pytest
 
 from utcap import UtcapError
 from utcap.driver import (
+    laddered,
     LOAD_AXIS,
     ProofPoint,
     Table,
@@ -23,6 +24,7 @@ from utcap.driver import (
     table_ratio,
     within,
 )
+from utcap.spice import LADDER
 from utcap.waveform import MeasurementError
 
 PICO = 1e-12
@@ -375,3 +377,43 @@ def test_second_stage_loads_four_clock_pins():
     found = sorted((p.slew, round(p.load, 9), p.edge) for p in points)
     assert found == [(11.5, 1.64, "rise"), (12.5, 1.88, "rise"), (13.5, 1.72, "fall"), (14.5, 1.96, "fall")]
     assert all("DLLx1_ASAP7_75t_R/CLK" in p.why for p in points)
+
+
+# ----------------------------------------------------------------------------
+# Retry ladder of the driver runs
+# ----------------------------------------------------------------------------
+
+def ladder_runner(passes_at, calls):
+    """Stands in for the runner: every run of a job below level passes_at fails."""
+
+    def runner(jobs):
+        results = []
+        for job in jobs:
+            calls.append(job["level"])
+            ok = job["level"] >= passes_at
+            record = {"ok": True, "level": job["level"]} if ok else {
+                "ok": False, "faults": [f"singular matrix at level {job['level']}"], "deck": "d.sp", "log": "d.log"}
+            results.append({"name": job["name"], "records": [record]})
+        return results
+
+    return runner
+
+
+def make_job(level):
+    return {"name": f"driver.points.l{level}", "level": level}
+
+
+@pytest.mark.parametrize("passes_at", [0, 1, 2])
+def test_driver_runs_climb_the_ladder(passes_at):
+    calls = []
+    records = laddered(make_job, ladder_runner(passes_at, calls), "driver.points")
+    assert calls == list(range(passes_at + 1))
+    assert [record["level"] for record in records] == [passes_at]
+
+
+def test_driver_run_failing_at_every_level_stops():
+    calls = []
+    with pytest.raises(UtcapError) as error:
+        laddered(make_job, ladder_runner(len(LADDER), calls), "driver.points")
+    assert calls == list(range(len(LADDER)))
+    assert "singular matrix at level 2" in str(error.value) and "d.log" in str(error.value)

@@ -2,7 +2,6 @@
 # bench.py   core minutes and wall time of a CI run
 # ============================================================================
 
-import inspect
 import math
 import os
 import re
@@ -269,19 +268,12 @@ def check_records(results):
                                  f"{'; '.join(record['faults'])} (log {record['log']})")
 
 
-def _without_cache():
-    # cache=None wherever run_jobs takes a cache, so that no timed session is a hit
-    if "cache" in inspect.signature(run_jobs).parameters:
-        return {"cache": None}
-    return {}
-
-
 def project_seconds(corner, entry, folder):
     """Seconds from the first deck built to the last record measured, and
     the jobs that ran."""
     started = time.monotonic()
     jobs = charge_jobs(corner, entry)
-    results = run_jobs(jobs, workers=1, runs_folder=folder, **_without_cache())
+    results = run_jobs(jobs, workers=1, runs_folder=folder, cache=None)
     elapsed = time.monotonic() - started
     check_records(results)
     return elapsed, jobs

@@ -315,6 +315,22 @@ def _history_study(arguments):
     return 0
 
 
+def _window_study(arguments):
+    from .catalogue import load_catalogue
+    from .window import study
+
+    build, corner, context, runner, progress = _proof_setup(arguments)
+    lines = study(context.kit, load_catalogue(), corner, build, runner)
+    path = build.reports(corner) / "window.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        if " = " in line:
+            print(line)
+    print(f"note: {path} gates nothing")
+    return 0
+
+
 def _bench(arguments):
     from .bench import bench
 
@@ -347,6 +363,7 @@ def main(argv=None):
         ("prove-dcalc", "OpenSTA driver delay into every written pin against ngspice"),
         ("prove-path", "OpenSTA timed path into four clock pins against ngspice"),
         ("history-study", "spread of sampled states over other entry sequences, and the rshunt study"),
+        ("window-study", "charge in the slew window against the whole edge on one clock pin"),
     ):
         proof = commands.add_parser(name, help=words)
         proof.add_argument("--corner", default="tt")
@@ -382,6 +399,7 @@ def main(argv=None):
         "verify": _verify,
         "pending": _pending,
         "history-study": _history_study,
+        "window-study": _window_study,
     }[arguments.command]
     try:
         return handler(arguments)

@@ -6,7 +6,7 @@ import bisect
 from dataclasses import dataclass, field
 
 from . import UtcapError
-from .spice import STEP_LIMIT, deck_values, number, render, session_job
+from .spice import LADDER, STEP_LIMIT, deck_values, number, render, session_job
 from .waveform import (
     FINE_STEP,
     RAMP_PIECES,
@@ -236,6 +236,17 @@ def collect(results, what):
     return found
 
 
+def laddered(make, runner, what):
+    """Records of one load job, made again at the next level of the retry
+    ladder while any of its runs fails; a run that fails at every level
+    stops with its faults."""
+    for level in range(len(LADDER)):
+        results = runner([make(level)])
+        if all(record["ok"] for result in results for record in result["records"]):
+            break
+    return collect(results, f"{what} (level {level} of the retry ladder)")
+
+
 def by_point(records):
     return {(r["slew"], r["load"], r["edge"]): r for r in records}
 
@@ -356,8 +367,8 @@ def run_points(points, header, models, driver_netlist, osdi, runner, name):
     """ngspice records of the driver at every proof point."""
     slews = sorted({point.slew for point in points})
     loads = sorted({point.load for point in points})
-    job = load_job(header, models, driver_netlist, osdi, slews, loads, name=name)
-    return collect(runner([job]), name)
+    return laddered(lambda level: load_job(header, models, driver_netlist, osdi, slews, loads, level=level,
+                                           name=f"{name}.l{level}"), runner, name)
 
 
 def all_proof_points(ranges, header, models, driver_netlist, osdi, runner):
@@ -388,8 +399,8 @@ def characterise_tables(ranges, header, models, driver_netlist, osdi, runner, pr
     the check rows and the rounds taken."""
     slews = list(header.slew_index)
     loads = list(LOAD_AXIS)
-    records = collect(runner([load_job(header, models, driver_netlist, osdi, slews, loads, name="driver.table")]),
-                      "driver table")
+    records = laddered(lambda level: load_job(header, models, driver_netlist, osdi, slews, loads, level=level,
+                                              name=f"driver.table.l{level}"), runner, "driver table")
     points, point_records = all_proof_points(ranges, header, models, driver_netlist, osdi, runner)
     for round_ in range(REFINE_ROUNDS + 1):
         tables = build_tables(records, slews, loads)
@@ -402,8 +413,9 @@ def characterise_tables(ranges, header, models, driver_netlist, osdi, runner, pr
         new = added_loads(rows, loads)
         if not new or round_ == REFINE_ROUNDS:
             break
-        records += collect(runner([load_job(header, models, driver_netlist, osdi, slews, new,
-                                            name=f"driver.table.r{round_ + 1}")]), "driver table")
+        records += laddered(lambda level: load_job(header, models, driver_netlist, osdi, slews, new, level=level,
+                                                   name=f"driver.table.r{round_ + 1}.l{level}"),
+                            runner, "driver table")
         loads = sorted(loads + new)
     raise UtcapError(
         f"the {DRIVER} table misses its bound of {TABLE_LIMIT_SECONDS * 1e12:g} ps or {TABLE_LIMIT_SHARE:.0%} after "

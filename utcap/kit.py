@@ -227,10 +227,10 @@ def kit_library(path, folder=None):
     if entry.is_file():
         try:
             found = pickle.loads(entry.read_bytes())
-            if found.group_name == "library":
-                return found
         except Exception:  # a truncated or garbled entry is parsed again
-            pass
+            found = None
+        if getattr(found, "group_name", None) == "library":
+            return found
     library = _parsed(path)
     entry.parent.mkdir(parents=True, exist_ok=True)
     write_whole(entry, pickle.dumps(library))
