@@ -56,7 +56,22 @@ def test_ci_configuration_judges_exactly_the_ci_cells(catalogue, name):
     assert set(data["library"]["cells"]) == set(built) | set(catalogue.absent)
     rebuilt = {(entry["committed"], entry["built"]) for entry in data["rebuilt"]}
     assert rebuilt == {(f"lib/{corner}/{cell}.lib", f"build/lib/{corner}/{cell}.lib")
-                       for corner in corners for cell in built}
+                       for corner in corners for cell in built if cell not in left_out(corner)}
+
+
+def left_out(corner):
+    """Cells that the committed kit comparison left out at a corner."""
+    path = ROOT / "reports" / corner / "kit_missed.txt"
+    if not path.is_file():
+        return set()
+    return {re.match(r"(\S+) is left out", line).group(1) for line in path.read_text().splitlines()
+            if " is left out " in line}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_left_out_cells_have_no_sample(corner):
+    for cell in left_out(corner):
+        assert not (ROOT / "lib" / corner / f"{cell}.lib").exists()
 
 
 @pytest.mark.parametrize("name", list(FULL))

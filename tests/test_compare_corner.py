@@ -206,10 +206,11 @@ def test_median_just_past_the_limit_leaves_the_cell_out(build, capsys, corner, p
     assert [path.name for path in missed.iterdir()] == [f"{past}.lib"]
 
     lines = (build / "reports" / corner / "kit_missed.txt").read_text().splitlines()
-    assert len(lines) == 2
-    assert lines[1].startswith(f"{past} is left out of the library ({missed / past}.lib)")
-    assert "median error against the kit is 10.01 %" in lines[1]
-    assert f"note: {lines[1]}" in out.splitlines()
+    assert len(lines) == 3
+    assert lines[1].startswith("before any cell is left out: 8 values of 2 cells, median ")
+    assert lines[2].startswith(f"{past} is left out of the library ({missed / past}.lib)")
+    assert "median error against the kit is 10.01 %" in lines[2]
+    assert f"note: {lines[2]}" in out.splitlines()
 
     # no group note counts a value of the cell left out
     assert all(where.split()[0] == kept for _, _, _, where in notes(out).values())
@@ -366,3 +367,19 @@ def test_damaged_written_file(build, capsys, damage, message):
     assert str(source) in err
     assert message in err
     assert "capacitance_median_error_pct" not in out
+
+
+@pytest.mark.parametrize("corner", ["ff", "ss"])
+def test_second_run_lists_the_cell_left_out_before(build, capsys, corner):
+    past, kept = LATCHES
+    write_library(build, corner, {past: every_value(Decimal("10.01"), -1), kept: every_value(Decimal("9.99"), 1)})
+    first = compare(build, corner, capsys)
+    second = compare(build, corner, capsys)
+    assert first[0] == second[0] == 0
+    for code, out, err in (first, second):
+        assert printed(out, "kit_cells_missed") == "1"
+        assert printed(out, "capacitance_median_error_pct") == "9.990"
+    lines = (build / "reports" / corner / "kit_missed.txt").read_text().splitlines()
+    assert lines[1].startswith("before any cell is left out: 8 values of 2 cells, median ")
+    assert lines[2].startswith(f"{past} is left out of the library")
+    assert len(lines) == 3

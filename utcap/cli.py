@@ -45,8 +45,11 @@ def _characterise(arguments):
 
 
 def _compare_kit(arguments):
+    import statistics
+
     from .catalogue import load_catalogue
-    from .compare import KIT_MEDIAN_LIMIT_PCT, compare_kit, group_errors, leave_out, missed_cells, write_groups
+    from .compare import (KIT_MEDIAN_LIMIT_PCT, compare_kit, comparison_rows, group_errors, leave_out, missed_cells,
+                          missed_folder, write_groups)
     from .flow import Build
     from .kit import open_kit
 
@@ -57,11 +60,19 @@ def _compare_kit(arguments):
     library = build.lib(corner)
     rows, median = compare_kit(corner, library, build.reports(corner), families)
 
-    missed = missed_cells(rows, KIT_MEDIAN_LIMIT_PCT)
+    # cells that an earlier run left out of this library count again
+    earlier = sorted(missed_folder(library).glob("*.lib"))
+    every = rows + (comparison_rows(corner, earlier, families) if earlier else [])
+    missed = missed_cells(every, KIT_MEDIAN_LIMIT_PCT)
+    newly = [group for group in missed if group.name in {row[0] for row in rows}]
     lines = [f"# cells left out at {corner.name} by utcap compare-kit, each with its own median error against the "
-             f"kit above {KIT_MEDIAN_LIMIT_PCT:g} %"]
+             f"kit above {KIT_MEDIAN_LIMIT_PCT:g} %",
+             f"before any cell is left out: {len(every)} values of {len({row[0] for row in every})} cells, median "
+             f"{statistics.median(row[5] for row in every):.3f} %"]
+    print(f"note: {lines[1]}")
     for group in missed:
-        moved = leave_out(library, group.name)
+        moved = leave_out(library, group.name) if (library / f"{group.name}.lib").is_file() else \
+            missed_folder(library) / f"{group.name}.lib"
         line = (f"{group.name} is left out of the library ({moved}): its median error against the kit is "
                 f"{group.median:.2f} %, above {KIT_MEDIAN_LIMIT_PCT:g} %, worst {group.worst:.2f} % at {group.worst_at}")
         lines.append(line)
@@ -69,10 +80,10 @@ def _compare_kit(arguments):
     if not missed:
         lines.append("none")
     (build.reports(corner) / "kit_missed.txt").write_text("\n".join(lines) + "\n")
-    if missed and not any(library.glob("*.lib")):
+    if newly and not any(library.glob("*.lib")):
         raise UtcapError(f"every written cell at corner {corner.name} is left out, so the corner has no library; "
                          f"{build.reports(corner) / 'kit_missed.txt'} gives each cell's median error")
-    if missed:
+    if newly:
         rows, median = compare_kit(corner, library, build.reports(corner), families)
 
     def kind_and_flavour(row):

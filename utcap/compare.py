@@ -67,6 +67,12 @@ def missed_cells(rows, limit):
     return sorted(cells, key=lambda group: -group.median)
 
 
+def missed_folder(library_folder):
+    """The folder beside a library that holds the cells left out of it."""
+    library_folder = Path(library_folder)
+    return library_folder.with_name(library_folder.name + ".missed")
+
+
 def leave_out(library_folder, cell):
     """Move a cell's written file beside the library, so that the library no
     longer holds it."""
@@ -74,7 +80,7 @@ def leave_out(library_folder, cell):
     source = library_folder / f"{cell}.lib"
     if not source.is_file():
         raise UtcapError(f"{source} does not exist, so {cell} cannot be left out")
-    target = library_folder.with_name(library_folder.name + ".missed")
+    target = missed_folder(library_folder)
     target.mkdir(parents=True, exist_ok=True)
     return source.replace(target / source.name)
 
@@ -109,6 +115,23 @@ def compare_kit(corner, library_folder, report_folder, families=None):
     files = sorted(Path(library_folder).glob("*.lib"))
     if not files:
         raise UtcapError(f"no written Liberty in {library_folder}")
+    rows = comparison_rows(corner, files, families)
+    median = statistics.median(row[5] for row in rows)
+
+    report_folder = Path(report_folder)
+    report_folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        f"# kit comparison at {corner.name}, written by utcap compare-kit from {library_folder}",
+        "cell,pin,edge,utcap_ff,kit_ff,error_pct",
+    ]
+    lines += [f"{c},{p},{e},{v:.6f},{k:.6f},{x:.2f}" for c, p, e, v, k, x in rows]
+    (report_folder / "kit_comparison.csv").write_text("\n".join(lines) + "\n")
+    return rows, median
+
+
+def comparison_rows(corner, files, families=None):
+    """(cell, pin, edge, written, kit, error_pct) of every written rise and
+    fall value of the files."""
     rows = []
     for path in files:
         written_corner(path, corner)
@@ -122,14 +145,4 @@ def compare_kit(corner, library_folder, report_folder, families=None):
                 for edge in ("rise", "fall"):
                     kit_value = reference[pin][edge]
                     rows.append((cell, pin, edge, edges[edge], kit_value, error_pct(edges[edge], kit_value)))
-    median = statistics.median(row[5] for row in rows)
-
-    report_folder = Path(report_folder)
-    report_folder.mkdir(parents=True, exist_ok=True)
-    lines = [
-        f"# kit comparison at {corner.name}, written by utcap compare-kit from {library_folder}",
-        "cell,pin,edge,utcap_ff,kit_ff,error_pct",
-    ]
-    lines += [f"{c},{p},{e},{v:.6f},{k:.6f},{x:.2f}" for c, p, e, v, k, x in rows]
-    (report_folder / "kit_comparison.csv").write_text("\n".join(lines) + "\n")
-    return rows, median
+    return rows

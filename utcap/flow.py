@@ -469,6 +469,7 @@ def characterise(corner="tt", cells=None, build_root="build", workers=None, prog
         shutil.rmtree(previous, ignore_errors=True)
         target.rename(previous)
     fresh.rename(target)
+    shutil.rmtree(target.with_name(f"{corner.name}.missed"), ignore_errors=True)
     methods_report({name: summaries[name] for name in written}, {name: prepared[name]["header"] for name in written},
                    reports / "methods.csv")
     _write_range_states({name: summaries[name] for name in written}, prepared, results_folder / "ranges.json")

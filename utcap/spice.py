@@ -30,15 +30,16 @@ DECKS = ROOT / "decks"
 # off current that holds an undriven node, and it raised the toggled charge
 # of SDFLx2_ASAP7_75t_R D fall by 12 % over a 20 ns hold. At 1e12 the
 # BSIM-CMG thermal node (shmod=0, tied to nothing else) gave a singular
-# matrix in the driver table deck at TT with pivrel=1e-3, and at SS (100 C)
-# the sweep's drivers gave one at their operating point with pivrel=1e-5,
-# so the levels take 1e-4 and 1e-5 in turn. At FF (0 C) SDFLx2 runs stopped
+# matrix in the driver table deck at TT with pivrel=1e-3. At SS (100 C) the
+# sweep's drivers gave one at their operating point with pivrel=1e-5, and
+# the drivers of the proof points with 1e-4 and 1e-5, so the levels take
+# 1e-4, 1e-5 and 1e-3 in turn. At FF (0 C) SDFLx2 runs stopped
 # with "timestep too small" on an internal gate node while SE or SI fell
 # after the clock edge; chgtol=1e-16 on the second level lets them finish.
 LADDER = (
     "rshunt=1e12 method=gear abstol=1e-11 pivrel=1e-4",
     "rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-16 pivrel=1e-5",
-    "rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-4",
+    "rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-3",
 )
 
 # accepted time points of one transient before it is stopped as stuck
