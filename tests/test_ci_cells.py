@@ -12,6 +12,7 @@ from utcap import UtcapError
 from utcap.catalogue import load_catalogue
 from utcap.driver import DRIVER, PATH_CASES
 from utcap.kit import CORNERS
+from utcap.mapping import DESIGN_KINDS
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff"
@@ -37,6 +38,15 @@ def test_every_kind_and_flavour_in_ci(catalogue, corner):
     assert DRIVER in names
     assert {cell for cell, _ in PATH_CASES} <= set(names)
     assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_flavour_holds_what_the_mapping_design_needs(catalogue, corner):
+    names = [name for name in catalogue.ci_cells(corner) if name not in left_out(corner)]
+    flavours = {}
+    for name in names:
+        flavours.setdefault(catalogue.cell(name).flavour, set()).add(catalogue.cell(name).kind)
+    assert any(set(DESIGN_KINDS) <= kinds for kinds in flavours.values())
 
 
 def test_fault_cells_are_built_at_tt(catalogue):

@@ -2,6 +2,7 @@
 # test_mapping.py   Yosys mapping proof on written Liberty files
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -34,6 +35,9 @@ SET_RESET = "DFFASRHQNx1_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
 STORAGE = [SET_RESET, FLOP, HIGH, LOW, SCAN]
 EVERY = [CLOCK_GATE] + STORAGE + [INVERTER]
+
+# the storage kinds that the register design needs in a flavour
+NEEDED = [SET_RESET, HIGH, LOW]
 
 ROLES = {"clock gate": [CLOCK_GATE], "storage": STORAGE, "inverter": [INVERTER]}
 
@@ -111,8 +115,24 @@ def test_other_flavours_are_not_run(full):
 
 def test_only_the_inverter_fails(tmp_path, catalogue, header):
     root = write_library(tmp_path, catalogue, header, [INVERTER])
-    with pytest.raises(UtcapError, match="no written clock gate, flop or latch"):
+    with pytest.raises(UtcapError, match="holds no flavour with every storage kind"):
         run_map(root, catalogue)
+
+
+@pytest.mark.parametrize("left", NEEDED)
+def test_flavour_without_a_needed_kind_is_not_mapped(tmp_path, catalogue, header, left):
+    root = write_library(tmp_path, catalogue, header, [name for name in EVERY if name != left])
+    with pytest.raises(UtcapError, match="holds no flavour with every storage kind"):
+        run_map(root, catalogue)
+
+
+def test_incomplete_flavour_is_noted_beside_a_mapped_one(tmp_path, catalogue, header):
+    root = write_library(tmp_path, catalogue, header, EVERY + ["DLLx1_ASAP7_75t_L", "ICGx4_ASAP7_75t_L"])
+    records = run_map(root, catalogue)
+    skipped = [record for record in records if isinstance(record, SkippedFlavour) and record.flavour == "L"]
+    assert len(skipped) == 1
+    assert "latch high" in skipped[0].reason and "flop with async set and reset" in skipped[0].reason
+    assert figures(records) == (0, 0)
 
 
 # ----------------------------------------------------------------------------
@@ -139,7 +159,7 @@ def test_clock_gate_enable_pin_renamed(tmp_path, catalogue, header):
         assert text.count("clock_gate_enable_pin") == 1
         return text.replace("clock_gate_enable_pin", "clock_gate_enabled_pin")
 
-    root = write_library(tmp_path, catalogue, header, [CLOCK_GATE, FLOP, INVERTER], {CLOCK_GATE: rename})
+    root = write_library(tmp_path, catalogue, header, [CLOCK_GATE, FLOP, INVERTER] + NEEDED, {CLOCK_GATE: rename})
     run = only_run(run_map(root, catalogue))
     assert "missing clock_gate_enable_pin" in uses(run)[CLOCK_GATE].reason
     assert run.missing == [CLOCK_GATE]
@@ -150,15 +170,16 @@ def test_clock_gate_enable_pin_renamed(tmp_path, catalogue, header):
 # ----------------------------------------------------------------------------
 
 def test_scan_flop_cannot_be_used(tmp_path, catalogue, header):
-    root = write_library(tmp_path, catalogue, header, [SCAN, INVERTER])
+    root = write_library(tmp_path, catalogue, header, [SCAN, INVERTER] + NEEDED)
     run = only_run(run_map(root, catalogue))
     scan = uses(run)[SCAN]
     assert not scan.usable
     assert scan.instances == 0
     assert "(SE & SI) | (!SE & D)" in scan.reason
     assert "does not contain ff output 'IQ'" in scan.reason
-    # no flop or latch can be mapped, the falling-edge flop included
-    assert run.storage == {"$_DFFE_PP_": 4, "$_DFF_N_": 1, "$_DFFSR_PNP_": 1, "$_DLATCH_N_": 1, "$_DLATCH_P_": 1}
+    # the plain flops, the falling-edge flop included, go to the flop with set and reset
+    assert uses(run)[SET_RESET].instances == 6
+    assert run.storage == {}
     assert run.missing == []
 
 
@@ -195,7 +216,8 @@ def test_missing_design(tmp_path, catalogue, header):
 
 
 def test_truncated_liberty_fails_in_yosys(tmp_path, catalogue, header):
-    root = write_library(tmp_path, catalogue, header, [FLOP, INVERTER], {FLOP: lambda text: text[: len(text) // 2]})
+    root = write_library(tmp_path, catalogue, header, [FLOP, INVERTER] + NEEDED,
+                         {FLOP: lambda text: text[: len(text) // 2]})
     with pytest.raises(UtcapError) as error:
         run_map(root, catalogue)
     assert "ERROR" in str(error.value)
@@ -207,7 +229,7 @@ def test_inverter_with_other_pins(tmp_path, catalogue, header):
         assert text.count("pin (A)") == 1
         return text.replace("pin (A)", "pin (I)").replace('"!A"', '"!I"')
 
-    root = write_library(tmp_path, catalogue, header, [FLOP, INVERTER], {INVERTER: rename})
+    root = write_library(tmp_path, catalogue, header, [FLOP, INVERTER] + NEEDED, {INVERTER: rename})
     with pytest.raises(UtcapError, match="does not have a port named 'A'"):
         run_map(root, catalogue)
 
@@ -375,7 +397,14 @@ def test_exit_status_at_zero(full, capsys):
 
 
 def test_exit_status_one_storage_element_left(tmp_path, catalogue, header, capsys):
-    root = write_library(tmp_path, catalogue, header, [name for name in EVERY if name != SET_RESET])
+    # the flop with set and reset is written without its preset, so
+    # dfflibmap cannot take it for the design's flop with set and reset
+    def without_preset(text):
+        cut = re.sub(r"\n\s*preset\s*:[^;]*;", "", text, count=1)
+        assert cut != text
+        return re.sub(r"\n\s*clear_preset_var[12]\s*:[^;]*;", "", cut)
+
+    root = write_library(tmp_path, catalogue, header, EVERY, {SET_RESET: without_preset})
     assert main(["--build", str(root), "map"]) == 1
     out = capsys.readouterr().out
     assert "mapping_unmapped_storage = 1" in out

@@ -19,6 +19,12 @@ SCRIPT = ROOT / "yosys" / "map.tcl"
 DESIGN = ROOT / "tests" / "cases" / "registers.v"
 TOP = "registers"
 
+# storage kinds of the catalogue that the register design needs in a
+# flavour: both latches and the flop with set and reset, which also takes
+# the plain flops; a flavour that lacks one (a CI list, or a cell left out
+# at a corner) is not mapped
+DESIGN_KINDS = ("latch high", "latch low", "flop with async set and reset")
+
 # unmapped storage elements and missing kinds, summed over the flavours
 MAPPING_LIMIT = 0
 
@@ -379,6 +385,12 @@ def map_corner(library, folder, catalogue, design=DESIGN, top=TOP):
         if not roles["clock gate"] and not roles["storage"]:
             records.append(SkippedFlavour(flavour, f"no written sequential cell in {library}, not run"))
             continue
+        kinds = {catalogue.cell(name).kind for name, _ in roles["storage"]}
+        lacking = [kind for kind in DESIGN_KINDS if kind not in kinds]
+        if lacking:
+            records.append(SkippedFlavour(flavour, f"no written {', '.join(lacking)} in {library}, which the register "
+                                                   "design needs, not run"))
+            continue
         environment = {
             "UTCAP_DESIGN": str(Path(design).resolve()),
             "UTCAP_TOP": top,
@@ -393,7 +405,8 @@ def map_corner(library, folder, catalogue, design=DESIGN, top=TOP):
         names["inverter"] = [DRIVER]
         records.append(read_log(text, log, flavour, names, top))
     if not any(isinstance(record, FlavourMap) for record in records):
-        raise UtcapError(f"{library} holds no written clock gate, flop or latch in any flavour")
+        raise UtcapError(f"{library} holds no flavour with every storage kind that the register design needs "
+                         f"({', '.join(DESIGN_KINDS)}), so nothing was mapped")
     return records
 
 

@@ -16,6 +16,7 @@ from .flow import kit_stage
 from .kit import FAMILIES, flavour_of
 from .liberty import read_ranges, read_tables
 from .match import match_job
+from .spice import LADDER
 from .states import measure_key, plan_cell, record_key
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -468,17 +469,48 @@ def dcalc_report(rows, path):
 # Timed path
 # ----------------------------------------------------------------------------
 
+def laddered(makers, runner):
+    """Results of one job a maker, each job made again at the next level of
+    the retry ladder while any of its runs fails; the last level's results
+    stand."""
+    results = [None] * len(makers)
+    waiting = list(range(len(makers)))
+    for level in range(len(LADDER)):
+        for position, result in zip(waiting, runner([makers[position](level) for position in waiting])):
+            results[position] = result
+        waiting = [position for position in waiting
+                   if not all(record["ok"] for record in results[position]["records"])]
+        if not waiting:
+            break
+    return results
+
+
+def written_path_cases(library, progress):
+    """The path cases whose cell the library holds; a case whose cell was
+    left out (a kit-median miss at SS) is named, and no case at all stops."""
+    cases = []
+    for cell_name, pin in PATH_CASES:
+        if (Path(library) / f"{cell_name}.lib").is_file():
+            cases.append((cell_name, pin))
+        else:
+            progress(f"note: the path case {cell_name} is not in {library}, so it is not timed")
+    if not cases:
+        raise UtcapError(f"{library} holds no cell of the path cases {', '.join(c for c, _ in PATH_CASES)}")
+    return cases
+
+
 def prove_path(context, runner, progress):
     """Rows of every case, edge and analysis, with the kit's own path."""
     driver_lib, _ = _written_libraries(context.library)
     states = range_states(context.results)
-    cases = [_path_case(context, driver_lib, states, cell_name, pin) for cell_name, pin in PATH_CASES]
+    cases = [_path_case(context, driver_lib, states, cell_name, pin)
+             for cell_name, pin in written_path_cases(context.library, progress)]
     progress(f"timed path: OpenSTA done for {len(cases)} cases, ngspice next")
-    jobs = [job for case in cases for job in case["jobs"]]
-    results = runner(jobs)
+    makers = [maker for case in cases for maker in case["makers"]]
+    results = laddered(makers, runner)
     rows = []
     for case in cases:
-        driven = _driven([results[jobs.index(job)] for job in case["jobs"]], f"{case['cell']} path runs")
+        driven = _driven([results[makers.index(maker)] for maker in case["makers"]], f"{case['cell']} path runs")
         for edge in ("rise", "fall"):
             for analysis, end in ENDS.items():
                 label, history = case["labels"][(edge, end)]
@@ -536,10 +568,15 @@ def _path_case(context, driver_lib, states, cell_name, pin):
             except KeyError:
                 raise UtcapError(f"ranges.json holds no {end} end of {cell_name} {pin} {edge}") from None
     runs = runs_for(cell, {(pin, edge) + state for (edge, _), state in labels.items()})
-    jobs = [match_job(cell, entry["ports"], [run], header, context.models, entry["netlist"], context.driver_netlist,
-                      context.osdi, name=f"{cell_name}.path.r{index}", stages=PATH_STAGES, fanout=PATH_FANOUT)
-            for index, run in enumerate(runs)]
-    return {"cell": cell_name, "pin": pin, "header": header, "labels": labels, "arrivals": arrivals, "jobs": jobs}
+
+    def maker(index, run):
+        return lambda level: match_job(cell, entry["ports"], [run], header, context.models, entry["netlist"],
+                                       context.driver_netlist, context.osdi, level=level,
+                                       name=f"{cell_name}.path.r{index}.l{level}", stages=PATH_STAGES,
+                                       fanout=PATH_FANOUT)
+
+    makers = [maker(index, run) for index, run in enumerate(runs)]
+    return {"cell": cell_name, "pin": pin, "header": header, "labels": labels, "arrivals": arrivals, "makers": makers}
 
 
 def path_report(rows, path):
