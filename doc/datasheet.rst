@@ -256,7 +256,7 @@ Note that the driver-delay proof uses the same driver, slew and corner as the de
 
 ``utcap map`` runs Yosys (``yosys/map.tcl``) on a small register design written for the proof (``tests/cases/registers.v``), once a flavour. The design holds four rising-edge flops with a shared enable, a falling-edge flop, a latch of each enable polarity and a flop with active-low set and reset in which set wins. The script runs ``clockgate -liberty`` on the written clock gate, ``dfflibmap`` on the written flop and latch files and maps each inverter onto the written INVx1_ASAP7_75t_R. It prints the storage elements left as Yosys cells (``mapping_unmapped_storage``) and the written kinds that Yosys can use but that the netlist does not instantiate (``mapping_kinds_missing``). Both are held to 0 by rows of ``signoff/utcap.toml``. A missing file, a Yosys error or a log whose sections cannot be read fails the command.
 
-The instances of one flavour in the run of section 7 are given below. The L and SL flavours gave the same counts with their own cells (``reports/tt/map.txt``).
+A flavour is mapped only where its written library holds both latches and the flop with set and reset, which the design needs (the flop with set and reset also takes the plain flops where no DFFHQNx3 is written). Any other flavour is named with what it lacks, and a corner with no such flavour fails. A cell that is written but that Yosys cannot use for its kind still counts as held, so a broken flop or latch file is still caught as unmapped storage (``tests/test_mapping.py``). The rule serves the CI lists of section 14 and the R flavour at SS, whose latches are left out. The instances of one flavour in the run of section 7 are given below. The L and SL flavours gave the same counts with their own cells (``reports/tt/map.txt``).
 
 ==========================  =========  =====================================================================
 cell                        instances  mapped from
@@ -365,30 +365,123 @@ The Miller fault of the specification belongs to the surrogate of release 2 and 
 13. Budget
 ----------
 
-``utcap bench`` runs every step of a whole TT run into its own build tree (``build/bench``) and prints the core minutes and wall time of each, and then the runs of each fault on its own cell and pin: the fault's build step, where it has one that simulates or writes (``utcap write`` or ``utcap characterise`` of the one cell), and its ``utcap verify`` command, on the unpatched tree. Core minutes count every process under a step, ngspice included. The table gives the run of ``make reports`` at source commit 40c17f5 and at source commit 3030e1f (``reports/tt/bench.txt``), both on 8 cores. Both hold 698 runs a method and 1,468 measured edges.
+``utcap bench`` runs every step of a CI run at each corner on the CI list of section 14, into its own build tree (``build/bench``): ``utcap characterise --ci``, ``compare-kit``, ``driver``, ``prove-dcalc``, ``prove-path``, ``map`` and ``verify``. It then runs the three characterisations again on the warm cache, the runs of each fault on its own cell at TT on an empty cache (the fault's build step where it simulates or writes, and its ``utcap verify`` command, on the unpatched tree), and the cost a transient of the project over bare ngspice. Core minutes count every process under a step, ngspice included. The table gives the run at source commit 516858f on 8 cores with nothing else running (``reports/bench.txt``).
 
-=============================================================  ==============  ======  ==============  ======
-step                                                           40c17f5, 8 cores        3030e1f, 8 cores
--------------------------------------------------------------  ----------------------  ----------------------
-\                                                              core minutes    wall s  core minutes    wall s
-=============================================================  ==============  ======  ==============  ======
-characterise, both methods, 19 cells                            89.59           806     95.25           841
-compare-kit                                                     0.16            9       0.16            9
-driver                                                          0.75            44      0.66            39
-prove-dcalc, 208 rows                                           9.59            119     8.95            117
-prove-path                                                      1.79            27      1.61            23
-map                                                             0.03            1       0.03            1
-verify, 19 cells                                                83.13           721     79.73           663
-whole TT run                                                    185.04                  186.39
-fault swapped_edges                                             0.99            29      0.89            28
-fault swapped_edges_within_bound, ICGx4_ASAP7_75t_L CLK                                 1.08            34
-fault picofarad_unit, DLLx1_ASAP7_75t_R CLK                     0.37            14      0.41            15
-fault icg_clock_length, ICGx4_ASAP7_75t_R CLK                   0.80            25      0.89            27
-fault one_state_of_d                                            1.24            49      4.94            127
-fault one_state_of_d_latch, DHLx2_ASAP7_75t_SL CLK                                      1.26            48
-faults                                                          3.40                    9.46
-=============================================================  ==============  ======  ==============  ======
+=====================================  ===============  ===============  ===============
+step                                   tt, 10 cells     ff, 8 cells      ss, 8 cells
+-------------------------------------  ---------------  ---------------  ---------------
+\                                      core min, wall   core min, wall   core min, wall
+=====================================  ===============  ===============  ===============
+characterise, both methods             41.71, 472 s     27.47, 274 s     31.41, 315 s
+compare-kit                            0.04, 2 s        0.04, 1 s        0.04, 2 s
+driver                                 0.26, 15 s       0.21, 11 s       0.21, 12 s
+prove-dcalc                            3.78, 73 s       2.31, 44 s       2.39, 48 s
+prove-path                             1.27, 16 s       1.51, 24 s       0.54, 12 s
+map                                    0.03, 1 s        0.04, 1 s        0.04, 2 s
+verify                                 26.74, 276 s     21.86, 193 s     22.27, 192 s
+corner                                 73.82            53.43            56.90
+=====================================  ===============  ===============  ===============
 
-At 40c17f5 the direct runs shared the characteriser's decks and measurement code, and at 3030e1f they run on their own decks with ngspice's measure statements, in the same transients and at the same step controls. Their cost did not grow (79.73 against 83.13 core minutes, on different days). At 40c17f5 swapped_edges sat on ICGx4_ASAP7_75t_L CLK and one_state_of_d on DHLx2_ASAP7_75t_SL CLK, the pins of the two kept entries at 3030e1f, and at 3030e1f they sit on ICGx4_ASAP7_75t_R ENA and ICGx4_ASAP7_75t_SL CLK (section 12). The one_state_of_d row grew to 127 s because it characterises the clock gate alone, whose step study then runs on its own CLK pin with every step control halved and a grown sweep. One run serves both histories where it can: a run that enters with the pin low measures the entered rise and the toggled fall, and the rise, fall and rise runs give both toggled edges where one entered edge cannot be reached.
+The CI lists hold 300, 244 and 244 runs a method and 632, 512 and 512 measured edges. The six faults took 9.03 core minutes (swapped_edges 0.87, swapped_edges_within_bound 0.93, picofarad_unit 0.33, icg_clock_length 0.93, one_state_of_d 4.79, one_state_of_d_latch 1.17), and the whole CI run 193.19 core minutes, against 186.39 for a TT run of all 19 cells and 9.46 for the faults at source commit 3030e1f. The SS path proof times one case, because DLLx1_ASAP7_75t_R is left out there. The three characterisations took 1,060 s on an empty cache and 91 s again on the warm one (``bench_warm_over_cold = 0.0862``). The warm pass still builds every deck, hashes its files and runs the calibration, the step study's sweep growth and the kit stage. The project's own cost is small: ``bench_cost_over_bare = 1.0528``, the median of three alternated pairs of the charge sessions of DLLx1_ASAP7_75t_R at TT on one worker (0.754 s a transient against 0.535 s for ``ngspice -b`` on the same decks; the median ratio of the pairs, not the ratio of the medians).
 
-``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest, ``make lib`` and the signoff run, whose own simulations and the proof commands that it calls are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores. A clean clone of commit d06f967 (the sources of 3030e1f), run as CI runs it (``CI=true``, an empty ``HOME``, ``bash .ci/run``) on 8 cores with nothing else running, took 1,887 s (31.4 minutes) and ended SIGNOFF OPEN with only the three ASYNC_DFFHx1 rows failing: pytest 197 s, the characterisation 693 s, and in the signoff run the logic check 131 s, the arcs check 118 s, the benches of the ``[[spec]]`` rows 775 s and the six faults 170 s. Against the clean clone of e024c74 before it (the sources of 40c17f5, 1,699 s), pytest grew by about 150 s with the tests that characterise the clock gate alone and a cell with a planted integrator error, and the faults by about 80 s with the two kept entries and the clock gate's own characterisation. That fits the budget with 13 minutes to spare, so CI characterises and verifies every cell, no fixed sample of cells is needed, and signoff's rebuilt check compares all 19 built files with the committed samples.
+The levers of the budget were used in their order. The first lever shortens the transients: one run already serves both histories where it can, and the kit facts are now cached by file (section 14). The run timing of section 6 and the step controls were not changed by this work. The second lever is the fixed CI lists of section 14, now at every corner with TT included, because the TT run of all 19 cells already took 31 to 37 minutes of the 45 alone. No gate, state, history or corner leaves ``make lib``.
+
+``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest beside the characterisation of the three corners, which run side by side, then the two signoff runs in turn, whose own simulations and the proof commands that they call are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores.
+
+The clean-clone runs of ``.ci/run`` recorded in this datasheet are those of section 11 at TT (commit d06f967, 31.4 minutes, before the FF and SS configuration). The run of the source of section 14 is not recorded here.
+
+14. Kit corners
+---------------
+
+``make lib`` characterises every cell at the kit's three corners with the same methods, histories, states and proofs. The kit stage makes one corner record for each corner and passes it down, so no later stage derives a file, supply or temperature from the corner's name. The record holds the process (the tag of the kit files), the model card, the supply and temperature, and the header record of every flavour, all read from the kit Liberty of that corner (``utcap/kit.py``, ``corner_record``). The three records are given below.
+
+=======  =======  ============  ======  ===========  ==================  =================================
+corner   process  model card    supply  temperature  operating point     kit Liberty of the R flavour
+=======  =======  ============  ======  ===========  ==================  =================================
+tt       TT       7nm_TT.pm     0.70 V  25 C         PVT_0P7V_25C        asap7sc7p5t_SEQ_RVT_TT_nldm_220123
+ff       FF       7nm_FF.pm     0.77 V  0 C          PVT_0P77V_0C        asap7sc7p5t_SEQ_RVT_FF_nldm_220123
+ss       SS       7nm_SS.pm     0.63 V  100 C        PVT_0P63V_100C      asap7sc7p5t_SEQ_RVT_SS_nldm_220123
+=======  =======  ============  ======  ===========  ==================  =================================
+
+A corner whose model card or kit Liberty is missing stops with the file named, as does a kit Liberty whose library name carries another process (an FF file in the place of the SS one), whose operating conditions, ``nom_voltage``, ``voltage_map`` and ``nom_temperature`` disagree, or whose supply or temperature differs from another flavour's (``tests/test_corner.py``). The few kit facts that the project reads (the header, and each cell's pins, functions and capacitances) are kept in ``build/cache/kit`` under the hash of the kit file, the parser's version and ``utcap/kit.py``, because a parse costs about a second a file on every command. A garbled entry is parsed again.
+
+The runs at FF and SS follow the rules of section 6 with the same ladder, and the table below gives the measured edges of ``make lib`` that passed at each level (``reports/CORNER/summary.txt``). TT and FF were characterised by ``make lib`` at source commit 442122e, and SS again by ``utcap characterise --corner ss`` at source commit 6dd9116, after the driver runs had been put on the ladder and its third level had been given ``pivrel=1e-3`` (section 6). No measured edge of TT or FF reached that level, so the two commits give the same TT and FF libraries. The ladder of 442122e took ``pivrel=1e-4`` on the first level in place of 1e-5, which moved 27 of the 312 written TT values, by at most 0.00065 fF (0.16 %, the lower end of SDFLx2_ASAP7_75t_R's fall range), against the library of source commit 3030e1f. That is larger than the step study's resolution of section 10, so the pivot tolerance of the linear solver is a source of numerical spread of its own, still far below the 0.03 fF bound.
+
+======  ==========================  ==========  ==========  ==========  =============================================
+corner  cells written by make lib   level 0     level 1     level 2     driver runs
+======  ==========================  ==========  ==========  ==========  =============================================
+tt      19 of 19                    5,861       11          0           every session at level 0
+ff      19 of 19                    5,857       15          0           every session at level 0
+ss      19 of 19                    5,872       0           0           proof points at level 2, the others at level 0
+======  ==========================  ==========  ==========  ==========  =============================================
+
+``utcap compare-kit`` holds every corner to the kit median of the specification (10 %, the bound for extracted netlists) and every cell to the same bound by its own median. A cell that misses is moved out of the library (``build/lib/CORNER.missed/``), listed in ``reports/CORNER/kit_missed.txt`` with its error, and stands on ``signoff/pending``. The table below gives the medians of ``make lib`` by corner, kind and flavour, over the written library (``reports/CORNER/kit_groups.csv``).
+
+=============================  ==========  ==========  ==========
+group                          tt %        ff %        ss %
+=============================  ==========  ==========  ==========
+every written value            3.266       2.602       4.658
+every value of make lib        3.266       2.697       5.912
+flip-flop                      2.59        2.51        2.52
+scan flip-flop                 3.84        1.33        5.32
+latch high                     4.78        3.11        6.13
+latch low                      3.14        2.17        4.14
+clock gate                     3.86        2.72        4.14
+flop with set and reset        2.68        2.74        4.27
+reference driver               4.96        4.66        5.12
+R flavour                      4.96        2.50        7.42
+L flavour                      2.78        2.26        5.02
+SL flavour                     2.55        3.10        2.85
+=============================  ==========  ==========  ==========
+
+No cell misses the kit at TT or FF. At FF, SDFLx2_ASAP7_75t_R is left out for its direct runs instead (section 12 and below), so the FF column holds 18 cells. At SS five cells of the R flavour miss by their own median and are left out, as given below. Every one of them misses on its clock or enable pin's falling edge, and 64 of the 78 written SS values lie below the kit (67 of 104 at TT and 41 of 104 at FF). The SS kind and flavour medians above are taken over the cells that remain, so the R flavour at SS holds only DFFASRHQNx1_ASAP7_75t_R and the reference driver.
+
+========================  ============  ==========================
+cell left out at ss       own median    worst value
+========================  ============  ==========================
+DHLx2_ASAP7_75t_R         12.97 %       17.73 %, CLK fall
+DLLx1_ASAP7_75t_R         10.88 %       15.65 %, CLK fall
+SDFLx2_ASAP7_75t_R        10.59 %       20.28 %, CLK fall
+DFFHQNx3_ASAP7_75t_R      10.53 %       17.47 %, CLK fall
+ICGx4_ASAP7_75t_R         10.40 %       24.01 %, ENA fall
+========================  ============  ==========================
+
+The charge method integrates the pin current inside the slew window only, and the window study (``utcap window-study``, ``reports/CORNER/window.txt``) shows why the R flavour misses at SS. It measures every state of DLLx1_ASAP7_75t_R CLK by the charge method and gives the written window value beside the charge of the whole edge over the supply, from the start of the ramp to the next input change. In the runs of the table below (``utcap window-study`` at TT and SS, source commit 516858f) the kit's value lies 1.3 % to 2.1 % above the whole-edge value at both corners, while the window value falls from 0.98 to 0.89 of the whole edge on the rising edge and from 0.94 to 0.86 on the falling edge between TT and SS. The window values at TT equal the written ones (0.461992 fF and 0.439761 fF). The clock pin's Miller charge comes later in the edge at SS, where the stages that it drives are slower, so more of it falls after the upper threshold and outside the window. The kit's values therefore behave as the charge of the whole edge, or of a window much wider than 10 % to 90 %. The method is the specification's, and it is not changed to follow the kit.
+
+======  ======  ==============  ==============  ==========  ===============  ==============
+corner  edge    window (fF)     whole edge      kit (fF)    kit over window  kit over whole
+======  ======  ==============  ==============  ==========  ===============  ==============
+tt      rise    0.46199         0.47013         0.47627     1.0309           1.0131
+tt      fall    0.43976         0.47025         0.47990     1.0913           1.0205
+ss      rise    0.39222         0.44280         0.44907     1.1449           1.0141
+ss      fall    0.38080         0.44311         0.45143     1.1855           1.0188
+======  ======  ==============  ==============  ==========  ===============  ==============
+
+The proofs of sections 8, 9 and 12 run at FF and SS with the same limits. ``make reports`` at source commit 9b23bdb ran them through ``signoff/utcap-full.toml`` (TT, SIGNOFF OPEN with the three ASYNC_DFFHx1 rows) and ``signoff/utcap-corners-full.toml`` (FF and SS, SIGNOFF FAIL). The FF and SS run failed three items, and each was then mended and its command run again by hand on the same library: the path runs at FF stopped at their operating point with no retry (they now climb the ladder, and ``utcap prove-path --corner ff`` gives 1.59 %), the path case DLLx1_ASAP7_75t_R is left out at SS (``utcap prove-path --corner ss`` now times the cases that the library holds and names the others, 1.67 % on DFFHQNx3_ASAP7_75t_L), and the mapping proof at SS found no R latch (it now maps each flavour that holds both latches and the flop with set and reset, and names the others, 0 unmapped). The third item is a finding of the direct runs at FF: SDFLx2_ASAP7_75t_R SI gives a direct rise of 0.58378 fF above its fall of 0.58307 fF, while the written fall is 0.59024 fF from the entered state with CLK high, D low, SE high and a stored 1, so the order of the edges fails its item although the value lies at 0.24 of the bound. Its cause is not found yet, so the cell is left out at FF and stands on ``signoff/pending`` with these figures. The full FF and SS configuration was not run again after these changes. The table below gives the figures of those runs.
+
+=====================================  ==========  ==========  ==========  =====
+figure                                 tt          ff          ss          limit
+=====================================  ==========  ==========  ==========  =====
+``driver_table_worst_ratio``           0.3330      0.1591      0.6324      1
+``driver_delay_worst_ratio``           0.2092      0.2079      0.1611      1
+``timed_path_worst_error_pct``         0.4066      1.5905      1.6664      10
+kit path error (gates nothing) %       19.06       17.77       18.32
+``direct_runs_worst_ratio``            0.0001      0.2389      0.0001      1
+direct run items                       572         572         429
+``mapping_unmapped_storage``           0           0           2, then 0   0
+=====================================  ==========  ==========  ==========  =====
+
+CI characterises and verifies a fixed list of cells at each corner (``ci_cells`` in ``cells/asap7_seq.toml``), and ``make lib`` every cell at every corner. Every list holds every kind and every flavour, the reference driver and the two cells of the timed path. TT adds the cells of the faults of section 12. At SS the R flavour of five kinds is left out, so the FF and SS list takes those kinds in the L or SL flavour, with DLLx1_ASAP7_75t_L beside the path cell DLLx1_ASAP7_75t_R, which CI leaves out at SS as ``make lib`` does. The lists are given below, with each name shortened by its ``_ASAP7_75t`` part. signoff judges every cell of a configuration at every corner of it, so ``signoff/utcap.toml`` holds the TT list and ``signoff/utcap-corners.toml`` (with ``signoff/utcap-corners.limits.toml``, the corners FF and SS and the same rows as ``signoff/utcap.limits.toml``) the FF and SS list, each with the three ASYNC_DFFHx1 cells. Their rebuilt checks compare the cells that CI builds with the committed samples. ``signoff/utcap-full.toml`` and ``signoff/utcap-corners-full.toml`` judge every cell outside CI, and ``make reports`` runs them (``reports/signoff-*.txt``).
+
+======  =====  ======================================================================================
+corner  cells  CI list
+======  =====  ======================================================================================
+tt      9      DFFHQNx3_L, SDFLx2_R, DHLx2_SL, DLLx1_R, ICGx4_R, ICGx4_L, ICGx4_SL, DFFASRHQNx1_SL,
+               INVx1_R
+ff, ss  8      DFFHQNx3_L, SDFLx2_SL, DHLx2_SL, DLLx1_R, DLLx1_L, ICGx4_L, DFFASRHQNx1_R, INVx1_R
+======  =====  ======================================================================================
+
+15. Result cache
+----------------
+
+The characteriser keeps the result of every ngspice session whose runs all passed in ``build/cache`` (``utcap/cache.py``). The key is the sha256 of the deck text, the deck's extra files and ``.spiceinit``, the bytes of every file that the deck includes (the model card, the cell and driver netlists) and of ``bsimcmg.osdi``, the session's points with their measurement functions by name, the ladder level, a digest of every source file of the ``utcap`` package, and the version line of ngspice. A change of one byte of any of these gives a miss (``tests/test_cache.py``), so a changed measurement never returns an old record. An entry holds its own key and a digest of its payload. An entry that is not JSON, is cut short, holds another key or a payload that does not match its digest is counted as a miss, simulated again, replaced and reported in ``summary.txt``. A failed session is never stored. A deck whose included file is missing has no key, so it runs without the cache and fails there with its own deck and log. The direct runs and the proofs never read the cache: ``tests/test_cache_use.py`` stores a poisoned entry, with every value doubled, under the key of ``utcap verify``'s own charge session of INVx1_ASAP7_75t_R, shows that the runner with the cache returns it, and that ``utcap verify`` gives the values of a fresh run.

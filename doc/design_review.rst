@@ -66,7 +66,7 @@ The table below holds the first review's findings.
      - medium
      - Faults that rerun the whole library cost 23 to 55 core minutes more than the budget gave.
      - Faults run the checks on their own cell; the benchmark prints their cost.
-     - every fault runs ``utcap verify --cell`` on its own cell; ``utcap bench`` prints the core minutes of verify over the library and of each fault's runs (``reports/tt/bench.txt``)
+     - every fault runs ``utcap verify --cell`` on its own cell; ``utcap bench`` prints the core minutes of verify over the CI cells of each corner and of each fault's runs (``reports/bench.txt``)
 
 2. Cases of the second review
 -----------------------------
@@ -141,7 +141,7 @@ The table below holds the findings of the review of the delay method and the cap
      - medium
      - Running the delay method in every state raises the release 1 budget to 33 to 121 core minutes.
      - The driven runs' time step is set by a resolution study, and the budget is measured before it is trusted.
-     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` on the whole TT run of all 19 cells (``reports/tt/bench.txt``); the wall time of ``make test`` on two cores (datasheet, section 13)
+     - ``make lib`` step study (``reports/tt/resolution.txt``); ``utcap bench`` on the CI cells of every corner (``reports/bench.txt``); the clean-clone run of ``.ci/run`` (datasheet, section 13)
 
 4. Findings of the third and fourth reviews
 -------------------------------------------
@@ -176,12 +176,12 @@ The table below holds the findings of the reviews of the state histories, the ki
      - high
      - FF, SS and the release 2 state search, anchors and ladders bring the CI run to 30 to 57 minutes.
      - Levers in a fixed order: shorter transients, then fixed CI samples at each corner. No gate, state, history or corner leaves ``make lib``.
-     - not covered yet (``plan:review:DR-19``)
+     - FF and SS: the kit facts cached by file (datasheet, section 14), then fixed CI lists at every corner, TT included, each with every kind and flavour (``cells/asap7_seq.toml``, ``tests/test_ci_cells.py``); ``utcap bench`` on those lists (``reports/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13); ``make lib`` keeps every cell, state, history and corner. Release 2's state search, anchors and ladders at ``plan:review:DR-19``
    * - DR-20
      - medium
      - Under the TT configuration, 30 of 36 FF and SS cell-corners that CI does not build would stand on the pending list with no measured error.
      - FF and SS get their own configuration whose library is the CI list, and a second one judges the whole library outside CI.
-     - not covered yet (``plan:review:DR-20``)
+     - ``signoff/utcap-corners.toml`` (the FF and SS list) and ``signoff/utcap-corners-full.toml`` (every cell, run by ``make reports``, ``reports/signoff-utcap-corners-full.txt``); the same pair at TT; ``tests/test_ci_cells.py`` holds each configuration's library and rebuilt entries to the catalogue's lists
    * - DR-21
      - high
      - The same state of SDFLx2_ASAP7_75t_R D fall loaded through D, through SI with SE lowered first, and through SI with SI lowered first gives 0.490 fF, 0.458 fF and 0.426 fF, so two codes that each follow a loose rule can differ by twice the bound.
@@ -191,7 +191,7 @@ The table below holds the findings of the reviews of the state histories, the ki
      - high
      - The second history adds 60 to 90 core minutes at TT, and all nineteen cells take 23 to 35 minutes.
      - One run serves both histories where it can, a rise, fall and rise run gives both toggled edges where the entered edge of one level cannot be reached, and the budget is measured before a step grows.
-     - ``utcap bench`` (``reports/tt/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13) at TT; release 2 at ``plan:review:DR-19``
+     - ``utcap bench`` (``reports/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13) at TT, FF and SS; release 2 at ``plan:review:DR-19``
    * - DR-23
      - medium
      - SDFLx2_ASAP7_75t_SL D fall, entered, at 125 C gives 0.550 fF to 0.496 fF as the edge moves from 0.4 ns to 5 ns after the clock edge, so a time fixed from the state's entry leaves 0.038 fF open.

@@ -26,6 +26,7 @@ Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrat
 | `utcap prove-path` | `timed_path_worst_error_pct`, two drivers into four clock pins in OpenSTA against ngspice, with the kit's own Liberty beside it |
 | `utcap verify [--cell CELL]` | `direct_runs_worst_ratio`, every written `rise_capacitance`, `fall_capacitance` and range end against fresh runs of every reachable state, which `utcap verify` derives from the catalogue's function with its own code and runs on its own decks (`decks/verify_*.sp`), where ngspice's measure statements give the charge and the delays; it also judges the order of rise and fall (edge sense) and that the characteriser's report holds every derived state (coverage), prints each failed item as `fail CELL/PIN EDGE ITEM: ...`, writes `build/reports/CORNER/verify.txt` and exits 1 when an item fails |
 | `utcap map` | `mapping_unmapped_storage` and `mapping_kinds_missing`, Yosys `clockgate` and `dfflibmap` of `tests/cases/registers.v` onto the written cells of each flavour (`yosys/map.tcl`) |
+| `utcap window-study` | the window and whole-edge charge of every state of DLLx1_ASAP7_75t_R CLK beside the kit's value, in `build/reports/CORNER/window.txt`; `make reports` runs it at TT and SS and it gates nothing |
 | `utcap history-study` | the spread of sampled states' charge over the catalogue's other loads and every order of the inputs after the clock edge, and the change of the ten most history-sensitive states with rshunt at 1e9, in `build/reports/tt/history.txt`; `make reports` runs it and it gates nothing |
 
 ## 2. Tools
