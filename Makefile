@@ -10,7 +10,7 @@ CORNERS := tt ff ss
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: lib ci-lib test reports clean
+.PHONY: lib ci-lib corners test reports clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -39,12 +39,25 @@ define characterise_corners
 	exit $$status
 endef
 
-# every cell at every kit corner
+# every cell at every kit corner, then the surrogate of every input pin,
+# whose held-out judgement reads the measured libraries of the corners
 lib: $(VENV)/installed
 	$(call characterise_corners,)
+	$(BIN)/utcap surrogate --all || [ $$? -le 1 ]
 
-# the cells that CI builds at each corner (ci_cells of cells/asap7_seq.toml)
+# the cells that CI builds at each corner (ci_cells of cells/asap7_seq.toml),
+# and beside them the surrogate of the pins of cells/surrogate.toml with the
+# committed flavour laws and slew study; a pin left out (exit 1) must stand
+# on the pending list, which the held-out bench checks
 ci-lib: $(VENV)/installed
+	status=0; \
+	{ $(BIN)/utcap surrogate --ci --laws lib/surrogate --study reports/tt/slew_study.csv 2>&1 \
+	    | sed -u "s/^/surrogate: /"; } & fit=$$!; \
+	$(MAKE) --no-print-directory corners || status=1; \
+	wait $$fit && code=0 || code=$$?; [ $$code -le 1 ] || status=1; \
+	exit $$status
+
+corners: $(VENV)/installed
 	$(call characterise_corners,--ci)
 
 # ----------------------------------------------------------------------------
@@ -97,6 +110,17 @@ reports: $(VENV)/installed
 	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	tail -n 3 reports/signoff-utcap-full.txt reports/signoff-utcap-corners-full.txt; \
 	exit $$status
+	mkdir -p lib/surrogate
+	rm -f lib/surrogate/*.toml
+	cp build/surrogate/lib/*.toml lib/surrogate/
+	commit=$$(git rev-parse --short HEAD); \
+	{ echo "# copied by make reports at source commit $$commit from build/reports/surrogate of make lib"; \
+	  grep -v '^#' build/reports/surrogate/slew_study.csv; } > reports/tt/slew_study.csv; \
+	for name in surrogate.txt heldout_histogram.txt; do \
+	    { echo "# copied by make reports at source commit $$commit from build/reports/surrogate of make lib"; \
+	      cat build/reports/surrogate/$$name; } > reports/$$name; \
+	done; \
+	cp build/reports/surrogate/heldout_histogram.png reports/
 	$(BIN)/utcap history-study --corner tt
 	for corner in tt ss; do $(BIN)/utcap window-study --corner $$corner; done
 	commit=$$(git rev-parse --short HEAD); \

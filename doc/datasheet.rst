@@ -485,3 +485,18 @@ ff, ss  8      DFFHQNx3_L, SDFLx2_SL, DHLx2_SL, DLLx1_R, DLLx1_L, ICGx4_L, DFFAS
 ----------------
 
 The characteriser keeps the result of every ngspice session whose runs all passed in ``build/cache`` (``utcap/cache.py``). The key is the sha256 of the deck text, the deck's extra files and ``.spiceinit``, the bytes of every file that the deck includes (the model card, the cell and driver netlists) and of ``bsimcmg.osdi``, the session's points with their measurement functions by name, the ladder level, a digest of every source file of the ``utcap`` package, and the version line of ngspice. A change of one byte of any of these gives a miss (``tests/test_cache.py``), so a changed measurement never returns an old record. An entry holds its own key and a digest of its payload. An entry that is not JSON, is cut short, holds another key or a payload that does not match its digest is counted as a miss, simulated again, replaced and reported in ``summary.txt``. A failed session is never stored. A deck whose included file is missing has no key, so it runs without the cache and fails there with its own deck and log. The direct runs and the proofs never read the cache: ``tests/test_cache_use.py`` stores a poisoned entry, with every value doubled, under the key of ``utcap verify``'s own charge session of INVx1_ASAP7_75t_R, shows that the runner with the cache returns it, and that ``utcap verify`` gives the values of a fresh run.
+
+16. Surrogate
+-------------
+
+Release 2 predicts a pin's two charge values and the four ends of its two capacitance ranges anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS, from at most six anchor transients a pin (``utcap/surrogate.py``, ``utcap/surrogate_flow.py``). At a point, the charge values are the largest charge over the reachable states and both histories, rise and fall apart, with the pin driven by an ideal ramp whose transition between the slew thresholds is the point's slew. The range ends are the least and the largest matched value over the states and both histories, with the reference driver's input ramped at that slew. Unlike the written library of release 1, the lower end is the least matched value alone. Thresholds, units and the slew derating come from the kit header of the same process, and supply and temperature from the point (``utcap/points.py``, ``point_corner``). The other inputs ramp at the nominal slew of that header. Where a measured edge and its tail outlast one 200 ps run step (slews above 80 ps), the steps after it wait by whole steps, so the toggled edge starts once the entered one has settled. The steps before the first measured edge keep the times of section 6.
+
+Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, ``t²``, FF, SS, ``v``·FF and ``v``·SS, and ``ψ`` holds ``v``, ``t``, ``v²``, ``v t``, FF and SS. The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. The law (``a``, ``b`` and ``n``) of each of the six values is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 0.1 in the same units (scipy ``least_squares``, fixed starts). CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
+
+The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. An anchor is one transient of one deck (``decks/anchor.sp``, ``utcap/anchor.py``) that holds a copy of the cell for every run that measures a state that is largest or least at any slew of the study, in both histories, driver copies of the runs of every range-end state, and a ladder of up to 24 driver copies into ideal capacitors from 0.5 times the least to 1.6 times the largest matched value of the study. The copies' first measured edges and the ladder's first edge are aligned. A pin delay outside the ladder runs the anchor again with a ladder 1.5 times wider, at most twice. The copies' storage nodes defeat gmin and source stepping at the operating point, so the anchor deck finds it by a transient of 2 ns from the start values alone. The first anchor of every pin is TT, 0.70 V, 25 °C, 40 ps, and the next three are the pin's own Latin hypercube over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among 48 candidates of the pin (seed 8191) where the fits that each leave one anchor out spread most, over the six values, in units of the bound. The study and the anchors read and fill the result cache of section 15.
+
+Three held-out points a pin are drawn once by Latin hypercube over slew (on a log scale), supply, temperature and process (seed 1729 and the pin's name). The fitter refuses them, and ``tests/test_surrogate.py`` shows it. At each held-out point every reachable state runs in both histories by both methods, with no cache. The error of each of the six values over 5 % or 0.03 fF, whichever is larger, is the ratio that the rows ``held_out`` (``heldout_worst_ratio``) and ``held_out_kit_corners`` (``kit_corner_worst_ratio``, the same predictions against the values that the measured libraries of TT, FF and SS hold, at the nominal slew of each) of ``signoff/utcap.toml`` hold to 1. ``utcap heldout`` prints both from the written coefficient files. A pin that misses is left out of its cell's coefficient file with its measured error and stands on ``signoff/pending``. Points below -40 °C are model extrapolations and are marked so in the reports and by ``utcap predict``.
+
+The slew study of ``make lib`` (source as committed with this section) ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so most anchors hold several states. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). An anchor holds between 4 copies of the cell (INVx1_ASAP7_75t_R A) and 38 (SDFLx2_ASAP7_75t_R CLK), 14.4 on average, besides its ladder. The anchor costs more than the runs that it holds, because every copy is solved at the breakpoints of all copies. The comparison of ``tests/test_anchor.py`` (two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT) took 15 s to 22 s as one anchor against 1.0 s to 1.4 s and 2.6 s to 4.4 s as the two separate sessions. On one DFFHQNx3_ASAP7_75t_L anchor, run by hand beside ``make lib`` on the same eight cores, a largest time step of 20 ps outside the measured edges took 35 s of CPU against 26 s with 2 ps, so the 2 ps step was kept. In ``tests/test_anchor.py`` the anchor gives the charge values of separate sessions of the same runs within 0.002 %, their driven delays within 0.0004 ps and their matched values within 0.00044 fF.
+
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by a pin whose anchor holds few copies: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI reads the committed study and laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.

@@ -31,7 +31,7 @@ The table below holds the first review's findings.
      - high
      - A planted fault turns no item from pass to fail when no ``[[spec]]`` row names the bench that catches it.
      - Every proof prints a figure held by a row. The calibration and kit rows stand in the locked file with their benches ``calibration`` and ``kit``.
-     - calibration, kit median, driver table, driver delay, timed path, mapping and direct runs by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``, ``direct_runs``); the six faults of the direct runs (the four of the specification and the two kept proofs of the edge-sense and coverage items) are ``[[fault]]`` entries whose own command, ``utcap verify --cell``, names the cell and pin that fails; the held-out points of release 2 and their Miller fault have no row yet (``plan:review:DR-3``)
+     - calibration, kit median, driver table, driver delay, timed path, mapping and direct runs by ``signoff run`` (rows ``driver_table``, ``driver_delay``, ``timed_path``, ``mapping_unmapped_storage``, ``mapping_kinds_missing``, ``direct_runs``); the six faults of the direct runs (the four of the specification and the two kept proofs of the edge-sense and coverage items) are ``[[fault]]`` entries whose own command, ``utcap verify --cell``, names the cell and pin that fails; the held-out points of release 2 print ``heldout_worst_ratio`` and ``kit_corner_worst_ratio`` under the rows ``held_out`` and ``held_out_kit_corners``, and the Miller fault is the ``[[fault]]`` entry ``miller_dropped``, whose command ``utcap heldout --cell --pin`` names the pin
    * - DR-4
      - high
      - Release 2 corner SS, 0.60 V, -55 C has no kit Liberty for its header and no kit median.
@@ -41,12 +41,12 @@ The table below holds the first review's findings.
      - high
      - Every state at every anchor costs 3,168 runs against the 306 that six anchors a pin allow.
      - An anchor is one run in the worst state found at TT; every state runs at the held-out points.
-     - not covered yet (``plan:review:DR-5``)
+     - the slew study at TT (``reports/tt/slew_study.csv``) names every state that is largest or least at any slew, and each anchor runs exactly those states in both histories (``tests/test_surrogate_flow.py``, anchor copies); every reachable state runs at each held-out point, in ``utcap surrogate`` and in ``tests/test_surrogate_flow.py`` (a fresh run of one held-out point)
    * - DR-6
      - high
      - Seven coefficients a pin against at most six anchors, with a 0.03 fF bound against a 0.13 fF slew effect.
      - Supply, temperature, process and the Miller-onset law are pooled per flavour; each pin fits three coefficients.
-     - not covered yet (``plan:review:DR-6``)
+     - ``utcap/surrogate.py``: the law of each value is fitted once per flavour over every pin's anchors in ``make lib`` and held in CI, and each pin fits gate, Miller size and onset; ``tests/test_surrogate.py`` (known law and pin coefficients returned, one anchor fewer than the model needs refused); held-out rows ``held_out`` and ``held_out_kit_corners`` of ``signoff/utcap.toml``; pins that miss stand on ``signoff/pending`` with their measured error
    * - DR-7
      - high
      - Two INVx1 stages into four DLLx1 clock pins: the driver table's 2 ps a stage and the pins' slew error add to about 5.5 ps against a 2.9 ps bound.
@@ -131,7 +131,7 @@ The table below holds the findings of the review of the delay method and the cap
      - high
      - Release 2 writes ranges away from TT that were never simulated there.
      - Each anchor also runs the delay method in the states of both range ends, and the held-out points judge both ends.
-     - not covered yet (``plan:review:DR-13``, rule in ``plan:release2:capacitance_ranges``)
+     - each anchor holds driver copies in the states of both range ends and a capacitor ladder; the held-out points and the kit corners judge the charge values and both range ends (``utcap heldout``, ``tests/test_surrogate_flow.py``, anchor values in both orders)
    * - DR-14
      - medium
      - A strong buffer's 5 ps edge draws less charge into DLLx1_ASAP7_75t_R CLK than the matched lower end, so early delay comes out late.
@@ -166,7 +166,7 @@ The table below holds the findings of the reviews of the state histories, the ki
      - high
      - A release 2 anchor that measures the worst rise and then the worst fall in one run measures the fall in the toggled history, 0.08 fF below the entered value.
      - An anchor is one deck with entered and toggled copies of the cell and driver copies, and the history is judged at every anchor and held-out point.
-     - not covered yet (``plan:review:DR-17``)
+     - ``decks/anchor.sp`` and ``utcap/anchor.py``: one transient with entered and toggled copies of the cell, driver copies and the ladder; ``tests/test_anchor.py`` compares one anchor with separate charge and driven sessions of the same runs; every held-out point runs both histories
    * - DR-18
      - high
      - ``rshunt=1e9`` sinks about 350 pA at half supply and raised the toggled value of the same pin from 0.423 fF to 0.475 fF over a 20 ns hold.

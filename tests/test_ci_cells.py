@@ -50,7 +50,9 @@ def test_one_flavour_holds_what_the_mapping_design_needs(catalogue, corner):
 
 
 def test_fault_cells_are_built_at_tt(catalogue):
-    faults = config("utcap")["fault"]
+    # the direct-run faults; the surrogate's fault judges held-out points,
+    # which span every corner
+    faults = [entry for entry in config("utcap")["fault"] if " utcap verify " in entry["command"]]
     cells = {re.search(r"--cell (\S+)", entry["command"]).group(1) for entry in faults}
     assert all("--corner tt" in entry["command"] for entry in faults)
     assert cells <= set(catalogue.ci_cells("tt"))

@@ -17,9 +17,14 @@ CONFIG = tomllib.loads((ROOT / "signoff" / "utcap.toml").read_text())
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
+# the surrogate's fault, judged by the held-out bench and not by the direct
+# runs (tests/test_surrogate_flow.py)
+SURROGATE_FAULTS = {"miller_dropped"}
+
+
 def test_every_fault_has_its_entry():
     entries = {fault["name"]: fault for fault in CONFIG["fault"]}
-    assert set(entries) == {name for name, _, _, _ in FAULTS}
+    assert set(entries) == {name for name, _, _, _ in FAULTS} | SURROGATE_FAULTS
     for name, cell, pin, _ in FAULTS:
         assert f"--cell {cell} --pin {pin}" in entries[name]["command"]
         assert entries[name]["says"].startswith(f"fail {cell}/{pin} ")
@@ -35,6 +40,9 @@ def test_fault_build_steps_match_their_entries():
             assert entries[name]["build"].endswith(f"-m utcap {build_step} --corner tt --cell {cell}")
         else:
             assert "-m utcap" not in entries[name]["build"]
+    for name in SURROGATE_FAULTS:
+        assert "build" not in entries[name]
+        assert entries[name]["command"].startswith(".venv/bin/python -m utcap heldout --cell ")
 
 
 def test_characterise_faults_come_last():

@@ -176,8 +176,10 @@ def state_columns(expect, instance="x1", output_suffix=""):
 
 
 def measure_run(data, point):
-    """Records of every measured edge of one charge run."""
+    """Records of every measured edge of one charge run. The point may name
+    the cell's instance and node suffix, x1 and none by default."""
     columns = point["columns"]
+    instance, suffix = point.get("instance", "x1"), point.get("suffix", "")
     wave = read_wrdata(data, columns)
     time = wave["time"]
     vdd = point["vdd"]
@@ -189,7 +191,8 @@ def measure_run(data, point):
     for measure in point["measures"]:
         edge, start, ramp = measure["edge"], measure["start"], measure["ramp"]
         label = f"{where} {edge} in state {measure['label']} ({measure['history']})"
-        checked = check_state(time, wave, state_columns(measure["expect"]), measure["expect"], start, vdd, label)
+        checked = check_state(time, wave, state_columns(measure["expect"], instance, suffix), measure["expect"], start,
+                              vdd, label)
         check_rails(time, pin_voltage, edge, vdd, start, start + ramp + TAIL_TIME / 2, label)
         lower, upper = point["thresholds"][edge]
         value, opens, closes, charge = window_capacitance(

@@ -342,6 +342,55 @@ def _window_study(arguments):
     return 0
 
 
+def _surrogate(arguments):
+    from .surrogate_flow import surrogate
+    from .surrogate_report import write_reports
+
+    if arguments.report:
+        from .surrogate_report import found_again
+
+        found = found_again(arguments.build)
+        write_reports(found, arguments.build)
+        return 0
+    found = surrogate(ci=not arguments.all, build_root=arguments.build, workers=arguments.jobs,
+                      study_only=arguments.study_only, laws_from=arguments.laws, study_path=arguments.study,
+                      kit_name=arguments.kit)
+    if arguments.study_only:
+        return 0
+    write_reports(found, arguments.build)
+    for key, reason in sorted(found["left_out"].items()):
+        print(f"utcap: {key[0]}/{key[1]} is left out of the surrogate: {reason}", file=sys.stderr)
+    return 1 if found["left_out"] else 0
+
+
+def _heldout(arguments):
+    from .surrogate_report import bench
+
+    return bench(arguments.build, arguments.cell, arguments.pin, arguments.pending)
+
+
+def _predict(arguments):
+    from .points import Point, check_point
+    from .surrogate import predict, read_coefficients
+
+    path = os.path.join(arguments.coefficients, f"{arguments.cell}.toml")
+    if not os.path.isfile(path):
+        raise UtcapError(f"no coefficient file of cell {arguments.cell} in {arguments.coefficients}")
+    cell, left_out, models = read_coefficients(path)
+    if cell != arguments.cell:
+        raise UtcapError(f"{path} holds cell {cell}, not {arguments.cell}")
+    if arguments.pin in left_out:
+        raise UtcapError(f"{cell}/{arguments.pin} is left out of the surrogate: {left_out[arguments.pin]}")
+    if arguments.pin not in models:
+        raise UtcapError(f"{path} has no pin {arguments.pin} (pins: {', '.join(sorted(models)) or 'none'})")
+    point = check_point(Point(arguments.process.lower(), arguments.vdd, arguments.temperature, arguments.slew),
+                        f"{cell}/{arguments.pin}")
+    for name, value in predict(models[arguments.pin], point).items():
+        print(f"{name} = {value:.5f}")
+    print(f"extrapolated = {'yes' if point.extrapolated else 'no'}")
+    return 0
+
+
 def _bench(arguments):
     from .bench import bench
 
@@ -389,6 +438,28 @@ def main(argv=None):
                             "default all)")
     mapping = commands.add_parser("map", help="Yosys mapping of a register design onto the written cells")
     mapping.add_argument("--corner", default="tt")
+    fit = commands.add_parser("surrogate", help="slew study, anchors, fits and held-out runs of release 2")
+    scope = fit.add_mutually_exclusive_group()
+    scope.add_argument("--ci", action="store_true", help="the pins of cells/surrogate.toml (default)")
+    scope.add_argument("--all", action="store_true", help="every input pin of every characterised cell")
+    fit.add_argument("--study-only", action="store_true", help="run and write the slew study only")
+    fit.add_argument("--report", action="store_true", help="write the reports again from build/surrogate, with no "
+                     "simulation")
+    fit.add_argument("--laws", default=None, help="folder of coefficient files whose flavour laws are held "
+                     "(default: the laws are fitted over the pins of the run)")
+    fit.add_argument("--study", default=None, help="slew study to read instead of running it")
+    held = commands.add_parser("heldout", help="the surrogate's written pins against their held-out points")
+    held.add_argument("--cell", default=None)
+    held.add_argument("--pin", default=None)
+    held.add_argument("--pending", default="signoff/pending")
+    guess = commands.add_parser("predict", help="a pin's capacitance at a point from the committed coefficients")
+    guess.add_argument("--cell", required=True)
+    guess.add_argument("--pin", required=True)
+    guess.add_argument("--process", required=True)
+    guess.add_argument("--vdd", type=float, required=True, help="supply in V")
+    guess.add_argument("--temperature", type=float, required=True, help="temperature in C")
+    guess.add_argument("--slew", type=float, required=True, help="input slew in ps")
+    guess.add_argument("--coefficients", default="lib/surrogate", help="folder of coefficient files")
     pending = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
     pending.add_argument("--pending", default="signoff/pending")
     pending.add_argument("--config", default="signoff/utcap.toml")
@@ -411,6 +482,9 @@ def main(argv=None):
         "pending": _pending,
         "history-study": _history_study,
         "window-study": _window_study,
+        "surrogate": _surrogate,
+        "heldout": _heldout,
+        "predict": _predict,
     }[arguments.command]
     try:
         return handler(arguments)

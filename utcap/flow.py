@@ -144,19 +144,23 @@ def kit_stage(kit, catalogue, cells, corner, build):
 
 def charge_maker(corner, slew=None):
     def make(entry, items, level, name, refine):
-        return charge_job(entry["cell"], entry["ports"], items, entry["header"], corner.models,
+        header = corner.header(entry["cell"].flavour)
+        return charge_job(entry["cell"], entry["ports"], items, header, corner.models,
                           entry["netlist"], corner.osdi(), level=level, slew=slew, name=name, refine=refine)
 
     return make
 
 
-def match_maker(corner):
+def match_maker(corner, sweep_slew=None):
+    """Driven sessions at the corner; sweep_slew sets the driver input of the
+    capacitor sweep where the measured edges take their own slew."""
     def make(entry, items, level, name, refine):
         runs = [item for item in items if isinstance(item, Run)]
         sweeps = [item for item in items if isinstance(item, Sweep)]
-        return match_job(entry["cell"], entry["ports"], runs, entry["header"], corner.models,
+        header = corner.header(entry["cell"].flavour)
+        return match_job(entry["cell"], entry["ports"], runs, header, corner.models,
                          entry["netlist"], entry["driver"], corner.osdi(), level=level, name=name, refine=refine,
-                         sweep=sweeps[0].values if sweeps else ())
+                         sweep=sweeps[0].values if sweeps else (), sweep_slew=sweep_slew)
 
     return make
 

@@ -2,6 +2,7 @@
 # match.py   delay method: driver delay matched with ideal capacitors
 # ============================================================================
 
+import math
 from dataclasses import dataclass
 
 from . import UtcapError
@@ -115,12 +116,13 @@ def _suffix(instance, fanout):
 
 
 def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, level=0, name=None, refine=1,
-              stages=1, fanout=1, sweep=(), slew=None, driver=DRIVER):
+              stages=1, fanout=1, sweep=(), slew=None, driver=DRIVER, sweep_slew=None):
     """One ngspice session that drives the given runs of a cell through the
     reference driver, and then the capacitor sweep when there is one.
 
     stages and fanout set the driver chain and the count of cells on its
-    end (the timed path uses 2 and 4)."""
+    end (the timed path uses 2 and 4). sweep_slew drives the sweep where it
+    differs from the slew of the unmeasured edges."""
     pieces, max_step, fine_step = RAMP_PIECES * refine, DRIVEN_MAX_STEP / refine, FINE_STEP / refine
     vdd = header.voltage
     slew = header.nominal_slew if slew is None else slew
@@ -183,9 +185,11 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
     files = {}
     if sweep:
         index = len(runs)
-        files["sweep.sp"] = _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step,
-                                        driver)
-        blocks.append(_sweep_block(index, sweep, max_step))
+        sweep_slew = slew if sweep_slew is None else sweep_slew
+        gap = edge_gap(max(ramp_time(header, edge, sweep_slew) for edge in ("rise", "fall")))
+        files["sweep.sp"] = _sweep_deck(header, sweep_slew, vdd, sweep, models, driver_netlist, level, pieces,
+                                        fine_step, driver, gap)
+        blocks.append(_sweep_block(index, sweep, max_step, gap))
         points.append(
             {
                 "index": index,
@@ -193,13 +197,14 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
                 "data": f"run{index}.dat",
                 "cell": cell.name,
                 "vdd": vdd,
-                "stop": 3 * STEP_TIME,
+                "stop": 3 * gap,
                 "sweep": list(sweep),
                 "thresholds": edge_thresholds(header),
                 "levels": delay_levels(header),
-                "starts": {"rise": STEP_TIME, "fall": 2 * STEP_TIME},
-                "ramps": {edge: ramp_time(header, _input_edge(edge, True), slew) for edge in ("rise", "fall")},
-                "slew": slew,
+                "starts": {"rise": gap, "fall": 2 * gap},
+                "window": gap,
+                "ramps": {edge: ramp_time(header, _input_edge(edge, True), sweep_slew) for edge in ("rise", "fall")},
+                "slew": sweep_slew,
             }
         )
 
@@ -221,11 +226,19 @@ def _input_edge(edge, inverting):
     return "fall" if edge == "rise" else "rise"
 
 
-def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step, driver):
-    """The sweep circuit: its input falls at the first step and rises at the
+def edge_gap(ramp):
+    """Time from an edge to the next one: one run step, or whole steps that
+    hold the ramp and its tail where a slow edge needs more."""
+    return STEP_TIME * max(1, math.ceil((ramp + TAIL_TIME) / STEP_TIME - 1e-9))
+
+
+def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step, driver, gap=STEP_TIME):
+    """The sweep circuit: its input falls at the first gap and rises at the
     second, so the loads see a rising and then a falling edge."""
-    ramps = {1: ramp_time(header, "fall", slew), 2: ramp_time(header, "rise", slew)}
-    corners = pwl([1, 0, 1], ramps, vdd, {1, 2}, pieces, fine_step)
+    steps = round(gap / STEP_TIME)
+    ramps = {steps: ramp_time(header, "fall", slew), 2 * steps: ramp_time(header, "rise", slew)}
+    levels = [1] * steps + [0] * steps + [1]
+    corners = pwl(levels, ramps, vdd, set(ramps), pieces, fine_step)
     loads = []
     for index, value in enumerate(sweep):
         loads.append(f"xsweep{index} vss vdd sweep load{index} {driver}")
@@ -240,13 +253,13 @@ def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces,
     )
 
 
-def _sweep_block(index, sweep, max_step):
+def _sweep_block(index, sweep, max_step, gap=STEP_TIME):
     columns = ["v(sweep)"] + [f"v(load{k})" for k in range(len(sweep))]
     return "\n".join([
         f"echo UTCAP point {index} begin",
         "source sweep.sp",
         f"stop after {STEP_LIMIT}",
-        f"tran 1e-12 {number(3 * STEP_TIME)} 0 {number(max_step)}",
+        f"tran 1e-12 {number(3 * gap)} 0 {number(max_step)}",
         f"wrdata run{index}.dat {' '.join(columns)}",
         "destroy all",
         f"echo UTCAP point {index} end",
@@ -265,15 +278,23 @@ def edge_delay(time, source, target, source_edge, target_edge, levels, vdd, star
     return arrive - launch, launch, arrive
 
 
+def driven_instances(point):
+    """Instance name and node suffix of every cell on the chain's end: the
+    point's own list, or those that match_job gives its fanout."""
+    if "instances" in point:
+        return [tuple(item) for item in point["instances"]]
+    return [(f"x{instance}", _suffix(instance, point["fanout"])) for instance in range(1, point["fanout"] + 1)]
+
+
 def measure_driven(data, point):
     """Records of every measured edge of one driven run: the delay from the
     chain's input to the pin, the pin's transition and the stage delays."""
     chain = point["chain"]
+    instances = driven_instances(point)
     columns = list(chain)
     for m in point["measures"]:
-        for instance in range(1, point["fanout"] + 1):
-            suffix = _suffix(instance, point["fanout"])
-            columns += [c for c in state_columns(m["expect"], f"x{instance}", suffix).values() if c not in columns]
+        for instance, suffix in instances:
+            columns += [c for c in state_columns(m["expect"], instance, suffix).values() if c not in columns]
     wave = read_wrdata(data, columns)
     time = wave["time"]
     vdd = point["vdd"]
@@ -286,13 +307,12 @@ def measure_driven(data, point):
         edge, start, ramp = measure["edge"], measure["start"], measure["ramp"]
         label = f"{where} {edge} in state {measure['label']} ({measure['history']})"
         checked = {}
-        for instance in range(1, point["fanout"] + 1):
-            suffix = _suffix(instance, point["fanout"])
-            names = state_columns(measure["expect"], f"x{instance}", suffix)
-            found = check_state(time, wave, names, measure["expect"], start, vdd, f"{label}, instance x{instance}")
-            checked.update({f"x{instance}:{name}": value for name, value in found.items()})
+        for instance, suffix in instances:
+            names = state_columns(measure["expect"], instance, suffix)
+            found = check_state(time, wave, names, measure["expect"], start, vdd, f"{label}, instance {instance}")
+            checked.update({f"{instance}:{name}": value for name, value in found.items()})
         settled = start + ramp + TAIL_TIME
-        stop = start + STEP_TIME
+        stop = start + edge_gap(ramp)
         source_edge = _input_edge(edge, point["inverting"])
         check_rails(time, wave[chain[0]], source_edge, vdd, start, start + ramp, f"{label}, driver input")
         check_rails(time, wave[chain[-1]], edge, vdd, start, settled, label)
@@ -340,14 +360,15 @@ def measure_sweep(data, point):
         source_edge = _input_edge(edge, True)
         ramp = point["ramps"][edge]
         check_rails(time, wave["v(sweep)"], source_edge, vdd, start, start + ramp, "sweep input")
+        window = point.get("window", STEP_TIME)
         for k, value in enumerate(point["sweep"]):
             label = f"{point['cell']} sweep {value * 1e15:.3f} fF {edge}"
-            check_rails(time, wave[f"v(load{k})"], edge, vdd, start, start + STEP_TIME - 1e-12, label)
+            check_rails(time, wave[f"v(load{k})"], edge, vdd, start, start + window - 1e-12, label)
             delay, _, _ = edge_delay(time, wave["v(sweep)"], wave[f"v(load{k})"], source_edge, edge,
-                                     point["levels"], vdd, start, start + STEP_TIME)
+                                     point["levels"], vdd, start, start + window)
             lower, upper = point["thresholds"][edge]
             load_transition, _, _ = transition(time, wave[f"v(load{k})"], edge, vdd, lower, upper, start,
-                                               start + STEP_TIME)
+                                               start + window)
             records.append(
                 {
                     "method": "sweep",

@@ -1,0 +1,586 @@
+# ============================================================================
+# surrogate_flow.py   slew study, anchors, fits and held-out runs
+# ============================================================================
+
+import csv
+import json
+import math
+import shutil
+import time
+import tomllib
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+from scipy.stats import qmc
+
+from . import UtcapError, write_whole
+from .anchor import anchor_job
+from .catalogue import load_catalogue
+from .heldout import heldout_points, judge, same_point, worst
+from .kit import open_kit
+from .match import SWEEP_STEP, SweepError, matched_capacitance
+from .points import PROCESSES, QUANTITIES, SLEW_PS, TEMPERATURE_C, VDD_V, Point, Request, check_point, measure, \
+    pin_values, point_corner, point_from, slewed_runs
+from .spice import stderr_progress
+from .states import EDGES, plan_cell
+from .surrogate import Anchor, PinModel, fit_flavour, fit_pin, flavour_laws, leave_one_out, predict, \
+    write_coefficients
+
+SETTINGS = Path(__file__).resolve().parent.parent / "cells" / "surrogate.toml"
+STUDY_NAME = "slew_study.csv"
+
+# seeds of the pin's own fixed anchors and of the candidates of the later ones
+ANCHOR_SEED = 4099
+CANDIDATE_SEED = 8191
+CANDIDATE_COUNT = 48
+
+# the ladder spans these shares of the least and largest matched value of the
+# study, in at most this many capacitors; a pin outside it widens it
+LADDER_SPAN = (0.5, 1.6)
+LADDER_COUNT = 24
+LADDER_ROUNDS = 2
+
+
+@dataclass
+class Settings:
+    ci_pins: list
+    study_slews: list
+    first_anchor: Point
+    fixed_anchors: int
+    most_anchors: int
+
+
+def load_settings(path=SETTINGS):
+    path = Path(path)
+    if not path.is_file():
+        raise UtcapError(f"surrogate settings {path} do not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+        pins = [tuple(text.split("/")) for text in data["ci_pins"]]
+        settings = Settings(pins, [float(s) for s in data["study_slews"]],
+                            point_from(data["first_anchor"], f"{path} first_anchor"),
+                            int(data["fixed_anchors"]), int(data["most_anchors"]))
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise UtcapError(f"surrogate settings {path} cannot be read: {error}") from None
+    if any(len(pin) != 2 for pin in pins):
+        raise UtcapError(f"{path}: every ci_pins entry must read CELL/PIN")
+    if not 1 <= settings.fixed_anchors <= settings.most_anchors <= 6:
+        raise UtcapError(f"{path}: fixed_anchors and most_anchors must satisfy 1 <= fixed <= most <= 6")
+    return settings
+
+
+def surrogate_pins(catalogue, settings, ci):
+    """(cell, pin) of every pin that the run fits."""
+    if ci:
+        for cell, pin in settings.ci_pins:
+            if pin not in catalogue.cell(cell).inputs:
+                raise UtcapError(f"surrogate pin {cell}/{pin}: {cell} has no input {pin}")
+        return list(settings.ci_pins)
+    return [(name, pin) for name in catalogue.characterised for pin in catalogue.cell(name).inputs]
+
+
+def _latin(cell, pin, count, seed):
+    """Points of one pin by its own Latin hypercube."""
+    stream = numpy.random.default_rng([seed, zlib.crc32(f"{cell}/{pin}".encode())])
+    found = []
+    for slew, vdd, temperature, process in qmc.LatinHypercube(d=4, rng=stream).random(count):
+        low, high = math.log(SLEW_PS[0]), math.log(SLEW_PS[1])
+        found.append(Point(
+            PROCESSES[min(int(process * len(PROCESSES)), len(PROCESSES) - 1)],
+            round(float(VDD_V[0] + vdd * (VDD_V[1] - VDD_V[0])), 3),
+            round(float(TEMPERATURE_C[0] + temperature * (TEMPERATURE_C[1] - TEMPERATURE_C[0])), 1),
+            round(float(math.exp(low + slew * (high - low))), 1),
+        ))
+    return found
+
+
+def fixed_points(cell, pin, settings):
+    return [settings.first_anchor] + _latin(cell, pin, settings.fixed_anchors - 1, ANCHOR_SEED)
+
+
+def candidate_points(cell, pin):
+    """Where a further anchor may go: the pin's own candidates, none of them
+    a held-out point."""
+    held = heldout_points(cell, pin)
+    return [point for point in _latin(cell, pin, CANDIDATE_COUNT, CANDIDATE_SEED)
+            if not any(same_point(point, other) for other in held)]
+
+
+# ----------------------------------------------------------------------------
+# Context of a run
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Context:
+    catalogue: object
+    prepared: dict
+    plans: dict
+    corners: dict
+    build: object
+    workers: int
+    progress: object
+    command: str
+    cache: object = None
+
+
+def open_context(cells, build, workers, progress, command, cache=None, kit_name=None):
+    from .flow import kit_stage
+
+    catalogue = load_catalogue()
+    kit = open_kit(kit_name or catalogue.kit)
+    corners = {process: build.corner(kit, process) for process in PROCESSES}
+    prepared = kit_stage(kit, catalogue, cells, corners["tt"], build)
+    plans = {name: plan_cell(prepared[name]["cell"]) for name in cells}
+    return Context(catalogue, prepared, plans, corners, build, workers, progress, command, cache)
+
+
+# ----------------------------------------------------------------------------
+# Slew study
+# ----------------------------------------------------------------------------
+
+STUDY_COLUMNS = ("cell", "pin", "edge", "slew_ps", "charge_state", "charge_history", "charge_ff", "upper_state",
+                 "upper_history", "upper_ff", "lower_state", "lower_history", "lower_ff")
+
+
+def _extreme(records, pin, edge, largest):
+    found = [record for record in records if record["pin"] == pin and record["edge"] == edge]
+    if not found:
+        raise UtcapError(f"pin {pin}: no {edge} value")
+    pick = found[0]
+    for record in found[1:]:
+        if (record["capacitance_f"] > pick["capacitance_f"]) if largest else \
+                (record["capacitance_f"] < pick["capacitance_f"]):
+            pick = record
+    return pick
+
+
+def slew_study(pins, context, slews):
+    """Every reachable state of each pin in both histories at TT and each
+    slew, by both methods; one row a pin, edge and slew with the states of
+    the largest charge value and of the largest and least matched value."""
+    by_cell = {}
+    for cell, pin in pins:
+        by_cell.setdefault(cell, []).append(pin)
+    tt = context.corners["tt"]
+    requests = [Request(cell, tuple(cell_pins), Point("tt", tt.vdd, tt.temperature, slew))
+                for cell, cell_pins in by_cell.items() for slew in slews]
+    context.progress(f"slew study: {len(pins)} pins at {len(slews)} slews, {len(requests)} cell points")
+    found = measure(requests, context.prepared, context.plans, context.corners, context.build, context.workers,
+                    context.progress, context.command, context.cache)
+    rows = []
+    for request in requests:
+        result = found[request.key]
+        if "failure" in result:
+            raise UtcapError(f"slew study of {request.cell} at {request.point.slew:g} ps failed: "
+                             f"{result['failure']}")
+        for pin in request.pins:
+            for edge in EDGES:
+                charge = _extreme(result["charge"], pin, edge, True)
+                upper = _extreme(result["matched"], pin, edge, True)
+                lower = _extreme(result["matched"], pin, edge, False)
+                rows.append({
+                    "cell": request.cell, "pin": pin, "edge": edge, "slew_ps": request.point.slew,
+                    "charge_state": charge["label"], "charge_history": charge["history"],
+                    "charge_ff": charge["capacitance_f"] * 1e15,
+                    "upper_state": upper["label"], "upper_history": upper["history"],
+                    "upper_ff": upper["capacitance_f"] * 1e15,
+                    "lower_state": lower["label"], "lower_history": lower["history"],
+                    "lower_ff": lower["capacitance_f"] * 1e15,
+                })
+    return rows
+
+
+def write_study(rows, path, generator):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {generator}\n")
+        writer = csv.DictWriter(stream, STUDY_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.5f}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+
+
+def read_study(path):
+    """Per (cell, pin): the (edge, state) of every charge worst and of every
+    range end at any slew, and the least and largest matched value in fF."""
+    path = Path(path)
+    if not path.is_file():
+        raise UtcapError(f"slew study {path} does not exist; run utcap surrogate --study first")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    found = {}
+    try:
+        for row in csv.DictReader(lines):
+            entry = found.setdefault((row["cell"], row["pin"]), {"charge": set(), "driven": set(), "matched": []})
+            entry["charge"].add((row["edge"], row["charge_state"]))
+            entry["driven"].add((row["edge"], row["upper_state"]))
+            entry["driven"].add((row["edge"], row["lower_state"]))
+            entry["matched"] += [float(row["upper_ff"]), float(row["lower_ff"])]
+    except (KeyError, ValueError, TypeError, csv.Error) as error:
+        raise UtcapError(f"slew study {path} cannot be read: {error}") from None
+    if not found:
+        raise UtcapError(f"slew study {path} holds no row")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Anchors
+# ----------------------------------------------------------------------------
+
+def _runs_of(plan, pin, wanted):
+    """The plan's runs of pin that measure one of the wanted (edge, state) in
+    either history."""
+    return [run for run in plan.runs if run.pin == pin and any((m.edge, m.label) in wanted for m in run.measures)]
+
+
+def ladder_values(matched, widen=1.0):
+    """Capacitors of the anchor's ladder in farad."""
+    low = max(min(matched) * LADDER_SPAN[0] / widen, SWEEP_STEP)
+    high = max(matched) * LADDER_SPAN[1] * widen
+    step = max((high - low) / (LADDER_COUNT - 1), 0.01)
+    count = int(math.ceil((high - low) / step)) + 1
+    return [round(low + k * step, 4) * 1e-15 for k in range(count)]
+
+
+@dataclass
+class AnchorItem:
+    cell: str
+    pin: str
+    point: Point
+    charge_runs: list
+    driven_runs: list
+    ladder: list
+
+
+def _anchor_maker(corner, item):
+    def make(entry, items, level, name, refine):
+        header = corner.header(entry["cell"].flavour)
+        return anchor_job(entry["cell"], entry["ports"], item.charge_runs, item.driven_runs, item.ladder, header,
+                          corner.models, entry["netlist"], entry["driver"], corner.osdi(), item.point.slew,
+                          level=level, name=name)
+
+    return make
+
+
+def anchor_values(cell, pin, records):
+    """The six values of an anchor from its copies' records."""
+    from .match import SweepPoint
+
+    ladder = {edge: [SweepPoint(r["capacitance_f"], r["delay_s"]) for r in records
+                     if r["method"] == "sweep" and r["edge"] == edge] for edge in EDGES}
+    matched = []
+    for record in records:
+        if record["method"] != "driven":
+            continue
+        where = f"{cell}/{pin} anchor {record['edge']} in {record['label']} ({record['history']})"
+        matched.append(dict(record, capacitance_f=matched_capacitance(record["delay_s"], ladder[record["edge"]],
+                                                                     where)))
+    charge = [record for record in records if record["method"] == "charge"]
+    return pin_values(pin, charge, matched)
+
+
+def run_anchors(wanted, context, study):
+    """Values of every (cell, pin, point) in wanted from one anchor each; a
+    pin delay outside the ladder widens the ladder and runs again. Returns
+    the values or the failure of each, and the transients run."""
+    from .flow import Task, run_failure, simulate
+
+    results, transients = {}, {}
+    waiting = list(wanted)
+    for round_ in range(LADDER_ROUNDS + 1):
+        tasks, items = [], {}
+        for cell, pin, point in waiting:
+            corner = point_corner(context.corners[point.process], point)
+            header = corner.header(context.prepared[cell]["cell"].flavour)
+            entry = study[(cell, pin)]
+            plan = context.plans[cell]
+            item = AnchorItem(cell, pin, point,
+                              slewed_runs(_runs_of(plan, pin, entry["charge"]), header, point.slew),
+                              slewed_runs(_runs_of(plan, pin, entry["driven"]), header, point.slew),
+                              ladder_values(entry["matched"], 1.5 ** round_))
+            key = f"{cell}.{pin}@{point.name}.anchor"
+            items[key] = (cell, pin, point)
+            tasks.append(Task(key, cell, [item], _anchor_maker(corner, item)))
+        if not tasks:
+            break
+        records = simulate(tasks, context.prepared, context.build, context.workers, context.progress,
+                           command=context.command, cache=context.cache)
+        waiting = []
+        for key, (cell, pin, point) in items.items():
+            found = records[key]
+            # one transient a level of the retry ladder that the anchor climbed
+            transients[(cell, pin, point.name)] = transients.get((cell, pin, point.name), 0) + 1 + max(
+                record["level"] for record in found)
+            bad = [record for record in found if not record["ok"]]
+            if bad:
+                results[(cell, pin, point.name)] = {"failure": "; ".join(run_failure(r) for r in bad)}
+                continue
+            try:
+                results[(cell, pin, point.name)] = {"values": anchor_values(cell, pin, found)}
+            except SweepError as error:
+                if round_ == LADDER_ROUNDS:
+                    results[(cell, pin, point.name)] = {"failure": f"{error} after {round_} wider ladders"}
+                else:
+                    waiting.append((cell, pin, point))
+            except UtcapError as error:
+                results[(cell, pin, point.name)] = {"failure": str(error)}
+    return results, transients
+
+
+# ----------------------------------------------------------------------------
+# Fit and adaptive anchors
+# ----------------------------------------------------------------------------
+
+def _fit_task(task):
+    pins, quantity = task
+    return fit_flavour(pins, quantity)
+
+
+def fit_models(anchors, flavours, laws=None):
+    """PinModel of every pin from its anchors. Without laws, each flavour's
+    law of each quantity is fitted over all of its pins; with laws (by
+    flavour), only each pin's own coefficients are fitted. The fits run one
+    after another: each already spreads its linear algebra over the cores,
+    and side by side in processes they ran fifty times slower."""
+    models = {}
+    by_flavour = {}
+    for key in anchors:
+        by_flavour.setdefault(flavours[key], []).append(key)
+    pooled = {}
+    if laws is None:
+        tasks = [(flavour, quantity) for flavour in by_flavour for quantity in QUANTITIES]
+        inputs = [({key: anchors[key] for key in by_flavour[flavour]}, quantity) for flavour, quantity in tasks]
+        pooled = dict(zip(tasks, map(_fit_task, inputs)))
+    for flavour, keys in by_flavour.items():
+        found_laws, found_fits = {}, {key: {} for key in keys}
+        for quantity in QUANTITIES:
+            if laws is None:
+                law, fits = pooled[(flavour, quantity)]
+            else:
+                law = laws[flavour][quantity]
+                fits = {key: fit_pin(law, key[0], key[1], anchors[key], quantity) for key in keys}
+            found_laws[quantity] = law
+            for key in keys:
+                found_fits[key][quantity] = fits[key]
+        for key in keys:
+            models[key] = PinModel(key[0], key[1], found_laws, found_fits[key], [a.point for a in anchors[key]])
+    return models
+
+
+def next_anchor(model, anchors, candidates):
+    """The candidate where the fits that each leave one anchor out spread
+    most, over every quantity, in units of the error bound."""
+    taken = [anchor.point for anchor in anchors]
+    free = [point for point in candidates if not any(same_point(point, other) for other in taken)]
+    if not free:
+        raise UtcapError(f"{model.cell}/{model.pin}: no candidate point is left for a further anchor")
+    spread = numpy.zeros(len(free))
+    for quantity in QUANTITIES:
+        found = leave_one_out(model.laws[quantity], model.cell, model.pin, anchors, quantity, free)
+        spread = numpy.maximum(spread, found)
+    return free[int(numpy.argmax(spread))], float(spread.max())
+
+
+# ----------------------------------------------------------------------------
+# Kit corners
+# ----------------------------------------------------------------------------
+
+def kit_corner_values(build, corner, cell, pin):
+    """The six values of a pin in the measured library of a kit corner, from
+    the characterisation's own records, or None where the cell is not
+    written there."""
+    from .flow import matched_records, sweep_points
+
+    if not (build.lib(corner) / f"{cell}.lib").is_file():
+        return None
+    path = build.results(corner) / f"{cell}.json"
+    if not path.is_file():
+        raise UtcapError(f"{cell} is written at {corner.name} but {path} does not exist")
+    try:
+        kept = json.loads(path.read_text())
+        matched = matched_records(cell, kept["match"], sweep_points(kept["match"]))
+        return pin_values(pin, kept["charge"], matched)
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise UtcapError(f"{path} cannot be read as the results of {cell}: {error}") from None
+
+
+def kit_entries(build, corners, pins, flavours):
+    """Measured values of the pins at every kit corner whose library holds
+    their cell, keyed CELL/PIN."""
+    kit = {}
+    for key in pins:
+        for process in PROCESSES:
+            values = kit_corner_values(build, corners[process], *key)
+            if values is not None:
+                kit.setdefault(f"{key[0]}/{key[1]}", []).append(
+                    {"corner": process, "point": kit_point(corners[process], flavours[key]).as_dict(),
+                     "values": values})
+    return kit
+
+
+def kit_point(corner, flavour):
+    header = corner.header(flavour)
+    return check_point(Point(corner.process.lower(), corner.vdd, corner.temperature, header.nominal_slew),
+                       f"kit corner {corner.name}")
+
+
+# ----------------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------------
+
+def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progress, study_only=False, laws_from=None,
+              study_path=None, kit_name=None, settings_path=SETTINGS):
+    """Study, anchors, fits, held-out runs and the written coefficients of the
+    pins of the run. Returns the summary of every pin."""
+    from .cache import Cache
+    from .flow import Build
+    from .spice import default_workers
+
+    started = time.time()
+    build = Build(build_root)
+    settings = load_settings(settings_path)
+    catalogue = load_catalogue()
+    pins = surrogate_pins(catalogue, settings, ci)
+    cells = list(dict.fromkeys(cell for cell, _ in pins))
+    workers = workers or default_workers()
+    folder = build.root / "surrogate"
+    reports = build.reports("surrogate")
+    reports.mkdir(parents=True, exist_ok=True)
+    context = open_context(cells, build, workers, progress, build.runs("surrogate").name, Cache(build.cache()),
+                           kit_name)
+    flavours = {(cell, pin): context.prepared[cell]["cell"].flavour for cell, pin in pins}
+
+    # the slew study, or one read from study_path
+    run_study = study_only or study_path is None
+    study_path = Path(study_path) if study_path else reports / STUDY_NAME
+    if run_study:
+        rows = slew_study(pins, context, settings.study_slews)
+        write_study(rows, study_path, f"utcap surrogate{' --ci' if ci else ''}: slew study at TT, every reachable "
+                                      f"state in both histories by both methods")
+        if study_only:
+            return {}
+    study = read_study(study_path)
+    missing = [f"{cell}/{pin}" for cell, pin in pins if (cell, pin) not in study]
+    if missing:
+        raise UtcapError(f"slew study {study_path} has no rows of {', '.join(missing)}")
+
+    laws = None
+    if laws_from is not None:
+        paths = sorted(Path(laws_from).glob("*.toml"))
+        laws = {flavour: flavour_laws(paths, flavour) for flavour in set(flavours.values())}
+
+    # fixed anchors
+    anchors = {key: [] for key in pins}
+    failures = {}
+    transients = {key: 0 for key in pins}
+    wanted = [(cell, pin, point) for cell, pin in pins for point in fixed_points(cell, pin, settings)]
+    progress(f"anchors: {len(wanted)} fixed anchors of {len(pins)} pins")
+    results, counts = run_anchors(wanted, context, study)
+    _take(results, counts, wanted, anchors, failures, transients)
+    spreads = {key: [] for key in pins}
+
+    # further anchors where the leave-one-out fits spread most
+    for number in range(settings.fixed_anchors, settings.most_anchors):
+        live = {key: found for key, found in anchors.items() if key not in failures}
+        models = fit_models(live, flavours, laws)
+        wanted = []
+        for key, model in models.items():
+            point, spread = next_anchor(model, live[key], candidate_points(*key))
+            spreads[key].append(spread)
+            wanted.append((key[0], key[1], point))
+        progress(f"anchors: anchor {number + 1} of {len(wanted)} pins, where the leave-one-out fits spread most")
+        results, counts = run_anchors(wanted, context, study)
+        _take(results, counts, wanted, anchors, failures, transients)
+    live = {key: found for key, found in anchors.items() if key not in failures}
+    models = fit_models(live, flavours, laws)
+
+    # held-out points: every reachable state, both histories, both methods
+    requests = [Request(cell, (pin,), point) for cell, pin in live for point in heldout_points(cell, pin)]
+    progress(f"held-out points: {len(requests)} pin points, every reachable state by both methods")
+    found = measure(requests, context.prepared, context.plans, context.corners, build, workers, progress,
+                    build.runs("heldout").name, None)
+    heldout = {}
+    for request in requests:
+        key = (request.cell, request.pins[0])
+        result = found[request.key]
+        entry = {"point": request.point.as_dict()}
+        if "failure" in result:
+            entry["failure"] = result["failure"]
+            failures.setdefault(key, f"held-out point {request.point.name} failed: {result['failure']}")
+        else:
+            entry["values"] = pin_values(request.pins[0], result["charge"], result["matched"])
+            entry["runs"] = len(result["charge"]) + len(result["matched"])
+        heldout.setdefault(f"{key[0]}/{key[1]}", []).append(entry)
+
+    # measured libraries of the kit corners; beside a characterisation (CI)
+    # they are read by the bench alone, once the corners are written
+    kit = {} if ci else kit_entries(build, context.corners, list(live), flavours)
+
+    # judged as the bench judges, then written
+    measured = {"heldout": heldout, "kit": kit,
+                "anchors": {f"{cell}/{pin}": [{"point": a.point.as_dict(), "values": a.values} for a in found]
+                            for (cell, pin), found in anchors.items()},
+                "failures": {f"{cell}/{pin}": text for (cell, pin), text in failures.items()},
+                "transients": {f"{cell}/{pin}": count for (cell, pin), count in transients.items()},
+                "spreads": {f"{cell}/{pin}": values for (cell, pin), values in spreads.items()},
+                "laws": "fitted over the pins of this run" if laws is None else f"read from {laws_from}",
+                "study": str(study_path), "scope": "ci" if ci else "all"}
+    folder.mkdir(parents=True, exist_ok=True)
+    write_whole(folder / "measured.json", json.dumps(measured, indent=1) + "\n")
+    summary = judge_models(models, measured)
+    left_out = {key: text for key, text in failures.items()}
+    for key, entry in summary.items():
+        if entry["worst"]["ratio"] > 1.0 + 1e-9:
+            left_out[key] = (f"measured miss: worst ratio {entry['worst']['ratio']:.3f} at {entry['worst']['where']} "
+                             f"{entry['worst']['quantity']}")
+    generator = f"utcap surrogate {'--ci' if ci else '--all'}"
+    fresh = folder / "lib.new"
+    shutil.rmtree(fresh, ignore_errors=True)
+    for cell in cells:
+        written = {key[1]: model for key, model in models.items() if key[0] == cell and key not in left_out}
+        gone = {key[1]: text.replace('"', "'") for key, text in left_out.items() if key[0] == cell}
+        write_coefficients(fresh, cell, context.prepared[cell]["cell"].flavour, written, gone, generator)
+    shutil.rmtree(folder / "lib", ignore_errors=True)
+    fresh.rename(folder / "lib")
+    progress(f"surrogate: {len(models) - len([k for k in left_out if k in models])} of {len(pins)} pins written, "
+             f"{len(left_out)} left out, {time.time() - started:.0f} s on {workers} workers")
+    return {"summary": summary, "left_out": left_out, "measured": measured, "pins": pins}
+
+
+def _take(results, counts, wanted, anchors, failures, transients):
+    for cell, pin, point in wanted:
+        result = results[(cell, pin, point.name)]
+        transients[(cell, pin)] += counts[(cell, pin, point.name)]
+        if "failure" in result:
+            failures.setdefault((cell, pin), f"anchor {point.name} failed: {result['failure']}")
+        else:
+            anchors[(cell, pin)].append(Anchor(cell, pin, point, result["values"]))
+
+
+def judge_models(models, measured, miller=True):
+    """Rows of every held-out point and kit corner of every modelled pin,
+    with the worst of each pin."""
+    summary = {}
+    for key, model in models.items():
+        name = f"{key[0]}/{key[1]}"
+        rows = []
+        for entry in measured["heldout"].get(name, []):
+            if "values" not in entry:
+                continue
+            point = point_from(entry["point"])
+            rows += [dict(row, kind="held-out", point=point)
+                     for row in judge(predict(model, point, miller), entry["values"], f"{name} at {point.name}")]
+        for entry in measured["kit"].get(name, []):
+            point = point_from(entry["point"])
+            rows += [dict(row, kind=f"kit {entry['corner']}", point=point)
+                     for row in judge(predict(model, point, miller), entry["values"],
+                                      f"{name} at the kit corner {entry['corner']}")]
+        if rows:
+            summary[key] = {"rows": rows, "worst": worst(rows),
+                            "heldout_worst": worst([r for r in rows if r["kind"] == "held-out"])
+                            if any(r["kind"] == "held-out" for r in rows) else None}
+    return summary
+

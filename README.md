@@ -12,8 +12,8 @@ Two commands set up and run everything.
 
 | command     | what it does |
 |-------------|--------------|
-| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at the kit's three corners TT, FF and SS into `build/lib/CORNER/` and `build/reports/CORNER/`, and compares the written values with the kit at each corner |
-| `make test` | the whole check: pytest, the CI cells of each corner (`ci_cells` of `cells/asap7_seq.toml`, every kind and flavour and the reference driver), `signoff run` of `signoff/utcap.toml` (TT) and `signoff/utcap-corners.toml` (FF and SS), the pending list, and both verdicts |
+| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at the kit's three corners TT, FF and SS into `build/lib/CORNER/` and `build/reports/CORNER/`, compares the written values with the kit at each corner, then fits the release 2 surrogate of every input pin (`utcap surrogate --all`) into `build/surrogate/lib/` |
+| `make test` | the whole check: pytest, the CI cells of each corner (`ci_cells` of `cells/asap7_seq.toml`, every kind and flavour and the reference driver) with the surrogate of the CI pins (`cells/surrogate.toml`) beside them, `signoff run` of `signoff/utcap.toml` (TT and the surrogate) and `signoff/utcap-corners.toml` (FF and SS), the pending list, and both verdicts |
 
 Every supply, temperature, model card and header is read from the kit files of the corner (`doc/datasheet.rst`, section 14). A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/CORNER.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise-CORNER/failed/`, and the command exits non-zero. Progress is printed on standard error, in `make` with the corner at the start of each line. The characteriser keeps every passing ngspice session in `build/cache`, keyed by the deck, the files it includes, UTCAP's code and the ngspice version, so a second run of the same cells takes seconds. The direct runs and the proofs never read the cache.
 
@@ -27,7 +27,14 @@ Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrat
 | `utcap verify [--cell CELL]` | `direct_runs_worst_ratio`, every written `rise_capacitance`, `fall_capacitance` and range end against fresh runs of every reachable state, which `utcap verify` derives from the catalogue's function with its own code and runs on its own decks (`decks/verify_*.sp`), where ngspice's measure statements give the charge and the delays; it also judges the order of rise and fall (edge sense) and that the characteriser's report holds every derived state (coverage), prints each failed item as `fail CELL/PIN EDGE ITEM: ...`, writes `build/reports/CORNER/verify.txt` and exits 1 when an item fails |
 | `utcap map` | `mapping_unmapped_storage` and `mapping_kinds_missing`, Yosys `clockgate` and `dfflibmap` of `tests/cases/registers.v` onto the written cells of each flavour (`yosys/map.tcl`) |
 | `utcap window-study` | the window and whole-edge charge of every state of DLLx1_ASAP7_75t_R CLK beside the kit's value, in `build/reports/CORNER/window.txt`; `make reports` runs it at TT and SS and it gates nothing |
+| `utcap heldout [--cell CELL --pin PIN]` | `heldout_worst_ratio` and `kit_corner_worst_ratio`, the surrogate's written pins (`build/surrogate/lib/`) against every reachable state of their held-out points and against the measured libraries of the kit corners, error over 5 % or 0.03 fF; prints `fail CELL/PIN ...` for a pin past the bound and for a left-out pin with no pending row, and exits 1 |
 | `utcap history-study` | the spread of sampled states' charge over the catalogue's other loads and every order of the inputs after the clock edge, and the change of the ten most history-sensitive states with rshunt at 1e9, in `build/reports/tt/history.txt`; `make reports` runs it and it gates nothing |
+
+### Release 2 surrogate
+
+`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate --study reports/tt/slew_study.csv` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor transients a pin (`doc/datasheet.rst`, section 16). The run measures the slew study at TT, places the anchors, fits a gate part and a Miller part, runs three held-out points a pin in every reachable state, and writes one coefficient file a cell. A pin whose held-out error misses the bound is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. The committed coefficients are in `lib/surrogate/`.
+
+`utcap predict --cell CELL --pin PIN --process tt|ff|ss --vdd V --temperature C --slew PS` prints `charge_rise_ff`, `charge_fall_ff`, `range_rise_lower_ff`, `range_rise_upper_ff`, `range_fall_lower_ff` and `range_fall_upper_ff` from `lib/surrogate/CELL.toml` (`--coefficients` names another folder), and `extrapolated = yes` below -40 °C, where the model cards are used outside their range. A point outside the space, an unknown cell or pin, a left-out pin, or a missing or garbled file fails with its name.
 
 ## 2. Tools
 
@@ -35,7 +42,7 @@ UTCAP needs the tools below on the machine.
 
 | tool | used for |
 |------|----------|
-| Python 3.11 | UTCAP itself; `liberty-parser` and `numpy` are pinned in `pyproject.toml` |
+| Python 3.11 | UTCAP itself; `liberty-parser`, `numpy`, `scipy` (fits and Latin hypercube) and `matplotlib` (histograms) are pinned in `pyproject.toml` |
 | ngspice 45 with OSDI | every simulation, loading `bsimcmg.osdi` of the kit |
 | ASAP7 kit under `$PDK_ROOT` | cell netlists (`asap7/netlist/*.sp`), model cards and `bsimcmg.osdi` |
 | ORFS asap7 platform under `$FLOW_HOME` | kit Liberty headers and reference values, LEF for cell area |
@@ -49,9 +56,9 @@ UTCAP needs the tools below on the machine.
 
 | configuration | corners | cells | run by |
 |---------------|---------|-------|--------|
-| `signoff/utcap.toml` | TT (`signoff/utcap.limits.toml`) | the CI cells of TT, with the faults | `make test` |
+| `signoff/utcap.toml` | TT (`signoff/utcap.limits.toml`) | the CI cells of TT, with the faults and the surrogate's held-out rows | `make test` |
 | `signoff/utcap-corners.toml` | FF, SS (`signoff/utcap-corners.limits.toml`) | the CI cells of FF and SS | `make test` |
-| `signoff/utcap-full.toml` | TT | every cell | `make reports` |
+| `signoff/utcap-full.toml` | TT | every cell, and the surrogate of every pin | `make reports` |
 | `signoff/utcap-corners-full.toml` | FF, SS | every cell | `make reports` |
 
 The benches of the rows (`signoff/proofs.toml`) are shared by the four configurations.
