@@ -500,3 +500,5 @@ Three held-out points a pin are drawn once by Latin hypercube over slew (on a lo
 The slew study of ``make lib`` (source as committed with this section) ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so most anchors hold several states. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). An anchor holds between 4 copies of the cell (INVx1_ASAP7_75t_R A) and 38 (SDFLx2_ASAP7_75t_R CLK), 14.4 on average, besides its ladder. The anchor costs more than the runs that it holds, because every copy is solved at the breakpoints of all copies. The comparison of ``tests/test_anchor.py`` (two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT) took 15 s to 22 s as one anchor against 1.0 s to 1.4 s and 2.6 s to 4.4 s as the two separate sessions. On one DFFHQNx3_ASAP7_75t_L anchor, run by hand beside ``make lib`` on the same eight cores, a largest time step of 20 ps outside the measured edges took 35 s of CPU against 26 s with 2 ps, so the 2 ps step was kept. In ``tests/test_anchor.py`` the anchor gives the charge values of separate sessions of the same runs within 0.002 %, their driven delays within 0.0004 ps and their matched values within 0.00044 fF.
 
 The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by a pin whose anchor holds few copies: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI reads the committed study and laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+
+The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13 (see ``signoff/pending``, ``plan:review:DR-19``). The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).

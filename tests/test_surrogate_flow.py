@@ -186,9 +186,14 @@ def test_miller_fault_sits_on_the_ci_pin_of_the_largest_miller_part(catalogue):
 
     config = tomllib.loads((ROOT / "signoff" / "utcap.toml").read_text())
     fault = next(entry for entry in config["fault"] if entry["name"] == "miller_dropped")
+    # a CI pin that the surrogate leaves out stands on the pending list and
+    # cannot carry the fault
+    from utcap.surrogate_report import pending_key
+
     models = committed_models()
+    rows = (ROOT / "signoff" / "pending").read_text()
     parts = {key: max(miller_part(models[key], point) for point in heldout_points(*key))
-             for key in load_settings().ci_pins if key in models}
+             for key in load_settings().ci_pins if key in models and pending_key(*key) not in rows}
     largest = max(parts, key=parts.get)
     assert f"--cell {largest[0]} --pin {largest[1]}" in fault["command"]
     assert fault["says"] == f"fail {largest[0]}/{largest[1]}"
