@@ -218,7 +218,7 @@ def test_prediction_at_a_heldout_point_against_a_fresh_run(tmp_path):
     from utcap.surrogate import predict
     from utcap.surrogate_flow import open_context
 
-    cell, pin = "INVx1_ASAP7_75t_R", "A"
+    cell, pin = "DLLx1_ASAP7_75t_R", "CLK"
     model = committed_models()[(cell, pin)]
     point = heldout_points(cell, pin)[0]
     context = open_context([cell], Build(tmp_path), 4, lambda message: None, "test")
