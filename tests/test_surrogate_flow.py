@@ -231,3 +231,14 @@ def test_prediction_at_a_heldout_point_against_a_fresh_run(tmp_path):
     for quantity in QUANTITIES:
         print(f"{quantity}: predicted {predicted[quantity]:.5f} fF, measured {measured[quantity]:.5f} fF")
         assert error_ratio(predicted[quantity], measured[quantity]) <= 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:surrogate_range_order: each value is fitted on its own, "
+                   "so the committed DLLx1_ASAP7_75t_R CLK predicts range_rise_lower 0.29983 fF above "
+                   "range_rise_upper 0.29102 fF at SS, 0.60 V, -50 C, 100 ps")
+def test_predicted_range_ends_keep_their_order():
+    from utcap.surrogate import predict
+
+    values = predict(committed_models()[("DLLx1_ASAP7_75t_R", "CLK")], Point("ss", 0.60, -50.0, 100.0))
+    for edge in ("rise", "fall"):
+        assert values[f"range_{edge}_lower_ff"] <= values[f"range_{edge}_upper_ff"]
