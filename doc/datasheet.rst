@@ -495,7 +495,7 @@ Each value of a pin is the sum of a gate part and a Miller part. With the supply
 
 The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. An anchor is one transient of one deck (``decks/anchor.sp``, ``utcap/anchor.py``) that holds a copy of the cell for every run that measures a state that is largest or least at any slew of the study, in both histories, driver copies of the runs of every range-end state, and a ladder of up to 24 driver copies into ideal capacitors from 0.5 times the least to 1.6 times the largest matched value of the study. The copies' first measured edges and the ladder's first edge are aligned. A pin delay outside the ladder runs the anchor again with a ladder 1.5 times wider, at most twice. The copies' storage nodes defeat gmin and source stepping at the operating point, so the anchor deck finds it by a transient of 2 ns from the start values alone. The first anchor of every pin is TT, 0.70 V, 25 °C, 40 ps, and the next three are the pin's own Latin hypercube over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among 48 candidates of the pin (seed 8191) where the fits that each leave one anchor out spread most, over the six values, in units of the bound. The study and the anchors read and fill the result cache of section 15.
 
-Three held-out points a pin are drawn once by Latin hypercube over slew (on a log scale), supply, temperature and process (seed 1729 and the pin's name). The fitter refuses them, and ``tests/test_surrogate.py`` shows it. At each held-out point every reachable state runs in both histories by both methods, with no cache. The error of each of the six values over 5 % or 0.03 fF, whichever is larger, is the ratio that the rows ``held_out`` (``heldout_worst_ratio``) and ``held_out_kit_corners`` (``kit_corner_worst_ratio``, the same predictions against the values that the measured libraries of TT, FF and SS hold, at the nominal slew of each) of ``signoff/utcap.toml`` hold to 1. ``utcap heldout`` prints both from the written coefficient files. A pin that misses is left out of its cell's coefficient file with its measured error and stands on ``signoff/pending``. Points below -40 °C are model extrapolations and are marked so in the reports and by ``utcap predict``.
+Three held-out points a pin are drawn once by Latin hypercube over slew (on a log scale), supply, temperature and process (seed 1729 and the pin's name). The fitter refuses them, and ``tests/test_surrogate.py`` shows it. At each held-out point every reachable state runs in both histories by both methods, with no cache. The error of each of the six values over 5 % or 0.03 fF, whichever is larger, is the ratio that the rows ``held_out`` (``heldout_worst_ratio``) and ``held_out_kit_corners`` (``kit_corner_worst_ratio``, the same predictions against the values that the measured libraries of TT, FF and SS hold, at the nominal slew of each) of ``signoff/utcap.limits.toml`` hold to 1. ``utcap heldout`` prints both from the written coefficient files. A pin that misses is left out of its cell's coefficient file with its measured error and stands on ``signoff/pending``. Points below -40 °C are model extrapolations and are marked so in the reports and by ``utcap predict``.
 
 The slew study of ``make lib`` (source as committed with this section) ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so most anchors hold several states. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). An anchor holds between 4 copies of the cell (INVx1_ASAP7_75t_R A) and 38 (SDFLx2_ASAP7_75t_R CLK), 14.4 on average, besides its ladder. The anchor costs more than the runs that it holds, because every copy is solved at the breakpoints of all copies. The comparison of ``tests/test_anchor.py`` (two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT) took 15 s to 22 s as one anchor against 1.0 s to 1.4 s and 2.6 s to 4.4 s as the two separate sessions. On one DFFHQNx3_ASAP7_75t_L anchor, run by hand beside ``make lib`` on the same eight cores, a largest time step of 20 ps outside the measured edges took 35 s of CPU against 26 s with 2 ps, so the 2 ps step was kept. In ``tests/test_anchor.py`` the anchor gives the charge values of separate sessions of the same runs within 0.002 %, their driven delays within 0.0004 ps and their matched values within 0.00044 fF.
 

@@ -46,7 +46,7 @@ The table below holds the first review's findings.
      - high
      - Seven coefficients a pin against at most six anchors, with a 0.03 fF bound against a 0.13 fF slew effect.
      - Supply, temperature, process and the Miller-onset law are pooled per flavour; each pin fits three coefficients.
-     - ``utcap/surrogate.py``: the law of each value is fitted once per flavour over every pin's anchors in ``make lib`` and held in CI, and each pin fits gate, Miller size and onset; ``tests/test_surrogate.py`` (known law and pin coefficients returned, one anchor fewer than the model needs refused); held-out rows ``held_out`` and ``held_out_kit_corners`` of ``signoff/utcap.toml``; pins that miss stand on ``signoff/pending`` with their measured error
+     - ``utcap/surrogate.py``: the law of each value is fitted once per flavour over every pin's anchors in ``make lib`` and held in CI, and each pin fits gate, Miller size and onset; ``tests/test_surrogate.py`` (known law and pin coefficients returned, one anchor fewer than the model needs refused); held-out rows ``held_out`` and ``held_out_kit_corners`` of ``signoff/utcap.limits.toml``; pins that miss stand on ``signoff/pending`` with their measured error
    * - DR-7
      - high
      - Two INVx1 stages into four DLLx1 clock pins: the driver table's 2 ps a stage and the pins' slew error add to about 5.5 ps against a 2.9 ps bound.
