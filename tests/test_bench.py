@@ -2,6 +2,7 @@
 # test_bench.py   CI run benchmark, warm over cold and cost over bare
 # ============================================================================
 
+import json
 import math
 from pathlib import Path
 
@@ -20,7 +21,9 @@ from utcap.bench import (
     cost_over_bare,
     median,
     ratio,
+    read_cost,
     run_step,
+    surrogate_lines,
     warm_lines,
     written_counts,
 )
@@ -235,7 +238,11 @@ class StandIn:
         self.calls = []
         self.warm_cells = warm_cells or CELLS
 
-    def __call__(self, name, arguments, log):
+    def __call__(self, name, arguments, log, allowed=(0,)):
+        if name == "surrogate":
+            self.calls.append((name, None, Path(log).name, self.cache.exists()))
+            write_measured(Path(log).parent / "surrogate" / "measured.json", COST)
+            return Step(name, 600.0, 90.0)
         corner = arguments[arguments.index("--corner") + 1]
         warm = Path(log).name.endswith("_warm.log")
         self.calls.append((name, corner, Path(log).name, self.cache.exists()))
@@ -248,6 +255,22 @@ class StandIn:
         if "--cell" in arguments:
             return Step(name, 30.0, 3.0)
         return Step(name, 60.0, 10.0)
+
+
+COST = {
+    "anchors": {"wall_s": 50.0, "cells": {"DLLx1_ASAP7_75t_R": {"sessions": 4, "transients": 60, "core_s": 240.0},
+                                          "DHLx2_ASAP7_75t_SL": {"sessions": 2, "transients": 30, "core_s": 120.0}}},
+    "fit": {"wall_s": 2.0, "cells": {}},
+    "heldout": {"wall_s": 20.0, "cells": {"DLLx1_ASAP7_75t_R": {"sessions": 1, "transients": 15, "core_s": 60.0},
+                                          "DHLx2_ASAP7_75t_SL": {"sessions": 3, "transients": 45, "core_s": 90.0}}},
+}
+
+
+def write_measured(path, cost):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"anchors": {"DLLx1_ASAP7_75t_R/CLK": [], "DHLx2_ASAP7_75t_SL/D": []},
+                                "cost": cost}))
+    return path
 
 
 @pytest.fixture
@@ -278,9 +301,11 @@ def test_figures_of_every_corner(tmp_path, stand_in, capsys):
         assert figures[f"core_minutes_{corner}_run"] == "8.00"
     assert figures["bench_ff_measured_edges"] == figures["bench_ss_measured_edges"]
 
-    # five build steps and six verify commands of half a minute each
+    # five build steps and six verify commands of half a minute each, and
+    # the surrogate step of ten minutes
     assert figures["core_minutes_faults"] == "5.50"
-    assert figures["core_minutes_ci_run"] == "29.50"
+    assert figures["core_minutes_ci_run"] == "39.50"
+    assert figures["bench_surrogate_core_minutes"] == "10.00"
     assert figures["bench_warm_over_cold"] == "0.0500"
     assert (figures["bench_warm_seconds"], figures["bench_cold_seconds"]) == ("15.0", "300.0")
     assert figures["bench_cost_over_bare"] == "3.0000"
@@ -344,6 +369,70 @@ def test_unknown_corner_on_the_command_line(tmp_path, capsys):
 
 
 def test_step_without_its_log(tmp_path, stand_in, monkeypatch):
-    monkeypatch.setattr(bench_module, "run_step", lambda name, arguments, log: Step(name, 1.0, 1.0))
+    monkeypatch.setattr(bench_module, "run_step", lambda name, arguments, log, allowed=(0,): Step(name, 1.0, 1.0))
     with pytest.raises(UtcapError, match="tt_characterise.log was not written"):
         bench(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Surrogate step
+# ----------------------------------------------------------------------------
+
+def test_surrogate_figures_by_phase(tmp_path):
+    found = read_cost(write_measured(tmp_path / "measured.json", COST))
+    figures = _figures("\n".join(surrogate_lines(Step("surrogate", 600.0, 90.0), found)))
+    assert figures["bench_surrogate_core_minutes"] == "10.00"
+    assert figures["bench_surrogate_anchors_core_minutes"] == "6.00"
+    assert figures["bench_surrogate_anchors_transients"] == "90"
+    assert figures["bench_surrogate_anchors_sessions"] == "6"
+    assert figures["bench_surrogate_heldout_core_minutes"] == "2.50"
+    assert figures["bench_surrogate_heldout_transients"] == "60"
+    assert figures["bench_surrogate_heldout_wall_seconds"] == "20.0"
+    notes = [line for line in surrogate_lines(Step("surrogate", 600.0, 90.0), found) if line.startswith("note:")]
+    assert "note: surrogate anchors of DLLx1_ASAP7_75t_R/CLK: 4.00 core minutes, 60 transients in 4 sessions" \
+        in notes
+
+
+def test_surrogate_cost_missing(tmp_path):
+    with pytest.raises(UtcapError, match="measured.json was not written"):
+        read_cost(tmp_path / "measured.json")
+
+
+def test_surrogate_cost_garbled(tmp_path):
+    path = tmp_path / "measured.json"
+    path.write_text('{"anchors": {}, "cost": ')
+    with pytest.raises(UtcapError, match="does not give the cost of the surrogate step"):
+        read_cost(path)
+
+
+def test_surrogate_cost_without_held_out_phase(tmp_path):
+    cost = {key: value for key, value in COST.items() if key != "heldout"}
+    with pytest.raises(UtcapError, match="does not give the cost"):
+        read_cost(write_measured(tmp_path / "measured.json", cost))
+
+
+@pytest.mark.parametrize("field_name, value, words", [
+    ("transients", 0, "0 transients"), ("sessions", "2", "'2' sessions"), ("core_s", 0.0, "core seconds"),
+])
+def test_surrogate_cost_bad_count(tmp_path, field_name, value, words):
+    cost = json.loads(json.dumps(COST))
+    cost["heldout"]["cells"]["DHLx2_ASAP7_75t_SL"][field_name] = value
+    with pytest.raises(UtcapError, match=words):
+        read_cost(write_measured(tmp_path / "measured.json", cost))
+
+
+def test_surrogate_phase_without_sessions(tmp_path):
+    cost = json.loads(json.dumps(COST))
+    cost["anchors"]["cells"] = {}
+    with pytest.raises(UtcapError, match="no session of the anchors phase"):
+        read_cost(write_measured(tmp_path / "measured.json", cost))
+
+
+def test_surrogate_only(tmp_path, stand_in, capsys):
+    assert bench(tmp_path, surrogate_only=True) == 0
+    text = capsys.readouterr().out
+    figures = _figures(text)
+    assert figures["bench_surrogate_anchors_transients"] == "90"
+    assert "bench_tt_cells" not in figures and "core_minutes_ci_run" not in figures
+    assert [name for name, *_ in stand_in.calls] == ["surrogate"]
+    assert not (tmp_path / "bench" / "cache" / "old").exists()

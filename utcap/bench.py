@@ -2,6 +2,7 @@
 # bench.py   core minutes and wall time of a CI run
 # ============================================================================
 
+import json
 import math
 import os
 import re
@@ -43,6 +44,14 @@ FAULTS = (
     ("one_state_of_d_latch", "DHLx2_ASAP7_75t_SL", "CLK", "characterise"),
 )
 FAULT_CORNER = "tt"
+
+# the surrogate step of the CI pins as make ci-lib runs it; a pin left out
+# (exit 1) stands on the pending list and still counts as a whole run
+SURROGATE = ("surrogate", "--ci", "--laws", "lib/surrogate", "--study", "reports/tt/slew_study.csv")
+SURROGATE_PHASES = (
+    ("anchors", "the anchor runs of every pin and the fits that place the later anchors"),
+    ("heldout", "every reachable state of every held-out point by both methods"),
+)
 
 # cost over bare ngspice
 COST_CELL = "DLLx1_ASAP7_75t_R"
@@ -90,7 +99,7 @@ def _children_core():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_step(name, arguments, log):
+def run_step(name, arguments, log, allowed=(0,)):
     """Run one utcap command to its end; its core time counts every process
     under it, ngspice included, because each level waits for its children."""
     core, started = _children_core(), time.monotonic()
@@ -98,7 +107,7 @@ def run_step(name, arguments, log):
         result = subprocess.run([sys.executable, "-m", "utcap", *arguments], stdout=handle,
                                 stderr=subprocess.STDOUT)
     step = Step(name, _children_core() - core, time.monotonic() - started)
-    if result.returncode != 0:
+    if result.returncode not in allowed:
         raise UtcapError(f"bench: utcap {name} exited with {result.returncode}, so no figure is printed (log {log})")
     return step
 
@@ -152,6 +161,75 @@ def fault_runs(root, common):
             parts.append(run_step(command, arguments, log))
         faults.append(Step(name, sum(p.core_s for p in parts), sum(p.wall_s for p in parts)))
     return faults
+
+
+def surrogate_pass(root, common):
+    """The surrogate step of the CI pins, and the ngspice cost of each of its
+    phases that the command wrote beside its coefficients."""
+    log = root / "surrogate.log"
+    print("bench: utcap " + " ".join(SURROGATE), file=sys.stderr, flush=True)
+    step = run_step("surrogate", common + list(SURROGATE), log, allowed=(0, 1))
+    return step, read_cost(root / "surrogate" / "measured.json")
+
+
+def read_cost(path):
+    """Per phase: its wall seconds, and per cell its sessions, transients
+    and ngspice core seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise UtcapError(f"bench: {path} was not written, so the surrogate step has no cost")
+    try:
+        data = json.loads(path.read_text())
+        cost = data["cost"]
+        pins = {}
+        for name in data["anchors"]:
+            cell, pin = name.split("/")
+            pins.setdefault(cell, []).append(pin)
+        for phase, _ in SURROGATE_PHASES:
+            _positive(cost[phase]["wall_s"], f"the wall time of the {phase} phase")
+            if not cost[phase]["cells"]:
+                raise UtcapError(f"bench: {path} gives no session of the {phase} phase")
+            for cell, counts in cost[phase]["cells"].items():
+                for field_name in ("sessions", "transients"):
+                    if isinstance(counts[field_name], bool) or not isinstance(counts[field_name], int) \
+                            or counts[field_name] < 1:
+                        raise UtcapError(f"bench: {path} gives {counts[field_name]!r} {field_name} of {cell} in "
+                                         f"the {phase} phase")
+                _positive(counts["core_s"], f"the core seconds of {cell} in the {phase} phase")
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise UtcapError(f"bench: {path} does not give the cost of the surrogate step: {error!r}") from None
+    return {"phases": cost, "pins": pins}
+
+
+def surrogate_lines(step, cost):
+    lines = [
+        f"bench_surrogate_core_minutes = {step.core_s / 60:.2f}",
+        f"bench_surrogate_wall_seconds = {step.wall_s:.1f}",
+    ]
+    notes = []
+    for phase, _ in SURROGATE_PHASES:
+        found = cost["phases"][phase]
+        cells = found["cells"]
+        lines += [
+            f"bench_surrogate_{phase}_core_minutes = {sum(c['core_s'] for c in cells.values()) / 60:.2f}",
+            f"bench_surrogate_{phase}_transients = {sum(c['transients'] for c in cells.values())}",
+            f"bench_surrogate_{phase}_sessions = {sum(c['sessions'] for c in cells.values())}",
+            f"bench_surrogate_{phase}_wall_seconds = {found['wall_s']:.1f}",
+        ]
+        for cell in sorted(cells):
+            counts = cells[cell]
+            pins = ", ".join(f"{cell}/{pin}" for pin in cost["pins"].get(cell, [])) or cell
+            notes.append(f"note: surrogate {phase} of {pins}: {counts['core_s'] / 60:.2f} core minutes, "
+                         f"{counts['transients']} transients in {counts['sessions']} sessions")
+    return lines + notes
+
+
+def _surrogate_notes(workers):
+    lines = [f"note: surrogate: utcap {' '.join(SURROGATE)} on {workers or 'one worker a core'}, on an empty cache; "
+             "bench_surrogate_core_minutes counts every process of the command, the figures of each phase only "
+             "the CPU time of its ngspice sessions"]
+    lines += [f"note: surrogate {name}: {words}" for name, words in SURROGATE_PHASES]
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -347,10 +425,11 @@ def cost_over_bare(root, cell=COST_CELL, corner=COST_CORNER, pairs=COST_PAIRS, k
 # Bench
 # ----------------------------------------------------------------------------
 
-def bench(build_root="build", workers=None, corners=None):
+def bench(build_root="build", workers=None, corners=None, surrogate_only=False):
     """Every step of a CI run at each corner into its own build tree, the
-    characterisation again on a warm cache, the faults and the cost over
-    bare ngspice; prints the figures of each."""
+    characterisation again on a warm cache, the surrogate step of the CI
+    pins, the faults and the cost over bare ngspice; prints the figures of
+    each. surrogate_only runs the surrogate step alone."""
     chosen = [_corner(corner) for corner in corners or CORNERS]
     corners = [corner for corner in CORNERS if corner in chosen]
     root = Path(build_root) / "bench"
@@ -358,6 +437,14 @@ def bench(build_root="build", workers=None, corners=None):
     catalogue = load_catalogue()
     common = ["--build", str(root)] + (["--jobs", str(workers)] if workers else [])
     cache = Build(root).cache()
+
+    if surrogate_only:
+        shutil.rmtree(cache, ignore_errors=True)
+        step, found = surrogate_pass(root, common)
+        lines = surrogate_lines(step, found) + _surrogate_notes(workers)
+        lines.append("note: only the surrogate step benched, so no corner, fault or cost figure is printed")
+        print("\n".join(lines))
+        return 0
 
     cost = cost_over_bare(root)
 
@@ -374,8 +461,10 @@ def bench(build_root="build", workers=None, corners=None):
                              f"method, the cold pass {run.cells} of {run.runs}")
         warm.append(step)
 
-    # Faults run on an empty cache, so their figures count simulations and
-    # not hits on the sessions of the passes above.
+    # The surrogate step and the faults run on an empty cache, so their
+    # figures count simulations and not hits on the sessions above.
+    shutil.rmtree(cache, ignore_errors=True)
+    surrogate_step, surrogate_cost = surrogate_pass(root, common)
     faults = []
     if FAULT_CORNER in corners:
         shutil.rmtree(cache, ignore_errors=True)
@@ -384,10 +473,12 @@ def bench(build_root="build", workers=None, corners=None):
     lines = []
     for run in passes:
         lines += corner_lines(run)
+    lines += surrogate_lines(surrogate_step, surrogate_cost)
     if faults:
         lines += fault_lines(faults)
     if faults and corners == list(CORNERS):
-        total = sum(step.core_s for run in passes for step in run.steps) + sum(step.core_s for step in faults)
+        total = (sum(step.core_s for run in passes for step in run.steps) + sum(step.core_s for step in faults)
+                 + surrogate_step.core_s)
         lines.append(f"core_minutes_ci_run = {total / 60:.2f}")
     lines += warm_lines([run.steps[0] for run in passes], warm)
     lines += cost_lines(cost)
@@ -402,6 +493,7 @@ def bench(build_root="build", workers=None, corners=None):
         lines.append(f"note: the faults run on the {FAULT_CORNER} library, which was not built, so they were not run")
     for name, words in STEPS:
         lines.append(f"note: {name}: {words}")
+    lines += _surrogate_notes(workers)
     lines.append("note: warm over cold: the characterise commands again in the same build tree, whose cache holds "
                  "every session of the first pass, which started from an empty cache")
     if faults:

@@ -394,7 +394,7 @@ def _predict(arguments):
 def _bench(arguments):
     from .bench import bench
 
-    return bench(arguments.build, arguments.jobs, arguments.corner)
+    return bench(arguments.build, arguments.jobs, arguments.corner, arguments.surrogate_only)
 
 
 def main(argv=None):
@@ -418,6 +418,7 @@ def main(argv=None):
     benchmark = commands.add_parser("bench", help="core minutes and wall time of a CI run at every corner, warm "
                                     "over cold and cost over bare ngspice")
     benchmark.add_argument("--corner", action="append", help="a corner to bench (repeatable; default all three)")
+    benchmark.add_argument("--surrogate-only", action="store_true", help="the surrogate step of the CI pins alone")
     for name, words in (
         ("driver", "the driver table against ngspice at every proof point"),
         ("prove-dcalc", "OpenSTA driver delay into every written pin against ngspice"),

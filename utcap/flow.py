@@ -189,7 +189,8 @@ def _ordered(items):
 # Simulate
 # ----------------------------------------------------------------------------
 
-def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1, command="characterise", cache=None):
+def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1, command="characterise", cache=None,
+             meter=None):
     """Records of every task, after the retry ladder; failures stay as records.
     Run folders go under build/runs/COMMAND, so that commands run side by side.
     Only the characteriser hands in a cache; the proofs simulate afresh."""
@@ -212,7 +213,8 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
                     job["task"] = key
                     jobs.append(job)
                     orders.append(part)
-            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress, cache=cache)
+            results = run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress, cache=cache,
+                               meter=meter)
 
             # lost runs go again at this level; each pass moves at least one failed run on
             waiting = {}

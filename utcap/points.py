@@ -171,7 +171,7 @@ class Request:
         return f"{self.cell}@{self.point.name}"
 
 
-def measure(requests, prepared, plans, process_corners, build, workers, progress, command, cache=None):
+def measure(requests, prepared, plans, process_corners, build, workers, progress, command, cache=None, meter=None):
     """Every reachable state of the requested pins in both histories, by the
     charge method with the pin ramped at the point's slew and by the delay
     method with the driver's input ramped at it. Returns, per request key,
@@ -192,7 +192,7 @@ def measure(requests, prepared, plans, process_corners, build, workers, progress
         tasks.append(Task(f"{request.key}.charge", request.cell, runs, charge_maker(corner)))
         tasks.append(Task(f"{request.key}.match", request.cell, runs + [Sweep(sweep_values(SWEEP_COUNT))],
                           match_maker(corner, request.point.slew)))
-    records = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache)
+    records = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache, meter=meter)
 
     # sweeps grow by count, every request's in one round side by side
     found = {}
@@ -229,7 +229,7 @@ def measure(requests, prepared, plans, process_corners, build, workers, progress
                  f"{values[-1] * 1e15:.2f} fF added")
         tasks = [Task(f"{key}.grow{round_}", request.cell, [Sweep(values)],
                       match_maker(corners[key], request.point.slew)) for key, (request, _) in above.items()]
-        grown = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache)
+        grown = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache, meter=meter)
         for key in above:
             bad = [record for record in grown[f"{key}.grow{round_}"] if not record["ok"]]
             if bad:

@@ -10,6 +10,7 @@ import shutil
 import string
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
@@ -259,9 +260,10 @@ def default_workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None, cache=None):
+def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None, cache=None, meter=None):
     """Run session jobs on a process pool; results in the order of jobs.
-    With a cache, hits skip the pool and passing misses are stored."""
+    With a cache, hits skip the pool and passing misses are stored. A meter
+    is handed every session that ngspice ran, not the cache hits."""
     Path(runs_folder).mkdir(parents=True, exist_ok=True)
     for job in jobs:
         job["runs_folder"] = str(runs_folder)
@@ -302,6 +304,8 @@ def run_jobs(jobs, workers=None, runs_folder="build/runs", progress=None, cache=
                 raise UtcapError(f"a worker process died while it ran session {jobs[position]['name']}") from None
             if cache is not None and keys[position] is not None:
                 cache.store(jobs[position], results[position], keys[position])
+            if meter is not None:
+                meter.add(jobs[position], results[position])
             done += 1
             _report(progress, done, jobs, position, results[position], "")
     return results
@@ -312,6 +316,39 @@ def _report(progress, done, jobs, position, result, source):
         failed = sum(1 for record in result["records"] if not record["ok"])
         progress(f"session {done}/{len(jobs)} {jobs[position]['name']}: "
                  f"{len(jobs[position]['points'])} runs, {failed} failed{source}")
+
+
+class Meter:
+    """ngspice core seconds, sessions and transients of the sessions that
+    ran, by phase and cell, with the wall time of each phase."""
+
+    def __init__(self):
+        self.phase = None
+        self.started = None
+        self.counts = {}
+        self.wall_s = {}
+
+    def enter(self, phase):
+        self.leave()
+        self.phase, self.started = phase, time.monotonic()
+        self.counts.setdefault(phase, {})
+        self.wall_s.setdefault(phase, 0.0)
+
+    def leave(self):
+        if self.phase is not None:
+            self.wall_s[self.phase] += time.monotonic() - self.started
+        self.phase = None
+
+    def add(self, job, result):
+        entry = self.counts.setdefault(self.phase or "other", {}).setdefault(
+            job["cell"], {"sessions": 0, "transients": 0, "core_s": 0.0})
+        entry["sessions"] += 1
+        entry["transients"] += len(job["points"])
+        entry["core_s"] += result["cpu_s"]
+
+    def as_dict(self):
+        return {phase: {"wall_s": self.wall_s.get(phase, 0.0), "cells": cells}
+                for phase, cells in self.counts.items()}
 
 
 def stderr_progress(message):

@@ -23,7 +23,7 @@ from .kit import open_kit
 from .match import SWEEP_STEP, SweepError, matched_capacitance
 from .points import PROCESSES, QUANTITIES, SLEW_PS, TEMPERATURE_C, VDD_V, Point, Request, check_point, measure, \
     pin_values, point_corner, point_from, slewed_runs
-from .spice import stderr_progress
+from .spice import Meter, stderr_progress
 from .states import EDGES, plan_cell
 from .surrogate import Anchor, PinModel, fit_flavour, fit_pin, flavour_laws, leave_one_out, predict, \
     write_coefficients
@@ -123,9 +123,10 @@ class Context:
     progress: object
     command: str
     cache: object = None
+    meter: object = None
 
 
-def open_context(cells, build, workers, progress, command, cache=None, kit_name=None):
+def open_context(cells, build, workers, progress, command, cache=None, kit_name=None, meter=None):
     from .flow import kit_stage
 
     catalogue = load_catalogue()
@@ -133,7 +134,7 @@ def open_context(cells, build, workers, progress, command, cache=None, kit_name=
     corners = {process: build.corner(kit, process) for process in PROCESSES}
     prepared = kit_stage(kit, catalogue, cells, corners["tt"], build)
     plans = {name: plan_cell(prepared[name]["cell"]) for name in cells}
-    return Context(catalogue, prepared, plans, corners, build, workers, progress, command, cache)
+    return Context(catalogue, prepared, plans, corners, build, workers, progress, command, cache, meter)
 
 
 # ----------------------------------------------------------------------------
@@ -168,7 +169,7 @@ def slew_study(pins, context, slews):
                 for cell, cell_pins in by_cell.items() for slew in slews]
     context.progress(f"slew study: {len(pins)} pins at {len(slews)} slews, {len(requests)} cell points")
     found = measure(requests, context.prepared, context.plans, context.corners, context.build, context.workers,
-                    context.progress, context.command, context.cache)
+                    context.progress, context.command, context.cache, context.meter)
     rows = []
     for request in requests:
         result = found[request.key]
@@ -307,7 +308,7 @@ def run_anchors(wanted, context, study):
         if not tasks:
             break
         records = simulate(tasks, context.prepared, context.build, context.workers, context.progress,
-                           command=context.command, cache=context.cache)
+                           command=context.command, cache=context.cache, meter=context.meter)
         waiting = []
         for key, (cell, pin, point) in items.items():
             found = records[key]
@@ -449,14 +450,16 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     folder = build.root / "surrogate"
     reports = build.reports("surrogate")
     reports.mkdir(parents=True, exist_ok=True)
+    meter = Meter()
     context = open_context(cells, build, workers, progress, build.runs("surrogate").name, Cache(build.cache()),
-                           kit_name)
+                           kit_name, meter)
     flavours = {(cell, pin): context.prepared[cell]["cell"].flavour for cell, pin in pins}
 
     # the slew study, or one read from study_path
     run_study = study_only or study_path is None
     study_path = Path(study_path) if study_path else reports / STUDY_NAME
     if run_study:
+        meter.enter("study")
         rows = slew_study(pins, context, settings.study_slews)
         write_study(rows, study_path, f"utcap surrogate{' --ci' if ci else ''}: slew study at TT, every reachable "
                                       f"state in both histories by both methods")
@@ -473,6 +476,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
         laws = {flavour: flavour_laws(paths, flavour) for flavour in set(flavours.values())}
 
     # fixed anchors
+    meter.enter("anchors")
     anchors = {key: [] for key in pins}
     failures = {}
     transients = {key: 0 for key in pins}
@@ -495,13 +499,16 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
         results, counts = run_anchors(wanted, context, study)
         _take(results, counts, wanted, anchors, failures, transients)
     live = {key: found for key, found in anchors.items() if key not in failures}
+    meter.enter("fit")
     models = fit_models(live, flavours, laws)
 
     # held-out points: every reachable state, both histories, both methods
     requests = [Request(cell, (pin,), point) for cell, pin in live for point in heldout_points(cell, pin)]
     progress(f"held-out points: {len(requests)} pin points, every reachable state by both methods")
+    meter.enter("heldout")
     found = measure(requests, context.prepared, context.plans, context.corners, build, workers, progress,
-                    build.runs("heldout").name, None)
+                    build.runs("heldout").name, None, meter)
+    meter.leave()
     heldout = {}
     for request in requests:
         key = (request.cell, request.pins[0])
@@ -527,7 +534,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
                 "transients": {f"{cell}/{pin}": count for (cell, pin), count in transients.items()},
                 "spreads": {f"{cell}/{pin}": values for (cell, pin), values in spreads.items()},
                 "laws": "fitted over the pins of this run" if laws is None else f"read from {laws_from}",
-                "study": str(study_path), "scope": "ci" if ci else "all"}
+                "study": str(study_path), "scope": "ci" if ci else "all", "cost": meter.as_dict()}
     folder.mkdir(parents=True, exist_ok=True)
     write_whole(folder / "measured.json", json.dumps(measured, indent=1) + "\n")
     summary = judge_models(models, measured)
