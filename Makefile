@@ -47,11 +47,11 @@ lib: $(VENV)/installed
 
 # the cells that CI builds at each corner (ci_cells of cells/asap7_seq.toml),
 # and beside them the surrogate of the pins of cells/surrogate.toml with the
-# committed flavour laws and slew study; a pin left out (exit 1) must stand
-# on the pending list, which the held-out bench checks
+# committed flavour laws; a pin left out (exit 1) must stand on the pending
+# list, which the held-out bench checks
 ci-lib: $(VENV)/installed
 	status=0; \
-	{ $(BIN)/utcap surrogate --ci --laws lib/surrogate --study reports/tt/slew_study.csv 2>&1 \
+	{ $(BIN)/utcap surrogate --ci --laws lib/surrogate 2>&1 \
 	    | sed -u "s/^/surrogate: /"; } & fit=$$!; \
 	$(MAKE) --no-print-directory corners || status=1; \
 	wait $$fit && code=0 || code=$$?; [ $$code -le 1 ] || status=1; \
@@ -65,19 +65,23 @@ corners: $(VENV)/installed
 # ----------------------------------------------------------------------------
 
 # pytest runs beside the characterisation, whose cores it shares; both must
-# pass before signoff judges the library
+# pass before signoff judges the library. The two configurations then run
+# side by side, each line prefixed with its name, and each keeps its whole
+# output in build/signoff-NAME.txt.
 test: $(VENV)/installed
 	mkdir -p build
 	status=0; \
-	$(BIN)/python -m pytest -q > build/pytest.txt 2>&1 & tests=$$!; \
+	$(BIN)/python -m pytest -q --durations=15 > build/pytest.txt 2>&1 & tests=$$!; \
 	$(MAKE) ci-lib || status=1; \
 	wait $$tests || status=1; \
 	cat build/pytest.txt; \
 	exit $$status
-	status=0; \
+	status=0; pids=(); \
 	for config in utcap utcap-corners; do \
-	    signoff run signoff/$$config.toml | tee build/signoff-$$config.txt || status=1; \
+	    { signoff run signoff/$$config.toml | tee build/signoff-$$config.txt | sed -u "s/^/$$config: /"; } & \
+	    pids+=($$!); \
 	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	$(BIN)/utcap pending || status=1; \
 	for config in utcap utcap-corners; do \
 	    tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \

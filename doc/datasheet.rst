@@ -97,7 +97,7 @@ D rise, CLK=0 SE=0 SI=0 IQ=1                 toggled    the second edge of the s
 
 Each cell report prints the sequence of every state and history that was run. ``utcap verify`` builds its own sequences from the same rule with code of its own (``utcap/verify_states.py``), and a test holds the two codes to the same states, histories, sequences and reasons on all 19 cells. The rule leaves the choice of the load and of the order of the inputs after the clock edge closed, but the charge still depends on them. ``make reports`` therefore runs a study (``utcap history-study``, ``reports/tt/history.txt``) that measures sampled states after every load that the catalogue offers and every order of those inputs, and gives the spread. In the run of section 7, SDFLx2_ASAP7_75t_R D fall with CLK, SE and SI low and a stored 1 gave 0.4903 fF after the rule's load through D, 0.4576 fF and 0.4285 fF after a load through SI with SE and then SI lowered or the other way round, and 0.5061 fF after a load through D with SI high at the clock edge and lowered after it, a spread of 0.078 fF (15.8 %). The widest spread in fF was 0.087 fF (7.0 %), on SDFLx2_ASAP7_75t_R SE rise, where the rule's sequence gave the least value. DFFASRHQNx1_ASAP7_75t_L RESETN fall with CLK, D and SETN low and a stored 1 gave 0.70073 fF after the rule's sequence, which lowers D before SETN, and 0.74508 fF with SETN lowered first (6.3 %, in the run of ``make reports`` at source commit 3030e1f). The written value of that edge, 0.76777 fF from another state, lies above both. Both are larger than the 0.03 fF bound of the direct runs, so a written value is the largest over the states in the two histories that the rule defines, and not over every sequence that could enter a state. The clock pins of the sample moved by 0.0002 fF or less.
 
-Before each measured edge every output, and the ICGx4 latch node where GCLK does not show it, is checked against the rail that the state needs, within 10 % of VDD. A run counts only when ngspice exits with status 0, its log holds no error, singular matrix, timestep, step-limit or refused ``alter`` message, the waveform holds every column with finite values up to the stop time, the pin reaches both rails and the state checks pass. Failed runs go through a retry ladder of two alternate option sets, counted by level, and ``reports/tt/summary.txt`` gives the measured edges that passed at each level. A run that fails at every level leaves its whole cell out of the library. The runs of a cell and method are cut into ngspice sessions of at most 16 runs, so that SDFLx2 and DFFASRHQNx1 spread over the workers.
+Before each measured edge every output, and the ICGx4 latch node where GCLK does not show it, is checked against the rail that the state needs, within 10 % of VDD. A run counts only when ngspice exits with status 0, its log holds no error, singular matrix, timestep, step-limit or refused ``alter`` message, the waveform holds every column with finite values up to the stop time, the pin reaches both rails and the state checks pass. Failed runs go through a retry ladder of three alternate option sets, counted by level, and ``reports/tt/summary.txt`` gives the measured edges that passed at each level. A run that fails at every level leaves its whole cell out of the library. The runs of a cell and method are cut into ngspice sessions of at most 16 runs, so that SDFLx2 and DFFASRHQNx1 spread over the workers.
 
 The run timing is given in the table below.
 
@@ -118,9 +118,10 @@ step limit                  20,000        accepted time points of one transient,
 options, level 0            gear          ``rshunt=1e12 method=gear abstol=1e-11 pivrel=1e-4``
 options, level 1            gear          ``rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-16 pivrel=1e-5``
 options, level 2            trapezoidal   ``rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-3``
+options, level 3            gear          ``rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-18 pivrel=1e-5``
 ==========================  ============  ==============================================================
 
-rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck at TT with ngspice's default ``pivrel=1e-3``, and at SS the drivers of the capacitor sweep gave one at their operating point with ``pivrel=1e-5`` (node ``xsweep3.n1#di``, recovered by gmin stepping, which the run rules do not accept), and the drivers of the proof points gave one with 1e-4 and 1e-5 (node ``xload21.n_m1_g``). The levels therefore take ``pivrel`` at 1e-4, 1e-5 and 1e-3 in turn, and the driver runs climb the ladder like every other run. At FF (0 C) some SDFLx2 runs stopped with a timestep too small on the gate node ``n_m0_g`` while SE or SI fell after the clock edge, at every level of the old ladder. ``chgtol=1e-16`` on the second level lets them finish. The same node stops a few SDFLx2 runs at the first level at TT, which the second level then completes. ngspice's ``wrdata`` prints eight digits, and at FF three time points of one DFFASRHQNx1_ASAP7_75t_R run printed as one time. The waveform reader keeps the last point of such a group and still stops on a time that goes back. In two runs of ``utcap characterise --cell DLLx1_ASAP7_75t_R`` on the work tree before commit e024c74, with the same options but for pivrel, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
+rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck at TT with ngspice's default ``pivrel=1e-3``, and at SS the drivers of the capacitor sweep gave one at their operating point with ``pivrel=1e-5`` (node ``xsweep3.n1#di``, recovered by gmin stepping, which the run rules do not accept), and the drivers of the proof points gave one with 1e-4 and 1e-5 (node ``xload21.n_m1_g``). The levels therefore take ``pivrel`` at 1e-4, 1e-5 and 1e-3 in turn, and the driver runs climb the ladder like every other run. At FF (0 C) some SDFLx2 runs stopped with a timestep too small on the gate node ``n_m0_g`` while SE or SI fell after the clock edge, at every level of the old ladder. ``chgtol=1e-16`` on the second level lets them finish. The same node stops a few SDFLx2 runs at the first level at TT, which the second level then completes. In the surrogate's anchors of SDFLx2_ASAP7_75t_SL D, a run at FF, 0.728 V, -25.9 °C and 294 ps stopped there at 840 ps on each of the first three levels (``utcap bench --surrogate-only`` on the work tree of this section). The second level's set with ``chgtol=1e-18`` finished it, and with ``1e-17`` and ``1e-18`` the whole-edge charges of its three measured edges stayed within 0.0011 fF of each other, so that set is the fourth level. Only a run that fails the first three levels reaches it, so no value that passed before moves. ngspice's ``wrdata`` prints eight digits, and at FF three time points of one DFFASRHQNx1_ASAP7_75t_R run printed as one time. The waveform reader keeps the last point of such a group and still stops on a time that goes back. In two runs of ``utcap characterise --cell DLLx1_ASAP7_75t_R`` on the work tree before commit e024c74, with the same options but for pivrel, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
 
 7. Measured values
 ------------------
@@ -493,12 +494,14 @@ Release 2 predicts a pin's two charge values and the four ends of its two capaci
 
 Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, ``t²``, FF, SS, ``v``·FF and ``v``·SS, and ``ψ`` holds ``v``, ``t``, ``v²``, ``v t``, FF and SS. The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. The law (``a``, ``b`` and ``n``) of each of the six values is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 0.1 in the same units (scipy ``least_squares``, fixed starts). CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
 
-The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. An anchor is one transient of one deck (``decks/anchor.sp``, ``utcap/anchor.py``) that holds a copy of the cell for every run that measures a state that is largest or least at any slew of the study, in both histories, driver copies of the runs of every range-end state, and a ladder of up to 24 driver copies into ideal capacitors from 0.5 times the least to 1.6 times the largest matched value of the study. The copies' first measured edges and the ladder's first edge are aligned. A pin delay outside the ladder runs the anchor again with a ladder 1.5 times wider, at most twice. The copies' storage nodes defeat gmin and source stepping at the operating point, so the anchor deck finds it by a transient of 2 ns from the start values alone. The first anchor of every pin is TT, 0.70 V, 25 °C, 40 ps, and the next three are the pin's own Latin hypercube over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among 48 candidates of the pin (seed 8191) where the fits that each leave one anchor out spread most, over the six values, in units of the bound. The study and the anchors read and fill the result cache of section 15.
+An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first anchor of every pin is TT, 0.70 V, 25 °C, 40 ps, and the next three are the pin's own Latin hypercube over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among 48 candidates of the pin (seed 8191) where the fits that each leave one anchor out spread most, over the six values, in units of the bound. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. At each change of point the session sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. The 78 charge values, driven delays and sweep delays agree exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors read and fill the cache, and the held-out points run without it.
+
+The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. ``make lib`` runs it as a report, and no fit reads it.
 
 Three held-out points a pin are drawn once by Latin hypercube over slew (on a log scale), supply, temperature and process (seed 1729 and the pin's name). The fitter refuses them, and ``tests/test_surrogate.py`` shows it. At each held-out point every reachable state runs in both histories by both methods, with no cache. The error of each of the six values over 5 % or 0.03 fF, whichever is larger, is the ratio that the rows ``held_out`` (``heldout_worst_ratio``) and ``held_out_kit_corners`` (``kit_corner_worst_ratio``, the same predictions against the values that the measured libraries of TT, FF and SS hold, at the nominal slew of each) of ``signoff/utcap.limits.toml`` hold to 1. ``utcap heldout`` prints both from the written coefficient files. A pin that misses is left out of its cell's coefficient file with its measured error and stands on ``signoff/pending``. Points below -40 °C are model extrapolations and are marked so in the reports and by ``utcap predict``.
 
-The slew study of ``make lib`` (source as committed with this section) ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so most anchors hold several states. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). An anchor holds between 4 copies of the cell (INVx1_ASAP7_75t_R A) and 38 (SDFLx2_ASAP7_75t_R CLK), 14.4 on average, besides its ladder. The anchor costs more than the runs that it holds, because every copy is solved at the breakpoints of all copies. The comparison of ``tests/test_anchor.py`` (two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT) took 15 s to 22 s as one anchor against 1.0 s to 1.4 s and 2.6 s to 4.4 s as the two separate sessions. On one DFFHQNx3_ASAP7_75t_L anchor, run by hand beside ``make lib`` on the same eight cores, a largest time step of 20 ps outside the measured edges took 35 s of CPU against 26 s with 2 ps, so the 2 ps step was kept. In ``tests/test_anchor.py`` the anchor gives the charge values of separate sessions of the same runs within 0.002 %, their driven delays within 0.0004 ps and their matched values within 0.00044 fF.
+The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
-The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by a pin whose anchor holds few copies: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI reads the committed study and laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by one of its pins: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
 
 The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13 (see ``signoff/pending``, ``plan:review:DR-19``). The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).

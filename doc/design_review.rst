@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, from a second review of the plan's delay method and capacitance ranges, from the third and fourth reviews of the state histories, the kit corners and the release 2 budget, and from a fifth review of the library with both histories, its faults and its direct runs. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
+The findings below come from a review of the plan held before any design work, with only the requirements and the plan, from a second set of cases read later from the plan and the specification, from a second review of the plan's delay method and capacitance ranges, from the third and fourth reviews of the state histories, the kit corners and the release 2 budget, from a fifth review of the library with both histories, its faults and its direct runs, and from a sixth review of the first landed surrogate. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. A finding that no test covers yet names its row on ``signoff/pending``. The figures of the first table (combination counts, run counts, delays and core minutes) are the review's own, worked from the plan and the kit files; the figure of case S-2 names the run that made it.
 
 1. Findings of the first review
 -------------------------------
@@ -165,8 +165,8 @@ The table below holds the findings of the reviews of the state histories, the ki
    * - DR-17
      - high
      - A release 2 anchor that measures the worst rise and then the worst fall in one run measures the fall in the toggled history, 0.08 fF below the entered value.
-     - An anchor is one deck with entered and toggled copies of the cell and driver copies, and the history is judged at every anchor and held-out point.
-     - ``decks/anchor.sp`` and ``utcap/anchor.py``: one transient with entered and toggled copies of the cell, driver copies and the ladder; ``tests/test_anchor.py`` compares one anchor with separate charge and driven sessions of the same runs; every held-out point runs both histories
+     - An anchor measures both histories of every state, and the history is judged at every anchor and held-out point.
+     - an anchor is measured as a held-out point is, every reachable state in both histories by both methods (``points.measure``, DR-34); the deck of copies was replaced for its cost; ``tests/test_surrogate_flow.py`` (a fresh run of one held-out point in both histories)
    * - DR-18
      - high
      - ``rshunt=1e9`` sinks about 350 pA at half supply and raised the toggled value of the same pin from 0.423 fF to 0.475 fF over a 20 ns hold.
@@ -255,3 +255,29 @@ The table below holds the findings of a review of the library with both historie
      - ``tests/test_direct.py`` (window times just inside and just past that limit, the ``when`` cross-check just inside and past 1 fs and the rounding, and a missing, repeated, garbled or non-finite measure)
 
 One case of the same review shows the limit of the two-history rule rather than a fault in it. DFFASRHQNx1_ASAP7_75t_L RESETN fall with CLK, D and SETN low and a stored 1 gave 0.744 fF in the reviewer's decks that lower SETN before D, against 0.7007 fF after the rule's sequence (6 %, 1.15 times the bound of the direct runs). The written largest value of that edge (0.7678 fF) lies above every deck. The permutation study of ``make reports`` (``reports/tt/history.txt``) now samples the state, so its spread is printed beside the others.
+
+
+6. Findings of the sixth review
+-------------------------------
+
+The table below holds the findings of a review of the first landed surrogate (commit 8714ec7) that this work covers. The reviewer had the requirements and the plan, and measured with the project's own measurement. The other findings of that review (DR-32, DR-33, DR-35, DR-36 and DR-38) belong to the held-out points of three kinds and to the judgement that ``utcap predict`` carries, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-34
+     - high
+     - An anchor of copies cost 15 s to 22 s against 3.6 s to 5.8 s for the same runs in two sessions, and two clean-clone CI runs with the seven CI pins took longer than 45 minutes (the surrogate step 1,672 s and 2,158 s of wall time beside the characterisation).
+     - Anchors are measured as held-out points are, in sessions that loop over the points of a round; ``utcap bench`` prices the surrogate step of the CI pins, anchors and held-out points apart; the two signoff configurations of ``make test`` run side by side.
+     - ``utcap bench --surrogate-only`` before and after the change (datasheet, section 16); the clean-clone run of ``.ci/run`` (datasheet, section 13); ``tests/test_bench.py`` (the surrogate figures by phase from a cost file of the test's own, and a missing, garbled or empty one)
+   * - DR-37
+     - medium
+     - With anchors as points, six anchor simulations of a pin and a session that loops over many points read against each other: six anchors of SDFLx2_ASAP7_75t_R CLK would be twelve sessions of one point each.
+     - An anchor simulation is a pin's runs at one anchor point, at most six a pin. A session of one cell at one process by one method loops over the points of a round, with the supply set by ``alter``, the temperature set between transients and repeated ``tran``, cut into sessions of at most 16 runs.
+     - ``utcap/points.py`` (``measure`` groups the requests of a cell, pins and process), ``utcap/charge.py`` and ``utcap/match.py`` (placed runs and sweeps); ``tests/test_looping.py`` (one looping session of each method over 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C against a fresh session of each point, within the step study's resolution; the deck lines at each change of point; a sweep with the runs of its point; a stray record refused)

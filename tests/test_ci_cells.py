@@ -99,7 +99,12 @@ def test_full_configuration_judges_every_cell(catalogue, name):
 def test_limits_of_the_corners_match_the_locked_rows():
     locked = tomllib.loads((SIGNOFF / "utcap.limits.toml").read_text())
     corners = tomllib.loads((SIGNOFF / "utcap-corners.limits.toml").read_text())
-    assert corners["spec"] == locked["spec"] and corners["limits"] == locked["limits"]
+    # the surrogate's rows judge every process, supply and temperature at
+    # once, so only the TT configuration carries them
+    surrogate = {"held_out", "held_out_kit_corners"}
+    assert corners["spec"] == [row for row in locked["spec"] if row["name"] not in surrogate]
+    assert {row["name"] for row in locked["spec"]} >= surrogate
+    assert corners["limits"] == locked["limits"]
     assert (corners["kind"], corners["kit"]) == (locked["kind"], locked["kit"])
     assert [corner["name"] for corner in corners["corner"]] == ["ff", "ss"]
 

@@ -416,4 +416,4 @@ def test_driver_run_failing_at_every_level_stops():
     with pytest.raises(UtcapError) as error:
         laddered(make_job, ladder_runner(len(LADDER), calls), "driver.points")
     assert calls == list(range(len(LADDER)))
-    assert "singular matrix at level 2" in str(error.value) and "d.log" in str(error.value)
+    assert f"singular matrix at level {len(LADDER) - 1}" in str(error.value) and "d.log" in str(error.value)

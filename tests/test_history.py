@@ -124,3 +124,20 @@ def test_garbled_results_fail(tmp_path):
 def test_missing_results_fail(tmp_path):
     with pytest.raises(UtcapError, match="holds no results"):
         sensitive_states(tmp_path / "results")
+
+
+# ----------------------------------------------------------------------------
+# The command
+# ----------------------------------------------------------------------------
+
+def test_command_writes_the_study_and_prints_its_figures(tmp_path, monkeypatch, capsys):
+    from utcap import history
+    from utcap.cli import main
+
+    lines = ["# history study", "history_states = 12", "spread of one state 0.004 fF"]
+    monkeypatch.setattr(history, "study", lambda *arguments: lines)
+    assert main(["--build", str(tmp_path), "history-study", "--corner", "tt"]) == 0
+    assert (tmp_path / "reports" / "tt" / "history.txt").read_text() == "\n".join(lines) + "\n"
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "history_states = 12"
+    assert printed[-1].startswith("note: ") and printed[-1].endswith("history.txt gates nothing")

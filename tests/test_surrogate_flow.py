@@ -1,5 +1,5 @@
 # ============================================================================
-# test_surrogate_flow.py   study, anchor choice and settings of release 2
+# test_surrogate_flow.py   anchor choice, pin values and settings of release 2
 # ============================================================================
 
 from pathlib import Path
@@ -8,11 +8,8 @@ import pytest
 
 from utcap import UtcapError
 from utcap.heldout import heldout_points, same_point
-from utcap.match import SweepError
-from utcap.points import Point
-from utcap.states import plan_cell
-from utcap.surrogate_flow import (STUDY_COLUMNS, anchor_values, candidate_points, fixed_points, ladder_values,
-                                  load_settings, read_study, surrogate_pins, _runs_of)
+from utcap.points import Point, pin_values
+from utcap.surrogate_flow import candidate_points, fixed_points, load_settings, surrogate_pins
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,77 +55,25 @@ def test_fixed_anchors_and_candidates_avoid_the_heldout_points():
             assert not any(same_point(point, other) for other in held)
 
 
-def test_ladder_spans_the_study_with_room():
-    values = ladder_values([0.30, 0.45])
-    assert values[0] == pytest.approx(0.15e-15) and values[-1] >= 0.72e-15 - 1e-20
-    assert len(values) <= 25
-    wider = ladder_values([0.30, 0.45], 1.5)
-    assert wider[0] < values[0] and wider[-1] > values[-1]
-
-
-def study_text(rows):
-    return "# a test study\n" + ",".join(STUDY_COLUMNS) + "\n" + "".join(",".join(row) + "\n" for row in rows)
-
-
-def test_study_gives_the_states_of_every_extreme(tmp_path):
-    path = tmp_path / "study.csv"
-    path.write_text(study_text([
-        ["DLLx1_ASAP7_75t_R", "CLK", "rise", "5", "D=0 IQ=0", "entered", "0.33", "D=1 IQ=1", "toggled", "0.32",
-         "D=0 IQ=0", "entered", "0.31"],
-        ["DLLx1_ASAP7_75t_R", "CLK", "rise", "320", "D=1 IQ=1", "entered", "0.50", "D=1 IQ=1", "entered", "0.34",
-         "D=0 IQ=1", "toggled", "0.33"],
-    ]))
-    found = read_study(path)[("DLLx1_ASAP7_75t_R", "CLK")]
-    assert found["charge"] == {("rise", "D=0 IQ=0"), ("rise", "D=1 IQ=1")}
-    assert found["driven"] == {("rise", "D=1 IQ=1"), ("rise", "D=0 IQ=0"), ("rise", "D=0 IQ=1")}
-    assert min(found["matched"]) == 0.31 and max(found["matched"]) == 0.34
-
-
-def test_missing_or_garbled_study_fails(tmp_path):
-    with pytest.raises(UtcapError, match="does not exist"):
-        read_study(tmp_path / "none.csv")
-    path = tmp_path / "study.csv"
-    path.write_text(study_text([["DLLx1_ASAP7_75t_R", "CLK", "rise", "5", "s", "entered", "0.3", "s", "entered",
-                                 "x", "s", "entered", "0.3"]]))
-    with pytest.raises(UtcapError, match="cannot be read"):
-        read_study(path)
-    path.write_text(study_text([]))
-    with pytest.raises(UtcapError, match="holds no row"):
-        read_study(path)
-
-
-def test_anchor_copies_take_both_histories_of_the_wanted_states(catalogue):
-    plan = plan_cell(catalogue.cell("DLLx1_ASAP7_75t_R"))
-    measure = next(m for run in plan.runs if run.pin == "CLK" for m in run.measures)
-    runs = _runs_of(plan, "CLK", {(measure.edge, measure.label)})
-    histories = {m.history for run in runs for m in run.measures
-                 if (m.edge, m.label) == (measure.edge, measure.label)}
-    assert histories == {"entered", "toggled"}
-    assert all(run.pin == "CLK" for run in runs)
-    assert _runs_of(plan, "CLK", set()) == []
-
-
-def records(charges, delays, ladder):
+def records(charges, delays):
     found = []
     for edge, label, history, value in charges:
         found.append({"method": "charge", "pin": "CLK", "edge": edge, "label": label, "history": history,
                       "capacitance_f": value})
-    for edge, label, history, delay in delays:
-        found.append({"method": "driven", "pin": "CLK", "edge": edge, "label": label, "history": history,
-                      "delay_s": delay})
-    for edge in ("rise", "fall"):
-        found += [{"method": "sweep", "edge": edge, "capacitance_f": c, "delay_s": d} for c, d in ladder]
-    return found
+    matched = []
+    for edge, label, history, value in delays:
+        matched.append({"method": "matched", "pin": "CLK", "edge": edge, "label": label, "history": history,
+                        "capacitance_f": value})
+    return found, matched
 
 
-def test_anchor_values_pick_the_extremes_in_both_orders():
-    ladder = [(0.2e-15, 10e-12), (0.4e-15, 14e-12), (0.6e-15, 18e-12)]
+def test_pin_values_pick_the_extremes_in_both_orders():
     charges = [("rise", "a", "entered", 0.45e-15), ("rise", "a", "toggled", 0.47e-15),
                ("fall", "a", "entered", 0.44e-15), ("fall", "b", "toggled", 0.41e-15)]
-    delays = [("rise", "a", "entered", 12e-12), ("rise", "b", "toggled", 15e-12),
-              ("fall", "a", "entered", 16e-12), ("fall", "b", "entered", 11e-12)]
+    matched = [("rise", "a", "entered", 0.30e-15), ("rise", "b", "toggled", 0.45e-15),
+               ("fall", "a", "entered", 0.50e-15), ("fall", "b", "entered", 0.25e-15)]
     for order in (1, -1):
-        values = anchor_values("DLLx1_ASAP7_75t_R", "CLK", records(charges[::order], delays[::order], ladder))
+        values = pin_values("CLK", *records(charges[::order], matched[::order]))
         assert values["charge_rise_ff"] == pytest.approx(0.47)
         assert values["charge_fall_ff"] == pytest.approx(0.44)
         assert values["range_rise_lower_ff"] == pytest.approx(0.3)
@@ -137,20 +82,13 @@ def test_anchor_values_pick_the_extremes_in_both_orders():
         assert values["range_fall_upper_ff"] == pytest.approx(0.5)
 
 
-def test_anchor_delay_outside_the_ladder_fails():
-    ladder = [(0.2e-15, 10e-12), (0.4e-15, 14e-12)]
-    found = records([("rise", "a", "entered", 0.4e-15), ("fall", "a", "entered", 0.4e-15)],
-                    [("rise", "a", "entered", 15e-12), ("fall", "a", "entered", 12e-12)], ladder)
-    with pytest.raises(SweepError):
-        anchor_values("DLLx1_ASAP7_75t_R", "CLK", found)
-
-
-def test_anchor_without_an_edge_fails():
-    ladder = [(0.2e-15, 10e-12), (0.4e-15, 14e-12)]
-    found = records([("rise", "a", "entered", 0.4e-15)], [("rise", "a", "entered", 12e-12),
-                                                          ("fall", "a", "entered", 12e-12)], ladder)
+def test_pin_values_without_an_edge_fail():
     with pytest.raises(UtcapError, match="no charge value of the fall edge"):
-        anchor_values("DLLx1_ASAP7_75t_R", "CLK", found)
+        pin_values("CLK", *records([("rise", "a", "entered", 0.4e-15)],
+                                   [("rise", "a", "entered", 0.4e-15), ("fall", "a", "entered", 0.4e-15)]))
+    with pytest.raises(UtcapError, match="no matched value of the rise edge"):
+        pin_values("CLK", *records([("rise", "a", "entered", 0.4e-15), ("fall", "a", "entered", 0.4e-15)],
+                                   [("fall", "a", "entered", 0.4e-15)]))
 
 
 def test_point_names_are_distinct_and_plain():

@@ -47,7 +47,7 @@ FAULT_CORNER = "tt"
 
 # the surrogate step of the CI pins as make ci-lib runs it; a pin left out
 # (exit 1) stands on the pending list and still counts as a whole run
-SURROGATE = ("surrogate", "--ci", "--laws", "lib/surrogate", "--study", "reports/tt/slew_study.csv")
+SURROGATE = ("surrogate", "--ci", "--laws", "lib/surrogate")
 SURROGATE_PHASES = (
     ("anchors", "the anchor runs of every pin and the fits that place the later anchors"),
     ("heldout", "every reachable state of every held-out point by both methods"),

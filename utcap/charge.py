@@ -5,7 +5,7 @@
 import math
 
 from . import UtcapError
-from .spice import STEP_LIMIT, deck_values, number, render, session_job
+from .spice import STEP_LIMIT, deck_values, number, render, session_job, setting_lines, unplaced
 from .waveform import (
     FINE_STEP,
     MAX_STEP,
@@ -105,11 +105,14 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
                options=None):
     """One ngspice session job that measures the given runs of one cell;
     refine divides every step control (the step study uses 2). A measure
-    with its own slew is driven at that slew, the others at slew."""
+    with its own slew is driven at that slew, the others at slew. Runs
+    placed at points loop over them: the deck starts at the first point,
+    and each change of point alters the supply and sets the temperature
+    before the next transient."""
     pieces, max_step, fine_step = RAMP_PIECES * refine, MAX_STEP / refine, FINE_STEP / refine
-    vdd = header.voltage
-    slew = header.nominal_slew if slew is None else slew
-    default = {edge: ramp_time(header, edge, slew) for edge in ("rise", "fall")}
+    entries = unplaced(runs, header)
+    if entries:
+        header = entries[0][2]
     sources = []
     for pin in cell.inputs:
         sources.append(f"v_{node(pin)} src_{node(pin)} 0 pwl(0 0 1 0)")
@@ -117,13 +120,20 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
     nodes = port_nodes(cell, ports)
 
     blocks, points = [], []
-    for index, run in enumerate(runs):
-        measured = run_ramps(run, header, slew)
+    current = entries[0][1] if entries else None
+    for index, (run, setting, run_header) in enumerate(entries):
+        vdd = run_header.voltage
+        run_slew = run_header.nominal_slew if slew is None else slew
+        default = {edge: ramp_time(run_header, edge, run_slew) for edge in ("rise", "fall")}
+        measured = run_ramps(run, run_header, run_slew)
         stop = run_stop(run, {**default, **measured})
         lines = [f"echo UTCAP point {index} begin"]
+        if setting is not None and setting != current:
+            lines += setting_lines(setting)
+            current = setting
         for pin in cell.inputs:
             measures = run.measures if pin == run.pin else ()
-            corners = source_pwl(run.steps, pin, measures, header, slew, vdd, pieces, fine_step)
+            corners = source_pwl(run.steps, pin, measures, run_header, run_slew, vdd, pieces, fine_step)
             lines.append(f"alter @v_{node(pin)}[pwl] = [ {pwl_text(corners, number)} ]")
         columns = [f"v({node(run.pin)})", f"i(vam_{node(run.pin)})"] + [f"v({node(out)})" for out in cell.outputs]
         probes = sorted({key.split(":", 1)[1] for m in run.measures for key in m.expect if key.startswith("storage:")})
@@ -138,20 +148,21 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
             f"echo UTCAP point {index} end",
         ]
         blocks.append("\n".join(lines))
-        points.append(
-            {
-                "index": index,
-                "measure": measure_run,
-                "data": data,
-                "cell": cell.name,
-                "pin": run.pin,
-                "vdd": vdd,
-                "stop": stop,
-                "columns": columns,
-                "thresholds": edge_thresholds(header),
-                "measures": measure_entries(run, measured, slew),
-            }
-        )
+        point = {
+            "index": index,
+            "measure": measure_run,
+            "data": data,
+            "cell": cell.name,
+            "pin": run.pin,
+            "vdd": vdd,
+            "stop": stop,
+            "columns": columns,
+            "thresholds": edge_thresholds(run_header),
+            "measures": measure_entries(run, measured, run_slew),
+        }
+        if setting is not None:
+            point["at"] = setting.tag
+        points.append(point)
     deck = render(
         "charge.sp",
         cell=cell.name,
@@ -162,6 +173,14 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
         runs="\n\n".join(blocks),
     )
     return session_job(name or f"{cell.name}.l{level}", cell.name, deck, osdi, points, level)
+
+
+def placed_records(records, point):
+    """Records of a run placed at a point carry the point's tag."""
+    if "at" in point:
+        for record in records:
+            record["at"] = point["at"]
+    return records
 
 
 def state_columns(expect, instance="x1", output_suffix=""):
@@ -214,4 +233,4 @@ def measure_run(data, point):
                 "checked_v": checked,
             }
         )
-    return records
+    return placed_records(records, point)

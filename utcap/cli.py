@@ -448,7 +448,8 @@ def main(argv=None):
                      "simulation")
     fit.add_argument("--laws", default=None, help="folder of coefficient files whose flavour laws are held "
                      "(default: the laws are fitted over the pins of the run)")
-    fit.add_argument("--study", default=None, help="slew study to read instead of running it")
+    fit.add_argument("--study", default=None, help="with --all, the slew study of an earlier run, which is then not "
+                     "run again")
     held = commands.add_parser("heldout", help="the surrogate's written pins against their held-out points")
     held.add_argument("--cell", default=None)
     held.add_argument("--pin", default=None)

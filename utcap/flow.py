@@ -31,8 +31,8 @@ from .match import (
 )
 from .ranges import capacitance_ranges, check_range, worst_values
 from .report import cell_report, driver_report, methods_report, resolution_report
-from .spice import LADDER, default_workers, run_jobs, stderr_progress
-from .states import Run, measure_key, plan_cell, record_key
+from .spice import LADDER, Placed, default_workers, run_jobs, stderr_progress
+from .states import measure_key, plan_cell, record_key
 from .waveform import library_slew
 
 # the pin of the step study, the first characterised cell's clock
@@ -155,34 +155,47 @@ def match_maker(corner, sweep_slew=None):
     """Driven sessions at the corner; sweep_slew sets the driver input of the
     capacitor sweep where the measured edges take their own slew."""
     def make(entry, items, level, name, refine):
-        runs = [item for item in items if isinstance(item, Run)]
-        sweeps = [item for item in items if isinstance(item, Sweep)]
+        runs = [item for item in items if not is_sweep(item)]
+        sweeps = [item for item in items if is_sweep(item)]
+        plain = [item for item in sweeps if isinstance(item, Sweep)]
         header = corner.header(entry["cell"].flavour)
         return match_job(entry["cell"], entry["ports"], runs, header, corner.models,
                          entry["netlist"], entry["driver"], corner.osdi(), level=level, name=name, refine=refine,
-                         sweep=sweeps[0].values if sweeps else (), sweep_slew=sweep_slew)
+                         sweep=plain[0].values if plain else (), sweep_slew=sweep_slew,
+                         sweeps=[item for item in sweeps if isinstance(item, Placed)])
 
     return make
+
+
+def is_sweep(item):
+    return isinstance(item, Sweep) or isinstance(item, Placed) and isinstance(item.item, Sweep)
+
+
+def _tag(item):
+    return item.setting.tag if isinstance(item, Placed) else None
 
 
 def session_parts(items, most=SESSION_RUNS):
     """Items cut into sessions of at most MOST runs, so that a cell of many
     states does not hold one worker while the others wait. A sweep goes with
-    the first part."""
-    runs = [item for item in items if not isinstance(item, Sweep)]
-    sweeps = [item for item in items if isinstance(item, Sweep)]
+    the first part that holds a run of its point, or with the first part."""
+    runs = [item for item in items if not is_sweep(item)]
+    sweeps = [item for item in items if is_sweep(item)]
     if not runs:
         return [sweeps] if sweeps else []
     count = -(-len(runs) // most)
     size = -(-len(runs) // count)
     parts = [runs[start:start + size] for start in range(0, len(runs), size)]
-    parts[0] = parts[0] + sweeps
+    for sweep in sweeps:
+        holder = next((part for part in parts if _tag(sweep) is not None
+                       and any(_tag(item) == _tag(sweep) for item in part)), parts[0])
+        holder.append(sweep)
     return parts
 
 
 def _ordered(items):
-    """Runs before the sweep, the order in which a job holds its points."""
-    return [item for item in items if not isinstance(item, Sweep)] + [i for i in items if isinstance(i, Sweep)]
+    """Runs before the sweeps, the order in which a job holds its points."""
+    return [item for item in items if not is_sweep(item)] + [item for item in items if is_sweep(item)]
 
 
 # ----------------------------------------------------------------------------
@@ -190,10 +203,12 @@ def _ordered(items):
 # ----------------------------------------------------------------------------
 
 def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1, command="characterise", cache=None,
-             meter=None):
+             meter=None, tally=None):
     """Records of every task, after the retry ladder; failures stay as records.
     Run folders go under build/runs/COMMAND, so that commands run side by side.
-    Only the characteriser hands in a cache; the proofs simulate afresh."""
+    Only the characteriser hands in a cache; the proofs simulate afresh. A
+    tally counts the transients of every point tag, retries and cache hits
+    included."""
     records = {task.key: [] for task in tasks}
     by_key = {task.key: task for task in tasks}
     queue = {0: {task.key: _ordered(task.items) for task in tasks if task.items}}
@@ -213,6 +228,9 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
                     job["task"] = key
                     jobs.append(job)
                     orders.append(part)
+                    if tally is not None:
+                        for point in job["points"]:
+                            tally[point.get("at")] = tally.get(point.get("at"), 0) + 1
             results = run_jobs(jobs, workers=workers, runs_folder=build.runs(command), progress=progress, cache=cache,
                                meter=meter)
 

@@ -6,8 +6,8 @@ import math
 from dataclasses import dataclass
 
 from . import UtcapError
-from .charge import measure_entries, node, port_nodes, run_ramps, run_stop, state_columns
-from .spice import STEP_LIMIT, deck_values, number, render, session_job
+from .charge import measure_entries, node, placed_records, port_nodes, run_ramps, run_stop, state_columns
+from .spice import STEP_LIMIT, deck_values, number, render, session_job, setting_lines, unplaced
 from .waveform import (
     FINE_STEP,
     RAMP_PIECES,
@@ -116,17 +116,23 @@ def _suffix(instance, fanout):
 
 
 def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, level=0, name=None, refine=1,
-              stages=1, fanout=1, sweep=(), slew=None, driver=DRIVER, sweep_slew=None):
+              stages=1, fanout=1, sweep=(), slew=None, driver=DRIVER, sweep_slew=None, sweeps=()):
     """One ngspice session that drives the given runs of a cell through the
     reference driver, and then the capacitor sweep when there is one.
 
     stages and fanout set the driver chain and the count of cells on its
     end (the timed path uses 2 and 4). sweep_slew drives the sweep where it
-    differs from the slew of the unmeasured edges."""
+    differs from the slew of the unmeasured edges. Runs and sweeps placed
+    at points (sweeps, each with its capacitors in .values) loop over them
+    as the charge sessions do; every sweep after the first is the loaded
+    sweep circuit moved to its point by alter, or a new one where its
+    capacitors differ."""
     pieces, max_step, fine_step = RAMP_PIECES * refine, DRIVEN_MAX_STEP / refine, FINE_STEP / refine
-    vdd = header.voltage
-    slew = header.nominal_slew if slew is None else slew
-    default = {edge: ramp_time(header, edge, slew) for edge in ("rise", "fall")}
+    entries = unplaced(runs, header)
+    if entries:
+        header = entries[0][2]
+    elif sweeps:
+        header = sweeps[0].setting.header
     inverting = stages % 2 == 1
 
     chains = []
@@ -141,13 +147,20 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
         instances.append(f"x{instance} {' '.join(nodes)} {cell.name}")
 
     blocks, points = [], []
-    for index, run in enumerate(runs):
-        measured = run_ramps(run, header, slew)
+    current = entries[0][1] if entries else None
+    for index, (run, setting, run_header) in enumerate(entries):
+        vdd = run_header.voltage
+        run_slew = run_header.nominal_slew if slew is None else slew
+        default = {edge: ramp_time(run_header, edge, run_slew) for edge in ("rise", "fall")}
+        measured = run_ramps(run, run_header, run_slew)
         stop = run_stop(run, {**default, **measured})
         lines = [f"echo UTCAP point {index} begin"]
+        if setting is not None and setting != current:
+            lines += setting_lines(setting)
+            current = setting
         for pin in cell.inputs:
             measures = run.measures if pin == run.pin else ()
-            corners = source_pwl(run.steps, pin, measures, header, slew, vdd, pieces, fine_step, inverting)
+            corners = source_pwl(run.steps, pin, measures, run_header, run_slew, vdd, pieces, fine_step, inverting)
             lines.append(f"alter @v_drive_{node(pin)}[pwl] = [ {pwl_text(corners, number)} ]")
         chain = _chain_nodes(run.pin, stages)
         columns = [f"v({name})" for name in chain]
@@ -164,49 +177,66 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
             f"echo UTCAP point {index} end",
         ]
         blocks.append("\n".join(lines))
-        points.append(
-            {
-                "index": index,
-                "measure": measure_driven,
-                "data": data,
-                "cell": cell.name,
-                "pin": run.pin,
-                "vdd": vdd,
-                "stop": stop,
-                "chain": columns[: stages + 1],
-                "inverting": inverting,
-                "fanout": fanout,
-                "thresholds": edge_thresholds(header),
-                "levels": delay_levels(header),
-                "measures": measure_entries(run, measured, slew),
-            }
-        )
+        point = {
+            "index": index,
+            "measure": measure_driven,
+            "data": data,
+            "cell": cell.name,
+            "pin": run.pin,
+            "vdd": vdd,
+            "stop": stop,
+            "chain": columns[: stages + 1],
+            "inverting": inverting,
+            "fanout": fanout,
+            "thresholds": edge_thresholds(run_header),
+            "levels": delay_levels(run_header),
+            "measures": measure_entries(run, measured, run_slew),
+        }
+        if setting is not None:
+            point["at"] = setting.tag
+        points.append(point)
 
-    files = {}
+    # capacitor sweeps, after every driven run because each is a circuit of
+    # its own that the session loads last
+    loads = []
     if sweep:
-        index = len(runs)
-        sweep_slew = slew if sweep_slew is None else sweep_slew
-        gap = edge_gap(max(ramp_time(header, edge, sweep_slew) for edge in ("rise", "fall")))
-        files["sweep.sp"] = _sweep_deck(header, sweep_slew, vdd, sweep, models, driver_netlist, level, pieces,
-                                        fine_step, driver, gap)
-        blocks.append(_sweep_block(index, sweep, max_step, gap))
-        points.append(
-            {
-                "index": index,
-                "measure": measure_sweep,
-                "data": f"run{index}.dat",
-                "cell": cell.name,
-                "vdd": vdd,
-                "stop": 3 * gap,
-                "sweep": list(sweep),
-                "thresholds": edge_thresholds(header),
-                "levels": delay_levels(header),
-                "starts": {"rise": gap, "fall": 2 * gap},
-                "window": gap,
-                "ramps": {edge: ramp_time(header, _input_edge(edge, True), sweep_slew) for edge in ("rise", "fall")},
-                "slew": sweep_slew,
-            }
-        )
+        loads.append((list(sweep), None, header,
+                      (header.nominal_slew if slew is None else slew) if sweep_slew is None else sweep_slew))
+    for placed in sweeps:
+        loads.append((list(placed.item.values), placed.setting, placed.setting.header, placed.setting.slew))
+    files, loaded = {}, None
+    for position, (values, setting, sweep_header, load_slew) in enumerate(loads):
+        index = len(entries) + position
+        vdd = sweep_header.voltage
+        gap = edge_gap(max(ramp_time(sweep_header, edge, load_slew) for edge in ("rise", "fall")))
+        if values != loaded:
+            deck_name = "sweep.sp" if not files else f"sweep{position}.sp"
+            files[deck_name] = _sweep_deck(sweep_header, load_slew, vdd, values, models, driver_netlist, level,
+                                           pieces, fine_step, driver, gap)
+            moves = [f"source {deck_name}"] + (setting_lines(setting) if setting is not None else [])
+            loaded = values
+        else:
+            corners = _sweep_stimulus(sweep_header, load_slew, vdd, pieces, fine_step, gap)
+            moves = setting_lines(setting) + [f"alter @v_sweep[pwl] = [ {pwl_text(corners, number)} ]"]
+        blocks.append(_sweep_block(index, values, max_step, gap, moves))
+        point = {
+            "index": index,
+            "measure": measure_sweep,
+            "data": f"run{index}.dat",
+            "cell": cell.name,
+            "vdd": vdd,
+            "stop": 3 * gap,
+            "sweep": list(values),
+            "thresholds": edge_thresholds(sweep_header),
+            "levels": delay_levels(sweep_header),
+            "starts": {"rise": gap, "fall": 2 * gap},
+            "window": gap,
+            "ramps": {edge: ramp_time(sweep_header, _input_edge(edge, True), load_slew) for edge in ("rise", "fall")},
+            "slew": load_slew,
+        }
+        if setting is not None:
+            point["at"] = setting.tag
+        points.append(point)
 
     deck = render(
         "delay_match.sp",
@@ -232,13 +262,18 @@ def edge_gap(ramp):
     return STEP_TIME * max(1, math.ceil((ramp + TAIL_TIME) / STEP_TIME - 1e-9))
 
 
-def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step, driver, gap=STEP_TIME):
-    """The sweep circuit: its input falls at the first gap and rises at the
-    second, so the loads see a rising and then a falling edge."""
+def _sweep_stimulus(header, slew, vdd, pieces, fine_step, gap):
+    """PWL corners of the sweep input: it falls at the first gap and rises
+    at the second, so the loads see a rising and then a falling edge."""
     steps = round(gap / STEP_TIME)
     ramps = {steps: ramp_time(header, "fall", slew), 2 * steps: ramp_time(header, "rise", slew)}
     levels = [1] * steps + [0] * steps + [1]
-    corners = pwl(levels, ramps, vdd, set(ramps), pieces, fine_step)
+    return pwl(levels, ramps, vdd, set(ramps), pieces, fine_step)
+
+
+def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces, fine_step, driver, gap=STEP_TIME):
+    """The sweep circuit of the driver copies and their loads."""
+    corners = _sweep_stimulus(header, slew, vdd, pieces, fine_step, gap)
     loads = []
     for index, value in enumerate(sweep):
         loads.append(f"xsweep{index} vss vdd sweep load{index} {driver}")
@@ -253,11 +288,11 @@ def _sweep_deck(header, slew, vdd, sweep, models, driver_netlist, level, pieces,
     )
 
 
-def _sweep_block(index, sweep, max_step, gap=STEP_TIME):
+def _sweep_block(index, sweep, max_step, gap=STEP_TIME, moves=("source sweep.sp",)):
     columns = ["v(sweep)"] + [f"v(load{k})" for k in range(len(sweep))]
     return "\n".join([
         f"echo UTCAP point {index} begin",
-        "source sweep.sp",
+        *moves,
         f"stop after {STEP_LIMIT}",
         f"tran 1e-12 {number(3 * gap)} 0 {number(max_step)}",
         f"wrdata run{index}.dat {' '.join(columns)}",
@@ -343,7 +378,7 @@ def measure_driven(data, point):
                 "checked_v": checked,
             }
         )
-    return records
+    return placed_records(records, point)
 
 
 def measure_sweep(data, point):
@@ -382,4 +417,4 @@ def measure_sweep(data, point):
             )
     if not records:
         raise MeasurementError(f"{point['cell']}: the capacitor sweep measured nothing")
-    return records
+    return placed_records(records, point)

@@ -12,6 +12,7 @@ from . import UtcapError
 from .kit import Corner
 from .match import edge_gap
 from .ranges import worst_values
+from .spice import Placed, Setting
 from .states import EDGES
 from .waveform import STEP_TIME, ramp_time
 
@@ -168,37 +169,84 @@ class Request:
 
     @property
     def key(self):
-        return f"{self.cell}@{self.point.name}"
+        return f"{self.cell}/{'+'.join(self.pins)}@{self.point.name}"
+
+
+def _grouped(requests):
+    """Requests of the same cell, pins and process, whose runs share looping
+    sessions."""
+    groups = {}
+    for request in requests:
+        group = groups.setdefault((request.cell, tuple(request.pins), request.point.process), [])
+        if any(other.key == request.key for other in group):
+            raise UtcapError(f"{request.key} is requested twice")
+        group.append(request)
+    return groups
+
+
+def _task_name(cell, pins, process):
+    return f"{cell}.{'+'.join(pins)}.{process}"
+
+
+def _by_tag(records, requests):
+    """Records of a group's sessions split by the point tag of each."""
+    found = {request.key: [] for request in requests}
+    for record in records:
+        tag = record.get("at") if record["ok"] else record["point"].get("at")
+        if tag not in found:
+            raise UtcapError(f"a record of {tag} came back from sessions of {', '.join(found)}")
+        found[tag].append(record)
+    return found
 
 
 def measure(requests, prepared, plans, process_corners, build, workers, progress, command, cache=None, meter=None):
     """Every reachable state of the requested pins in both histories, by the
     charge method with the pin ramped at the point's slew and by the delay
-    method with the driver's input ramped at it. Returns, per request key,
-    the charge and matched records, or the failure that stopped it."""
+    method with the driver's input ramped at it. The requests of one cell,
+    pins and process share sessions that loop over their points. Returns,
+    per request key, the charge and matched records and the transients run,
+    or the failure that stopped it."""
     from .flow import (SWEEP_COUNT, SWEEP_GROWTH, SWEEP_ROUNDS, SWEEP_STEP, Sweep, Task, charge_maker, match_maker,
                        matched_records, run_failure, simulate, sweep_points, sweep_values, unbracketed)
 
-    tasks, corners = [], {}
+    settings = {}
     for request in requests:
         check_point(request.point, request.key)
         corner = point_corner(process_corners[request.point.process], request.point)
-        corners[request.key] = corner
         header = corner.header(prepared[request.cell]["cell"].flavour)
-        runs = slewed_runs([run for run in plans[request.cell].runs if run.pin in request.pins], header,
-                           request.point.slew)
-        if not runs:
-            raise UtcapError(f"{request.cell}: the plan has no run of pins {', '.join(request.pins)}")
-        tasks.append(Task(f"{request.key}.charge", request.cell, runs, charge_maker(corner)))
-        tasks.append(Task(f"{request.key}.match", request.cell, runs + [Sweep(sweep_values(SWEEP_COUNT))],
-                          match_maker(corner, request.point.slew)))
-    records = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache, meter=meter)
+        settings[request.key] = Setting(request.key, header, request.point.slew)
+    groups = _grouped(requests)
+
+    tasks = []
+    for (cell, pins, process), group in groups.items():
+        charge, driven, sweeps = [], [], []
+        for request in group:
+            setting = settings[request.key]
+            runs = slewed_runs([run for run in plans[cell].runs if run.pin in pins], setting.header, setting.slew)
+            if not runs:
+                raise UtcapError(f"{cell}: the plan has no run of pins {', '.join(pins)}")
+            charge += [Placed(run, setting) for run in runs]
+            driven += [Placed(run, setting) for run in runs]
+            sweeps.append(Placed(Sweep(sweep_values(SWEEP_COUNT)), setting))
+        name = _task_name(cell, pins, process)
+        tasks.append(Task(f"{name}.charge", cell, charge, charge_maker(process_corners[process])))
+        tasks.append(Task(f"{name}.match", cell, driven + sweeps, match_maker(process_corners[process])))
+    tally = {}
+    records = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache, meter=meter,
+                       tally=tally)
+    found_records = {}
+    for (cell, pins, process), group in groups.items():
+        name = _task_name(cell, pins, process)
+        for method in ("charge", "match"):
+            for key, kept in _by_tag(records[f"{name}.{method}"], group).items():
+                found_records[f"{key}.{method}"] = kept
 
     # sweeps grow by count, every request's in one round side by side
     found = {}
     for request in requests:
         key = request.key
-        bad = [record for method in ("charge", "match") for record in records[f"{key}.{method}"] if not record["ok"]]
+        bad = [record for method in ("charge", "match") for record in found_records[f"{key}.{method}"]
+               if not record["ok"]]
         if bad:
             found[key] = {"failure": "; ".join(run_failure(record) for record in bad)}
     count = SWEEP_COUNT
@@ -209,7 +257,8 @@ def measure(requests, prepared, plans, process_corners, build, workers, progress
             if key in found:
                 continue
             try:
-                edges = unbracketed(request.cell, records[f"{key}.match"], sweep_points(records[f"{key}.match"]))
+                edges = unbracketed(request.cell, found_records[f"{key}.match"],
+                                    sweep_points(found_records[f"{key}.match"]))
             except UtcapError as error:
                 found[key] = {"failure": str(error)}
                 continue
@@ -227,24 +276,33 @@ def measure(requests, prepared, plans, process_corners, build, workers, progress
         count += SWEEP_GROWTH
         progress(f"{len(above)} pin points: the sweep does not bracket every pin, {SWEEP_GROWTH} capacitors up to "
                  f"{values[-1] * 1e15:.2f} fF added")
-        tasks = [Task(f"{key}.grow{round_}", request.cell, [Sweep(values)],
-                      match_maker(corners[key], request.point.slew)) for key, (request, _) in above.items()]
-        grown = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache, meter=meter)
-        for key in above:
-            bad = [record for record in grown[f"{key}.grow{round_}"] if not record["ok"]]
-            if bad:
-                found[key] = {"failure": "; ".join(run_failure(record) for record in bad)}
-            else:
-                records[f"{key}.match"] += grown[f"{key}.grow{round_}"]
+        grow = _grouped([request for request, _ in above.values()])
+        tasks = [Task(f"{_task_name(cell, pins, process)}.grow{round_}", cell,
+                      [Placed(Sweep(values), settings[request.key]) for request in group],
+                      match_maker(process_corners[process]))
+                 for (cell, pins, process), group in grow.items()]
+        grown = simulate(tasks, prepared, build, workers, progress, command=command, cache=cache, meter=meter,
+                         tally=tally)
+        for (cell, pins, process), group in grow.items():
+            split = _by_tag(grown[f"{_task_name(cell, pins, process)}.grow{round_}"], group)
+            for key, kept in split.items():
+                bad = [record for record in kept if not record["ok"]]
+                if bad:
+                    found[key] = {"failure": "; ".join(run_failure(record) for record in bad)}
+                else:
+                    found_records[f"{key}.match"] += kept
 
     for request in requests:
         key = request.key
         if key in found:
             continue
         try:
-            matched = matched_records(request.cell, records[f"{key}.match"], sweep_points(records[f"{key}.match"]))
+            matched = matched_records(request.cell, found_records[f"{key}.match"],
+                                      sweep_points(found_records[f"{key}.match"]))
         except UtcapError as error:
             found[key] = {"failure": str(error)}
             continue
-        found[key] = {"charge": records[f"{key}.charge"], "matched": matched}
+        found[key] = {"charge": found_records[f"{key}.charge"], "matched": matched}
+    for request in requests:
+        found[request.key]["transients"] = tally.get(request.key, 0)
     return found

@@ -11,6 +11,7 @@ import string
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
@@ -37,10 +38,14 @@ DECKS = ROOT / "decks"
 # 1e-4, 1e-5 and 1e-3 in turn. At FF (0 C) SDFLx2 runs stopped
 # with "timestep too small" on an internal gate node while SE or SI fell
 # after the clock edge; chgtol=1e-16 on the second level lets them finish.
+# At FF, 0.728 V and -25.9 C a 294 ps anchor of SDFLx2_ASAP7_75t_SL D
+# stopped the same way at 840 ps on every one of those levels, and the
+# second level's set with chgtol=1e-18 finishes it, so that set comes last.
 LADDER = (
     "rshunt=1e12 method=gear abstol=1e-11 pivrel=1e-4",
     "rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-16 pivrel=1e-5",
     "rshunt=1e12 abstol=1e-10 itl4=100 pivrel=1e-3",
+    "rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-18 pivrel=1e-5",
 )
 
 # accepted time points of one transient before it is stopped as stuck
@@ -96,6 +101,40 @@ def deck_values(header, level, models, options=None):
         "options": options or LADDER[level],
         "vdd": f"{header.voltage:g}",
     }
+
+
+@dataclass(frozen=True)
+class Setting:
+    """One point of a session that loops over points: its tag, the header
+    of its corner (supply and temperature) and its input slew."""
+
+    tag: str
+    header: object
+    slew: float
+
+
+@dataclass
+class Placed:
+    """A run or a capacitor sweep at the point of its setting."""
+
+    item: object
+    setting: Setting
+
+
+def setting_lines(setting):
+    """Control lines that move a loaded circuit to the point's supply and
+    temperature before its next transient."""
+    return [f"alter vdd dc={setting.header.voltage:g}", f"option temp={setting.header.temperature:g}"]
+
+
+def unplaced(entries, header):
+    """(item, setting, header) of each entry; a session holds placed entries
+    only or plain ones only, and plain ones take the session's header."""
+    placed = [isinstance(entry, Placed) for entry in entries]
+    if any(placed) and not all(placed):
+        raise UtcapError("a session mixes runs placed at points with runs of the session's own corner")
+    return [(entry.item, entry.setting, entry.setting.header) if isinstance(entry, Placed) else (entry, None, header)
+            for entry in entries]
 
 
 def session_job(name, cell, deck, osdi, points, level, files=None):

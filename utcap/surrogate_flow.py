@@ -16,13 +16,11 @@ import numpy
 from scipy.stats import qmc
 
 from . import UtcapError, write_whole
-from .anchor import anchor_job
 from .catalogue import load_catalogue
 from .heldout import heldout_points, judge, same_point, worst
 from .kit import open_kit
-from .match import SWEEP_STEP, SweepError, matched_capacitance
 from .points import PROCESSES, QUANTITIES, SLEW_PS, TEMPERATURE_C, VDD_V, Point, Request, check_point, measure, \
-    pin_values, point_corner, point_from, slewed_runs
+    pin_values, point_from
 from .spice import Meter, stderr_progress
 from .states import EDGES, plan_cell
 from .surrogate import Anchor, PinModel, fit_flavour, fit_pin, flavour_laws, leave_one_out, predict, \
@@ -35,12 +33,6 @@ STUDY_NAME = "slew_study.csv"
 ANCHOR_SEED = 4099
 CANDIDATE_SEED = 8191
 CANDIDATE_COUNT = 48
-
-# the ladder spans these shares of the least and largest matched value of the
-# study, in at most this many capacitors; a pin outside it widens it
-LADDER_SPAN = (0.5, 1.6)
-LADDER_COUNT = 24
-LADDER_ROUNDS = 2
 
 
 @dataclass
@@ -205,129 +197,28 @@ def write_study(rows, path, generator):
                              for key, value in row.items()})
 
 
-def read_study(path):
-    """Per (cell, pin): the (edge, state) of every charge worst and of every
-    range end at any slew, and the least and largest matched value in fF."""
-    path = Path(path)
-    if not path.is_file():
-        raise UtcapError(f"slew study {path} does not exist; run utcap surrogate --study first")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    found = {}
-    try:
-        for row in csv.DictReader(lines):
-            entry = found.setdefault((row["cell"], row["pin"]), {"charge": set(), "driven": set(), "matched": []})
-            entry["charge"].add((row["edge"], row["charge_state"]))
-            entry["driven"].add((row["edge"], row["upper_state"]))
-            entry["driven"].add((row["edge"], row["lower_state"]))
-            entry["matched"] += [float(row["upper_ff"]), float(row["lower_ff"])]
-    except (KeyError, ValueError, TypeError, csv.Error) as error:
-        raise UtcapError(f"slew study {path} cannot be read: {error}") from None
-    if not found:
-        raise UtcapError(f"slew study {path} holds no row")
-    return found
-
-
 # ----------------------------------------------------------------------------
 # Anchors
 # ----------------------------------------------------------------------------
 
-def _runs_of(plan, pin, wanted):
-    """The plan's runs of pin that measure one of the wanted (edge, state) in
-    either history."""
-    return [run for run in plan.runs if run.pin == pin and any((m.edge, m.label) in wanted for m in run.measures)]
-
-
-def ladder_values(matched, widen=1.0):
-    """Capacitors of the anchor's ladder in farad."""
-    low = max(min(matched) * LADDER_SPAN[0] / widen, SWEEP_STEP)
-    high = max(matched) * LADDER_SPAN[1] * widen
-    step = max((high - low) / (LADDER_COUNT - 1), 0.01)
-    count = int(math.ceil((high - low) / step)) + 1
-    return [round(low + k * step, 4) * 1e-15 for k in range(count)]
-
-
-@dataclass
-class AnchorItem:
-    cell: str
-    pin: str
-    point: Point
-    charge_runs: list
-    driven_runs: list
-    ladder: list
-
-
-def _anchor_maker(corner, item):
-    def make(entry, items, level, name, refine):
-        header = corner.header(entry["cell"].flavour)
-        return anchor_job(entry["cell"], entry["ports"], item.charge_runs, item.driven_runs, item.ladder, header,
-                          corner.models, entry["netlist"], entry["driver"], corner.osdi(), item.point.slew,
-                          level=level, name=name)
-
-    return make
-
-
-def anchor_values(cell, pin, records):
-    """The six values of an anchor from its copies' records."""
-    from .match import SweepPoint
-
-    ladder = {edge: [SweepPoint(r["capacitance_f"], r["delay_s"]) for r in records
-                     if r["method"] == "sweep" and r["edge"] == edge] for edge in EDGES}
-    matched = []
-    for record in records:
-        if record["method"] != "driven":
-            continue
-        where = f"{cell}/{pin} anchor {record['edge']} in {record['label']} ({record['history']})"
-        matched.append(dict(record, capacitance_f=matched_capacitance(record["delay_s"], ladder[record["edge"]],
-                                                                     where)))
-    charge = [record for record in records if record["method"] == "charge"]
-    return pin_values(pin, charge, matched)
-
-
-def run_anchors(wanted, context, study):
-    """Values of every (cell, pin, point) in wanted from one anchor each; a
-    pin delay outside the ladder widens the ladder and runs again. Returns
-    the values or the failure of each, and the transients run."""
-    from .flow import Task, run_failure, simulate
-
+def run_anchors(wanted, context):
+    """Values of every (cell, pin, point) in wanted, each measured as a
+    held-out point is, and the transients that each took."""
+    requests = [Request(cell, (pin,), point) for cell, pin, point in wanted]
+    found = measure(requests, context.prepared, context.plans, context.corners, context.build, context.workers,
+                    context.progress, context.command, context.cache, context.meter)
     results, transients = {}, {}
-    waiting = list(wanted)
-    for round_ in range(LADDER_ROUNDS + 1):
-        tasks, items = [], {}
-        for cell, pin, point in waiting:
-            corner = point_corner(context.corners[point.process], point)
-            header = corner.header(context.prepared[cell]["cell"].flavour)
-            entry = study[(cell, pin)]
-            plan = context.plans[cell]
-            item = AnchorItem(cell, pin, point,
-                              slewed_runs(_runs_of(plan, pin, entry["charge"]), header, point.slew),
-                              slewed_runs(_runs_of(plan, pin, entry["driven"]), header, point.slew),
-                              ladder_values(entry["matched"], 1.5 ** round_))
-            key = f"{cell}.{pin}@{point.name}.anchor"
-            items[key] = (cell, pin, point)
-            tasks.append(Task(key, cell, [item], _anchor_maker(corner, item)))
-        if not tasks:
-            break
-        records = simulate(tasks, context.prepared, context.build, context.workers, context.progress,
-                           command=context.command, cache=context.cache, meter=context.meter)
-        waiting = []
-        for key, (cell, pin, point) in items.items():
-            found = records[key]
-            # one transient a level of the retry ladder that the anchor climbed
-            transients[(cell, pin, point.name)] = transients.get((cell, pin, point.name), 0) + 1 + max(
-                record["level"] for record in found)
-            bad = [record for record in found if not record["ok"]]
-            if bad:
-                results[(cell, pin, point.name)] = {"failure": "; ".join(run_failure(r) for r in bad)}
-                continue
-            try:
-                results[(cell, pin, point.name)] = {"values": anchor_values(cell, pin, found)}
-            except SweepError as error:
-                if round_ == LADDER_ROUNDS:
-                    results[(cell, pin, point.name)] = {"failure": f"{error} after {round_} wider ladders"}
-                else:
-                    waiting.append((cell, pin, point))
-            except UtcapError as error:
-                results[(cell, pin, point.name)] = {"failure": str(error)}
+    for request in requests:
+        key = (request.cell, request.pins[0], request.point.name)
+        result = found[request.key]
+        transients[key] = result["transients"]
+        if "failure" in result:
+            results[key] = {"failure": result["failure"]}
+            continue
+        try:
+            results[key] = {"values": pin_values(request.pins[0], result["charge"], result["matched"])}
+        except UtcapError as error:
+            results[key] = {"failure": str(error)}
     return results, transients
 
 
@@ -455,20 +346,21 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
                            kit_name, meter)
     flavours = {(cell, pin): context.prepared[cell]["cell"].flavour for cell, pin in pins}
 
-    # the slew study, or one read from study_path
-    run_study = study_only or study_path is None
-    study_path = Path(study_path) if study_path else reports / STUDY_NAME
-    if run_study:
+    # The slew study records the worst and least states of every pin at TT
+    # over slew. It feeds no fit, so CI leaves it out and make lib runs it
+    # unless study_path names the study of an earlier run.
+    if study_only or not ci and study_path is None:
+        study_path = reports / STUDY_NAME
         meter.enter("study")
         rows = slew_study(pins, context, settings.study_slews)
         write_study(rows, study_path, f"utcap surrogate{' --ci' if ci else ''}: slew study at TT, every reachable "
                                       f"state in both histories by both methods")
         if study_only:
             return {}
-    study = read_study(study_path)
-    missing = [f"{cell}/{pin}" for cell, pin in pins if (cell, pin) not in study]
-    if missing:
-        raise UtcapError(f"slew study {study_path} has no rows of {', '.join(missing)}")
+    elif study_path is not None and ci:
+        raise UtcapError("the surrogate of the CI pins reads no slew study, so --study goes with --all only")
+    elif study_path is not None and not Path(study_path).is_file():
+        raise UtcapError(f"slew study {study_path} does not exist")
 
     laws = None
     if laws_from is not None:
@@ -482,7 +374,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     transients = {key: 0 for key in pins}
     wanted = [(cell, pin, point) for cell, pin in pins for point in fixed_points(cell, pin, settings)]
     progress(f"anchors: {len(wanted)} fixed anchors of {len(pins)} pins")
-    results, counts = run_anchors(wanted, context, study)
+    results, counts = run_anchors(wanted, context)
     _take(results, counts, wanted, anchors, failures, transients)
     spreads = {key: [] for key in pins}
 
@@ -496,7 +388,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
             spreads[key].append(spread)
             wanted.append((key[0], key[1], point))
         progress(f"anchors: anchor {number + 1} of {len(wanted)} pins, where the leave-one-out fits spread most")
-        results, counts = run_anchors(wanted, context, study)
+        results, counts = run_anchors(wanted, context)
         _take(results, counts, wanted, anchors, failures, transients)
     live = {key: found for key, found in anchors.items() if key not in failures}
     meter.enter("fit")
@@ -520,6 +412,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
         else:
             entry["values"] = pin_values(request.pins[0], result["charge"], result["matched"])
             entry["runs"] = len(result["charge"]) + len(result["matched"])
+            entry["transients"] = result["transients"]
         heldout.setdefault(f"{key[0]}/{key[1]}", []).append(entry)
 
     # measured libraries of the kit corners; beside a characterisation (CI)
@@ -534,7 +427,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
                 "transients": {f"{cell}/{pin}": count for (cell, pin), count in transients.items()},
                 "spreads": {f"{cell}/{pin}": values for (cell, pin), values in spreads.items()},
                 "laws": "fitted over the pins of this run" if laws is None else f"read from {laws_from}",
-                "study": str(study_path), "scope": "ci" if ci else "all", "cost": meter.as_dict()}
+                "study": str(study_path) if study_path else None, "scope": "ci" if ci else "all", "cost": meter.as_dict()}
     folder.mkdir(parents=True, exist_ok=True)
     write_whole(folder / "measured.json", json.dumps(measured, indent=1) + "\n")
     summary = judge_models(models, measured)

@@ -14,7 +14,7 @@ from .states import plan_cell
 from .surrogate import read_coefficients
 from .flow import Build
 from .kit import open_kit
-from .surrogate_flow import judge_models, kit_entries, load_settings
+from .surrogate_flow import judge_models, kit_entries
 
 # ratios within this of 1 are at the bound, not past it; a difference of two
 # values in fF carries this much rounding
@@ -199,22 +199,6 @@ def found_again(build_root):
     return {"summary": judge_models(models, measured), "left_out": left_out, "measured": measured, "pins": pins}
 
 
-def _copies(measured, catalogue):
-    """Cell copies of each pin's anchor, from the slew study it read."""
-    from .surrogate_flow import _runs_of, read_study
-
-    path = measured.get("study")
-    if not path or not Path(path).is_file():
-        return {}
-    study = read_study(path)
-    found = {}
-    for key, entry in study.items():
-        plan = plan_cell(catalogue.cell(key[0]))
-        found[f"{key[0]}/{key[1]}"] = (len(_runs_of(plan, key[1], entry["charge"])),
-                                       len(_runs_of(plan, key[1], entry["driven"])))
-    return found
-
-
 def write_reports(found, build_root):
     """surrogate.txt and the histograms, under build/reports/surrogate."""
     from .flow import Build
@@ -223,7 +207,6 @@ def write_reports(found, build_root):
     folder = build.reports("surrogate")
     folder.mkdir(parents=True, exist_ok=True)
     catalogue = load_catalogue()
-    settings = load_settings()
     measured = found["measured"]
     summary = found["summary"]
     slews = None
@@ -236,7 +219,6 @@ def write_reports(found, build_root):
     ]
     ratios_by_kind = {}
     total_used, total_sweep = 0, 0
-    copies = _copies(measured, catalogue)
     for cell, pin in found["pins"]:
         name = f"{cell}/{pin}"
         cell_record = catalogue.cell(cell)
@@ -245,9 +227,7 @@ def write_reports(found, build_root):
             from .kit import open_kit
             corner = build.corner(open_kit(catalogue.kit), "tt")
             slews = len(corner.header(cell_record.flavour).slew_index)
-        pin_runs = sum(1 for run in plan.runs if run.pin == pin)
-        study_runs = len(settings.study_slews) * (2 * pin_runs + 1)
-        used = study_runs + measured["transients"].get(name, 0)
+        used = measured["transients"].get(name, 0)
         full = sweep_runs(plan, pin, slews)
         total_used += used
         total_sweep += full
@@ -272,11 +252,7 @@ def write_reports(found, build_root):
                          f"{'' if 'values' in point_entry else ' failed'}")
         if (cell, pin) in found["left_out"]:
             lines.append(f"  left out: {found['left_out'][(cell, pin)]}")
-        lines.append(f"  ngspice transients: {used} for the surrogate ({study_runs} slew study, "
-                     f"{measured['transients'].get(name, 0)} anchors) against {full} for a full sweep")
-        if name in copies:
-            lines.append(f"  each anchor holds {copies[name][0]} charge and {copies[name][1]} driven copies of the "
-                         f"cell of the {pin_runs} runs of the pin, and the capacitor ladder")
+        lines.append(f"  ngspice transients: {used} for the surrogate's anchors against {full} for a full sweep")
         lines.append("")
     lines.append(f"total ngspice transients: {total_used} for the surrogate against {total_sweep} for a full sweep "
                  f"of {slews} slews, {SWEEP_SUPPLIES} supplies, {SWEEP_TEMPERATURES} temperatures and "

@@ -13,11 +13,11 @@ Two commands set up and run everything.
 | command     | what it does |
 |-------------|--------------|
 | `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at the kit's three corners TT, FF and SS into `build/lib/CORNER/` and `build/reports/CORNER/`, compares the written values with the kit at each corner, then fits the release 2 surrogate of every input pin (`utcap surrogate --all`) into `build/surrogate/lib/` |
-| `make test` | the whole check: pytest, the CI cells of each corner (`ci_cells` of `cells/asap7_seq.toml`, every kind and flavour and the reference driver) with the surrogate of the CI pins (`cells/surrogate.toml`) beside them, `signoff run` of `signoff/utcap.toml` (TT and the surrogate) and `signoff/utcap-corners.toml` (FF and SS), the pending list, and both verdicts |
+| `make test` | the whole check: pytest, the CI cells of each corner (`ci_cells` of `cells/asap7_seq.toml`, every kind and flavour and the reference driver) with the surrogate of the CI pins (`cells/surrogate.toml`) beside them, `signoff run` of `signoff/utcap.toml` (TT and the surrogate) and `signoff/utcap-corners.toml` (FF and SS) side by side, the pending list, and both verdicts |
 
 Every supply, temperature, model card and header is read from the kit files of the corner (`doc/datasheet.rst`, section 14). A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/CORNER.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise-CORNER/failed/`, and the command exits non-zero. Progress is printed on standard error, in `make` with the corner at the start of each line. The characteriser keeps every passing ngspice session in `build/cache`, keyed by the deck, the files it includes, UTCAP's code and the ngspice version, so a second run of the same cells takes seconds. The direct runs and the proofs never read the cache.
 
-Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrate`, `characterise --ci` (the CI cells of the corner), `plan --cell CELL` (states, histories, input sequences and dropped combinations), `kit-check`, `compare-kit` (median and worst error overall, by cell kind and flavour, by kind and by flavour; a cell whose own median misses the bound is moved out of the library and listed in `build/reports/CORNER/kit_missed.txt`), `write --cell CELL` (the Liberty and report of a cell again from `build/results`, with no simulation, after a change to the writer), `bench` (core minutes of every step of the CI cells at each corner and of each fault's runs, a second characterisation on the warm cache, and the cost a transient over bare ngspice) and `pending`. The proofs read the written library. All but `utcap map` run ngspice afresh.
+Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrate`, `characterise --ci` (the CI cells of the corner), `plan --cell CELL` (states, histories, input sequences and dropped combinations), `kit-check`, `compare-kit` (median and worst error overall, by cell kind and flavour, by kind and by flavour; a cell whose own median misses the bound is moved out of the library and listed in `build/reports/CORNER/kit_missed.txt`), `write --cell CELL` (the Liberty and report of a cell again from `build/results`, with no simulation, after a change to the writer), `bench` (core minutes of every step of the CI cells at each corner, of the surrogate step of the CI pins with its anchors and held-out points apart, and of each fault's runs, a second characterisation on the warm cache, and the cost a transient over bare ngspice; `--surrogate-only` runs the surrogate step alone) and `pending`. The proofs read the written library. All but `utcap map` run ngspice afresh.
 
 | command | prints |
 |---------|--------|
@@ -32,7 +32,7 @@ Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrat
 
 ### Release 2 surrogate
 
-`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate --study reports/tt/slew_study.csv` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor transients a pin (`doc/datasheet.rst`, section 16). The run measures the slew study at TT, places the anchors, fits a gate part and a Miller part, runs three held-out points a pin in every reachable state, and writes one coefficient file a cell. A pin whose held-out error misses the bound is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. The committed coefficients are in `lib/surrogate/`.
+`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor points a pin (`doc/datasheet.rst`, section 16). An anchor is measured exactly as a held-out point is, in every reachable state and both histories by both methods, in ngspice sessions that loop over the points of a cell at one process. `make lib` also writes the slew study at TT, a report that no fit reads. The run places the anchors, fits a gate part and a Miller part, runs three held-out points a pin, and writes one coefficient file a cell. A pin whose held-out error misses the bound is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. The committed coefficients are in `lib/surrogate/`.
 
 `utcap predict --cell CELL --pin PIN --process tt|ff|ss --vdd V --temperature C --slew PS` prints `charge_rise_ff`, `charge_fall_ff`, `range_rise_lower_ff`, `range_rise_upper_ff`, `range_fall_lower_ff` and `range_fall_upper_ff` from `lib/surrogate/CELL.toml` (`--coefficients` names another folder), and `extrapolated = yes` below -40 °C, where the model cards are used outside their range. A point outside the space, an unknown cell or pin, a left-out pin, or a missing or garbled file fails with its name.
 
