@@ -101,6 +101,19 @@ def run_stop(run, ramps):
     return (len(run.steps) - 1) * STEP_TIME + max(ramps.values()) + TAIL_TIME
 
 
+def run_start(index, run, setting, header, slew, current):
+    """The first lines of a run's block, its slew, the ramps of its measured
+    steps and its stop time. A run placed at another point than the one
+    before it moves the circuit to its own point first."""
+    run_slew = header.nominal_slew if slew is None else slew
+    default = {edge: ramp_time(header, edge, run_slew) for edge in ("rise", "fall")}
+    measured = run_ramps(run, header, run_slew)
+    lines = [f"echo UTCAP point {index} begin"]
+    if setting is not None and setting != current:
+        lines += setting_lines(setting)
+    return lines, run_slew, measured, run_stop(run, {**default, **measured})
+
+
 def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=None, name=None, refine=1,
                options=None):
     """One ngspice session job that measures the given runs of one cell;
@@ -123,14 +136,8 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
     current = entries[0][1] if entries else None
     for index, (run, setting, run_header) in enumerate(entries):
         vdd = run_header.voltage
-        run_slew = run_header.nominal_slew if slew is None else slew
-        default = {edge: ramp_time(run_header, edge, run_slew) for edge in ("rise", "fall")}
-        measured = run_ramps(run, run_header, run_slew)
-        stop = run_stop(run, {**default, **measured})
-        lines = [f"echo UTCAP point {index} begin"]
-        if setting is not None and setting != current:
-            lines += setting_lines(setting)
-            current = setting
+        lines, run_slew, measured, stop = run_start(index, run, setting, run_header, slew, current)
+        current = setting
         for pin in cell.inputs:
             measures = run.measures if pin == run.pin else ()
             corners = source_pwl(run.steps, pin, measures, run_header, run_slew, vdd, pieces, fine_step)

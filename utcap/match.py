@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from . import UtcapError
-from .charge import measure_entries, node, placed_records, port_nodes, run_ramps, run_stop, state_columns
+from .charge import measure_entries, node, placed_records, port_nodes, run_start, state_columns
 from .spice import STEP_LIMIT, deck_values, number, render, session_job, setting_lines, unplaced
 from .waveform import (
     FINE_STEP,
@@ -150,14 +150,8 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
     current = entries[0][1] if entries else None
     for index, (run, setting, run_header) in enumerate(entries):
         vdd = run_header.voltage
-        run_slew = run_header.nominal_slew if slew is None else slew
-        default = {edge: ramp_time(run_header, edge, run_slew) for edge in ("rise", "fall")}
-        measured = run_ramps(run, run_header, run_slew)
-        stop = run_stop(run, {**default, **measured})
-        lines = [f"echo UTCAP point {index} begin"]
-        if setting is not None and setting != current:
-            lines += setting_lines(setting)
-            current = setting
+        lines, run_slew, measured, stop = run_start(index, run, setting, run_header, slew, current)
+        current = setting
         for pin in cell.inputs:
             measures = run.measures if pin == run.pin else ()
             corners = source_pwl(run.steps, pin, measures, run_header, run_slew, vdd, pieces, fine_step, inverting)
