@@ -387,7 +387,21 @@ The CI lists hold 300, 244 and 244 runs a method and 632, 512 and 512 measured e
 
 The levers of the budget were used in their order. The first lever shortens the transients: one run already serves both histories where it can, and the kit facts are now cached by file (section 14). The run timing of section 6 and the step controls were not changed by this work. The second lever is the fixed CI lists of section 14, now at every corner with TT included, because the TT run of all 19 cells already took 31 to 37 minutes of the 45 alone. No gate, state, history or corner leaves ``make lib``.
 
-``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest beside the characterisation of the three corners, which run side by side, then the two signoff runs in turn, whose own simulations and the proof commands that they call are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores.
+``utcap bench`` also runs the surrogate step of the CI pins as ``make test`` does (``utcap surrogate --ci --laws lib/surrogate``) on an empty cache, and ``utcap bench --surrogate-only`` runs that step alone. The command counts the sessions, transients and ngspice CPU time of each phase, and the bench prints the anchors and the held-out points apart, per pin and in total. The table below gives two runs on 8 cores with nothing else running, of source commit 7a795bb (anchors as one deck of copies, section 16) and of the source of commit aac74b2 (anchors measured as held-out points are, in looping sessions). The core minutes of a phase count its ngspice sessions only, and those of the step every process of the command.
+
+=================================  ======================  ======================
+figure                             anchors of copies       anchors in sessions
+=================================  ======================  ======================
+surrogate step, core min, wall     39.80, 681 s            32.02, 431 s
+anchors, core min, wall            30.34, 571 s            21.17, 307 s
+anchors, transients, sessions      46, 46                  862, 97
+held-out points, core min, wall    8.37, 92 s              9.83, 104 s
+held-out points, transients        397 in 50 sessions      397 in 50 sessions
+=================================  ======================  ======================
+
+The anchors' wall time includes the fits that place the fifth and sixth anchors. Both runs measured the same 21 held-out points in the same sessions, so the difference of their held-out core minutes (8.37 against 9.83) is the spread of the machine's CPU time between runs. An anchor now takes 9 transients (DFFHQNx3_ASAP7_75t_L D) to 41 (DFFASRHQNx1_ASAP7_75t_SL CLK), the capacitor sweep and the runs of the retry ladder included. In the second run one session of DLLx1_ASAP7_75t_R CLK at TT held runs that failed at the first level one after another, and each failure sent the runs after it to a new session, so that pin took 155 transients against 78 without retries.
+
+``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest and the surrogate step beside the characterisation of the three corners, which run side by side, then the two signoff runs side by side, whose own simulations and the proof commands that they call are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores.
 
 The clean-clone runs of ``.ci/run`` recorded in this datasheet are those of section 11 at TT (commit d06f967, 31.4 minutes, before the FF and SS configuration). The run of the source of section 14 is not recorded here.
 

@@ -191,3 +191,15 @@ def test_looping_session_against_fresh_sessions(setup, tt, capsys):
     tags = [setting.tag for setting in settings]
     assert abs(charge[tags[0]] - charge[tags[2]]) > 100 * charge_resolution
     assert abs(charge[tags[1]] - charge[tags[2]]) > 100 * charge_resolution
+
+
+def test_looping_and_fresh_sessions_of_a_point_are_different_cache_entries(setup, tt, tmp_path):
+    from utcap.cache import Cache
+
+    _, entry, runs, settings = setup
+    cache = Cache(tmp_path / "cache")
+    loop = charge_maker(tt)(entry, placed(runs, settings), 0, "loop", 1)
+    fresh = charge_maker(tt)(entry, placed(runs, settings[1:2]), 0, "fresh", 1)
+    again = charge_maker(tt)(entry, placed(runs, settings[1:2]), 0, "again", 1)
+    assert cache.key(loop) != cache.key(fresh)
+    assert cache.key(fresh) == cache.key(again)
