@@ -403,7 +403,7 @@ The anchors' wall time includes the fits that place the fifth and sixth anchors.
 
 ``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest and the surrogate step beside the characterisation of the three corners, which run side by side, then the two signoff runs side by side, whose own simulations and the proof commands that they call are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores.
 
-The clean-clone runs of ``.ci/run`` recorded in this datasheet are those of section 11 at TT (commit d06f967, 31.4 minutes, before the FF and SS configuration). The run of the source of section 14 is not recorded here.
+The clean-clone runs of ``.ci/run`` recorded in this datasheet are those of section 11 at TT (commit d06f967, 31.4 minutes, before the FF and SS configuration) and the run of source commit aac74b2 with the surrogate of release 2 (1,656 s, 27.6 minutes, on 8 cores with nothing else running). In that run pytest took 689 s and the surrogate step 876 s beside the characterisation of the three corners, and then the two signoff configurations ran side by side (``utcap``: spec 582 s, faults 146 s, logic 84 s, arcs 77 s; ``utcap-corners``: spec 530 s, logic 133 s, arcs 133 s, as signoff printed them). The clean-clone runs of 04d059f and 8714ec7, with anchors of copies and the two configurations one after the other, took 48.3 and 58.3 minutes. Of the release 2 levers, the anchors in sessions and the two configurations side by side were used. The held-out points of a CI pin lie at different processes, which need their own model cards, so they share looping sessions only where two of them share a process, and the CI list of pins was not cut.
 
 14. Kit corners
 ---------------
@@ -504,7 +504,7 @@ The characteriser keeps the result of every ngspice session whose runs all passe
 16. Surrogate
 -------------
 
-Release 2 predicts a pin's two charge values and the four ends of its two capacitance ranges anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS, from at most six anchor transients a pin (``utcap/surrogate.py``, ``utcap/surrogate_flow.py``). At a point, the charge values are the largest charge over the reachable states and both histories, rise and fall apart, with the pin driven by an ideal ramp whose transition between the slew thresholds is the point's slew. The range ends are the least and the largest matched value over the states and both histories, with the reference driver's input ramped at that slew. Unlike the written library of release 1, the lower end is the least matched value alone. Thresholds, units and the slew derating come from the kit header of the same process, and supply and temperature from the point (``utcap/points.py``, ``point_corner``). The other inputs ramp at the nominal slew of that header. Where a measured edge and its tail outlast one 200 ps run step (slews above 80 ps), the steps after it wait by whole steps, so the toggled edge starts once the entered one has settled. The steps before the first measured edge keep the times of section 6.
+Release 2 predicts a pin's two charge values and the four ends of its two capacitance ranges anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS, from at most six anchor points a pin (``utcap/surrogate.py``, ``utcap/surrogate_flow.py``). At a point, the charge values are the largest charge over the reachable states and both histories, rise and fall apart, with the pin driven by an ideal ramp whose transition between the slew thresholds is the point's slew. The range ends are the least and the largest matched value over the states and both histories, with the reference driver's input ramped at that slew. Unlike the written library of release 1, the lower end is the least matched value alone. Thresholds, units and the slew derating come from the kit header of the same process, and supply and temperature from the point (``utcap/points.py``, ``point_corner``). The other inputs ramp at the nominal slew of that header. Where a measured edge and its tail outlast one 200 ps run step (slews above 80 ps), the steps after it wait by whole steps, so the toggled edge starts once the entered one has settled. The steps before the first measured edge keep the times of section 6.
 
 Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, ``t²``, FF, SS, ``v``·FF and ``v``·SS, and ``ψ`` holds ``v``, ``t``, ``v²``, ``v t``, FF and SS. The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. The law (``a``, ``b`` and ``n``) of each of the six values is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 0.1 in the same units (scipy ``least_squares``, fixed starts). CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
 
@@ -516,6 +516,8 @@ Three held-out points a pin are drawn once by Latin hypercube over slew (on a lo
 
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
-The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by one of its pins: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by one of its pins: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted in ``make lib`` from anchors of the deck of copies that the first build used (below), and CI fits each pin's own coefficients from anchors in sessions, until ``make lib`` fits the laws again. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
 
-The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13 (see ``signoff/pending``, ``plan:review:DR-19``). The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
+The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
+
+The clean-clone CI run of source commit aac74b2 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running, 1,656 s in all) measured the anchors in sessions. Its surrogate step took 876 s beside the characterisation of the three corners and pytest. The held-out worst ratios of the CI pins were 0.403 (DFFHQNx3_L D), 0.556 (SDFLx2_SL D), 0.682 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), 0.606 (DLLx1_R CLK), 0.482 (ICGx4_L ENA) and 0.453 (DFFASRHQNx1_SL CLK), so ``heldout_worst_ratio = 0.6824`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9273`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.312 at the same point as before and stays left out. The held-out points and their measured values are those of the run of 04d059f. The predictions moved because each pin's own coefficients are now fitted from anchors measured in every reachable state against the capacitor sweep of section 2, where the anchor of copies ran only the states that the study at TT had found largest or least, against a ladder of its own. The share of each cause was not measured. At the anchor points that the two ``utcap bench --surrogate-only`` runs of section 13 share (40 of 42), the anchors in sessions moved a value by up to 0.0117 fF (DHLx2_SL D range_fall_upper_ff at FF, 0.795 V, -52.3 °C, 127 ps) and 0.0064 fF (DFFHQNx3_L D charge_rise_ff at FF, 0.769 V, -29.7 °C, 17.4 ps).

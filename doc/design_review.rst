@@ -176,7 +176,7 @@ The table below holds the findings of the reviews of the state histories, the ki
      - high
      - FF, SS and the release 2 state search, anchors and ladders bring the CI run to 30 to 57 minutes.
      - Levers in a fixed order: shorter transients, then fixed CI samples at each corner. No gate, state, history or corner leaves ``make lib``.
-     - FF and SS: the kit facts cached by file (datasheet, section 14), then fixed CI lists at every corner, TT included, each with every kind and flavour (``cells/asap7_seq.toml``, ``tests/test_ci_cells.py``); ``utcap bench`` on those lists (``reports/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13); ``make lib`` keeps every cell, state, history and corner. Release 2's state search, anchors and ladders at ``plan:review:DR-19``
+     - FF and SS: the kit facts cached by file (datasheet, section 14), then fixed CI lists at every corner, TT included, each with every kind and flavour (``cells/asap7_seq.toml``, ``tests/test_ci_cells.py``); ``utcap bench`` on those lists (``reports/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13); ``make lib`` keeps every cell, state, history and corner. Release 2: the surrogate step of the CI pins by ``utcap bench`` (anchors and held-out points apart) and the clean-clone run of ``.ci/run`` at source commit aac74b2, 1,656 s with the surrogate step (datasheet, sections 13 and 16, DR-34)
    * - DR-20
      - medium
      - Under the TT configuration, 30 of 36 FF and SS cell-corners that CI does not build would stand on the pending list with no measured error.
@@ -191,7 +191,7 @@ The table below holds the findings of the reviews of the state histories, the ki
      - high
      - The second history adds 60 to 90 core minutes at TT, and all nineteen cells take 23 to 35 minutes.
      - One run serves both histories where it can, a rise, fall and rise run gives both toggled edges where the entered edge of one level cannot be reached, and the budget is measured before a step grows.
-     - ``utcap bench`` (``reports/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13) at TT, FF and SS; release 2 at ``plan:review:DR-19``
+     - ``utcap bench`` (``reports/bench.txt``) and the clean-clone run of ``.ci/run`` (datasheet, section 13) at TT, FF and SS; release 2 as in DR-19 and DR-34
    * - DR-23
      - medium
      - SDFLx2_ASAP7_75t_SL D fall, entered, at 125 C gives 0.550 fF to 0.496 fF as the edge moves from 0.4 ns to 5 ns after the clock edge, so a time fixed from the state's entry leaves 0.038 fF open.

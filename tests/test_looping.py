@@ -203,3 +203,79 @@ def test_looping_and_fresh_sessions_of_a_point_are_different_cache_entries(setup
     again = charge_maker(tt)(entry, placed(runs, settings[1:2]), 0, "again", 1)
     assert cache.key(loop) != cache.key(fresh)
     assert cache.key(fresh) == cache.key(again)
+
+
+# ----------------------------------------------------------------------------
+# Transients and cost of the runs at each point
+# ----------------------------------------------------------------------------
+
+def stand_in_runner(fail_once):
+    """A run_jobs that passes every run but the listed point tags, each of
+    which fails once as the first run of its session."""
+    failed = set()
+
+    def run(jobs, workers=None, runs_folder=None, progress=None, cache=None, meter=None):
+        results = []
+        for job in jobs:
+            records, broken = [], False
+            for point in job["points"]:
+                if not broken and point.get("at") in fail_once and point.get("at") not in failed:
+                    failed.add(point.get("at"))
+                    broken = True
+                    records.append({"ok": False, "lost": False, "point": point, "faults": ["stand-in"]})
+                elif broken:
+                    records.append({"ok": False, "lost": True, "point": point, "faults": ["lost"]})
+                else:
+                    records.append({"ok": True, "at": point.get("at"), "level": job["level"]})
+            result = {"name": job["name"], "records": records, "cpu_s": 1.0}
+            if meter is not None:
+                meter.add(job, result)
+            results.append(result)
+        return results
+
+    return run
+
+
+def test_tally_counts_every_transient_of_a_point(setup, tt, monkeypatch):
+    from utcap import flow
+    from utcap.flow import Task, simulate
+    from utcap.spice import Meter
+
+    build, entry, runs, settings = setup
+    items = placed(runs, settings)
+    tasks = [Task("loop.charge", CELL, items, charge_maker(tt))]
+    for fail_once, extra in (((), 0), ((settings[1].tag,), 2)):
+        monkeypatch.setattr(flow, "run_jobs", stand_in_runner(set(fail_once)))
+        tally, meter = {}, Meter()
+        meter.enter("anchors")
+        records = simulate(tasks, {CELL: entry}, build, 1, lambda message: None, tally=tally, meter=meter)
+        meter.leave()
+        assert all(record["ok"] for record in records["loop.charge"])
+        # the failed run again at the next level, and the run after it in
+        # its session again at the same level
+        expected = {setting.tag: len(runs) for setting in settings}
+        if fail_once:
+            expected[settings[1].tag] += extra
+            expected[settings[2].tag] += len(runs)
+        assert tally == expected
+        counts = meter.as_dict()["anchors"]["cells"][CELL]
+        assert counts["transients"] == sum(expected.values())
+        assert counts["core_s"] == counts["sessions"]
+
+
+def test_meter_keeps_phases_apart():
+    from utcap.spice import Meter
+
+    meter = Meter()
+    job = {"cell": CELL, "points": [{}, {}, {}]}
+    meter.enter("anchors")
+    meter.add(job, {"cpu_s": 2.0})
+    meter.add(dict(job, cell="DHLx2_ASAP7_75t_SL"), {"cpu_s": 1.0})
+    meter.enter("heldout")
+    meter.add(job, {"cpu_s": 0.5})
+    meter.leave()
+    found = meter.as_dict()
+    assert found["anchors"]["cells"][CELL] == {"sessions": 1, "transients": 3, "core_s": 2.0}
+    assert found["anchors"]["cells"]["DHLx2_ASAP7_75t_SL"]["core_s"] == 1.0
+    assert found["heldout"]["cells"] == {CELL: {"sessions": 1, "transients": 3, "core_s": 0.5}}
+    assert found["anchors"]["wall_s"] >= 0.0 and set(found) == {"anchors", "heldout"}
