@@ -180,3 +180,15 @@ def test_predicted_range_ends_keep_their_order():
     values = predict(committed_models()[("DLLx1_ASAP7_75t_R", "CLK")], Point("ss", 0.60, -50.0, 100.0))
     for edge in ("rise", "fall"):
         assert values[f"range_{edge}_lower_ff"] <= values[f"range_{edge}_upper_ff"]
+
+
+def test_study_goes_with_all_only(tmp_path):
+    from utcap.cli import main
+    from utcap.surrogate_flow import surrogate
+
+    with pytest.raises(UtcapError, match="--study goes with --all only"):
+        surrogate(ci=True, build_root=tmp_path, study_path=ROOT / "reports" / "tt" / "slew_study.csv")
+    with pytest.raises(UtcapError, match="slew study .*none.csv does not exist"):
+        surrogate(ci=False, build_root=tmp_path, study_path=tmp_path / "none.csv")
+    assert main(["--build", str(tmp_path), "surrogate", "--ci", "--study", "reports/tt/slew_study.csv"]) == 2
+    assert not (tmp_path / "surrogate").exists()

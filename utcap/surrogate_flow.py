@@ -332,6 +332,11 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     from .spice import default_workers
 
     started = time.time()
+    if study_path is not None and not study_only:
+        if ci:
+            raise UtcapError("the surrogate of the CI pins reads no slew study, so --study goes with --all only")
+        if not Path(study_path).is_file():
+            raise UtcapError(f"slew study {study_path} does not exist")
     build = Build(build_root)
     settings = load_settings(settings_path)
     catalogue = load_catalogue()
@@ -350,17 +355,13 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     # over slew. It feeds no fit, so CI leaves it out and make lib runs it
     # unless study_path names the study of an earlier run.
     if study_only or not ci and study_path is None:
-        study_path = reports / STUDY_NAME
+        study_path = Path(study_path) if study_path else reports / STUDY_NAME
         meter.enter("study")
         rows = slew_study(pins, context, settings.study_slews)
         write_study(rows, study_path, f"utcap surrogate{' --ci' if ci else ''}: slew study at TT, every reachable "
                                       f"state in both histories by both methods")
         if study_only:
             return {}
-    elif study_path is not None and ci:
-        raise UtcapError("the surrogate of the CI pins reads no slew study, so --study goes with --all only")
-    elif study_path is not None and not Path(study_path).is_file():
-        raise UtcapError(f"slew study {study_path} does not exist")
 
     laws = None
     if laws_from is not None:
