@@ -366,24 +366,24 @@ The Miller fault of the specification belongs to the surrogate of release 2 and 
 13. Budget
 ----------
 
-``utcap bench`` runs every step of a CI run at each corner on the CI list of section 14, into its own build tree (``build/bench``): ``utcap characterise --ci``, ``compare-kit``, ``driver``, ``prove-dcalc``, ``prove-path``, ``map`` and ``verify``. It then runs the three characterisations again on the warm cache, the runs of each fault on its own cell at TT on an empty cache (the fault's build step where it simulates or writes, and its ``utcap verify`` command, on the unpatched tree), and the cost a transient of the project over bare ngspice. Core minutes count every process under a step, ngspice included. The table gives the run at source commit 516858f on 8 cores with nothing else running (``reports/bench.txt``).
+``utcap bench`` runs every step of a CI run at each corner on the CI list of section 14, into its own build tree (``build/bench``): ``utcap characterise --ci``, ``compare-kit``, ``driver``, ``prove-dcalc``, ``prove-path``, ``map`` and ``verify``. It then runs the three characterisations again on the warm cache, the runs of each fault on its own cell at TT on an empty cache (the fault's build step where it simulates or writes, and its ``utcap verify`` command, on the unpatched tree), and the cost a transient of the project over bare ngspice. Core minutes count every process under a step, ngspice included. The table gives the run at source commit 4cf369d on 8 cores with nothing else running (``reports/bench.txt``).
 
 =====================================  ===============  ===============  ===============
 step                                   tt, 10 cells     ff, 8 cells      ss, 8 cells
 -------------------------------------  ---------------  ---------------  ---------------
 \                                      core min, wall   core min, wall   core min, wall
 =====================================  ===============  ===============  ===============
-characterise, both methods             41.71, 472 s     27.47, 274 s     31.41, 315 s
-compare-kit                            0.04, 2 s        0.04, 1 s        0.04, 2 s
-driver                                 0.26, 15 s       0.21, 11 s       0.21, 12 s
-prove-dcalc                            3.78, 73 s       2.31, 44 s       2.39, 48 s
-prove-path                             1.27, 16 s       1.51, 24 s       0.54, 12 s
-map                                    0.03, 1 s        0.04, 1 s        0.04, 2 s
-verify                                 26.74, 276 s     21.86, 193 s     22.27, 192 s
-corner                                 73.82            53.43            56.90
+characterise, both methods             28.18, 334 s     21.77, 218 s     21.80, 223 s
+compare-kit                            0.04, 2 s        0.03, 1 s        0.04, 1 s
+driver                                 0.34, 20 s       0.21, 12 s       0.17, 9 s
+prove-dcalc                            3.29, 66 s       2.05, 39 s       1.98, 41 s
+prove-path                             1.03, 13 s       1.23, 22 s       0.35, 8 s
+map                                    0.03, 1 s        0.03, 1 s        0.03, 1 s
+verify                                 20.42, 216 s     16.23, 142 s     14.91, 130 s
+corner                                 53.34            41.55            39.28
 =====================================  ===============  ===============  ===============
 
-The CI lists hold 300, 244 and 244 runs a method and 632, 512 and 512 measured edges. The six faults took 9.03 core minutes (swapped_edges 0.87, swapped_edges_within_bound 0.93, picofarad_unit 0.33, icg_clock_length 0.93, one_state_of_d 4.79, one_state_of_d_latch 1.17), and the whole CI run 193.19 core minutes, against 186.39 for a TT run of all 19 cells and 9.46 for the faults at source commit 3030e1f. The SS path proof times one case, because DLLx1_ASAP7_75t_R is left out there. The three characterisations took 1,060 s on an empty cache and 91 s again on the warm one (``bench_warm_over_cold = 0.0862``). The warm pass still builds every deck, hashes its files and runs the calibration, the step study's sweep growth and the kit stage. The project's own cost is small: ``bench_cost_over_bare = 1.0528``, the median of three alternated pairs of the charge sessions of DLLx1_ASAP7_75t_R at TT on one worker (0.754 s a transient against 0.535 s for ``ngspice -b`` on the same decks; the median ratio of the pairs, not the ratio of the medians).
+The CI lists hold 300, 244 and 244 runs a method and 632, 512 and 512 measured edges. The surrogate step of the seven CI pins took 28.84 core minutes and 392 s (anchors 19.01 core minutes of ngspice, 862 transients in 97 sessions, 282 s; held-out points 8.86 core minutes, 397 transients in 50 sessions, 90 s). The six faults took 6.79 core minutes (swapped_edges 0.56, swapped_edges_within_bound 0.67, picofarad_unit 0.25, icg_clock_length 0.69, one_state_of_d 3.64, one_state_of_d_latch 0.98), and the whole CI run 169.80 core minutes with the surrogate step. The bench of source commit 516858f gave 41.71, 27.47 and 31.41 core minutes to characterise TT, FF and SS with the same run counts. The cause of that difference was not looked into. The SS path proof times one case, because DLLx1_ASAP7_75t_R is left out there. The three characterisations took 776 s on an empty cache and 75 s again on the warm one (``bench_warm_over_cold = 0.0963``). The warm pass still builds every deck, hashes its files and runs the calibration, the step study's sweep growth and the kit stage. The project's own cost is small: ``bench_cost_over_bare = 1.0620``, the median of three alternated pairs of the charge sessions of DLLx1_ASAP7_75t_R at TT on one worker (0.479 s a transient against 0.489 s for ``ngspice -b`` on the same decks; the median ratio of the pairs, not the ratio of the medians).
 
 The levers of the budget were used in their order. The first lever shortens the transients: one run already serves both histories where it can, and the kit facts are now cached by file (section 14). The run timing of section 6 and the step controls were not changed by this work. The second lever is the fixed CI lists of section 14, now at every corner with TT included, because the TT run of all 19 cells already took 31 to 37 minutes of the 45 alone. No gate, state, history or corner leaves ``make lib``.
 
