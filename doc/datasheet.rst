@@ -403,7 +403,7 @@ The anchors' wall time includes the fits that place the fifth and sixth anchors.
 
 ``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest and the surrogate step beside the characterisation of the three corners, which run side by side, then the two signoff runs side by side, whose own simulations and the proof commands that they call are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores.
 
-The clean-clone runs of ``.ci/run`` recorded in this datasheet are those of section 11 at TT (commit d06f967, 31.4 minutes, before the FF and SS configuration) and the run of source commit aac74b2 with the surrogate of release 2 (1,656 s, 27.6 minutes, on 8 cores with nothing else running). In that run pytest took 689 s and the surrogate step 876 s beside the characterisation of the three corners, and then the two signoff configurations ran side by side (``utcap``: spec 582 s, faults 146 s, logic 84 s, arcs 77 s; ``utcap-corners``: spec 530 s, logic 133 s, arcs 133 s, as signoff printed them). The run of source commit 0619da5, whose code is that of aac74b2 with the tests and the bench of section 13 added, took 1,814 s (30.2 minutes) the same way, with pytest 777 s and the surrogate step 993 s, and gave the same figures. The clean-clone runs of 04d059f and 8714ec7, with anchors of copies and the two configurations one after the other, took 48.3 and 58.3 minutes. Of the release 2 levers, the anchors in sessions and the two configurations side by side were used. The held-out points of a CI pin lie at different processes, which need their own model cards, so they share looping sessions only where two of them share a process, and the CI list of pins was not cut.
+The clean-clone runs of ``.ci/run`` recorded in this datasheet are those of section 11 at TT (commit d06f967, 31.4 minutes, before the FF and SS configuration) and the run of source commit aac74b2 with the surrogate of release 2 (1,656 s, 27.6 minutes, on 8 cores with nothing else running). In that run pytest took 689 s and the surrogate step 876 s beside the characterisation of the three corners, and then the two signoff configurations ran side by side (``utcap``: spec 582 s, faults 146 s, logic 84 s, arcs 77 s; ``utcap-corners``: spec 530 s, logic 133 s, arcs 133 s, as signoff printed them). The run of source commit 0619da5, with the code of aac74b2 but for one shared start of a run's block and an earlier refusal of ``--study`` with ``--ci``, and with more tests, took 1,814 s (30.2 minutes) the same way, with pytest 777 s and the surrogate step 993 s, and gave the same figures. The clean-clone runs of 04d059f and 8714ec7, with anchors of copies and the two configurations one after the other, took 48.3 and 58.3 minutes. Of the release 2 levers, the anchors in sessions and the two configurations side by side were used. The held-out points of a CI pin lie at different processes, which need their own model cards, so they share looping sessions only where two of them share a process, and the CI list of pins was not cut.
 
 14. Kit corners
 ---------------
