@@ -182,14 +182,6 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
     return session_job(name or f"{cell.name}.l{level}", cell.name, deck, osdi, points, level)
 
 
-def placed_records(records, point):
-    """Records of a run placed at a point carry the point's tag."""
-    if "at" in point:
-        for record in records:
-            record["at"] = point["at"]
-    return records
-
-
 def state_columns(expect, instance="x1", output_suffix=""):
     """Waveform column of each expectation of a state."""
     columns = {}
@@ -240,4 +232,4 @@ def measure_run(data, point):
                 "checked_v": checked,
             }
         )
-    return placed_records(records, point)
+    return records

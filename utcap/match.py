@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from . import UtcapError
-from .charge import measure_entries, node, placed_records, port_nodes, run_start, state_columns
+from .charge import measure_entries, node, port_nodes, run_start, state_columns
 from .spice import STEP_LIMIT, deck_values, number, render, session_job, setting_lines, unplaced
 from .waveform import (
     FINE_STEP,
@@ -372,7 +372,7 @@ def measure_driven(data, point):
                 "checked_v": checked,
             }
         )
-    return placed_records(records, point)
+    return records
 
 
 def measure_sweep(data, point):
@@ -411,4 +411,4 @@ def measure_sweep(data, point):
             )
     if not records:
         raise MeasurementError(f"{point['cell']}: the capacitor sweep measured nothing")
-    return placed_records(records, point)
+    return records

@@ -262,7 +262,9 @@ def run_session(job):
     records = []
     for number, (point, faults, results) in enumerate(outcomes):
         if first is None and not session_faults:
-            records += [dict(result, ok=True, level=job["level"]) for result in results]
+            # a run placed at a point of a looping session names it in its records
+            tag = {"at": point["at"]} if "at" in point else {}
+            records += [dict(result, ok=True, level=job["level"], **tag) for result in results]
             continue
         kept = _keep_failed(folder, job["name"], job.get("runs_folder"), job.get("files", {}))
         record = {
