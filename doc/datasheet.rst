@@ -121,7 +121,7 @@ options, level 2            trapezoidal   ``rshunt=1e12 abstol=1e-10 itl4=100 pi
 options, level 3            gear          ``rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-18 pivrel=1e-5``
 ==========================  ============  ==============================================================
 
-rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck at TT with ngspice's default ``pivrel=1e-3``, and at SS the drivers of the capacitor sweep gave one at their operating point with ``pivrel=1e-5`` (node ``xsweep3.n1#di``, recovered by gmin stepping, which the run rules do not accept), and the drivers of the proof points gave one with 1e-4 and 1e-5 (node ``xload21.n_m1_g``). The levels therefore take ``pivrel`` at 1e-4, 1e-5 and 1e-3 in turn, and the driver runs climb the ladder like every other run. At FF (0 C) some SDFLx2 runs stopped with a timestep too small on the gate node ``n_m0_g`` while SE or SI fell after the clock edge, at every level of the old ladder. ``chgtol=1e-16`` on the second level lets them finish. The same node stops a few SDFLx2 runs at the first level at TT, which the second level then completes. In the surrogate's anchors of SDFLx2_ASAP7_75t_SL D, a run at FF, 0.728 V, -25.9 °C and 294 ps stopped there at 840 ps on each of the first three levels (a run of ``utcap bench --surrogate-only`` on the work tree before commit aac74b2, which had three levels). The second level's set with ``chgtol=1e-18`` finished it, and with ``1e-17`` and ``1e-18`` the whole-edge charges of its three measured edges stayed within 0.0011 fF of each other, so that set is the fourth level. Only a run that fails the first three levels reaches it, so no value that passed before moves. ngspice's ``wrdata`` prints eight digits, and at FF three time points of one DFFASRHQNx1_ASAP7_75t_R run printed as one time. The waveform reader keeps the last point of such a group and still stops on a time that goes back. In two runs of ``utcap characterise --cell DLLx1_ASAP7_75t_R`` on the work tree before commit e024c74, with the same options but for pivrel, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
+rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck at TT with ngspice's default ``pivrel=1e-3``, and at SS the drivers of the capacitor sweep gave one at their operating point with ``pivrel=1e-5`` (node ``xsweep3.n1#di``, recovered by gmin stepping, which the run rules do not accept), and the drivers of the proof points gave one with 1e-4 and 1e-5 (node ``xload21.n_m1_g``). The levels therefore take ``pivrel`` at 1e-4, 1e-5 and 1e-3 in turn, and the driver runs climb the ladder like every other run. At FF (0 C) some SDFLx2 runs stopped with a timestep too small on the gate node ``n_m0_g`` while SE or SI fell after the clock edge, at every level of the old ladder. ``chgtol=1e-16`` on the second level lets them finish. The same node stops a few SDFLx2 runs at the first level at TT, which the second level then completes. In the surrogate's anchors of SDFLx2_ASAP7_75t_SL D, a run at FF, 0.728 V, -25.9 °C and 294 ps stopped there at 840 ps on each of the first three levels (a run of ``utcap bench --surrogate-only`` on the work tree before commit aac74b2, which had three levels). In ngspice runs of that run's failed deck by hand, one an option set, the second level's set with ``chgtol=1e-18`` finished it, and with ``1e-17`` and ``1e-18`` the whole-edge charges of its three measured edges stayed within 0.0011 fF of each other, so that set is the fourth level. Only a run that fails the first three levels reaches it, so no value that passed before moves. ngspice's ``wrdata`` prints eight digits, and at FF three time points of one DFFASRHQNx1_ASAP7_75t_R run printed as one time. The waveform reader keeps the last point of such a group and still stops on a time that goes back. In two runs of ``utcap characterise --cell DLLx1_ASAP7_75t_R`` on the work tree before commit e024c74, with the same options but for pivrel, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
 
 7. Measured values
 ------------------
@@ -399,7 +399,7 @@ held-out points, core min, wall    8.37, 92 s              9.83, 104 s
 held-out points, transients        397 in 50 sessions      397 in 50 sessions
 =================================  ======================  ======================
 
-The anchors' wall time includes the fits that place the fifth and sixth anchors. Both runs measured the same 21 held-out points in the same sessions, so the difference of their held-out core minutes (8.37 against 9.83) is the spread of the machine's CPU time between runs. An anchor now takes 9 transients (DFFHQNx3_ASAP7_75t_L D) to 41 (DFFASRHQNx1_ASAP7_75t_SL CLK), the capacitor sweep and the runs of the retry ladder included. In the second run one session of DLLx1_ASAP7_75t_R CLK at TT held runs that failed at the first level one after another, and each failure sent the runs after it to a new session, so that pin took 155 transients against 78 without retries.
+The anchors' wall time includes the fits that place the fifth and sixth anchors. Both runs measured the same 21 held-out points in the same sessions, so the difference of their held-out core minutes (8.37 against 9.83) is the spread of the machine's CPU time between runs. In the second run an anchor took 5 transients (INVx1_ASAP7_75t_R A) to 41 (DFFASRHQNx1_ASAP7_75t_SL CLK), the capacitor sweep and the runs of the retry ladder included. In the second run one session of DLLx1_ASAP7_75t_R CLK at TT held runs that failed at the first level one after another, and each failure sent the runs after it to a new session, so that pin took 155 transients against 78 without retries.
 
 ``signoff run`` runs each fault's verify command twice, once on a clean copy and once on the fault copy, so its fault check costs about twice the fault rows. ``make test`` runs pytest and the surrogate step beside the characterisation of the three corners, which run side by side, then the two signoff runs side by side, whose own simulations and the proof commands that they call are not in the table. The CI budget is 60 minutes, and a clean-clone run with nothing else on the machine must stay within 45 minutes on eight cores.
 
@@ -508,7 +508,7 @@ Release 2 predicts a pin's two charge values and the four ends of its two capaci
 
 Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, ``t²``, FF, SS, ``v``·FF and ``v``·SS, and ``ψ`` holds ``v``, ``t``, ``v²``, ``v t``, FF and SS. The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. The law (``a``, ``b`` and ``n``) of each of the six values is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 0.1 in the same units (scipy ``least_squares``, fixed starts). CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
 
-An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first anchor of every pin is TT, 0.70 V, 25 °C, 40 ps, and the next three are the pin's own Latin hypercube over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among 48 candidates of the pin (seed 8191) where the fits that each leave one anchor out spread most, over the six values, in units of the bound. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. At each change of point the session sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. The 78 charge values, driven delays and sweep delays agree exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors read and fill the cache, and the held-out points run without it.
+An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first anchor of every pin is TT, 0.70 V, 25 °C, 40 ps, and the next three are the pin's own Latin hypercube over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among 48 candidates of the pin (seed 8191) where the fits that each leave one anchor out spread most, over the six values, in units of the bound. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. At each change of point the session sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5 the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors read and fill the cache, and the held-out points run without it.
 
 The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. ``make lib`` runs it as a report, and no fit reads it.
 

@@ -260,7 +260,7 @@ One case of the same review shows the limit of the two-history rule rather than 
 6. Findings of the sixth review
 -------------------------------
 
-The table below holds the findings of a review of the first landed surrogate (commit 8714ec7) that this work covers. The reviewer had the requirements and the plan, and measured with the project's own measurement. The other findings of that review (DR-32, DR-33, DR-35, DR-36 and DR-38) belong to the held-out points of three kinds and to the judgement that ``utcap predict`` carries, which are not built yet.
+The table below holds the findings of a review of the first landed surrogate (commit 8714ec7) that this work covers. The reviewer had the requirements and the plan, and measured with the project's own measurement. The other findings of that review belong to parts that are not built yet and stand on ``signoff/pending``: DR-32 and DR-35 (``plan:surrogate:heldout_vertices``, ``plan:surrogate:fixed_cases``), DR-33 (``plan:test:surrogate_range_order``), DR-36 (``plan:surrogate:heldout_vertices``) and DR-38 (``plan:surrogate:predict_judgement``).
 
 .. list-table::
    :header-rows: 1
