@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 
 from utcap import UtcapError
-from utcap.heldout import error_ratio, heldout_points, refuse_heldout, worst
+from utcap.heldout import error_ratio, latin_points, refuse_heldout, worst
 from utcap.points import QUANTITIES, Point, check_point, point_from, slewed_runs
-from utcap.surrogate import (GATE_TERMS, ONSET_TERMS, Anchor, Law, PinFit, PinModel, fit_flavour, fit_pin,
-                             predict, read_coefficients, value, write_coefficients)
+from utcap.surrogate import (FITTED, GATE_TERMS, ONSET_TERMS, Anchor, Law, PinFit, PinModel, ends, fit_flavour,
+                             fit_pin, predict, read_coefficients, value, write_coefficients)
 from utcap.surrogate_report import bench, histogram, pending_key
 
 CASES = Path(__file__).parent / "cases" / "surrogate"
@@ -44,7 +44,7 @@ def grid(count):
 
 
 def anchors_of(law, cell, pin, fits, points):
-    return [Anchor(cell, pin, point, {q: value(law, fits[q], point) for q in QUANTITIES}) for point in points]
+    return [Anchor(cell, pin, point, ends({q: value(law, fits[q], point) for q in FITTED})) for point in points]
 
 
 # ----------------------------------------------------------------------------
@@ -53,9 +53,9 @@ def anchors_of(law, cell, pin, fits, points):
 
 def test_pin_fit_returns_known_coefficients():
     law = known_law()
-    fits = {q: PinFit(0.3 + 0.01 * n, 0.15 + 0.01 * n, 25.0 + 5 * n) for n, q in enumerate(QUANTITIES)}
+    fits = {q: PinFit(0.3 + 0.01 * n, 0.15 + 0.01 * n, 25.0 + 5 * n) for n, q in enumerate(FITTED)}
     anchors = anchors_of(law, "DLLx1_ASAP7_75t_R", "CLK", fits, grid(6))
-    for quantity in QUANTITIES:
+    for quantity in FITTED:
         found = fit_pin(law, "DLLx1_ASAP7_75t_R", "CLK", anchors, quantity)
         assert found.gate == pytest.approx(fits[quantity].gate, rel=1e-5)
         assert found.miller == pytest.approx(fits[quantity].miller, rel=1e-4)
@@ -70,7 +70,7 @@ def test_flavour_fit_returns_known_law_and_pins():
     # coefficients
     for number in range(8):
         pin = f"P{number}"
-        fits = {q: PinFit(0.25 + 0.02 * number, 0.1 + 0.01 * number, 15.0 + 6 * number) for q in QUANTITIES}
+        fits = {q: PinFit(0.25 + 0.02 * number, 0.1 + 0.01 * number, 15.0 + 6 * number) for q in FITTED}
         truth[("SDFLx2_ASAP7_75t_R", pin)] = fits
         pins[("SDFLx2_ASAP7_75t_R", pin)] = anchors_of(law, "SDFLx2_ASAP7_75t_R", pin, fits,
                                                        grid(48)[6 * number:6 * number + 6])
@@ -88,7 +88,7 @@ def test_flavour_fit_returns_known_law_and_pins():
 
 def test_one_anchor_fewer_than_the_model_needs_fails():
     law = known_law()
-    fits = {q: PinFit(0.3, 0.15, 25.0) for q in QUANTITIES}
+    fits = {q: PinFit(0.3, 0.15, 25.0) for q in FITTED}
     anchors = anchors_of(law, "DLLx1_ASAP7_75t_R", "CLK", fits, grid(2))
     with pytest.raises(UtcapError, match="2 anchors cannot fit the 3 coefficients"):
         fit_pin(law, "DLLx1_ASAP7_75t_R", "CLK", anchors, "charge_rise_ff")
@@ -98,8 +98,8 @@ def test_one_anchor_fewer_than_the_model_needs_fails():
 
 def test_the_fitter_refuses_a_heldout_point():
     law = known_law()
-    fits = {q: PinFit(0.3, 0.15, 25.0) for q in QUANTITIES}
-    held = heldout_points("DLLx1_ASAP7_75t_R", "CLK")[1]
+    fits = {q: PinFit(0.3, 0.15, 25.0) for q in FITTED}
+    held = latin_points("DLLx1_ASAP7_75t_R", "CLK")[1]
     anchors = anchors_of(law, "DLLx1_ASAP7_75t_R", "CLK", fits, grid(4) + [held])
     with pytest.raises(UtcapError, match="is held out and cannot be fitted"):
         fit_pin(law, "DLLx1_ASAP7_75t_R", "CLK", anchors, "charge_fall_ff")
@@ -110,7 +110,7 @@ def test_the_fitter_refuses_a_heldout_point():
 
 def test_a_garbled_anchor_fails():
     law = known_law()
-    fits = {q: PinFit(0.3, 0.15, 25.0) for q in QUANTITIES}
+    fits = {q: PinFit(0.3, 0.15, 25.0) for q in FITTED}
     anchors = anchors_of(law, "DLLx1_ASAP7_75t_R", "CLK", fits, grid(4))
     anchors[2].values["range_fall_upper_ff"] = float("nan")
     with pytest.raises(UtcapError, match="no positive range_fall_upper_ff"):
@@ -130,11 +130,11 @@ def test_miller_part_vanishes_for_fast_edges_and_fills_for_slow_ones():
 # ----------------------------------------------------------------------------
 
 def test_heldout_draw_is_the_same_for_the_same_seed_and_differs_for_another():
-    first = heldout_points("DFFHQNx3_ASAP7_75t_L", "D")
-    assert first == heldout_points("DFFHQNx3_ASAP7_75t_L", "D")
-    assert first != heldout_points("DFFHQNx3_ASAP7_75t_L", "D", seed=7)
-    assert first != heldout_points("DFFHQNx3_ASAP7_75t_L", "CLK")
-    assert sorted(point.process for point in first) == ["ff", "ss", "tt"]
+    first = latin_points("DFFHQNx3_ASAP7_75t_L", "D")
+    assert first == latin_points("DFFHQNx3_ASAP7_75t_L", "D")
+    assert first != latin_points("DFFHQNx3_ASAP7_75t_L", "D", seed=7)
+    assert first != latin_points("DFFHQNx3_ASAP7_75t_L", "CLK")
+    assert {point.process for point in first} == {"ff", "ss", "tt"}
     for point in first:
         check_point(point)
 
@@ -197,8 +197,8 @@ def test_worst_picks_the_largest_in_both_orders():
 
 def flat_model(cell, pin, level, anchors):
     law = Law(dict.fromkeys(GATE_TERMS, 0.0), dict.fromkeys(ONSET_TERMS, 0.0), 2.0)
-    fits = {q: PinFit(level, 0.0, 40.0) for q in QUANTITIES}
-    return PinModel(cell, pin, {q: law for q in QUANTITIES}, fits, anchors)
+    fits = {q: PinFit(0.0 if "span" in q else level, 0.0, 40.0) for q in FITTED}
+    return PinModel(cell, pin, {q: law for q in FITTED}, fits, anchors)
 
 
 def bench_tree(tmp_path, offsets, pending_rows=()):
@@ -213,7 +213,7 @@ def bench_tree(tmp_path, offsets, pending_rows=()):
     for cell, models in by_cell.items():
         write_coefficients(folder, cell, "R", models, {}, "the test")
     for (cell, pin), offset in offsets.items():
-        point = heldout_points(cell, pin)[0]
+        point = latin_points(cell, pin)[0]
         held[f"{cell}/{pin}"] = [{"point": point.as_dict(), "values": dict.fromkeys(QUANTITIES, 0.40 + offset)}]
     (tmp_path / "surrogate" / "measured.json").write_text(json.dumps({"heldout": held, "kit": {}}))
     pending = tmp_path / "pending"
@@ -269,8 +269,8 @@ def test_histogram_bins_at_their_edges():
 
 def test_coefficient_file_round_trip(tmp_path):
     law = known_law()
-    fits = {q: PinFit(0.3, 0.15, 25.0) for q in QUANTITIES}
-    model = PinModel("DLLx1_ASAP7_75t_R", "CLK", {q: law for q in QUANTITIES}, fits, grid(3))
+    fits = {q: PinFit(0.3, 0.15, 25.0) for q in FITTED}
+    model = PinModel("DLLx1_ASAP7_75t_R", "CLK", {q: law for q in FITTED}, fits, grid(3))
     path = write_coefficients(tmp_path, "DLLx1_ASAP7_75t_R", "R", {"CLK": model}, {"D": "measured miss"}, "the test")
     assert path.read_text().splitlines()[1].startswith("# generated by the test")
     cell, left_out, models = read_coefficients(path)
@@ -287,8 +287,8 @@ def test_coefficient_file_round_trip(tmp_path):
 ])
 def test_garbled_coefficient_files_fail(tmp_path, edit, message):
     law = known_law()
-    fits = {q: PinFit(0.3, 0.15, 25.0) for q in QUANTITIES}
-    model = PinModel("DLLx1_ASAP7_75t_R", "CLK", {q: law for q in QUANTITIES}, fits, grid(3))
+    fits = {q: PinFit(0.3, 0.15, 25.0) for q in FITTED}
+    model = PinModel("DLLx1_ASAP7_75t_R", "CLK", {q: law for q in FITTED}, fits, grid(3))
     path = write_coefficients(tmp_path, "DLLx1_ASAP7_75t_R", "R", {"CLK": model}, {}, "the test")
     path.write_text(edit(path.read_text()))
     with pytest.raises(UtcapError, match=message):
@@ -311,8 +311,16 @@ def test_predict_against_a_value_worked_by_hand():
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(values["charge_rise_ff"]) == pytest.approx(0.43, abs=1e-5)
     assert float(values["charge_fall_ff"]) == pytest.approx(0.5 * 1.1 + 0.1 * 0.5, abs=1e-5)
+    # each range is its lower end and a span of gate 0.05 and Miller 0.02,
+    # so the upper end is 0.43 + 0.05 x 1.1 + 0.02 x 0.5 = 0.495 fF
+    for edge in ("rise", "fall"):
+        assert float(values[f"range_{edge}_lower_ff"]) == pytest.approx(0.43, abs=1e-5)
+        assert float(values[f"range_{edge}_upper_ff"]) == pytest.approx(0.495, abs=1e-5)
     assert values["extrapolated"] == "no"
-    assert set(values) == set(QUANTITIES) | {"extrapolated"}
+    assert values["heldout_points"] == "13" and values["heldout_judged"] == "13"
+    assert values["heldout_worst_ratio"] == "0.5000"
+    assert set(values) == set(QUANTITIES) | {"extrapolated", "heldout_points", "heldout_judged",
+                                             "heldout_worst_ratio"}
 
 
 def test_predict_marks_extrapolation_and_refuses_bad_input():

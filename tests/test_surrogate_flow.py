@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from utcap import UtcapError
-from utcap.heldout import heldout_points, same_point
+from utcap.heldout import heldout_set, refused_points, same_point
 from utcap.points import Point, pin_values
 from utcap.surrogate_flow import candidate_points, fixed_points, load_settings, surrogate_pins
 
@@ -37,6 +37,9 @@ def test_unknown_ci_pin_and_garbled_settings_fail(tmp_path, catalogue):
     bad.write_text(text.replace("most_anchors  = 6", "most_anchors  = 7"))
     with pytest.raises(UtcapError, match="fixed <= most <= 6"):
         load_settings(bad)
+    bad.write_text(text.replace("fixed_anchors = 4", "fixed_anchors = 2"))
+    with pytest.raises(UtcapError, match="first_anchors must hold 1 to fixed_anchors"):
+        load_settings(bad)
     bad.write_text(text.replace("study_slews", "slews"))
     with pytest.raises(UtcapError, match="cannot be read"):
         load_settings(bad)
@@ -48,9 +51,10 @@ def test_fixed_anchors_and_candidates_avoid_the_heldout_points():
     settings = load_settings()
     for cell, pin in settings.ci_pins:
         fixed = fixed_points(cell, pin, settings)
-        assert len(fixed) == settings.fixed_anchors and fixed[0] == settings.first_anchor
+        assert len(fixed) == settings.fixed_anchors
+        assert fixed[:len(settings.first_anchors)] == settings.first_anchors
         assert fixed == fixed_points(cell, pin, settings)
-        held = heldout_points(cell, pin)
+        held = refused_points(cell, pin)
         for point in fixed + candidate_points(cell, pin):
             assert not any(same_point(point, other) for other in held)
 
@@ -130,7 +134,7 @@ def test_miller_fault_sits_on_the_ci_pin_of_the_largest_miller_part(catalogue):
 
     models = committed_models()
     rows = (ROOT / "signoff" / "pending").read_text()
-    parts = {key: max(miller_part(models[key], point) for point in heldout_points(*key))
+    parts = {key: max(miller_part(models[key], held.point) for held in heldout_set(*key, "ci"))
              for key in load_settings().ci_pins if key in models and pending_key(*key) not in rows}
     largest = max(parts, key=parts.get)
     assert f"--cell {largest[0]} --pin {largest[1]}" in fault["command"]
@@ -158,7 +162,7 @@ def test_prediction_at_a_heldout_point_against_a_fresh_run(tmp_path):
 
     cell, pin = "DLLx1_ASAP7_75t_R", "CLK"
     model = committed_models()[(cell, pin)]
-    point = heldout_points(cell, pin)[0]
+    point = heldout_set(cell, pin, "ci")[0].point
     context = open_context([cell], Build(tmp_path), 4, lambda message: None, "test")
     request = Request(cell, (pin,), point)
     found = measure([request], context.prepared, context.plans, context.corners, context.build, 4,
@@ -171,15 +175,38 @@ def test_prediction_at_a_heldout_point_against_a_fresh_run(tmp_path):
         assert error_ratio(predicted[quantity], measured[quantity]) <= 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:test:surrogate_range_order: each value is fitted on its own, "
-                   "so the committed DLLx1_ASAP7_75t_R CLK predicts range_rise_lower 0.29983 fF above "
-                   "range_rise_upper 0.29102 fF at SS, 0.60 V, -50 C, 100 ps")
-def test_predicted_range_ends_keep_their_order():
+def test_predicted_range_ends_keep_their_order(tmp_path):
+    """A file of the test's own whose span law falls below zero at the slow,
+    cold vertex: an upper end fitted there as the lower end plus that law
+    would lie below the lower end, and the prediction keeps the two equal."""
+    from utcap.surrogate import FITTED, GATE_TERMS, ONSET_TERMS, Law, PinFit, PinModel, predict, \
+        read_coefficients, value, write_coefficients
+
+    flat = Law(dict.fromkeys(GATE_TERMS, 0.0), dict.fromkeys(ONSET_TERMS, 0.0), 2.0)
+    steep = Law(dict(dict.fromkeys(GATE_TERMS, 0.0), temperature=1.5), dict.fromkeys(ONSET_TERMS, 0.0), 2.0)
+    laws = {q: steep if "span" in q else flat for q in FITTED}
+    fits = {q: PinFit(0.05 if "span" in q else 0.40, 0.0, 40.0) for q in FITTED}
+    model = PinModel("DFFHQNx3_ASAP7_75t_L", "D", laws, fits, [Point("tt", 0.7, 25, 40)])
+    path = write_coefficients(tmp_path, "DFFHQNx3_ASAP7_75t_L", "L", {"D": model}, {}, "the test")
+    model = read_coefficients(path)[2]["D"]
+    vertex, nominal = Point("ss", 0.60, -55.0, 320.0), Point("tt", 0.70, 25.0, 40.0)
+    assert value(steep, fits["range_fall_span_ff"], vertex) < 0
+    cold, warm = predict(model, vertex), predict(model, nominal)
+    for edge in ("rise", "fall"):
+        assert cold[f"range_{edge}_lower_ff"] == pytest.approx(0.40)
+        assert cold[f"range_{edge}_upper_ff"] == cold[f"range_{edge}_lower_ff"]
+        assert warm[f"range_{edge}_upper_ff"] == pytest.approx(0.45)
+
+
+def test_committed_ranges_keep_their_order_at_the_vertices():
+    from utcap.heldout import vertices
     from utcap.surrogate import predict
 
-    values = predict(committed_models()[("DLLx1_ASAP7_75t_R", "CLK")], Point("ss", 0.60, -50.0, 100.0))
-    for edge in ("rise", "fall"):
-        assert values[f"range_{edge}_lower_ff"] <= values[f"range_{edge}_upper_ff"]
+    for key, model in committed_models().items():
+        for point in vertices():
+            values = predict(model, point)
+            for edge in ("rise", "fall"):
+                assert values[f"range_{edge}_lower_ff"] <= values[f"range_{edge}_upper_ff"], (key, point)
 
 
 def test_study_goes_with_all_only(tmp_path):

@@ -385,10 +385,35 @@ def _predict(arguments):
         raise UtcapError(f"{path} has no pin {arguments.pin} (pins: {', '.join(sorted(models)) or 'none'})")
     point = check_point(Point(arguments.process.lower(), arguments.vdd, arguments.temperature, arguments.slew),
                         f"{cell}/{arguments.pin}")
+    drawn, judged, ratio = served(path, models[arguments.pin])
     for name, value in predict(models[arguments.pin], point).items():
         print(f"{name} = {value:.5f}")
     print(f"extrapolated = {'yes' if point.extrapolated else 'no'}")
+    print(f"heldout_points = {drawn}")
+    print(f"heldout_judged = {judged}")
+    print(f"heldout_worst_ratio = {ratio:.4f}")
     return 0
+
+
+def served(path, model):
+    """Held-out points drawn and judged and the worst ratio of a pin, or a
+    stop naming its pending row where it was judged short or missed."""
+    from .surrogate_report import RATIO_ROUNDING, pending_key
+
+    name = f"{model.cell}/{model.pin}"
+    row = f"it stands on signoff/pending as {pending_key(model.cell, model.pin)}"
+    found = model.judgement
+    if found is None:
+        raise UtcapError(f"{name} in {path} carries no held-out judgement, so it is not served; {row}")
+    drawn, judged = sum(found["drawn"].values()), sum(found["judged"].values())
+    if judged < drawn:
+        kinds = ", ".join(f"{kind} {found['judged'][kind]} of {found['drawn'][kind]}" for kind in found["drawn"])
+        raise UtcapError(f"{name} in {path} was judged at {judged} of {drawn} held-out points drawn ({kinds}), "
+                         f"so it is not served; {row}")
+    if found["worst_ratio"] > 1.0 + RATIO_ROUNDING:
+        raise UtcapError(f"{name} in {path} misses its bound: worst held-out ratio {found['worst_ratio']:.4f} at "
+                         f"{found['worst_at']} {found['worst_quantity']}, so it is not served; {row}")
+    return drawn, judged, found["worst_ratio"]
 
 
 def _bench(arguments):

@@ -11,10 +11,19 @@ import numpy
 from scipy.optimize import least_squares
 
 from . import UtcapError, write_whole
-from .heldout import BOUND_FLOOR_FF, BOUND_SHARE, refuse_heldout
+from .heldout import BOUND_FLOOR_FF, BOUND_SHARE, KINDS, refuse_heldout
 from .points import QUANTITIES, Point, point_from
 
 MODEL = "gate-miller"
+
+# Quantities of the fit: each range is its lower end and a span above it, so
+# a predicted lower end never lies above the upper end.
+SPANS = {
+    "range_rise_span_ff": ("range_rise_lower_ff", "range_rise_upper_ff"),
+    "range_fall_span_ff": ("range_fall_lower_ff", "range_fall_upper_ff"),
+}
+FITTED = ("charge_rise_ff", "charge_fall_ff", "range_rise_lower_ff", "range_rise_span_ff",
+          "range_fall_lower_ff", "range_fall_span_ff")
 
 # terms of the shared law, in the reduced variables of law_terms
 GATE_TERMS = ("vdd", "temperature", "vdd2", "vdd_temperature", "temperature2", "ff", "ss", "vdd_ff", "vdd_ss")
@@ -110,6 +119,29 @@ def bound(measured):
     return max(BOUND_SHARE * measured, BOUND_FLOOR_FF)
 
 
+def fitted_value(values, quantity):
+    """The measured value of a fitted quantity from the six values of a pin."""
+    if quantity in SPANS:
+        lower, upper = SPANS[quantity]
+        return values[upper] - values[lower]
+    return values[quantity]
+
+
+def fitted_bound(values, quantity):
+    """Error bound of a fitted quantity: a span's error moves the upper end,
+    so it carries the bound of that end."""
+    return bound(values[SPANS[quantity][1]] if quantity in SPANS else values[quantity])
+
+
+def ends(fitted):
+    """The six values of a pin from its fitted quantities; a span below zero
+    is taken as zero."""
+    found = {quantity: fitted[quantity] for quantity in FITTED if quantity not in SPANS}
+    for quantity, (lower, upper) in SPANS.items():
+        found[upper] = fitted[lower] + max(fitted[quantity], 0.0)
+    return {quantity: found[quantity] for quantity in QUANTITIES}
+
+
 # ----------------------------------------------------------------------------
 # Fits
 # ----------------------------------------------------------------------------
@@ -134,10 +166,14 @@ def _check_anchors(cell, pin, anchors):
             found = anchor.values.get(quantity)
             if not isinstance(found, (int, float)) or not math.isfinite(found) or found <= 0:
                 raise UtcapError(f"{cell}/{pin}: anchor {anchor.point.name} has no positive {quantity}")
+        for lower, upper in SPANS.values():
+            if anchor.values[upper] < anchor.values[lower]:
+                raise UtcapError(f"{cell}/{pin}: anchor {anchor.point.name} has {upper} "
+                                 f"{anchor.values[upper]:.5f} fF below {lower} {anchor.values[lower]:.5f} fF")
 
 
 def _pin_start(anchors, quantity, onset):
-    first = anchors[0].values[quantity]
+    first = fitted_value(anchors[0].values, quantity)
     return [0.8 * first, 0.3 * first, onset]
 
 
@@ -148,8 +184,8 @@ def fit_pin(law, cell, pin, anchors, quantity):
 
     def residuals(vector):
         fitted = PinFit(*vector)
-        return [(value(law, fitted, anchor.point) - anchor.values[quantity]) / bound(anchor.values[quantity])
-                for anchor in anchors]
+        return [(value(law, fitted, anchor.point) - fitted_value(anchor.values, quantity))
+                / fitted_bound(anchor.values, quantity) for anchor in anchors]
 
     best = None
     for onset in ONSET_STARTS_PS:
@@ -179,8 +215,8 @@ def fit_flavour(pins, quantity):
     gate_terms = numpy.array([[found[name] for name in GATE_TERMS] for found in terms])
     onset_terms = numpy.array([[found[name] for name in ONSET_TERMS] for found in terms])
     slews = numpy.array([anchor.point.slew for _, anchor in rows])
-    measured = numpy.array([anchor.values[quantity] for _, anchor in rows])
-    bounds = numpy.maximum(BOUND_SHARE * measured, BOUND_FLOOR_FF)
+    measured = numpy.array([fitted_value(anchor.values, quantity) for _, anchor in rows])
+    bounds = numpy.array([fitted_bound(anchor.values, quantity) for _, anchor in rows])
 
     def parts(vector):
         pin = vector[size:].reshape(len(keys), 3)
@@ -245,18 +281,32 @@ def leave_one_out(law, cell, pin, anchors, quantity, points):
 
 @dataclass
 class PinModel:
-    """Everything that predicts one pin."""
+    """Everything that predicts one pin, and its held-out judgement."""
 
     cell: str
     pin: str
     laws: dict
     fits: dict
     anchors: list
+    judgement: dict = None
 
 
 def predict(model, point, miller=True):
     """The six values of a pin at a point, in fF."""
-    return {quantity: value(model.laws[quantity], model.fits[quantity], point, miller) for quantity in QUANTITIES}
+    return ends({quantity: value(model.laws[quantity], model.fits[quantity], point, miller) for quantity in FITTED})
+
+
+def judgement_of(drawn, judged, rows):
+    """Held-out points drawn and judged by kind, and the worst row."""
+    found = {"drawn": {kind: drawn.get(kind, 0) for kind in KINDS},
+             "judged": {kind: judged.get(kind, 0) for kind in KINDS}}
+    if rows:
+        pick = rows[0]
+        for row in rows[1:]:
+            if row["ratio"] > pick["ratio"]:
+                pick = row
+        found.update(worst_ratio=pick["ratio"], worst_at=pick["where"], worst_quantity=pick["quantity"])
+    return found
 
 
 def _number(number):
@@ -277,7 +327,7 @@ def coefficient_text(cell, flavour, models, left_out, generator):
                                    for pin, reason in sorted(left_out.items())) + "]",
     ]
     laws = next(iter(models.values())).laws if models else {}
-    for quantity in QUANTITIES if laws else ():
+    for quantity in FITTED if laws else ():
         law = laws[quantity]
         lines += ["", f"[law.{quantity}]"]
         lines += [f"gate_{name:<16} = {_number(law.gate[name])}" for name in GATE_TERMS]
@@ -288,7 +338,16 @@ def coefficient_text(cell, flavour, models, left_out, generator):
         lines += [f'  {{ process = "{a.process}", vdd = {_number(a.vdd)}, temperature = {_number(a.temperature)}, '
                   f"slew = {_number(a.slew)} }}," for a in model.anchors]
         lines.append("]")
-        for quantity in QUANTITIES:
+        if model.judgement is not None:
+            found = model.judgement
+            lines += ["", f"[pin.{pin}.judgement]",
+                      "drawn          = { " + ", ".join(f"{k} = {found['drawn'][k]}" for k in KINDS) + " }",
+                      "judged         = { " + ", ".join(f"{k} = {found['judged'][k]}" for k in KINDS) + " }"]
+            if "worst_ratio" in found:
+                lines += [f"worst_ratio    = {_number(found['worst_ratio'])}",
+                          f"worst_at       = \"{found['worst_at']}\"",
+                          f"worst_quantity = \"{found['worst_quantity']}\""]
+        for quantity in FITTED:
             fitted = model.fits[quantity]
             lines += ["", f"[pin.{pin}.{quantity}]", f"gate     = {_number(fitted.gate)}",
                       f"miller   = {_number(fitted.miller)}", f"onset_ps = {_number(fitted.onset_ps)}"]
@@ -335,7 +394,7 @@ def read_coefficients(path):
         raise UtcapError(f"coefficient file {path}: [pin] is not a table")
     laws = {}
     if pins:
-        for quantity in QUANTITIES:
+        for quantity in FITTED:
             table = data.get("law", {}).get(quantity)
             where = f"coefficient file {path} [law.{quantity}]"
             if not isinstance(table, dict):
@@ -349,7 +408,7 @@ def read_coefficients(path):
         if not isinstance(table, dict):
             raise UtcapError(f"{where} is not a table")
         fits = {}
-        for quantity in QUANTITIES:
+        for quantity in FITTED:
             entry = table.get(quantity)
             if not isinstance(entry, dict):
                 raise UtcapError(f"{where} has no {quantity}")
@@ -359,8 +418,39 @@ def read_coefficients(path):
         anchors = table.get("anchors")
         if not isinstance(anchors, list) or not anchors:
             raise UtcapError(f"{where} has no anchors")
-        models[pin] = PinModel(cell, pin, laws, fits, [point_from(a, f"{where} anchor") for a in anchors])
+        judgement = _read_judgement(table.get("judgement"), f"{where}.judgement")
+        models[pin] = PinModel(cell, pin, laws, fits, [point_from(a, f"{where} anchor") for a in anchors], judgement)
     return cell, left_out, models
+
+
+def _read_judgement(table, where):
+    """The judgement of a pin, or None where the file has none."""
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise UtcapError(f"{where} is not a table")
+    found = {}
+    for key in ("drawn", "judged"):
+        counts = table.get(key)
+        if not isinstance(counts, dict) or set(counts) != set(KINDS):
+            raise UtcapError(f"{where}: {key} must give a count of each kind ({', '.join(KINDS)})")
+        for kind, count in counts.items():
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                raise UtcapError(f"{where}: {key}.{kind} = {count!r} is not a count")
+        found[key] = dict(counts)
+    for kind in KINDS:
+        if found["judged"][kind] > found["drawn"][kind]:
+            raise UtcapError(f"{where}: judged.{kind} = {found['judged'][kind]} exceeds drawn.{kind} = "
+                             f"{found['drawn'][kind]}")
+    if sum(found["judged"].values()):
+        found["worst_ratio"] = _need_number(table, "worst_ratio", where)
+        if found["worst_ratio"] < 0:
+            raise UtcapError(f"{where}: worst_ratio {found['worst_ratio']} is negative")
+        for key in ("worst_at", "worst_quantity"):
+            if not isinstance(table.get(key), str):
+                raise UtcapError(f"{where}: {key} is missing")
+            found[key] = table[key]
+    return found
 
 
 def flavour_laws(paths, flavour):
@@ -377,7 +467,7 @@ def flavour_laws(paths, flavour):
         laws = next(iter(models.values())).laws
         if found is None:
             found = (path, laws)
-        elif any(laws[q].vector() != found[1][q].vector() for q in QUANTITIES):
+        elif any(laws[q].vector() != found[1][q].vector() for q in FITTED):
             raise UtcapError(f"{path} and {found[0]} hold different laws of flavour {flavour}")
     if found is None:
         raise UtcapError(f"no coefficient file of flavour {flavour} holds a law")

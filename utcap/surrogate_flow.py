@@ -17,14 +17,14 @@ from scipy.stats import qmc
 
 from . import UtcapError, write_whole
 from .catalogue import load_catalogue
-from .heldout import heldout_points, judge, same_point, worst
+from .heldout import KINDS, heldout_set, judge, load_fixed_cases, refused_points, same_point, vertices, worst
 from .kit import open_kit
-from .points import PROCESSES, QUANTITIES, SLEW_PS, TEMPERATURE_C, VDD_V, Point, Request, check_point, measure, \
+from .points import PROCESSES, SLEW_PS, TEMPERATURE_C, VDD_V, Point, Request, check_point, measure, \
     pin_values, point_from
 from .spice import Meter, stderr_progress
 from .states import EDGES, plan_cell
-from .surrogate import Anchor, PinModel, fit_flavour, fit_pin, flavour_laws, leave_one_out, predict, \
-    write_coefficients
+from .surrogate import FITTED, Anchor, PinModel, fit_flavour, fit_pin, flavour_laws, judgement_of, leave_one_out, \
+    predict, write_coefficients
 
 SETTINGS = Path(__file__).resolve().parent.parent / "cells" / "surrogate.toml"
 STUDY_NAME = "slew_study.csv"
@@ -39,7 +39,7 @@ CANDIDATE_COUNT = 48
 class Settings:
     ci_pins: list
     study_slews: list
-    first_anchor: Point
+    first_anchors: list
     fixed_anchors: int
     most_anchors: int
 
@@ -52,7 +52,7 @@ def load_settings(path=SETTINGS):
         data = tomllib.loads(path.read_text())
         pins = [tuple(text.split("/")) for text in data["ci_pins"]]
         settings = Settings(pins, [float(s) for s in data["study_slews"]],
-                            point_from(data["first_anchor"], f"{path} first_anchor"),
+                            [point_from(entry, f"{path} first_anchors") for entry in data["first_anchors"]],
                             int(data["fixed_anchors"]), int(data["most_anchors"]))
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise UtcapError(f"surrogate settings {path} cannot be read: {error}") from None
@@ -60,16 +60,21 @@ def load_settings(path=SETTINGS):
         raise UtcapError(f"{path}: every ci_pins entry must read CELL/PIN")
     if not 1 <= settings.fixed_anchors <= settings.most_anchors <= 6:
         raise UtcapError(f"{path}: fixed_anchors and most_anchors must satisfy 1 <= fixed <= most <= 6")
+    if not 1 <= len(settings.first_anchors) <= settings.fixed_anchors:
+        raise UtcapError(f"{path}: first_anchors must hold 1 to fixed_anchors ({settings.fixed_anchors}) points")
     return settings
 
 
-def surrogate_pins(catalogue, settings, ci):
-    """(cell, pin) of every pin that the run fits."""
+def surrogate_pins(catalogue, settings, ci, cases=None):
+    """(cell, pin) of every pin that the run fits: in CI the pins of the
+    settings and every pin that holds a fixed case."""
     if ci:
-        for cell, pin in settings.ci_pins:
+        cases = load_fixed_cases() if cases is None else cases
+        pins = list(dict.fromkeys(list(settings.ci_pins) + [(case.cell, case.pin) for case in cases]))
+        for cell, pin in pins:
             if pin not in catalogue.cell(cell).inputs:
                 raise UtcapError(f"surrogate pin {cell}/{pin}: {cell} has no input {pin}")
-        return list(settings.ci_pins)
+        return pins
     return [(name, pin) for name in catalogue.characterised for pin in catalogue.cell(name).inputs]
 
 
@@ -89,14 +94,15 @@ def _latin(cell, pin, count, seed):
 
 
 def fixed_points(cell, pin, settings):
-    return [settings.first_anchor] + _latin(cell, pin, settings.fixed_anchors - 1, ANCHOR_SEED)
+    count = settings.fixed_anchors - len(settings.first_anchors)
+    return list(settings.first_anchors) + (_latin(cell, pin, count, ANCHOR_SEED) if count else [])
 
 
-def candidate_points(cell, pin):
-    """Where a further anchor may go: the pin's own candidates, none of them
-    a held-out point."""
-    held = heldout_points(cell, pin)
-    return [point for point in _latin(cell, pin, CANDIDATE_COUNT, CANDIDATE_SEED)
+def candidate_points(cell, pin, cases=None):
+    """Where a further anchor may go: the pin's own candidates and the
+    vertices of the space, none of them a point held out from its fits."""
+    held = refused_points(cell, pin, cases)
+    return [point for point in _latin(cell, pin, CANDIDATE_COUNT, CANDIDATE_SEED) + vertices()
             if not any(same_point(point, other) for other in held)]
 
 
@@ -243,12 +249,12 @@ def fit_models(anchors, flavours, laws=None):
         by_flavour.setdefault(flavours[key], []).append(key)
     pooled = {}
     if laws is None:
-        tasks = [(flavour, quantity) for flavour in by_flavour for quantity in QUANTITIES]
+        tasks = [(flavour, quantity) for flavour in by_flavour for quantity in FITTED]
         inputs = [({key: anchors[key] for key in by_flavour[flavour]}, quantity) for flavour, quantity in tasks]
         pooled = dict(zip(tasks, map(_fit_task, inputs)))
     for flavour, keys in by_flavour.items():
         found_laws, found_fits = {}, {key: {} for key in keys}
-        for quantity in QUANTITIES:
+        for quantity in FITTED:
             if laws is None:
                 law, fits = pooled[(flavour, quantity)]
             else:
@@ -270,7 +276,7 @@ def next_anchor(model, anchors, candidates):
     if not free:
         raise UtcapError(f"{model.cell}/{model.pin}: no candidate point is left for a further anchor")
     spread = numpy.zeros(len(free))
-    for quantity in QUANTITIES:
+    for quantity in FITTED:
         found = leave_one_out(model.laws[quantity], model.cell, model.pin, anchors, quantity, free)
         spread = numpy.maximum(spread, found)
     return free[int(numpy.argmax(spread))], float(spread.max())
@@ -395,21 +401,33 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     meter.enter("fit")
     models = fit_models(live, flavours, laws)
 
-    # held-out points: every reachable state, both histories, both methods
-    requests = [Request(cell, (pin,), point) for cell, pin in live for point in heldout_points(cell, pin)]
-    progress(f"held-out points: {len(requests)} pin points, every reachable state by both methods")
+    # held-out points of three kinds: every reachable state, both histories,
+    # both methods
+    scope = "ci" if ci else "all"
+    cases = load_fixed_cases()
+    held_sets = {key: heldout_set(*key, scope, cases) for key in live}
+    requests, kinds = [], []
+    for (cell, pin), held in held_sets.items():
+        for entry in held:
+            requests.append(Request(cell, (pin,), entry.point))
+            kinds.append(entry)
+    counts = {kind: sum(1 for entry in kinds if entry.kind == kind) for kind in KINDS}
+    progress(f"held-out points: {len(requests)} pin points ({', '.join(f'{n} {k}' for k, n in counts.items())}), "
+             f"every reachable state by both methods")
     meter.enter("heldout")
     found = measure(requests, context.prepared, context.plans, context.corners, build, workers, progress,
-                    build.runs("heldout").name, None, meter)
+                    build.runs("heldout").name, context.cache, meter)
     meter.leave()
     heldout = {}
-    for request in requests:
+    for request, drawn in zip(requests, kinds):
         key = (request.cell, request.pins[0])
         result = found[request.key]
-        entry = {"point": request.point.as_dict()}
+        entry = {"point": request.point.as_dict(), "kind": drawn.kind}
+        if drawn.source:
+            entry["source"] = drawn.source
         if "failure" in result:
             entry["failure"] = result["failure"]
-            failures.setdefault(key, f"held-out point {request.point.name} failed: {result['failure']}")
+            failures.setdefault(key, f"held-out {drawn.kind} point {request.point.name} failed: {result['failure']}")
         else:
             entry["values"] = pin_values(request.pins[0], result["charge"], result["matched"])
             entry["runs"] = len(result["charge"]) + len(result["matched"])
@@ -433,10 +451,15 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     write_whole(folder / "measured.json", json.dumps(measured, indent=1) + "\n")
     summary = judge_models(models, measured)
     left_out = {key: text for key, text in failures.items()}
-    for key, entry in summary.items():
-        if entry["worst"]["ratio"] > 1.0 + 1e-9:
-            left_out[key] = (f"measured miss: worst ratio {entry['worst']['ratio']:.3f} at {entry['worst']['where']} "
-                             f"{entry['worst']['quantity']}")
+    for key, model in models.items():
+        model.judgement = pin_judgement(held_sets[key], heldout.get(f"{key[0]}/{key[1]}", []), summary.get(key))
+        found = model.judgement
+        if sum(found["judged"].values()) < sum(found["drawn"].values()):
+            left_out.setdefault(key, f"judged at {sum(found['judged'].values())} of {sum(found['drawn'].values())} "
+                                     f"held-out points drawn")
+        elif found["worst_ratio"] > 1.0 + 1e-9:
+            left_out[key] = (f"measured miss: worst ratio {found['worst_ratio']:.3f} at {found['worst_at']} "
+                             f"{found['worst_quantity']}")
     generator = f"utcap surrogate {'--ci' if ci else '--all'}"
     fresh = folder / "lib.new"
     shutil.rmtree(fresh, ignore_errors=True)
@@ -461,6 +484,15 @@ def _take(results, counts, wanted, anchors, failures, transients):
             anchors[(cell, pin)].append(Anchor(cell, pin, point, result["values"]))
 
 
+def pin_judgement(held, entries, summary_entry):
+    """Drawn and judged held-out points of a pin by kind, with the worst
+    held-out row."""
+    drawn = {kind: sum(1 for entry in held if entry.kind == kind) for kind in KINDS}
+    judged = {kind: sum(1 for entry in entries if entry.get("kind") == kind and "values" in entry) for kind in KINDS}
+    rows = [row for row in summary_entry["rows"] if row["kind"] == "held-out"] if summary_entry else []
+    return judgement_of(drawn, judged, rows)
+
+
 def judge_models(models, measured, miller=True):
     """Rows of every held-out point and kit corner of every modelled pin,
     with the worst of each pin."""
@@ -472,8 +504,10 @@ def judge_models(models, measured, miller=True):
             if "values" not in entry:
                 continue
             point = point_from(entry["point"])
-            rows += [dict(row, kind="held-out", point=point)
-                     for row in judge(predict(model, point, miller), entry["values"], f"{name} at {point.name}")]
+            drawn = entry.get("kind", "latin")
+            rows += [dict(row, kind="held-out", drawn_as=drawn, point=point)
+                     for row in judge(predict(model, point, miller), entry["values"],
+                                      f"{name} at {drawn} {point.name}")]
         for entry in measured["kit"].get(name, []):
             point = point_from(entry["point"])
             rows += [dict(row, kind=f"kit {entry['corner']}", point=point)

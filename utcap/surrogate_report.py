@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import UtcapError, write_whole
 from .catalogue import load_catalogue
-from .heldout import HELDOUT_COUNT, worst
+from .heldout import KINDS, LATIN_COUNTS, VERTEX_COUNTS, worst
 from .points import EXTRAPOLATION_BELOW_C, PROCESSES, point_from
 from .states import plan_cell
 from .surrogate import read_coefficients
@@ -111,6 +111,12 @@ def bench(build_root, cell=None, pin=None, pending="signoff/pending", corners=No
                   f"fF against {found['measured']:.5f} fF, ratio {found['ratio']:.3f}")
     print(f"heldout_pins = {len(summary)}")
     print(f"heldout_points = {sum(1 for e in summary.values() for r in e['rows'] if r['kind'] == 'held-out') // 6}")
+    for kind in KINDS:
+        rows = [row for entry in summary.values() for row in entry["rows"] if row.get("drawn_as") == kind]
+        if rows:
+            found = worst(rows)
+            print(f"note: {kind} held-out points: {len(rows) // 6}, worst ratio {found['ratio']:.4f} at "
+                  f"{found['where']} {found['quantity']}")
     print(f"heldout_worst_ratio = {held['ratio']:.4f}")
     print(f"note: held-out worst at {held['where']} {held['quantity']}: predicted {held['predicted']:.5f} fF, "
           f"measured {held['measured']:.5f} fF")
@@ -209,10 +215,12 @@ def write_reports(found, build_root):
     catalogue = load_catalogue()
     measured = found["measured"]
     summary = found["summary"]
+    scope = measured.get("scope", "ci")
     slews = None
     lines = [
         "# release 2 surrogate: anchors, held-out worst ratio and runs of every pin; written by utcap surrogate",
-        f"# laws: {measured['laws']}; {HELDOUT_COUNT} held-out points a pin, every reachable state in both "
+        f"# laws: {measured['laws']}; held-out points a pin: {LATIN_COUNTS[scope]} Latin hypercube, "
+        f"{VERTEX_COUNTS[scope]} vertices of the flavour and its fixed cases, every reachable state in both "
         "histories by both methods; ratio = error / max(5 %, 0.03 fF)",
         f"# points below {EXTRAPOLATION_BELOW_C:g} C are model extrapolations and are marked (extrapolated)",
         "",
@@ -247,7 +255,8 @@ def write_reports(found, build_root):
                     lines.append(f"  {row['kind']} worst ratio {row['ratio']:.3f} {row['quantity']}")
         for point_entry in measured["heldout"].get(name, []):
             point = point_from(point_entry["point"])
-            lines.append(f"  held-out point {point.process} {point.vdd:.3f} V {point.temperature:6.1f} C "
+            lines.append(f"  held-out {point_entry.get('kind', 'latin')} point {point.process} {point.vdd:.3f} V "
+                         f"{point.temperature:6.1f} C "
                          f"{point.slew:6.1f} ps{' (extrapolated)' if point.extrapolated else ''}"
                          f"{'' if 'values' in point_entry else ' failed'}")
         if (cell, pin) in found["left_out"]:
