@@ -460,6 +460,9 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
         elif found["worst_ratio"] > 1.0 + 1e-9:
             left_out[key] = (f"measured miss: worst ratio {found['worst_ratio']:.3f} at {found['worst_at']} "
                              f"{found['worst_quantity']}")
+        elif summary[key]["worst"]["ratio"] > 1.0 + 1e-9:
+            row = summary[key]["worst"]
+            left_out[key] = f"measured miss: worst ratio {row['ratio']:.3f} at {row['where']} {row['quantity']}"
     generator = f"utcap surrogate {'--ci' if ci else '--all'}"
     fresh = folder / "lib.new"
     shutil.rmtree(fresh, ignore_errors=True)
