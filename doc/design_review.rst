@@ -260,7 +260,7 @@ One case of the same review shows the limit of the two-history rule rather than 
 6. Findings of the sixth review
 -------------------------------
 
-The table below holds the findings of a review of the first landed surrogate (commit 8714ec7) that this work covers. The reviewer had the requirements and the plan, and measured with the project's own measurement. The other findings of that review belong to parts that are not built yet and stand on ``signoff/pending``: DR-32 and DR-35 (``plan:surrogate:heldout_vertices``, ``plan:surrogate:fixed_cases``), DR-33 (``plan:test:surrogate_range_order``), DR-36 (``plan:surrogate:heldout_vertices``) and DR-38 (``plan:surrogate:predict_judgement``).
+The table below holds the findings of a review of the first landed surrogate (commit 8714ec7). The reviewer had the requirements and the plan, and measured with the project's own measurement.
 
 .. list-table::
    :header-rows: 1
@@ -271,13 +271,38 @@ The table below holds the findings of a review of the first landed surrogate (co
      - failing case
      - fix
      - covered by
+   * - DR-32
+     - high
+     - DFFHQNx3_ASAP7_75t_L D at ten points of another seed, each measured by ``points.measure``: rise charge 7 % to 9 % low at slews of 5 ps to 9.1 ps at FF and at TT above 50 °C (ratios 1.39, 1.49, 1.73) and the fall range's lower end 12 % high at SS, 0.60 V, -55 °C, 320 ps (1.56), where the pin's three Latin hypercube held-out points had passed and CI's held-out figure was 0.815. The same sample put SDFLx2_ASAP7_75t_R SE, which no held-out point had judged, at 1.01 on its fall charge at that vertex.
+     - Held-out points of three kinds: eight Latin hypercube points a pin (the first three in CI), four vertices drawn once per flavour (the first in CI) and the fixed cases of ``tests/cases/surrogate_fixed_cases.toml``, the five points above first. CI also fits every pin that holds a fixed case. The first anchors of a pin are TT, 0.70 V, 25 °C at 40, 5 and 320 ps, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range where the flavour's law is one, and the vertices that the flavour does not hold out are candidates of the adaptive anchors.
+     - ``tests/test_heldout_kinds.py`` (the draws, the scopes, the fixed cases and their file); the clean-clone run of ``.ci/run``, which judges the five fixed cases (datasheet, section 16)
+   * - DR-33
+     - high
+     - The six values are fitted each on its own, so the committed DLLx1_ASAP7_75t_R CLK predicted range_rise_lower 0.29983 fF above range_rise_upper 0.29102 fF at SS, 0.60 V, -50 °C, 100 ps, and DFFHQNx3_ASAP7_75t_L D 0.444 above 0.416 fF on its fall range at the slow, cold vertex. Written at a mission corner, the range would be inverted.
+     - Each range is fitted as its lower end and its span, the span's error weighed against the bound of the upper end, and a predicted span below zero is taken as zero.
+     - ``tests/test_surrogate_flow.py`` (a coefficient file of the test's own whose span law is negative at SS, 0.60 V, -55 °C, 320 ps predicts equal ends there, and every committed pin keeps its order at the 24 vertices); ``tests/test_surrogate.py`` (the upper end worked by hand through ``utcap predict``)
    * - DR-34
      - high
      - An anchor of copies cost 15 s to 22 s against 3.6 s to 5.8 s for the same runs in two sessions, and two clean-clone CI runs with the seven CI pins took longer than 45 minutes (the surrogate step 1,672 s and 2,158 s of wall time beside the characterisation).
      - Anchors are measured as held-out points are, in sessions that loop over the points of a round; ``utcap bench`` prices the surrogate step of the CI pins, anchors and held-out points apart; the two signoff configurations of ``make test`` run side by side.
      - ``utcap bench --surrogate-only`` before and after the change (datasheet, section 16); the clean-clone run of ``.ci/run`` (datasheet, section 13); ``tests/test_bench.py`` (the surrogate figures by phase from a cost file of the test's own, and a missing, garbled or empty one)
+   * - DR-35
+     - high
+     - A probe's misses left to a random draw: CI's held-out vertices avoid all seven vertices near the measured misses with a probability of about one half.
+     - Every miss that a probe or a review finds is a fixed case of its pin in ``tests/cases/surrogate_fixed_cases.toml``, with its source, judged in ``make lib`` and in CI and never an anchor candidate of its flavour; a pin that misses one stands on ``signoff/pending`` with its error.
+     - ``tests/test_heldout_kinds.py`` (the committed cases and their sources, a garbled or missing file, CI's pins hold every pin with a case, and the fitter refuses a fixed case of the flavour)
+   * - DR-36
+     - medium
+     - Vertices drawn per pin under a law pooled per flavour: a vertex that one R pin holds out is an anchor candidate of the 16 other R pins, so the law is fitted there, not extrapolated to it.
+     - Held-out vertices are drawn once per flavour (seed 2053 and the flavour's name), and the fitter refuses them, and every fixed case of the flavour, on every pin of the flavour.
+     - ``tests/test_heldout_kinds.py`` (a vertex is a vertex, the same seed gives the same draw and another seed another, no candidate of a pin holds a held-out vertex or fixed case of its flavour while every other vertex is a candidate, and the fitter refuses a point of each kind)
    * - DR-37
      - medium
      - With anchors as points, six anchor simulations of a pin and a session that loops over many points read against each other: six anchors of SDFLx2_ASAP7_75t_R CLK would be twelve sessions of one point each.
      - An anchor simulation is a pin's runs at one anchor point, at most six a pin. A session of one cell at one process by one method loops over the points of a round, with the supply set by ``alter``, the temperature set between transients and repeated ``tran``, cut into sessions of at most 16 runs.
      - ``utcap/points.py`` (``measure`` groups the requests of a cell, pins and process), ``utcap/charge.py`` and ``utcap/match.py`` (placed runs and sweeps); ``tests/test_looping.py`` (one looping session of each method over 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C against a fresh session of each point, within the step study's resolution; the deck lines at each change of point; a sweep with the runs of its point; a stray record refused)
+   * - DR-38
+     - medium
+     - ``utcap predict`` refused only a pin that no held-out point judged, so a pin judged at 15 of 16 points (a failed session at -55 °C) or past the bound would still be served.
+     - Each coefficient file keeps, per pin, the held-out points drawn and judged by kind and the worst ratio with where it fell. ``utcap predict`` prints ``heldout_points``, ``heldout_judged`` and ``heldout_worst_ratio`` and refuses, naming the pin's pending row, a pin judged at fewer points than were drawn, past the bound or with no judgement. A held-out session that fails leaves its pin out.
+     - ``tests/test_heldout_kinds.py`` (a pin judged in full beside one a point short and one at ratio 1.0001, in both orders of the two pins; a garbled count; a failed point judged short; the worst picked in both orders)

@@ -50,7 +50,8 @@ FAULT_CORNER = "tt"
 SURROGATE = ("surrogate", "--ci", "--laws", "lib/surrogate")
 SURROGATE_PHASES = (
     ("anchors", "the anchor runs of every pin and the fits that place the later anchors"),
-    ("heldout", "every reachable state of every held-out point by both methods"),
+    ("heldout", "every reachable state of every held-out point by both methods, three Latin hypercube points "
+                "and one vertex a pin and its fixed cases"),
 )
 
 # cost over bare ngspice

@@ -400,12 +400,22 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     live = {key: found for key, found in anchors.items() if key not in failures}
     meter.enter("fit")
     models = fit_models(live, flavours, laws)
-
-    # held-out points of three kinds: every reachable state, both histories,
-    # both methods
     scope = "ci" if ci else "all"
     cases = load_fixed_cases()
     held_sets = {key: heldout_set(*key, scope, cases) for key in live}
+    generator = f"utcap surrogate {'--ci' if ci else '--all'}"
+
+    # The fitted coefficients are written before the held-out runs, each pin
+    # judged at none of its points, so a run stopped in its longest phase
+    # still leaves the laws and a file that predict refuses.
+    for key, model in models.items():
+        model.judgement = pin_judgement(held_sets[key], [], None)
+    _write_cells(folder, cells, models, failures, context, generator)
+    progress(f"surrogate: coefficients of {len(models)} pins written to {folder / 'lib'}, judged at no held-out "
+             f"point yet")
+
+    # held-out points of three kinds: every reachable state, both histories,
+    # both methods
     requests, kinds = [], []
     for (cell, pin), held in held_sets.items():
         for entry in held:
@@ -463,7 +473,14 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
         elif summary[key]["worst"]["ratio"] > 1.0 + 1e-9:
             row = summary[key]["worst"]
             left_out[key] = f"measured miss: worst ratio {row['ratio']:.3f} at {row['where']} {row['quantity']}"
-    generator = f"utcap surrogate {'--ci' if ci else '--all'}"
+    _write_cells(folder, cells, models, left_out, context, generator)
+    progress(f"surrogate: {len(models) - len([k for k in left_out if k in models])} of {len(pins)} pins written, "
+             f"{len(left_out)} left out, {time.time() - started:.0f} s on {workers} workers")
+    return {"summary": summary, "left_out": left_out, "measured": measured, "pins": pins}
+
+
+def _write_cells(folder, cells, models, left_out, context, generator):
+    """One coefficient file a cell under folder/lib, replaced whole."""
     fresh = folder / "lib.new"
     shutil.rmtree(fresh, ignore_errors=True)
     for cell in cells:
@@ -472,9 +489,6 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
         write_coefficients(fresh, cell, context.prepared[cell]["cell"].flavour, written, gone, generator)
     shutil.rmtree(folder / "lib", ignore_errors=True)
     fresh.rename(folder / "lib")
-    progress(f"surrogate: {len(models) - len([k for k in left_out if k in models])} of {len(pins)} pins written, "
-             f"{len(left_out)} left out, {time.time() - started:.0f} s on {workers} workers")
-    return {"summary": summary, "left_out": left_out, "measured": measured, "pins": pins}
 
 
 def _take(results, counts, wanted, anchors, failures, transients):
