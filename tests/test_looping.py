@@ -279,3 +279,25 @@ def test_meter_keeps_phases_apart():
     assert found["anchors"]["cells"]["DHLx2_ASAP7_75t_SL"]["core_s"] == 1.0
     assert found["heldout"]["cells"] == {CELL: {"sessions": 1, "transients": 3, "core_s": 0.5}}
     assert found["anchors"]["wall_s"] >= 0.0 and set(found) == {"anchors", "heldout"}
+
+
+def test_lost_runs_go_again_one_a_session(setup, tt, monkeypatch):
+    from utcap import flow
+    from utcap.flow import Task, simulate
+
+    build, entry, runs, settings = setup
+    items = placed(runs, settings)
+    runner = stand_in_runner({settings[0].tag})
+    sizes = []
+
+    def recording(jobs, **options):
+        sizes.append([len(job["points"]) for job in jobs])
+        return runner(jobs, **options)
+
+    monkeypatch.setattr(flow, "run_jobs", recording)
+    tasks = [Task("loop.charge", CELL, items, charge_maker(tt))]
+    records = simulate(tasks, {CELL: entry}, build, 1, lambda message: None)
+    assert all(record["ok"] for record in records["loop.charge"])
+    # the first pass in one session of six runs, the five after the failed
+    # run again each in a session of its own, the failed one at level 1
+    assert sizes == [[len(items)], [1] * (len(items) - 1), [1]]

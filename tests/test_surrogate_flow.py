@@ -141,13 +141,21 @@ def test_miller_fault_sits_on_the_ci_pin_of_the_largest_miller_part(catalogue):
     assert fault["says"] == f"fail {largest[0]}/{largest[1]}"
 
 
-def test_every_pin_has_a_committed_model_or_a_pending_row(catalogue):
+def test_every_pin_is_judged_in_full_or_stands_on_the_pending_list(catalogue):
     from utcap.surrogate_report import pending_key
 
     models = committed_models()
-    rows = (ROOT / "signoff" / "pending").read_text()
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
     for key in surrogate_pins(catalogue, load_settings(), ci=False):
-        assert key in models or pending_key(*key) in rows, key
+        if pending_key(*key) in rows:
+            continue
+        assert key in models, key
+        found = models[key].judgement
+        if found is None or sum(found["judged"].values()) < sum(found["drawn"].values()):
+            assert "plan:surrogate:make_lib_heldout" in rows, key
+        else:
+            assert found["worst_ratio"] <= 1.0, key
 
 
 def test_prediction_at_a_heldout_point_against_a_fresh_run(tmp_path):

@@ -217,12 +217,13 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
         waiting = queue.pop(level, {})
         if level and waiting:
             progress(f"retry ladder level {level}: {sum(len(items) for items in waiting.values())} runs again")
+        most = SESSION_RUNS
         while waiting:
             jobs, orders = [], []
             # sessions of a cell and method, each loading the models and netlist once
             for key, items in waiting.items():
                 task = by_key[key]
-                for part in session_parts(items):
+                for part in session_parts(items, most):
                     job = task.make(prepared[task.cell], part, level, f"{key}.l{level}.s{sessions}", refine)
                     sessions += 1
                     job["task"] = key
@@ -249,9 +250,13 @@ def simulate(tasks, prepared, build, workers, progress=stderr_progress, refine=1
                         queue.setdefault(level + 1, {}).setdefault(job["task"], []).append(item)
                     else:
                         records[job["task"]].append(record)
+            # Lost runs go again one a session. Where every run of a point
+            # fails at this level, sessions of many runs would lose all but
+            # one run a pass, one pass after another on one worker.
             if waiting:
+                most = 1
                 progress(f"level {level}: {sum(len(items) for items in waiting.values())} runs of failed sessions "
-                         "again")
+                         "again, one a session")
     return records
 
 
