@@ -121,6 +121,8 @@ options, level 2            trapezoidal   ``rshunt=1e12 abstol=1e-10 itl4=100 pi
 options, level 3            gear          ``rshunt=1e12 method=gear abstol=1e-10 chgtol=1e-18 pivrel=1e-5``
 ==========================  ============  ==============================================================
 
+A failed transient ends its session. The failed run goes to the next level, and the session's later runs go again at the same level, each in a session of its own. In sessions of up to 16 runs they had cost one pass a run on one worker where every run of a point failed at a level: SDFLx2_ASAP7_75t_R D at an FF anchor in the surrogate of ``make lib`` at source commit 0a7861b took 17 passes, each about a minute.
+
 rshunt is 1e12 on every level. At 1e9 it sinks about 350 pA at half supply, more than the off current that holds an undriven node at 25 C, and in the review's own decks it moved the toggled charge of the pin above by about 12 % over a 20 ns hold (DR-18). At 1e12 the thermal node of the BSIM-CMG devices, which ``shmod=0`` ties to nothing, gave a singular matrix in the driver table deck at TT with ngspice's default ``pivrel=1e-3``, and at SS the drivers of the capacitor sweep gave one at their operating point with ``pivrel=1e-5`` (node ``xsweep3.n1#di``, recovered by gmin stepping, which the run rules do not accept), and the drivers of the proof points gave one with 1e-4 and 1e-5 (node ``xload21.n_m1_g``). The levels therefore take ``pivrel`` at 1e-4, 1e-5 and 1e-3 in turn, and the driver runs climb the ladder like every other run. At FF (0 C) some SDFLx2 runs stopped with a timestep too small on the gate node ``n_m0_g`` while SE or SI fell after the clock edge, at every level of the old ladder. ``chgtol=1e-16`` on the second level lets them finish. The same node stops a few SDFLx2 runs at the first level at TT, which the second level then completes. In the surrogate's anchors of SDFLx2_ASAP7_75t_SL D, a run at FF, 0.728 V, -25.9 °C and 294 ps stopped there at 840 ps on each of the first three levels (a run of ``utcap bench --surrogate-only`` on the work tree before commit aac74b2, which had three levels). In ngspice runs of that run's failed deck by hand, one an option set, the second level's set with ``chgtol=1e-18`` finished it, and with ``1e-17`` and ``1e-18`` the whole-edge charges of its three measured edges stayed within 0.0011 fF of each other, so that set is the fourth level. Only a run that fails the first three levels reaches it, so no value that passed before moves. ngspice's ``wrdata`` prints eight digits, and at FF three time points of one DFFASRHQNx1_ASAP7_75t_R run printed as one time. The waveform reader keeps the last point of such a group and still stops on a time that goes back. In two runs of ``utcap characterise --cell DLLx1_ASAP7_75t_R`` on the work tree before commit e024c74, with the same options but for pivrel, ``pivrel=1e-5`` moved no charge value by more than 0.0003 fF. The second section of ``reports/tt/history.txt`` runs the ten most history-sensitive states of the library again with rshunt at 1e9 and gives the change. In the run of section 7 the largest change was 0.0154 fF (2.9 %), a fall of DLLx1_ASAP7_75t_R D rise in the entered history with CLK high and a stored 0. The changes of the SDFLx2 states stayed within 0.006 fF. These runs hold a state for 800 ps before the edge, against the 20 ns hold of the review's decks.
 
 7. Measured values

@@ -255,7 +255,7 @@ def run_session(job):
 
     # A failed transient leaves the session without a circuit, and ngspice then
     # exits non-zero. The first failed run fails; the others of the session are
-    # lost and go again at the same level in a session of their own.
+    # lost and go again at the same level, each in a session of its own.
     first = next((number for number, (_, faults, _) in enumerate(outcomes) if faults), None)
     if failure_lines(outside):
         first = None
