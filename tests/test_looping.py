@@ -41,15 +41,16 @@ def placed(runs, settings):
 # Decks
 # ----------------------------------------------------------------------------
 
-def test_supply_and_temperature_change_only_between_points(setup, tt):
+def test_each_placed_run_after_the_first_is_reset_to_its_point(setup, tt):
     _, entry, runs, settings = setup
     job = charge_maker(tt)(entry, placed(runs, settings), 0, "loop", 1)
     deck = job["deck"]
     assert ".temp -55" in deck and "vdd vdd 0 0.6\n" in deck
-    assert deck.count("alter vdd dc=") == 2 and deck.count("option temp=") == 2
-    assert deck.index("alter vdd dc=0.8") < deck.index("option temp=125") < deck.index("UTCAP point 3 begin")
-    assert "UTCAP point 2 begin\nalter vdd dc=0.8\noption temp=125" in deck
-    assert "UTCAP point 4 begin\nalter vdd dc=0.6\noption temp=125" in deck
+    assert "UTCAP point 0 begin\nalter @v_" in deck
+    assert deck.count("\nreset\n") == 5 and deck.count("alter vdd dc=") == 5 and deck.count("option temp=") == 5
+    assert "UTCAP point 1 begin\nreset\nalter vdd dc=0.6\noption temp=-55\n" in deck
+    assert "UTCAP point 2 begin\nreset\nalter vdd dc=0.8\noption temp=125\n" in deck
+    assert "UTCAP point 4 begin\nreset\nalter vdd dc=0.6\noption temp=125\n" in deck
     assert [point["at"] for point in job["points"]] == [setting.tag for setting in settings for _ in runs]
     assert [point["vdd"] for point in job["points"]] == [0.6, 0.6, 0.8, 0.8, 0.6, 0.6]
 

@@ -101,16 +101,20 @@ def run_stop(run, ramps):
     return (len(run.steps) - 1) * STEP_TIME + max(ramps.values()) + TAIL_TIME
 
 
-def run_start(index, run, setting, header, slew, current):
+def run_start(index, run, setting, header, slew):
     """The first lines of a run's block, its slew, the ramps of its measured
-    steps and its stop time. A run placed at another point than the one
-    before it moves the circuit to its own point first."""
+    steps and its stop time. A placed run after the first resets the circuit
+    and moves it to its own point."""
     run_slew = header.nominal_slew if slew is None else slew
     default = {edge: ramp_time(header, edge, run_slew) for edge in ("rise", "fall")}
     measured = run_ramps(run, header, run_slew)
     lines = [f"echo UTCAP point {index} begin"]
-    if setting is not None and setting != current:
-        lines += setting_lines(setting)
+    # Without the reset the operating point starts from the state that the
+    # last run left. At SS, 0.80 V, -55 C the operating point of SDFLx2_R
+    # then needed the transient method, and its solution took 14,000 steps
+    # of the first 100 ps (368 s) against 19 from a reset circuit.
+    if setting is not None and index:
+        lines += ["reset"] + setting_lines(setting)
     return lines, run_slew, measured, run_stop(run, {**default, **measured})
 
 
@@ -120,8 +124,8 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
     refine divides every step control (the step study uses 2). A measure
     with its own slew is driven at that slew, the others at slew. Runs
     placed at points loop over them: the deck starts at the first point,
-    and each change of point alters the supply and sets the temperature
-    before the next transient."""
+    and each later run resets the circuit, alters the supply and sets the
+    temperature before its transient."""
     pieces, max_step, fine_step = RAMP_PIECES * refine, MAX_STEP / refine, FINE_STEP / refine
     entries = unplaced(runs, header)
     if entries:
@@ -133,11 +137,9 @@ def charge_job(cell, ports, runs, header, models, netlist, osdi, level=0, slew=N
     nodes = port_nodes(cell, ports)
 
     blocks, points = [], []
-    current = entries[0][1] if entries else None
     for index, (run, setting, run_header) in enumerate(entries):
         vdd = run_header.voltage
-        lines, run_slew, measured, stop = run_start(index, run, setting, run_header, slew, current)
-        current = setting
+        lines, run_slew, measured, stop = run_start(index, run, setting, run_header, slew)
         for pin in cell.inputs:
             measures = run.measures if pin == run.pin else ()
             corners = source_pwl(run.steps, pin, measures, run_header, run_slew, vdd, pieces, fine_step)

@@ -147,11 +147,9 @@ def match_job(cell, ports, runs, header, models, netlist, driver_netlist, osdi, 
         instances.append(f"x{instance} {' '.join(nodes)} {cell.name}")
 
     blocks, points = [], []
-    current = entries[0][1] if entries else None
     for index, (run, setting, run_header) in enumerate(entries):
         vdd = run_header.voltage
-        lines, run_slew, measured, stop = run_start(index, run, setting, run_header, slew, current)
-        current = setting
+        lines, run_slew, measured, stop = run_start(index, run, setting, run_header, slew)
         for pin in cell.inputs:
             measures = run.measures if pin == run.pin else ()
             corners = source_pwl(run.steps, pin, measures, run_header, run_slew, vdd, pieces, fine_step, inverting)
