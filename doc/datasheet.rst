@@ -510,7 +510,7 @@ Release 2 predicts a pin's two charge values and the four ends of its two capaci
 
 Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, ``t²``, FF, SS, ``v``·FF and ``v``·SS, and ``ψ`` holds ``v``, ``t``, ``v²``, ``v t``, FF and SS. The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. Each range is fitted as its lower end and its span, the upper end less the lower end, and a span that the fit gives below zero at a point is taken as zero there, so a predicted lower end never lies above its upper end. The span's error in a fit is weighed against the bound of the upper end, which it moves. The law (``a``, ``b`` and ``n``) of each of the six fitted values (two charge values, two lower ends and two spans) is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 0.1 in the same units (scipy ``least_squares``, fixed starts). CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
 
-An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first three anchors of every pin are TT, 0.70 V, 25 °C at 40 ps, 5 ps and 320 ps, where the flavour's law is one, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range. The fourth is the pin's own Latin hypercube point over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among the pin's candidates where the fits that each leave one anchor out spread most, over the six fitted values, in units of the bound. The candidates are 48 points of the pin (seed 8191) and the vertices of the space, less every point that the pin's fits may not use. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. At each change of point the session sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5 the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors and the held-out points read and fill the cache, so a stopped run takes up again where it stopped.
+An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first three anchors of every pin are TT, 0.70 V, 25 °C at 40 ps, 5 ps and 320 ps, where the flavour's law is one, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range. The fourth is the pin's own Latin hypercube point over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among the pin's candidates where the fits that each leave one anchor out spread most, over the six fitted values, in units of the bound. The candidates are 48 points of the pin (seed 8191) and the vertices of the space, less every point that the pin's fits may not use. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. Each later run resets the circuit with ``reset``, then sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. Without the reset a run's operating point started from the state that the run before it left. At SS, 0.80 V, -55 °C the operating point of SDFLx2_ASAP7_75t_R needed ngspice's transient method (gmin and source stepping failed), and the run that followed another then took about 14,000 time points in its first 100 ps, 368 s for 120 ps against 19 points from a reset circuit (a deck of two runs of the surrogate of ``make lib`` at source commit 0a7861b, run alone). Two such sessions of 16 runs held that run for more than 40 minutes. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5, and with the reset in a run of the test at source commit d2d1071, the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors and the held-out points read and fill the cache, so a stopped run takes up again where it stopped.
 
 The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. ``make lib`` runs it as a report, and no fit reads it.
 

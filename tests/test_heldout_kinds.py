@@ -12,7 +12,7 @@ from utcap import UtcapError
 from utcap.heldout import (FIXED_CASES, LATIN_COUNTS, VERTEX_COUNTS, FixedCase, heldout_set, heldout_vertices,
                            is_vertex, latin_points, load_fixed_cases, refuse_heldout, refused_points, same_point,
                            vertices)
-from utcap.points import Point
+from utcap.points import QUANTITIES, Point
 from utcap.surrogate import FITTED, GATE_TERMS, ONSET_TERMS, Law, PinFit, PinModel, judgement_of, \
     write_coefficients
 from utcap.surrogate_flow import candidate_points, fixed_points, load_settings, pin_judgement, surrogate_pins
@@ -226,3 +226,27 @@ def test_predict_refuses_a_pin_without_a_judgement(tmp_path):
     write_coefficients(tmp_path, "DLLx1_ASAP7_75t_R", "R", {"CLK": model}, {}, "the test")
     done = run_predict(tmp_path, "CLK")
     assert done.returncode != 0 and "carries no held-out judgement" in done.stderr
+
+
+def test_report_gives_each_kind_and_each_point_its_ratio(tmp_path):
+    from utcap.surrogate_flow import judge_models
+    from utcap.surrogate_report import write_reports
+
+    cell, pin = "DLLx1_ASAP7_75t_R", "CLK"
+    model = judged_model(cell, pin, 2, 2, 0.5)
+    held = heldout_set(cell, pin, "ci", [FixedCase(cell, pin, Point("tt", 0.7, 25.0, 40.0), "a case of the test")])
+    # predicted 0.40 fF everywhere; measured 0.40 plus 0.006, 0.012, ... fF
+    entries = [{"point": entry.point.as_dict(), "kind": entry.kind,
+                "values": {q: 0.40 + 0.006 * (number + 1) for q in QUANTITIES}}
+               for number, entry in enumerate(held)]
+    measured = {"heldout": {f"{cell}/{pin}": entries}, "kit": {}, "anchors": {}, "transients": {},
+                "laws": "of the test", "scope": "ci"}
+    found = {"summary": judge_models({(cell, pin): model}, measured), "left_out": {}, "measured": measured,
+             "pins": [(cell, pin)]}
+    write_reports(found, tmp_path)
+    text = (tmp_path / "reports" / "surrogate" / "surrogate.txt").read_text()
+    assert "latin held-out worst ratio 0.600" in text
+    assert "vertex held-out worst ratio 0.800" in text
+    assert "fixed held-out worst ratio 1.000" in text
+    assert "held-out fixed point tt 0.700 V   25.0 C   40.0 ps, ratio 1.000" in text
+    assert "3 Latin hypercube, 1 vertices" in text

@@ -250,15 +250,23 @@ def write_reports(found, build_root):
             lines.append(f"  held-out worst ratio {held['ratio']:.3f} at {held['where']} {held['quantity']}")
             ratios_by_kind.setdefault(cell_record.kind, []).extend(
                 row["ratio"] for row in entry["rows"] if row["kind"] == "held-out")
+            for kind in KINDS:
+                rows = [row for row in entry["rows"] if row.get("drawn_as") == kind]
+                if rows:
+                    found_row = worst(rows)
+                    lines.append(f"  {kind} held-out worst ratio {found_row['ratio']:.3f} {found_row['quantity']}")
             for row in entry["rows"]:
                 if row["kind"] != "held-out" and row is worst([r for r in entry["rows"] if r["kind"] == row["kind"]]):
                     lines.append(f"  {row['kind']} worst ratio {row['ratio']:.3f} {row['quantity']}")
         for point_entry in measured["heldout"].get(name, []):
             point = point_from(point_entry["point"])
+            rows = [row for row in entry["rows"] if row["kind"] == "held-out" and row["point"] == point] \
+                if entry else []
+            judged = f", ratio {worst(rows)['ratio']:.3f} {worst(rows)['quantity']}" if rows else ""
             lines.append(f"  held-out {point_entry.get('kind', 'latin')} point {point.process} {point.vdd:.3f} V "
                          f"{point.temperature:6.1f} C "
                          f"{point.slew:6.1f} ps{' (extrapolated)' if point.extrapolated else ''}"
-                         f"{'' if 'values' in point_entry else ' failed'}")
+                         f"{'' if 'values' in point_entry else ' failed'}{judged}")
         if (cell, pin) in found["left_out"]:
             lines.append(f"  left out: {found['left_out'][(cell, pin)]}")
         lines.append(f"  ngspice transients: {used} for the surrogate's anchors against {full} for a full sweep")
