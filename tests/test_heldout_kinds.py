@@ -249,4 +249,4 @@ def test_report_gives_each_kind_and_each_point_its_ratio(tmp_path):
     assert "vertex held-out worst ratio 0.800" in text
     assert "fixed held-out worst ratio 1.000" in text
     assert "held-out fixed point tt 0.700 V   25.0 C   40.0 ps, ratio 1.000" in text
-    assert "3 Latin hypercube, 1 vertices" in text
+    assert "Latin hypercube 3, vertices of its flavour 1, and its fixed cases" in text

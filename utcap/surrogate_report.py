@@ -219,9 +219,9 @@ def write_reports(found, build_root):
     slews = None
     lines = [
         "# release 2 surrogate: anchors, held-out worst ratio and runs of every pin; written by utcap surrogate",
-        f"# laws: {measured['laws']}; held-out points a pin: {LATIN_COUNTS[scope]} Latin hypercube, "
-        f"{VERTEX_COUNTS[scope]} vertices of the flavour and its fixed cases, every reachable state in both "
-        "histories by both methods; ratio = error / max(5 %, 0.03 fF)",
+        f"# laws: {measured['laws']}; held-out points of a pin: Latin hypercube {LATIN_COUNTS[scope]}, vertices "
+        f"of its flavour {VERTEX_COUNTS[scope]}, and its fixed cases, every reachable state in both histories by "
+        "both methods; ratio = error / max(5 %, 0.03 fF)",
         f"# points below {EXTRAPOLATION_BELOW_C:g} C are model extrapolations and are marked (extrapolated)",
         "",
     ]
