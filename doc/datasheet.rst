@@ -528,7 +528,7 @@ Each coefficient file keeps, for each written pin, the held-out points drawn and
 
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
-The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by one of its pins: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE beside them. CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted in ``make lib`` from anchors of the deck of copies that the first build used (below), and CI fits each pin's own coefficients from anchors in sessions, until ``make lib`` fits the laws again. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by one of its pins: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE beside them. CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted by the surrogate step of ``make lib`` (``utcap surrogate --all``) at source commit d2d1071 from six anchors of each of the 52 pins, measured in sessions, in 64 minutes on 8 cores. That run was stopped in its held-out phase (629 pin points), so every committed pin is written judged at none of its held-out points and ``utcap predict`` refuses it (``plan:surrogate:make_lib_heldout``). CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
 
 The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
 
