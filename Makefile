@@ -48,12 +48,14 @@ lib: $(VENV)/installed
 # the cells that CI builds at each corner (ci_cells of cells/asap7_seq.toml),
 # and beside them the surrogate of the pins of cells/surrogate.toml with the
 # committed flavour laws; a pin left out (exit 1) must stand on the pending
-# list, which the held-out bench checks
+# list, which the held-out bench checks. The corners run at a lower priority:
+# the surrogate's rounds of anchors run one after another and are the longest
+# path, and the corners fill the cores that a round's last sessions leave idle.
 ci-lib: $(VENV)/installed
 	status=0; \
 	{ $(BIN)/utcap surrogate --ci --laws lib/surrogate 2>&1 \
 	    | sed -u "s/^/surrogate: /"; } & fit=$$!; \
-	$(MAKE) --no-print-directory corners || status=1; \
+	nice -n 10 $(MAKE) --no-print-directory corners || status=1; \
 	wait $$fit && code=0 || code=$$?; [ $$code -le 1 ] || status=1; \
 	exit $$status
 
@@ -64,14 +66,14 @@ corners: $(VENV)/installed
 # Whole check
 # ----------------------------------------------------------------------------
 
-# pytest runs beside the characterisation, whose cores it shares; both must
-# pass before signoff judges the library. The two configurations then run
+# pytest runs beside the characterisation, whose cores it shares at the
+# corners' priority; both must pass before signoff judges the library. The two configurations then run
 # side by side, each line prefixed with its name, and each keeps its whole
 # output in build/signoff-NAME.txt.
 test: $(VENV)/installed
 	mkdir -p build
 	status=0; \
-	$(BIN)/python -m pytest -q --durations=15 > build/pytest.txt 2>&1 & tests=$$!; \
+	nice -n 10 $(BIN)/python -m pytest -q --durations=15 > build/pytest.txt 2>&1 & tests=$$!; \
 	$(MAKE) ci-lib || status=1; \
 	wait $$tests || status=1; \
 	cat build/pytest.txt; \

@@ -528,8 +528,27 @@ Each coefficient file keeps, for each written pin, the held-out points drawn and
 
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
-The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) holds every kind and flavour, each kind by one of its pins: DFFHQNx3_L D, SDFLx2_SL D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE beside them. CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted by the surrogate step of ``make lib`` (``utcap surrogate --all``) at source commit d2d1071 from six anchors of each of the 52 pins, measured in sessions, in 64 minutes on 8 cores. That run was stopped in its held-out phase (629 pin points), so every committed pin is written judged at none of its held-out points and ``utcap predict`` refuses it (``plan:surrogate:make_lib_heldout``). CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) is DFFHQNx3_L D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE, the scan flip-flop, so the pins of CI hold every kind and flavour. SDFLx2_SL D left the list by the last lever of section 11 of the plan, the CI sample of pins, when the clean-clone CI run of source commit 51885c9 was stopped after 20 minutes with its surrogate still in the first round of anchors (below). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted by the surrogate step of ``make lib`` (``utcap surrogate --all``) at source commit d2d1071 from six anchors of each of the 52 pins, measured in sessions, in 64 minutes on 8 cores. That run was stopped in its held-out phase (629 pin points), so every committed pin is written judged at none of its held-out points and ``utcap predict`` refuses it (``plan:surrogate:make_lib_heldout``). CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
 
 The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
 
 The clean-clone CI run of source commit aac74b2 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running, 1,656 s in all) measured the anchors in sessions. Its surrogate step took 876 s beside the characterisation of the three corners and pytest. The held-out worst ratios of the CI pins were 0.403 (DFFHQNx3_L D), 0.556 (SDFLx2_SL D), 0.682 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), 0.606 (DLLx1_R CLK), 0.482 (ICGx4_L ENA) and 0.453 (DFFASRHQNx1_SL CLK), so ``heldout_worst_ratio = 0.6824`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9273`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.312 at the same point as before and stays left out. The held-out points and their measured values are those of the run of 04d059f. The predictions moved because each pin's own coefficients are now fitted from anchors measured in every reachable state against the capacitor sweep of section 2, where the anchor of copies ran only the states that the study at TT had found largest or least, against a ladder of its own. The share of each cause was not measured. At the anchor points that the two ``utcap bench --surrogate-only`` runs of section 13 share (40 of 42), the anchors in sessions moved a value by up to 0.0117 fF (DHLx2_SL D range_fall_upper_ff at FF, 0.795 V, -52.3 °C, 127 ps) and 0.0064 fF (DFFHQNx3_L D charge_rise_ff at FF, 0.769 V, -29.7 °C, 17.4 ps).
+
+The held-out points of three kinds and the first anchors that span the slews were first run by ``utcap bench --surrogate-only`` at source commit 05e6a15 with the laws that ``make lib``'s surrogate fitted at source commit d2d1071 (8 cores, nothing else running, empty cache). The table below gives each CI pin's worst ratio by kind over its 3 Latin hypercube points, its flavour's first vertex and its fixed cases. Five of the eight pins miss and are left out, each on ``signoff/pending`` with its error, so ``heldout_worst_ratio = 0.8843`` is judged over the three written pins (12 held-out points).
+
+==============================  ===============  ======  ===========================  ======  ==========
+pin                             Latin hypercube  vertex  fixed cases                  worst   written
+==============================  ===============  ======  ===========================  ======  ==========
+DFFHQNx3_L D                    0.676            0.339   3.046, 0.874, 0.642, 0.512   3.046   left out
+SDFLx2_SL D                     1.198            0.643   none                         1.198   left out
+DHLx2_SL D                      1.252            1.268   none                         1.268   left out
+DLLx1_R CLK                     0.591            0.655   none                         0.655   yes
+ICGx4_L ENA                     0.412            0.884   none                         0.884   yes
+DFFASRHQNx1_SL CLK              0.393            0.698   none                         0.698   yes
+INVx1_R A                       1.687            0.446   none                         1.687   left out
+SDFLx2_R SE                     0.671            0.569   1.018                        1.018   left out
+==============================  ===============  ======  ===========================  ======  ==========
+
+Three of the four fixed cases of DFFHQNx3_L D, the fast-slew rise charges that the review measured at 1.39 to 1.73, now pass, at the same measured values (0.56204 against 0.5620 fF at TT, 0.712 V, 56.4 °C, 9.1 ps, with 5 ps and 320 ps anchors at TT beside the 40 ps one). At the slow, cold vertex SS, 0.60 V, -55 °C, 320 ps the fall range's lower end is measured at 0.3974 fF as the review measured it (0.39741 fF), and the range no longer crosses, but the upper end of the rise range is predicted at 0.5049 fF against 0.4135 fF: at that corner the 320 ps edge is still fast against the stage, so the range holds almost no Miller part (span 0.0125 fF against 0.094 fF at TT, 25 °C, 320 ps), while the flavour's onset law puts the Miller onset near TT's. The same corner takes SDFLx2_R SE to 1.018 on its fall range's lower end. The onset law has no product of process with supply or temperature, and the corner itself may be an anchor of neither flavour, because it is a fixed case. SDFLx2_SL D, DHLx2_SL D and INVx1_R A miss on the upper end of a range at points of the new draws: SDFLx2_SL D at TT, 0.720 V, 94.4 °C, 50 ps (fall), DHLx2_SL D at the vertex TT, 0.80 V, 125 °C, 5 ps and at TT, 0.602 V, -22.8 °C, 34.9 ps (rise), and INVx1_R A at SS, 0.674 V, -11.6 °C, 15 ps (rise).
+
+The surrogate step of that bench took 94.86 core minutes and 939 s of wall time, against 32.02 core minutes and 431 s at source commit aac74b2. The anchors took 54.15 core minutes (1,208 transients in 144 sessions, 596 s), and the 37 held-out points 38.24 (885 transients in 84 sessions, 311.5 s). SDFLx2_R SE, the pin that CI now fits for its fixed case, took 23.58 core minutes of anchors and 17.17 of held-out points. The first anchors at 320 ps and the vertices among the candidates make the anchors longer transients.

@@ -275,7 +275,7 @@ The table below holds the findings of a review of the first landed surrogate (co
      - high
      - DFFHQNx3_ASAP7_75t_L D at ten points of another seed, each measured by ``points.measure``: rise charge 7 % to 9 % low at slews of 5 ps to 9.1 ps at FF and at TT above 50 °C (ratios 1.39, 1.49, 1.73) and the fall range's lower end 12 % high at SS, 0.60 V, -55 °C, 320 ps (1.56), where the pin's three Latin hypercube held-out points had passed and CI's held-out figure was 0.815. The same sample put SDFLx2_ASAP7_75t_R SE, which no held-out point had judged, at 1.01 on its fall charge at that vertex.
      - Held-out points of three kinds: eight Latin hypercube points a pin (the first three in CI), four vertices drawn once per flavour (the first in CI) and the fixed cases of ``tests/cases/surrogate_fixed_cases.toml``, the five points above first. CI also fits every pin that holds a fixed case. The first anchors of a pin are TT, 0.70 V, 25 °C at 40, 5 and 320 ps, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range where the flavour's law is one, and the vertices that the flavour does not hold out are candidates of the adaptive anchors.
-     - ``tests/test_heldout_kinds.py`` (the draws, the scopes, the fixed cases and their file); the clean-clone run of ``.ci/run``, which judges the five fixed cases (datasheet, section 16)
+     - ``tests/test_heldout_kinds.py`` (the draws, the scopes, the fixed cases and their file); ``utcap bench --surrogate-only`` at source commit 05e6a15 and the clean-clone run of ``.ci/run``, which judge the five fixed cases: the three fast-slew cases pass at 0.874, 0.642 and 0.512, and the slow, cold vertex misses on both pins (3.046 and 1.018), which are left out and listed (datasheet, section 16)
    * - DR-33
      - high
      - The six values are fitted each on its own, so the committed DLLx1_ASAP7_75t_R CLK predicted range_rise_lower 0.29983 fF above range_rise_upper 0.29102 fF at SS, 0.60 V, -50 °C, 100 ps, and DFFHQNx3_ASAP7_75t_L D 0.444 above 0.416 fF on its fall range at the slow, cold vertex. Written at a mission corner, the range would be inverted.
