@@ -551,4 +551,6 @@ SDFLx2_R SE                     0.671            0.569   1.018                  
 
 Three of the four fixed cases of DFFHQNx3_L D, the fast-slew rise charges that the review measured at 1.39 to 1.73, now pass, at the same measured values (0.56204 against 0.5620 fF at TT, 0.712 V, 56.4 °C, 9.1 ps, with 5 ps and 320 ps anchors at TT beside the 40 ps one). At the slow, cold vertex SS, 0.60 V, -55 °C, 320 ps the fall range's lower end is measured at 0.3974 fF as the review measured it (0.39741 fF), and the range no longer crosses, but the upper end of the rise range is predicted at 0.5049 fF against 0.4135 fF: at that corner the 320 ps edge is still fast against the stage, so the range holds almost no Miller part (span 0.0125 fF against 0.094 fF at TT, 25 °C, 320 ps), while the flavour's onset law puts the Miller onset near TT's. The same corner takes SDFLx2_R SE to 1.018 on its fall range's lower end. The onset law has no product of process with supply or temperature, and the corner itself may be an anchor of neither flavour, because it is a fixed case. SDFLx2_SL D, DHLx2_SL D and INVx1_R A miss on the upper end of a range at points of the new draws: SDFLx2_SL D at TT, 0.720 V, 94.4 °C, 50 ps (fall), DHLx2_SL D at the vertex TT, 0.80 V, 125 °C, 5 ps and at TT, 0.602 V, -22.8 °C, 34.9 ps (rise), and INVx1_R A at SS, 0.674 V, -11.6 °C, 15 ps (rise).
 
-The surrogate step of that bench took 94.86 core minutes and 939 s of wall time, against 32.02 core minutes and 431 s at source commit aac74b2. The anchors took 54.15 core minutes (1,208 transients in 144 sessions, 596 s), and the 37 held-out points 38.24 (885 transients in 84 sessions, 311.5 s). SDFLx2_R SE, the pin that CI now fits for its fixed case, took 23.58 core minutes of anchors and 17.17 of held-out points. The first anchors at 320 ps and the vertices among the candidates make the anchors longer transients.
+The surrogate step of that bench took 94.86 core minutes and 939 s of wall time, against 32.02 core minutes and 431 s at source commit aac74b2. The anchors took 54.15 core minutes (1,208 transients in 144 sessions, 596 s), and the 37 held-out points 38.24 (885 transients in 84 sessions, 311.5 s). SDFLx2_R SE, the pin that CI now fits for its fixed case, took 23.58 core minutes of anchors and 17.17 of held-out points. The first anchors at 320 ps and the vertices among the candidates make the anchors longer transients. The clean-clone CI run of source commit 51885c9, which fitted those eight pins, was stopped after 20 minutes with its surrogate at 50 of the 56 sessions of its first round, which the bench had run in about 5 minutes: its 8 workers shared the 8 cores with the 24 workers of the characterisation of the three corners and with pytest, and its three rounds of anchors run one after another. From source commit c28a0ed the corners and pytest of ``make test`` run at ``nice -n 10`` beside the surrogate, and SDFLx2_SL D is no longer a CI pin.
+
+The clean-clone CI run of source commit c28a0ed (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,763 s, 46.1 minutes, one minute past the plan's 45 minutes. Its surrogate step took 935 s, with the same seven pins' ratios as the bench above, so ``heldout_worst_ratio = 0.8843`` over the three written pins (12 held-out points) and ``kit_corner_worst_ratio = 0.5575`` (ICGx4_L ENA, range_fall_lower_ff at FF). pytest, at the lower priority, took 1,530 s (1,041 passed, 5 expected failures) and ended last of the steps beside the characterisation. The two signoff configurations then took about 18 minutes side by side (the spec checks of ``signoff/utcap.toml`` 895 s against 582 s to 623 s in the runs of aac74b2 and 0619da5). utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12, faults 7 of 7). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
