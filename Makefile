@@ -10,7 +10,7 @@ CORNERS := tt ff ss
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: lib ci-lib corners test reports clean
+.PHONY: lib all-corners ci-lib corners test reports clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -39,11 +39,25 @@ define characterise_corners
 	exit $$status
 endef
 
-# every cell at every kit corner, then the surrogate of every input pin,
-# whose held-out judgement reads the measured libraries of the corners
+# every cell at every kit corner and, beside it, the surrogate of every input
+# pin. The surrogate's anchors and held-out runs need no corner, so the
+# corners run at a lower priority, and the surrogate waits for their exit
+# status in build/corners.status before it judges its pins against them.
+# STUDY names the slew study of an earlier run, which is then not run again.
 lib: $(VENV)/installed
+	mkdir -p build
+	rm -f build/corners.status
+	status=0; \
+	{ $(BIN)/utcap surrogate --all --corners-status build/corners.status $(if $(STUDY),--study $(STUDY)) 2>&1 \
+	    | sed -u "s/^/surrogate: /"; } & fit=$$!; \
+	nice -n 10 $(MAKE) --no-print-directory all-corners && code=0 || code=$$?; \
+	echo $$code > build/corners.status.new; mv build/corners.status.new build/corners.status; \
+	[ $$code -eq 0 ] || status=1; \
+	wait $$fit && code=0 || code=$$?; [ $$code -le 1 ] || status=1; \
+	exit $$status
+
+all-corners: $(VENV)/installed
 	$(call characterise_corners,)
-	$(BIN)/utcap surrogate --all || [ $$? -le 1 ]
 
 # the cells that CI builds at each corner (ci_cells of cells/asap7_seq.toml),
 # and beside them the surrogate of the pins of cells/surrogate.toml with the

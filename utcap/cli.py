@@ -354,7 +354,7 @@ def _surrogate(arguments):
         return 0
     found = surrogate(ci=not arguments.all, build_root=arguments.build, workers=arguments.jobs,
                       study_only=arguments.study_only, laws_from=arguments.laws, study_path=arguments.study,
-                      kit_name=arguments.kit)
+                      kit_name=arguments.kit, corners_status=arguments.corners_status)
     if arguments.study_only:
         return 0
     write_reports(found, arguments.build)
@@ -475,6 +475,8 @@ def main(argv=None):
                      "(default: the laws are fitted over the pins of the run)")
     fit.add_argument("--study", default=None, help="with --all, the slew study of an earlier run, which is then not "
                      "run again")
+    fit.add_argument("--corners-status", default=None, help="with --all, a file that the characterisation of the kit "
+                     "corners writes its exit status to when it ends; the kit judgement waits for it")
     held = commands.add_parser("heldout", help="the surrogate's written pins against their held-out points")
     held.add_argument("--cell", default=None)
     held.add_argument("--pin", default=None)

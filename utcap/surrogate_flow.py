@@ -330,7 +330,7 @@ def kit_point(corner, flavour):
 # ----------------------------------------------------------------------------
 
 def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progress, study_only=False, laws_from=None,
-              study_path=None, kit_name=None, settings_path=SETTINGS):
+              study_path=None, kit_name=None, settings_path=SETTINGS, corners_status=None):
     """Study, anchors, fits, held-out runs and the written coefficients of the
     pins of the run. Returns the summary of every pin."""
     from .cache import Cache
@@ -446,6 +446,8 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
 
     # measured libraries of the kit corners; beside a characterisation (CI)
     # they are read by the bench alone, once the corners are written
+    if not ci and corners_status is not None:
+        wait_for_corners(corners_status, progress)
     kit = {} if ci else kit_entries(build, context.corners, list(live), flavours)
 
     # judged as the bench judges, then written
@@ -477,6 +479,21 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     progress(f"surrogate: {len(models) - len([k for k in left_out if k in models])} of {len(pins)} pins written, "
              f"{len(left_out)} left out, {time.time() - started:.0f} s on {workers} workers")
     return {"summary": summary, "left_out": left_out, "measured": measured, "pins": pins}
+
+
+def wait_for_corners(path, progress, poll_s=20.0):
+    """Wait for the exit status that make lib writes once the kit corners
+    are characterised beside the surrogate."""
+    path = Path(path)
+    if not path.exists():
+        progress(f"surrogate: waiting for the characterisation of the kit corners ({path})")
+    while not path.exists():
+        time.sleep(poll_s)
+    text = path.read_text().strip()
+    if text != "0":
+        raise UtcapError(f"the characterisation of the kit corners stopped ({path} holds {text or 'nothing'}), so "
+                         f"no pin can be judged against the kit corners; the held-out runs are in the result cache")
+    progress("surrogate: kit corners characterised")
 
 
 def _write_cells(folder, cells, models, left_out, context, generator):
