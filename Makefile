@@ -10,7 +10,7 @@ CORNERS := tt ff ss
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: lib all-corners ci-lib corners test reports clean
+.PHONY: lib all-corners ci-lib corners test reports surrogate-reports clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -116,7 +116,7 @@ REPORTS := summary.txt calibration.txt resolution.txt kit_comparison.csv kit_gro
 # side, whose benches run every proof command into build/reports/CORNER;
 # then the history study at TT, the window study at TT and SS, the reports
 # and the bench of the CI cells. Run it as make lib reports.
-reports: $(VENV)/installed
+reports: surrogate-reports
 	for corner in $(CORNERS); do \
 	    mkdir -p lib/$$corner; \
 	    rm -f lib/$$corner/*.lib; \
@@ -130,17 +130,6 @@ reports: $(VENV)/installed
 	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	tail -n 3 reports/signoff-utcap-full.txt reports/signoff-utcap-corners-full.txt; \
 	exit $$status
-	mkdir -p lib/surrogate
-	rm -f lib/surrogate/*.toml
-	cp build/surrogate/lib/*.toml lib/surrogate/
-	commit=$$(git rev-parse --short HEAD); \
-	{ echo "# copied by make reports at source commit $$commit from build/reports/surrogate of make lib"; \
-	  grep -v '^#' build/reports/surrogate/slew_study.csv; } > reports/tt/slew_study.csv; \
-	for name in surrogate.txt heldout_histogram.txt; do \
-	    { echo "# copied by make reports at source commit $$commit from build/reports/surrogate of make lib"; \
-	      cat build/reports/surrogate/$$name; } > reports/$$name; \
-	done; \
-	cp build/reports/surrogate/heldout_histogram.png reports/
 	$(BIN)/utcap history-study --corner tt
 	for corner in tt ss; do $(BIN)/utcap window-study --corner $$corner; done
 	commit=$$(git rev-parse --short HEAD); \
@@ -157,6 +146,26 @@ reports: $(VENV)/installed
 	done
 	{ echo "# utcap bench, source commit $$(git rev-parse --short HEAD), $$(nproc) cores"; \
 	  $(BIN)/utcap bench; } > reports/bench.txt
+
+# The coefficient files of make lib's surrogate go to lib/surrogate, and its
+# report and histograms, written again from build/surrogate by the source
+# of this commit, to reports/. The slew study is copied where make lib ran
+# it (no STUDY).
+surrogate-reports: $(VENV)/installed
+	$(BIN)/utcap surrogate --report
+	mkdir -p lib/surrogate reports/surrogate
+	rm -f lib/surrogate/*.toml reports/surrogate/*.png
+	cp build/surrogate/lib/*.toml lib/surrogate/
+	cp build/reports/surrogate/surrogate/*.png reports/surrogate/
+	commit=$$(git rev-parse --short HEAD); \
+	if [ -f build/reports/surrogate/slew_study.csv ]; then \
+	    { echo "# copied by make reports at source commit $$commit from build/reports/surrogate of make lib"; \
+	      grep -v '^#' build/reports/surrogate/slew_study.csv; } > reports/tt/slew_study.csv; \
+	fi; \
+	for name in surrogate.txt surrogate_histograms.txt; do \
+	    { echo "# copied by make reports at source commit $$commit from build/reports/surrogate of make lib"; \
+	      cat build/reports/surrogate/$$name; } > reports/$$name; \
+	done
 
 clean:
 	rm -rf build $(VENV)

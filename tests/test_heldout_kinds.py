@@ -2,13 +2,15 @@
 # test_heldout_kinds.py   held-out draws, fixed cases and the judgement
 # ============================================================================
 
+import contextlib
+import io
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from utcap import UtcapError
+from utcap.cli import main
 from utcap.heldout import (FIXED_CASES, LATIN_COUNTS, VERTEX_COUNTS, FixedCase, heldout_set, heldout_vertices,
                            is_vertex, latin_points, load_fixed_cases, refuse_heldout, refused_points, same_point,
                            vertices)
@@ -178,9 +180,17 @@ def judged_model(cell, pin, drawn, judged, ratio):
 
 
 def run_predict(folder, pin):
-    return subprocess.run([sys.executable, "-m", "utcap", "predict", "--cell", "DLLx1_ASAP7_75t_R", "--pin", pin,
-                           "--process", "tt", "--vdd", "0.7", "--temperature", "25", "--slew", "40",
-                           "--coefficients", str(folder)], capture_output=True, text=True, cwd=ROOT)
+    """utcap predict in this process; a fresh interpreter a call cost most
+    of a minute beside make test's simulations."""
+    words = ["predict", "--cell", "DLLx1_ASAP7_75t_R", "--pin", pin, "--process", "tt", "--vdd", "0.7",
+             "--temperature", "25", "--slew", "40", "--coefficients", str(folder)]
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            code = main(words)
+        except SystemExit as stop:
+            code = stop.code
+    return subprocess.CompletedProcess(words, code, out.getvalue(), err.getvalue())
 
 
 @pytest.mark.parametrize("drawn, judged, ratio, message", [
@@ -239,14 +249,22 @@ def test_report_gives_each_kind_and_each_point_its_ratio(tmp_path):
     entries = [{"point": entry.point.as_dict(), "kind": entry.kind,
                 "values": {q: 0.40 + 0.006 * (number + 1) for q in QUANTITIES}}
                for number, entry in enumerate(held)]
-    measured = {"heldout": {f"{cell}/{pin}": entries}, "kit": {}, "anchors": {}, "transients": {},
-                "laws": "of the test", "scope": "ci"}
+    anchors = [{"point": Point("tt", 0.7, 25.0, 40.0).as_dict(), "values": {}},
+               {"point": Point("ss", 0.6, -50.0, 320.0).as_dict(), "values": {}}]
+    measured = {"heldout": {f"{cell}/{pin}": entries}, "kit": {}, "anchors": {f"{cell}/{pin}": anchors},
+                "transients": {f"{cell}/{pin}": 30}, "laws": "of the test", "scope": "ci"}
     found = {"summary": judge_models({(cell, pin): model}, measured), "left_out": {}, "measured": measured,
              "pins": [(cell, pin)]}
     write_reports(found, tmp_path)
     text = (tmp_path / "reports" / "surrogate" / "surrogate.txt").read_text()
-    assert "latin held-out worst ratio 0.600" in text
-    assert "vertex held-out worst ratio 0.800" in text
-    assert "fixed held-out worst ratio 1.000" in text
-    assert "held-out fixed point tt 0.700 V   25.0 C   40.0 ps, ratio 1.000" in text
+    assert "    latin                3       3        0.600  tt 0.639 V   30.0 C  105.9 ps charge_rise_ff" in text
+    assert "    vertex               1       1        0.800  ss 0.800 V  125.0 C  320.0 ps charge_rise_ff" in text
+    assert "    fixed                1       1        1.000  tt 0.700 V   25.0 C   40.0 ps charge_rise_ff" in text
+    assert "    fixed   tt 0.700 V   25.0 C   40.0 ps  ratio 1.000 charge_rise_ff" in text
     assert "Latin hypercube 3, vertices of its flavour 1, and its fixed cases" in text
+    assert "  latch low                       R           1   1.000  DLLx1_ASAP7_75t_R/CLK at fixed" in text
+    assert "    2  ss 0.600 V  -50.0 C  320.0 ps (extrapolated)" in text
+
+    # CLK of the latch: six runs, so 6 + 6 + 1 transients a point
+    assert ("  transients  13 a point; surrogate 2 anchors, 26 (run tally 30, retries and grown sweeps included); "
+            "full sweep 189 points, 2457; ratio 0.0106; held-out runs 0") in text

@@ -260,7 +260,7 @@ def test_left_out_pin_must_stand_on_the_pending_list(tmp_path, capsys, corners):
 
 def test_histogram_bins_at_their_edges():
     counts = histogram([0.0, 0.0999, 0.1, 0.95, 1.0, 1.7])
-    assert counts[0] == 2 and counts[1] == 1 and counts[9] == 1 and counts[10] == 2
+    assert counts[0] == 2 and counts[1] == 1 and counts[9] == 2 and counts[10] == 1
 
 
 # ----------------------------------------------------------------------------

@@ -347,17 +347,18 @@ def _surrogate(arguments):
     from .surrogate_report import write_reports
 
     if arguments.report:
+        from .spice import stderr_progress
         from .surrogate_report import found_again
 
-        found = found_again(arguments.build)
-        write_reports(found, arguments.build)
+        found = found_again(arguments.build, stderr_progress)
+        write_reports(found, arguments.build, "utcap surrogate --report")
         return 0
     found = surrogate(ci=not arguments.all, build_root=arguments.build, workers=arguments.jobs,
                       study_only=arguments.study_only, laws_from=arguments.laws, study_path=arguments.study,
                       kit_name=arguments.kit, corners_status=arguments.corners_status)
     if arguments.study_only:
         return 0
-    write_reports(found, arguments.build)
+    write_reports(found, arguments.build, f"utcap surrogate {'--all' if arguments.all else '--ci'}")
     for key, reason in sorted(found["left_out"].items()):
         print(f"utcap: {key[0]}/{key[1]} is left out of the surrogate: {reason}", file=sys.stderr)
     return 1 if found["left_out"] else 0

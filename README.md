@@ -12,7 +12,7 @@ Two commands set up and run everything.
 
 | command     | what it does |
 |-------------|--------------|
-| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at the kit's three corners TT, FF and SS into `build/lib/CORNER/` and `build/reports/CORNER/`, compares the written values with the kit at each corner, then fits the release 2 surrogate of every input pin (`utcap surrogate --all`) into `build/surrogate/lib/` |
+| `make lib`  | creates `.venv`, installs UTCAP, characterises every cell of the catalogue at the kit's three corners TT, FF and SS into `build/lib/CORNER/` and `build/reports/CORNER/`, compares the written values with the kit at each corner, and beside it fits the release 2 surrogate of every input pin (`utcap surrogate --all`) into `build/surrogate/lib/`, judging its pins against the corners once they are written. `make lib STUDY=reports/tt/slew_study.csv` reads the slew study of an earlier run instead of running it |
 | `make test` | the whole check: pytest, the CI cells of each corner (`ci_cells` of `cells/asap7_seq.toml`, every kind and flavour and the reference driver) with the surrogate of the CI pins (`cells/surrogate.toml`) beside them, `signoff run` of `signoff/utcap.toml` (TT and the surrogate) and `signoff/utcap-corners.toml` (FF and SS) side by side, the pending list, and both verdicts |
 
 Every supply, temperature, model card and header is read from the kit files of the corner (`doc/datasheet.rst`, section 14). A run writes its library into a new folder and swaps it in when it ends. The folder then holds only the cells whose runs all passed, and the library before it is kept as `build/lib/CORNER.previous/`. A cell whose runs fail is named on standard error with its deck and log, which are kept under `build/runs/characterise-CORNER/failed/`, and the command exits non-zero. Progress is printed on standard error, in `make` with the corner at the start of each line. The characteriser keeps every passing ngspice session in `build/cache`, keyed by the deck, the files it includes, UTCAP's code and the ngspice version, so a second run of the same cells takes seconds. The direct runs and the proofs never read the cache.
@@ -32,7 +32,7 @@ Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrat
 
 ### Release 2 surrogate
 
-`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor points a pin (`doc/datasheet.rst`, section 16). An anchor is measured as a held-out point is, in every reachable state and both histories by both methods, in ngspice sessions that loop over the points of a cell at one process. `make lib` also writes the slew study at TT, a report that no fit reads. The run places the anchors, fits a gate part and a Miller part of each charge value, each range's lower end and its span, judges every pin at its held-out points, and writes one coefficient file a cell. The held-out points of a pin are of three kinds: its own Latin hypercube points (eight in `make lib`, the first three in CI), the vertices of the space that its flavour holds out (four in `make lib`, the first in CI), and the fixed cases of `tests/cases/surrogate_fixed_cases.toml`, misses that a probe or a review found, each with its source. CI fits the pins of `cells/surrogate.toml` and every pin that holds a fixed case. A pin whose held-out error misses the bound, or whose held-out session failed, is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. Each written pin keeps in its file the held-out points drawn and judged by kind and its worst ratio with where it fell. The committed coefficients are in `lib/surrogate/`.
+`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor points a pin (`doc/datasheet.rst`, section 16). An anchor is measured as a held-out point is, in every reachable state and both histories by both methods, in ngspice sessions that loop over the points of a cell at one process. `make lib` also writes the slew study at TT, a report that no fit reads. The run places the anchors, fits a gate part and a Miller part of each charge value, each range's lower end and its span, judges every pin at its held-out points, and writes one coefficient file a cell. The held-out points of a pin are of three kinds: its own Latin hypercube points (eight in `make lib`, the first three in CI), the vertices of the space that its flavour holds out (four in `make lib`, the first in CI), and the fixed cases of `tests/cases/surrogate_fixed_cases.toml`, misses that a probe or a review found, each with its source. CI fits the pins of `cells/surrogate.toml` and every pin that holds a fixed case. A pin whose held-out error misses the bound, or whose held-out session failed, is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. Each written pin keeps in its file the held-out points drawn and judged by kind and its worst ratio with where it fell. The committed coefficients are in `lib/surrogate/`. `utcap surrogate --report` writes the report and histograms again from `build/surrogate` with no simulation, fitting every pin again from the run's anchors (a left-out pin has no coefficients in its file) and failing where a written pin's refit differs from its file. `make reports` copies make lib's coefficient files to `lib/surrogate/`, and that run's report to `reports/surrogate.txt` (each pin's anchors, held-out points by kind, and its transients against a full sweep of seven slews, three supplies, three temperatures and three processes), the text histograms of the held-out error by cell kind to `reports/surrogate_histograms.txt` and one plot a kind to `reports/surrogate/` (`make surrogate-reports` does this part alone).
 
 `utcap predict --cell CELL --pin PIN --process tt|ff|ss --vdd V --temperature C --slew PS` prints `charge_rise_ff`, `charge_fall_ff`, `range_rise_lower_ff`, `range_rise_upper_ff`, `range_fall_lower_ff` and `range_fall_upper_ff` from `lib/surrogate/CELL.toml` (`--coefficients` names another folder), and `extrapolated = yes` below -40 °C, where the model cards are used outside their range, then `heldout_points`, `heldout_judged` and `heldout_worst_ratio` of the pin. A pin judged at fewer held-out points than were drawn, or whose worst ratio is past 1, is refused with its pending row, as is one whose file carries no judgement. A point outside the space, an unknown cell or pin, a left-out pin, or a missing or garbled file fails with its name.
 
