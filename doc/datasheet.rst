@@ -526,6 +526,10 @@ fixed case              every one       every   ``tests/cases/surrogate_fixed_ca
 
 Each coefficient file keeps, for each written pin, the held-out points drawn and judged by kind and the worst ratio with where it fell. ``utcap predict`` prints ``heldout_points``, ``heldout_judged`` and ``heldout_worst_ratio`` beside the values and refuses a pin judged at fewer points than were drawn, past the bound or with no judgement, naming its pending row. The error of each of the six values over 5 % or 0.03 fF, whichever is larger, is the ratio that the rows ``held_out`` (``heldout_worst_ratio``) and ``held_out_kit_corners`` (``kit_corner_worst_ratio``, the same predictions against the values that the measured libraries of TT, FF and SS hold, at the nominal slew of each) of ``signoff/utcap.limits.toml`` hold to 1. ``utcap heldout`` prints both from the written coefficient files. A pin that misses is left out of its cell's coefficient file with its measured error and stands on ``signoff/pending``. Points below -40 °C are model extrapolations and are marked so in the reports and by ``utcap predict``.
 
+``make lib`` runs the surrogate of every pin beside the characterisation of the three corners, which runs at ``nice -n 10``. The anchors and held-out points need no corner. The surrogate waits for the exit status that the characterisation writes to ``build/corners.status`` before it judges its pins against the corners' libraries, and stops with an error if that status is not 0 (``tests/test_corners_status.py``). ``make lib STUDY=reports/tt/slew_study.csv`` reads the slew study of an earlier run instead of running it.
+
+The report ``reports/surrogate.txt`` gives, for each pin, its anchors, its held-out points by kind (drawn, judged, worst ratio and where it fell), its worst ratio at each kit corner, each held-out point's ratio, and its transients against those of a full sweep. Points below -40 °C are marked. A transient is counted as ngspice runs it. At one point a pin takes one charge run and one driven run for each run of its plan, and one capacitor sweep, which is one transient that holds the driver and a load for every capacitor. The surrogate's count is its anchors times that, and a full sweep's is the same count at every slew of the kit's ``index_1`` (seven), three supplies (0.60, 0.70 and 0.80 V), three temperatures (-55, 25 and 125 °C) and the three processes, 189 points. The report also gives the run's own tally, which adds the retries of the ladder and the sweeps grown by count, and the held-out runs apart. For DFFHQNx3_ASAP7_75t_R D, four states with one run each give 4 + 4 + 1 = 9 transients a point and 1,701 for a full sweep (``tests/test_surrogate_report.py``). ``reports/surrogate_histograms.txt`` counts the held-out ratio of every quantity at every held-out point of every pin, left out or written, by cell kind, in tenths of the bound and one bin past it, and ``reports/surrogate/KIND.png`` plots each kind with that bin apart in red. A left-out pin has no coefficients in its file, so ``utcap surrogate --report`` fits every pin again from the run's anchors and fails where a written pin's refit and its file differ by more than 1e-6 fF at an anchor.
+
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
 The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) is DFFHQNx3_L D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE, the scan flip-flop, so the pins of CI hold every kind and flavour. SDFLx2_SL D left the list by the last lever of section 11 of the plan, the CI sample of pins, when the clean-clone CI run of source commit 51885c9 was stopped after 20 minutes with its surrogate still in the first round of anchors (below). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted by the surrogate step of ``make lib`` (``utcap surrogate --all``) at source commit d2d1071 from six anchors of each of the 52 pins, measured in sessions, in 64 minutes on 8 cores. That run was stopped in its held-out phase (629 pin points), so every committed pin is written judged at none of its held-out points and ``utcap predict`` refuses it (``plan:surrogate:make_lib_heldout``). CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
