@@ -528,7 +528,7 @@ Each coefficient file keeps, for each written pin, the held-out points drawn and
 
 ``make lib`` runs the surrogate of every pin beside the characterisation of the three corners, which runs at ``nice -n 10``. The anchors and held-out points need no corner. The surrogate waits for the exit status that the characterisation writes to ``build/corners.status`` before it judges its pins against the corners' libraries, and stops with an error if that status is not 0 (``tests/test_corners_status.py``). ``make lib STUDY=reports/tt/slew_study.csv`` reads the slew study of an earlier run instead of running it.
 
-The report ``reports/surrogate.txt`` gives, for each pin, its anchors, its held-out points by kind (drawn, judged, worst ratio and where it fell), its worst ratio at each kit corner, each held-out point's ratio, and its transients against those of a full sweep. Points below -40 °C are marked. A transient is counted as ngspice runs it. At one point a pin takes one charge run and one driven run for each run of its plan, and one capacitor sweep, which is one transient that holds the driver and a load for every capacitor. The surrogate's count is its anchors times that, and a full sweep's is the same count at every slew of the kit's ``index_1`` (seven), three supplies (0.60, 0.70 and 0.80 V), three temperatures (-55, 25 and 125 °C) and the three processes, 189 points. The report also gives the run's own tally, which adds the retries of the ladder and the sweeps grown by count, and the held-out runs apart. For DFFHQNx3_ASAP7_75t_R D, four states with one run each give 4 + 4 + 1 = 9 transients a point and 1,701 for a full sweep (``tests/test_surrogate_report.py``). ``reports/surrogate_histograms.txt`` counts the held-out ratio of every quantity at every held-out point of every pin, left out or written, by cell kind, in tenths of the bound and one bin past it, and ``reports/surrogate/KIND.png`` plots each kind with that bin apart in red. A left-out pin has no coefficients in its file, so ``utcap surrogate --report`` fits every pin again from the run's anchors and fails where a written pin's refit and its file differ by more than 1e-6 fF at an anchor.
+The report ``reports/surrogate.txt`` gives, for each pin, its anchors, its held-out points by kind (drawn, judged, worst ratio and where it fell), its worst ratio at each kit corner, each held-out point's ratio, and its transients against those of a full sweep. A transient is counted as ngspice runs it. At one point a pin takes one charge run and one driven run for each run of its plan, and one capacitor sweep, which is one transient that holds the driver and a load for every capacitor. The surrogate's count is its anchors times that, and a full sweep's is the same count at every slew of the kit's ``index_1`` (seven), three supplies (0.60, 0.70 and 0.80 V), three temperatures (-55, 25 and 125 °C) and the three processes, 189 points. The report also gives the run's own tally, which adds the retries of the ladder and the sweeps grown by count, and the held-out runs apart. For DFFHQNx3_ASAP7_75t_R D, four states with one run each give 4 + 4 + 1 = 9 transients a point and 1,701 for a full sweep (``tests/test_surrogate_report.py``). ``reports/surrogate_histograms.txt`` counts the held-out ratio of every quantity at every held-out point of every pin, left out or written, by cell kind, in tenths of the bound and one bin past it, and ``reports/surrogate/KIND.png`` plots each kind with that bin apart in red. A left-out pin has no coefficients in its file, so ``utcap surrogate --report`` fits every pin again from the run's anchors and fails where a written pin's refit and its file differ by more than 1e-6 fF at an anchor.
 
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
