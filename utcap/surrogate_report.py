@@ -261,7 +261,10 @@ def found_again(build_root, progress=lambda line: None):
 
     # the fit of the run, again
     catalogue = load_catalogue()
-    failed = {tuple(key.split("/")) for key in measured.get("failures", {})}
+    # the run fitted every pin whose anchors all passed; a held-out failure
+    # came after the fit
+    failed = {tuple(key.split("/")) for key, text in measured.get("failures", {}).items()
+              if text.startswith("anchor ")}
     anchors = {(cell, pin): [Anchor(cell, pin, point_from(entry["point"]), entry["values"])
                              for entry in measured["anchors"][f"{cell}/{pin}"]]
                for cell, pin in pins if (cell, pin) not in failed}
