@@ -558,3 +558,35 @@ Three of the four fixed cases of DFFHQNx3_L D, the fast-slew rise charges that t
 The surrogate step of that bench took 94.86 core minutes and 939 s of wall time, against 32.02 core minutes and 431 s at source commit aac74b2. The anchors took 54.15 core minutes (1,208 transients in 144 sessions, 596 s), and the 37 held-out points 38.24 (885 transients in 84 sessions, 311.5 s). SDFLx2_R SE, the pin that CI now fits for its fixed case, took 23.58 core minutes of anchors and 17.17 of held-out points. The first anchors at 320 ps and the vertices among the candidates make the anchors longer transients. The clean-clone CI run of source commit 51885c9, which fitted those eight pins, was stopped after 20 minutes with its surrogate at 50 of the 56 sessions of its first round, which the bench had run in about 5 minutes: its 8 workers shared the 8 cores with the 24 workers of the characterisation of the three corners and with pytest, and its three rounds of anchors run one after another. From source commit c28a0ed the corners and pytest of ``make test`` run at ``nice -n 10`` beside the surrogate, and SDFLx2_SL D is no longer a CI pin.
 
 The clean-clone CI run of source commit c28a0ed (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,763 s, 46.1 minutes, one minute past the plan's 45 minutes. Its surrogate step took 935 s, with the same seven pins' ratios as the bench above, so ``heldout_worst_ratio = 0.8843`` over the three written pins (12 held-out points) and ``kit_corner_worst_ratio = 0.5575`` (ICGx4_L ENA, range_fall_lower_ff at FF). pytest, at the lower priority, took 1,530 s (1,041 passed, 5 expected failures) and ended last of the steps beside the characterisation. The two signoff configurations then took about 18 minutes side by side (the spec checks of ``signoff/utcap.toml`` 895 s against 582 s to 623 s in the runs of aac74b2 and 0619da5). utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12, faults 7 of 7). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
+
+The whole library was judged by the surrogate step of ``make lib STUDY=reports/tt/slew_study.csv`` at source commit 49aa0b2, on 8 cores with nothing else running. The characterisation of the three corners beside it was stopped after 35 minutes so that the surrogate had every core. Its kit judgement read the libraries and results that the characterisation of ``make lib`` had written at TT, FF and SS in the run before, which equal the committed libraries except SDFLx2_ASAP7_75t_R at FF (``lib/ff`` leaves it out, section 15). The anchors took 65 minutes (312 anchors, and coefficient files equal, line for line, to those of the run at d2d1071). The 629 held-out pin points (416 Latin hypercube, 208 vertex, 5 fixed) took 106 minutes. In 65 of their 1,128 sessions a run failed, most on its operating point at SS (for instance the driver of DFFASRHQNx1_ASAP7_75t_L RESETN, "timestep too small"). 298 runs went to level 1 of the ladder and the 861 lost runs went again one a session. The run stopped at its kit judgement because the earlier results had not been copied beside the libraries, and it was taken up again from the result cache (the anchors and held-out points read back, the failing sessions run again) in 1,361 s. ``utcap surrogate --report`` then wrote ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt`` and ``reports/surrogate/`` from that run at source commit bbe96f6.
+
+12 of the 52 pins are written: the CLK pins of DFFHQNx3 R and L, SDFLx2 L and SL, DHLx2 R and L, DLLx1 R, L and SL and DFFASRHQNx1 L, ICGx4_L ENA and ICGx4_SL SE. Over them ``utcap heldout`` on that run gives ``heldout_worst_ratio = 0.9440`` over 144 held-out points (DLLx1_R CLK, range_fall_upper_ff at the vertex SS, 0.80 V, 125 °C, 320 ps, 0.37872 fF predicted against 0.35040 fF) and ``kit_corner_worst_ratio = 0.8108`` (SDFLx2_SL CLK, charge_fall_ff at FF). The other 40 pins are left out and stand on ``signoff/pending`` with their errors. The table below gives the worst held-out ratio of each kind and flavour over all its pins, written or left out.
+
+==============================  =======  ====  =======  ======  ============================================================
+kind                            flavour  pins  written  worst   pin and point
+==============================  =======  ====  =======  ======  ============================================================
+flip-flop                       R        2     1        2.125   DFFHQNx3 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+flip-flop                       L        2     1        3.240   DFFHQNx3 D, vertex TT 0.60 V -55 °C 320 ps, range_rise_upper
+flip-flop                       SL       2     0        2.134   DFFHQNx3 D, vertex TT 0.60 V 125 °C 320 ps, range_rise_upper
+scan flip-flop                  R        4     0        46.180  SDFLx2 SE, vertex SS 0.80 V 125 °C 320 ps, range_rise_upper
+scan flip-flop                  L        4     1        2.239   SDFLx2 SI, Latin TT 0.723 V 121.6 °C 31.2 ps, range_fall_upper
+scan flip-flop                  SL       4     1        4.833   SDFLx2 SE, vertex SS 0.80 V 125 °C 320 ps, range_fall_upper
+latch high                      R        2     1        1.305   DHLx2 D, vertex FF 0.80 V 125 °C 320 ps, range_fall_upper
+latch high                      L        2     1        3.322   DHLx2 D, vertex TT 0.60 V -55 °C 320 ps, range_rise_upper
+latch high                      SL       2     0        12.622  DHLx2 D, Latin SS 0.657 V 112.6 °C 318.2 ps, range_rise_upper
+latch low                       R        2     1        1.397   DLLx1 D, Latin TT 0.612 V -26.4 °C 12.4 ps, charge_rise
+latch low                       L        2     1        3.254   DLLx1 D, vertex TT 0.60 V -55 °C 320 ps, range_rise_upper
+latch low                       SL       2     1        3.856   DLLx1 D, Latin FF 0.713 V 64.7 °C 89.1 ps, range_rise_upper
+clock gate                      R        3     0        31.527  ICGx4 ENA, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+clock gate                      L        3     1        97.550  ICGx4 SE, Latin FF 0.775 V 120 °C 161.5 ps, range_fall_upper
+clock gate                      SL       3     1        3.453   ICGx4 CLK, vertex FF 0.80 V -55 °C 5 ps, range_fall_upper
+flop with async set and reset   R        4     0        88.373  DFFASRHQNx1 RESETN, vertex SS 0.80 V 125 °C 320 ps, range_rise_upper
+flop with async set and reset   L        4     1        6.625   DFFASRHQNx1 RESETN, Latin TT 0.602 V 117.3 °C 295.1 ps, range_fall_upper
+flop with async set and reset   SL       4     0        2.242   DFFASRHQNx1 D, vertex TT 0.60 V 125 °C 320 ps, range_rise_upper
+reference driver                R        1     0        2.617   INVx1 A, vertex FF 0.80 V 125 °C 320 ps, range_fall_lower
+==============================  =======  ====  =======  ======  ============================================================
+
+Every data, scan, enable, set and reset pin but ICGx4_L ENA and ICGx4_SL SE misses, and the misses fall mostly on the upper end of a range at a 320 ps vertex, hot (125 °C) or cold (-55 °C). The measured values there are ordinary (SDFLx2_R SE at SS, 0.80 V, 125 °C, 320 ps: 1.07 fF range_rise_upper_ff), so the ratios of 10 to 98 are predictions that the pooled law carries far outside its anchors. DFFHQNx3_SL CLK and INVx1_R A are also left out for a held-out point whose capacitor sweep failed at every level of the ladder (singular matrix). Of the 3,756 held-out values of the 52 pins (six at each point), 254 (6.8 %) lie past the bound (``reports/surrogate_histograms.txt``).
+
+The surrogate measured its 312 anchors in 8,688 transients, counted as in the report, against 273,672 for a full sweep of the same 52 pins at 189 points, a ratio of 0.0317, which is six points against 189 for every pin. The run's own tally of the anchors, with retries and grown sweeps, is 9,150, and the held-out points took 18,666 more.
