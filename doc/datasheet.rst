@@ -587,6 +587,6 @@ flop with async set and reset   SL       4     0        2.242   DFFASRHQNx1 D, v
 reference driver                R        1     0        2.617   INVx1 A, vertex FF 0.80 V 125 °C 320 ps, range_fall_lower
 ==============================  =======  ====  =======  ======  ============================================================
 
-Every data, scan, enable, set and reset pin but ICGx4_L ENA and ICGx4_SL SE misses, and the misses fall mostly on the upper end of a range at a 320 ps vertex, hot (125 °C) or cold (-55 °C). The measured values there are ordinary (SDFLx2_R SE at SS, 0.80 V, 125 °C, 320 ps: 1.07 fF range_rise_upper_ff), so the ratios of 10 to 98 are predictions that the pooled law carries far outside its anchors. DFFHQNx3_SL CLK and INVx1_R A are also left out for a held-out point whose capacitor sweep failed at every level of the ladder (singular matrix). Of the 3,756 held-out values of the 52 pins (six at each point), 254 (6.8 %) lie past the bound (``reports/surrogate_histograms.txt``).
+Every data, scan, enable, set and reset pin but ICGx4_L ENA and ICGx4_SL SE misses, and the misses fall mostly on the upper end of a range at a 320 ps vertex, hot (125 °C) or cold (-55 °C). At the vertex SS, 0.80 V, 125 °C, 320 ps, SDFLx2_R SE is measured at an ordinary 1.07 fF on range_rise_upper_ff, and its ratio of 46.18 is an error of 2.47 fF of the prediction that the pooled law carries there from anchors that lie elsewhere. The other large ratios were not examined point by point. DFFHQNx3_SL CLK and INVx1_R A are also left out for a held-out point whose capacitor sweep failed at every level of the ladder (singular matrix). Of the 3,756 held-out values of the 52 pins (six at each point), 254 (6.8 %) lie past the bound (``reports/surrogate_histograms.txt``).
 
 The surrogate measured its 312 anchors in 8,688 transients, counted as in the report, against 273,672 for a full sweep of the same 52 pins at 189 points, a ratio of 0.0317, which is six points against 189 for every pin. The run's own tally of the anchors, with retries and grown sweeps, is 9,150, and the held-out points took 18,666 more.
