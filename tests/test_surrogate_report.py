@@ -153,3 +153,22 @@ def test_coefficients_that_a_refit_does_not_give_fail(tmp_path):
 
     with pytest.raises(UtcapError, match="are not of this run"):
         found_again(run_tree(tmp_path, 0.01))
+
+
+@pytest.mark.parametrize("failure, refit", [
+    ("held-out latin point tt_0d7500v_p0d00c_60d000ps failed: a failed run of the test", True),
+    ("anchor tt_0d7000v_p25d00c_40d000ps failed: a failed run of the test", False),
+])
+def test_only_a_failed_anchor_keeps_a_pin_out_of_the_refit(tmp_path, failure, refit):
+    import json
+
+    from utcap.surrogate_report import found_again
+
+    root = run_tree(tmp_path, 0.0)
+    path = root / "surrogate" / "measured.json"
+    measured = json.loads(path.read_text())
+    measured["failures"] = {"DLLx1_ASAP7_75t_R/D": failure}
+    path.write_text(json.dumps(measured))
+    found = found_again(root)
+    assert (("DLLx1_ASAP7_75t_R", "D") in found["summary"]) == refit
+    assert found["left_out"][("DLLx1_ASAP7_75t_R", "D")] == failure
