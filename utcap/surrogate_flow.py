@@ -34,6 +34,9 @@ ANCHOR_SEED = 4099
 CANDIDATE_SEED = 8191
 CANDIDATE_COUNT = 48
 
+# a pin's failure text starts so when an anchor failed, before any fit
+ANCHOR_FAILURE = "anchor "
+
 
 @dataclass
 class Settings:
@@ -513,7 +516,7 @@ def _take(results, counts, wanted, anchors, failures, transients):
         result = results[(cell, pin, point.name)]
         transients[(cell, pin)] += counts[(cell, pin, point.name)]
         if "failure" in result:
-            failures.setdefault((cell, pin), f"anchor {point.name} failed: {result['failure']}")
+            failures.setdefault((cell, pin), f"{ANCHOR_FAILURE}{point.name} failed: {result['failure']}")
         else:
             anchors[(cell, pin)].append(Anchor(cell, pin, point, result["values"]))
 

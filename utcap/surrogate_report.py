@@ -250,7 +250,7 @@ def found_again(build_root, progress=lambda line: None):
     coefficients in its file, so every pin is fitted again from the run's
     anchors, and a written pin's refit must agree with its file."""
     from .surrogate import Anchor, flavour_laws, predict
-    from .surrogate_flow import fit_models
+    from .surrogate_flow import ANCHOR_FAILURE, fit_models
 
     measured = _read_measured(build_root)
     models, left_out = _read_models(build_root)
@@ -264,7 +264,7 @@ def found_again(build_root, progress=lambda line: None):
     # the run fitted every pin whose anchors all passed; a held-out failure
     # came after the fit
     failed = {tuple(key.split("/")) for key, text in measured.get("failures", {}).items()
-              if text.startswith("anchor ")}
+              if text.startswith(ANCHOR_FAILURE)}
     anchors = {(cell, pin): [Anchor(cell, pin, point_from(entry["point"]), entry["values"])
                              for entry in measured["anchors"][f"{cell}/{pin}"]]
                for cell, pin in pins if (cell, pin) not in failed}
