@@ -591,4 +591,4 @@ Every data, scan, enable, set and reset pin but ICGx4_L ENA and ICGx4_SL SE miss
 
 The surrogate measured its 312 anchors in 8,688 transients, counted as in the report, against 273,672 for a full sweep of the same 52 pins at 189 points, a ratio of 0.0317, which is six points against 189 for every pin. The run's own tally of the anchors, with retries and grown sweeps, is 9,150, and the held-out points took 18,666 more.
 
-The clean-clone CI run of source commit bbe96f6 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,585 s, 43.1 minutes, within the plan's 45 minutes. Its surrogate step took 965 s and gave the seven CI pins the same ratios as the run of c28a0ed, so ``heldout_worst_ratio = 0.8843`` and ``kit_corner_worst_ratio = 0.5575``, with the same four pins left out. pytest took 1,449 s (1,059 passed, 5 expected failures), against 1,530 s before. The predict tests now run in the test's own process, where each had taken 45 s to 57 s in a fresh interpreter beside the characterisation. The spec checks of ``signoff/utcap.toml`` took 751 s and its faults 165 s. utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12, faults 7 of 7). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
+The clean-clone CI run of source commit bbe96f6 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,585 s, 43.1 minutes, within the plan's 45 minutes. Its surrogate step took 965 s and gave the seven CI pins the same ratios as the run of c28a0ed, so ``heldout_worst_ratio = 0.8843`` and ``kit_corner_worst_ratio = 0.5575``, with the same four pins left out. pytest took 1,449 s (1,059 passed, 5 expected failures), against 1,530 s in the run of c28a0ed. The predict tests now run in the test's own process, where in the run of c28a0ed each had taken 45 s to 57 s in a fresh interpreter beside the characterisation. The spec checks of ``signoff/utcap.toml`` took 751 s and its faults 165 s. utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12, faults 7 of 7). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
