@@ -4,6 +4,7 @@
 
 import contextlib
 import io
+import re
 import subprocess
 from pathlib import Path
 
@@ -79,11 +80,13 @@ def test_a_fixed_case_on_a_drawn_point_is_judged_once():
 
 def test_the_committed_fixed_cases_name_their_source():
     cases = load_fixed_cases()
-    assert len(cases) == 5
+    assert len(cases) == 8
     assert sum(1 for case in cases if (case.cell, case.pin) == ("DFFHQNx3_ASAP7_75t_L", "D")) == 4
+    assert sum(1 for case in cases if (case.cell, case.pin) == ("ICGx4_ASAP7_75t_L", "ENA")) == 2
     assert any((case.cell, case.pin) == ("SDFLx2_ASAP7_75t_R", "SE") for case in cases)
+    assert any((case.cell, case.pin) == ("DFFHQNx3_ASAP7_75t_R", "CLK") for case in cases)
     for case in cases:
-        assert "8714ec7" in case.source and "ratio" in case.source
+        assert re.search(r"source commit [0-9a-f]{7}", case.source) and "ratio" in case.source
 
 
 @pytest.mark.parametrize("edit, message", [

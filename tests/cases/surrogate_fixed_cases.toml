@@ -37,3 +37,21 @@ cell   = "SDFLx2_ASAP7_75t_R"
 pin    = "SE"
 point  = { process = "ss", vdd = 0.600, temperature = -55.0, slew = 320.0 }
 source = "design review of source commit 8714ec7 (DR-32), points.measure against the committed coefficients: charge_fall_ff predicted 1.2265 fF, measured 1.2915 fF, ratio 1.01"
+
+[[case]]
+cell   = "ICGx4_ASAP7_75t_L"
+pin    = "ENA"
+point  = { process = "ff", vdd = 0.600, temperature = -55.0, slew = 320.0 }
+source = "probe of lib/surrogate at source commit c680efe, utcap predict against points.measure: range_rise_upper_ff predicted 0.40618 fF, measured 0.34257 fF, ratio 2.12"
+
+[[case]]
+cell   = "ICGx4_ASAP7_75t_L"
+pin    = "ENA"
+point  = { process = "ss", vdd = 0.800, temperature = 125.0, slew = 5.0 }
+source = "probe of lib/surrogate at source commit c680efe, utcap predict against points.measure: range_rise_upper_ff predicted 0.24624 fF, measured 0.28544 fF, ratio 1.31"
+
+[[case]]
+cell   = "DFFHQNx3_ASAP7_75t_R"
+pin    = "CLK"
+point  = { process = "ff", vdd = 0.800, temperature = 125.0, slew = 5.0 }
+source = "probe of lib/surrogate at source commit c680efe, utcap predict against points.measure: range_rise_lower_ff predicted 0.39391 fF, measured 0.36186 fF, ratio 1.07; range_rise_upper_ff predicted 0.39536 fF, measured 0.36506 fF, ratio 1.01"
