@@ -36,8 +36,9 @@ def known_law():
 
 
 def grid(count):
+    """Points spread over the space, none of them a vertex."""
     points = []
-    for index in range(count):
+    for index in range(1, count + 1):
         points.append(Point(("tt", "ff", "ss")[index % 3], 0.6 + 0.2 * ((index * 7) % 11) / 10,
                             -55 + 180 * ((index * 5) % 13) / 12, 5 * 64 ** (((index * 3) % 17) / 16)))
     return points

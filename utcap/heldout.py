@@ -17,7 +17,7 @@ from .points import PROCESSES, QUANTITIES, SLEW_PS, TEMPERATURE_C, VDD_V, Point,
 
 # held-out points of each kind that a run judges, by scope
 LATIN_COUNTS = {"all": 8, "ci": 3}
-VERTEX_COUNTS = {"all": 4, "ci": 1}
+VERTEX_COUNTS = {"all": 24, "ci": 1}
 KINDS = ("latin", "vertex", "fixed")
 
 HELDOUT_SEED = 1729
@@ -87,8 +87,8 @@ def is_vertex(point):
 
 
 def heldout_vertices(flavour, count=VERTEX_COUNTS["all"], seed=VERTEX_SEED):
-    """Vertices held out for every pin of a flavour, in the order drawn, so
-    that a run judging fewer takes the first ones."""
+    """Vertices held out for every pin of a flavour, in an order drawn once
+    a flavour, so that a run judging fewer takes the first ones."""
     every = vertices()
     if not 1 <= count <= len(every):
         raise UtcapError(f"flavour {flavour}: {count} held-out vertices asked for, of {len(every)}")
@@ -137,8 +137,8 @@ def heldout_set(cell, pin, scope="all", cases=None):
 
 def refused_points(cell, pin, cases=None):
     """Points no fit of the pin may use: its own Latin hypercube points of
-    make lib, the held-out vertices of its flavour and the fixed cases of
-    every pin of the flavour, whose law the pin's anchors also fit."""
+    make lib, every vertex of the space and the fixed cases of every pin of
+    the flavour, whose law the pin's anchors also fit."""
     cases = load_fixed_cases() if cases is None else cases
     flavour = flavour_of(cell)
     return (latin_points(cell, pin) + heldout_vertices(flavour)

@@ -14,7 +14,7 @@ from . import UtcapError, write_whole
 from .heldout import BOUND_FLOOR_FF, BOUND_SHARE, KINDS, refuse_heldout
 from .points import QUANTITIES, Point, point_from
 
-MODEL = "gate-miller"
+MODEL = "gate-miller-2"
 
 # Quantities of the fit: each range is its lower end and a span above it, so
 # a predicted lower end never lies above the upper end.
@@ -26,16 +26,20 @@ FITTED = ("charge_rise_ff", "charge_fall_ff", "range_rise_lower_ff", "range_rise
           "range_fall_lower_ff", "range_fall_span_ff")
 
 # terms of the shared law, in the reduced variables of law_terms
-GATE_TERMS = ("vdd", "temperature", "vdd2", "vdd_temperature", "temperature2", "ff", "ss", "vdd_ff", "vdd_ss")
-ONSET_TERMS = ("vdd", "temperature", "vdd2", "vdd_temperature", "ff", "ss")
+GATE_TERMS = ("vdd", "temperature", "vdd2", "vdd_temperature", "ff", "ss", "vdd_ff", "vdd_ss", "temperature_ff",
+              "temperature_ss")
+ONSET_TERMS = ("vdd", "temperature", "vdd_temperature", "ff", "ss", "vdd_ff", "vdd_ss", "temperature_ff",
+               "temperature_ss")
 
 # Pin coefficients of one quantity, so a pin needs this many anchors and one
 # more to be fitted with one left out.
 PIN_TERMS = ("gate", "miller", "onset_ps")
 
 # The law's coefficients are pulled towards zero by this weight in units of
-# the error bound, so a flavour with few pins still has one solution.
-LAW_RIDGE = 0.1
+# the error bound. The law is fitted at the anchors and carried out to the
+# vertices, where a weaker pull (0.1) let square and product terms grow
+# until the prediction missed by up to 30 times the bound.
+LAW_RIDGE = 3.0
 
 # fixed starts of the fits, tried in turn, the lowest cost kept
 ONSET_STARTS_PS = (20.0, 200.0)
@@ -46,7 +50,8 @@ ONSET_LIMITS_PS = (1.0, 1e4)
 
 def law_terms(point):
     """Reduced variables of a point: supply in 0.1 V from 0.7 V and
-    temperature in 100 C from 25 C, with their products and the process."""
+    temperature in 100 C from 25 C, with their products, the process and its
+    products with both."""
     volts = (point.vdd - 0.7) / 0.1
     hundreds = (point.temperature - 25.0) / 100.0
     fast = 1.0 if point.process == "ff" else 0.0
@@ -54,6 +59,7 @@ def law_terms(point):
     values = {
         "vdd": volts, "temperature": hundreds, "vdd2": volts * volts, "vdd_temperature": volts * hundreds,
         "temperature2": hundreds * hundreds, "ff": fast, "ss": slow, "vdd_ff": volts * fast, "vdd_ss": volts * slow,
+        "temperature_ff": hundreds * fast, "temperature_ss": hundreds * slow,
     }
     return values
 

@@ -17,7 +17,7 @@ from scipy.stats import qmc
 
 from . import UtcapError, write_whole
 from .catalogue import load_catalogue
-from .heldout import KINDS, heldout_set, judge, load_fixed_cases, refused_points, same_point, vertices, worst
+from .heldout import KINDS, heldout_set, judge, load_fixed_cases, refused_points, same_point, worst
 from .kit import open_kit
 from .points import PROCESSES, SLEW_PS, TEMPERATURE_C, VDD_V, Point, Request, check_point, measure, \
     pin_values, point_from
@@ -29,10 +29,18 @@ from .surrogate import FITTED, Anchor, PinModel, fit_flavour, fit_pin, flavour_l
 SETTINGS = Path(__file__).resolve().parent.parent / "cells" / "surrogate.toml"
 STUDY_NAME = "slew_study.csv"
 
-# seeds of the pin's own fixed anchors and of the candidates of the later ones
-ANCHOR_SEED = 4099
+# seeds of the order of the inner corners a flavour deals to its pins and of
+# the candidates of the later anchors
+CORNER_SEED = 211
 CANDIDATE_SEED = 8191
 CANDIDATE_COUNT = 48
+
+# Inner corners lie this share of each axis (slew on a log scale) inside the
+# vertices, so that the fits see the corners of the space while every vertex
+# stays held out. Each pin takes CORNER_STRIDE corners of its flavour's order
+# in turn, and its fixed anchors use the first of them.
+INNER_SHARE = 0.1
+CORNER_STRIDE = 3
 
 # a pin's failure text starts so when an anchor failed, before any fit
 ANCHOR_FAILURE = "anchor "
@@ -96,16 +104,46 @@ def _latin(cell, pin, count, seed):
     return found
 
 
-def fixed_points(cell, pin, settings):
+def inner_corners(share=INNER_SHARE):
+    """The 24 corners of the space drawn in by share of each axis."""
+    ratio = (SLEW_PS[1] / SLEW_PS[0]) ** share
+    slews = (round(SLEW_PS[0] * ratio, 1), round(SLEW_PS[1] / ratio, 1))
+    supplies = (round(VDD_V[0] + share * (VDD_V[1] - VDD_V[0]), 3), round(VDD_V[1] - share * (VDD_V[1] - VDD_V[0]), 3))
+    low, high = TEMPERATURE_C
+    temperatures = (round(low + share * (high - low), 1), round(high - share * (high - low), 1))
+    return [Point(process, vdd, temperature, slew)
+            for process in PROCESSES for vdd in supplies for temperature in temperatures for slew in slews]
+
+
+def dealt_corners(cell, pin, catalogue):
+    """The inner corners that a pin takes: its flavour orders the corners
+    once by seed and deals CORNER_STRIDE of them to each of its input pins
+    in catalogue order, so the flavour's pins together reach every corner."""
+    flavour = catalogue.cell(cell).flavour
+    pins = [(name, name_pin) for name in catalogue.characterised if catalogue.cell(name).flavour == flavour
+            for name_pin in catalogue.cell(name).inputs]
+    if (cell, pin) not in pins:
+        raise UtcapError(f"{cell}/{pin} is not an input pin of a characterised cell of flavour {flavour}")
+    corners = inner_corners()
+    order = numpy.random.default_rng([CORNER_SEED, zlib.crc32(flavour.encode())]).permutation(len(corners))
+    start = CORNER_STRIDE * pins.index((cell, pin))
+    return [corners[int(order[(start + step) % len(corners)])] for step in range(CORNER_STRIDE)]
+
+
+def fixed_points(cell, pin, settings, catalogue=None):
+    """The first anchors of the settings, then the pin's dealt inner corners."""
     count = settings.fixed_anchors - len(settings.first_anchors)
-    return list(settings.first_anchors) + (_latin(cell, pin, count, ANCHOR_SEED) if count else [])
+    if count > CORNER_STRIDE:
+        raise UtcapError(f"{count} fixed anchors after the first ones, but a pin is dealt {CORNER_STRIDE} inner corners")
+    catalogue = catalogue or load_catalogue()
+    return list(settings.first_anchors) + (dealt_corners(cell, pin, catalogue)[:count] if count else [])
 
 
 def candidate_points(cell, pin, cases=None):
-    """Where a further anchor may go: the pin's own candidates and the
-    vertices of the space, none of them a point held out from its fits."""
+    """Where a further anchor may go: the pin's own candidates and the inner
+    corners, none of them a point held out from its fits."""
     held = refused_points(cell, pin, cases)
-    return [point for point in _latin(cell, pin, CANDIDATE_COUNT, CANDIDATE_SEED) + vertices()
+    return [point for point in _latin(cell, pin, CANDIDATE_COUNT, CANDIDATE_SEED) + inner_corners()
             if not any(same_point(point, other) for other in held)]
 
 
@@ -382,7 +420,7 @@ def surrogate(ci=True, build_root="build", workers=None, progress=stderr_progres
     anchors = {key: [] for key in pins}
     failures = {}
     transients = {key: 0 for key in pins}
-    wanted = [(cell, pin, point) for cell, pin in pins for point in fixed_points(cell, pin, settings)]
+    wanted = [(cell, pin, point) for cell, pin in pins for point in fixed_points(cell, pin, settings, catalogue)]
     progress(f"anchors: {len(wanted)} fixed anchors of {len(pins)} pins")
     results, counts = run_anchors(wanted, context)
     _take(results, counts, wanted, anchors, failures, transients)
