@@ -18,7 +18,8 @@ from utcap.heldout import (FIXED_CASES, LATIN_COUNTS, VERTEX_COUNTS, FixedCase, 
 from utcap.points import QUANTITIES, Point
 from utcap.surrogate import FITTED, GATE_TERMS, ONSET_TERMS, Law, PinFit, PinModel, judgement_of, \
     write_coefficients
-from utcap.surrogate_flow import candidate_points, fixed_points, load_settings, pin_judgement, surrogate_pins
+from utcap.surrogate_flow import (candidate_points, dealt_corners, fixed_points, inner_corners, load_settings,
+                                  pin_judgement, surrogate_pins)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -56,9 +57,15 @@ def test_heldout_set_of_each_scope():
     kinds = [entry.kind for entry in whole]
     fixed = [case for case in load_fixed_cases() if (case.cell, case.pin) == (cell, pin)]
     assert kinds.count("latin") == LATIN_COUNTS["all"] and kinds.count("vertex") == VERTEX_COUNTS["all"]
-    assert kinds.count("fixed") == len(fixed) == 4
+    # a fixed case on a vertex is judged once, as the vertex where the run
+    # draws it and as a fixed case where it does not
+    on_vertex = [case for case in fixed if is_vertex(case.point)]
+    assert len(on_vertex) == 2 and len(fixed) == 4
+    assert kinds.count("fixed") == len(fixed) - len(on_vertex)
     ci_kinds = [entry.kind for entry in ci]
-    assert ci_kinds.count("latin") == 3 and ci_kinds.count("vertex") == 1 and ci_kinds.count("fixed") == 4
+    first = heldout_vertices("L")[0]
+    assert ci_kinds.count("latin") == 3 and ci_kinds.count("vertex") == 1
+    assert ci_kinds.count("fixed") == sum(1 for case in fixed if not same_point(case.point, first)) == 3
     # CI judges the first points of make lib's draws
     assert [e.point for e in ci if e.kind == "latin"] == latin_points(cell, pin)[:3]
     assert [e.point for e in ci if e.kind == "vertex"] == heldout_vertices("L")[:1]
@@ -121,18 +128,20 @@ def test_ci_fits_every_pin_that_holds_a_fixed_case(catalogue):
 
 def test_the_fitter_refuses_a_heldout_point_of_each_kind():
     cell, pin = "DLLx1_ASAP7_75t_R", "CLK"
-    case = FixedCase("SDFLx2_ASAP7_75t_R", "SE", Point("ss", 0.6, -55.0, 320.0), "a case of the test")
+    case = FixedCase("SDFLx2_ASAP7_75t_R", "SE", Point("ss", 0.6, -50.0, 320.0), "a case of the test")
     for point in (latin_points(cell, pin)[7], heldout_vertices("R")[3], case.point):
         with pytest.raises(UtcapError, match="is held out and cannot be fitted"):
             refuse_heldout(cell, pin, [Point("tt", 0.7, 25, 40), point], [case])
-    # a vertex that another flavour holds out may be fitted
-    other = next(p for p in heldout_vertices("SL") if not any(same_point(p, q) for q in heldout_vertices("R")))
-    refuse_heldout(cell, pin, [other], [case])
+    # every vertex is held out in every flavour; an inner corner is not
+    for vertex in vertices():
+        with pytest.raises(UtcapError, match="is held out"):
+            refuse_heldout("DLLx1_ASAP7_75t_SL", "CLK", [vertex], [case])
+    refuse_heldout(cell, pin, inner_corners(), [case])
     # a fixed case of another flavour does not bind this one
     refuse_heldout("DLLx1_ASAP7_75t_L", "CLK", [case.point], [case])
 
 
-def test_candidates_hold_no_heldout_vertex_and_every_other_vertex():
+def test_candidates_hold_no_vertex_and_every_inner_corner():
     cases = load_fixed_cases()
     for cell, pin in load_settings().ci_pins + [("SDFLx2_ASAP7_75t_R", "SE")]:
         flavour = cell.rsplit("_", 1)[1]
@@ -140,13 +149,36 @@ def test_candidates_hold_no_heldout_vertex_and_every_other_vertex():
         held = refused_points(cell, pin)
         for point in found + fixed_points(cell, pin, load_settings()):
             assert not any(same_point(point, other) for other in held)
-        for vertex in heldout_vertices(flavour):
-            assert not any(same_point(vertex, point) for point in found)
+        assert not any(is_vertex(point) for point in found)
         for case in cases:
             if case.cell.endswith(f"_{flavour}"):
                 assert not any(same_point(case.point, point) for point in found)
-        free = [v for v in vertices() if not any(same_point(v, other) for other in held)]
-        assert free and all(any(same_point(v, point) for point in found) for v in free)
+        assert all(any(same_point(corner, point) for point in found) for corner in inner_corners())
+
+
+def test_inner_corners_lie_a_tenth_inside_the_vertices():
+    corners = inner_corners()
+    assert len({point.name for point in corners}) == 24
+    assert {point.slew for point in corners} == {7.6, 211.1}
+    assert {point.vdd for point in corners} == {0.62, 0.78}
+    assert {point.temperature for point in corners} == {-37.0, 107.0}
+
+
+def test_a_flavour_deals_every_inner_corner_to_its_pins(catalogue):
+    settings = load_settings()
+    for flavour in ("R", "L", "SL"):
+        pins = [(name, pin) for name in catalogue.characterised if catalogue.cell(name).flavour == flavour
+                for pin in catalogue.cell(name).inputs]
+        dealt = [corner for key in pins for corner in dealt_corners(*key, catalogue)]
+        assert {corner.name for corner in dealt} == {corner.name for corner in inner_corners()}
+        for key in pins:
+            fixed = fixed_points(*key, settings, catalogue)
+            assert fixed[:3] == settings.first_anchors
+            assert fixed[3:] == dealt_corners(*key, catalogue)[:settings.fixed_anchors - 3]
+    # the deal follows the catalogue, not the pins of a run
+    assert dealt_corners("DLLx1_ASAP7_75t_R", "CLK", catalogue) != dealt_corners("DLLx1_ASAP7_75t_R", "D", catalogue)
+    with pytest.raises(UtcapError, match="not an input pin"):
+        dealt_corners("DLLx1_ASAP7_75t_R", "QQ", catalogue)
 
 
 # ----------------------------------------------------------------------------
@@ -261,7 +293,7 @@ def test_report_gives_each_kind_and_each_point_its_ratio(tmp_path):
     write_reports(found, tmp_path)
     text = (tmp_path / "reports" / "surrogate" / "surrogate.txt").read_text()
     assert "    latin                3       3        0.600  tt 0.639 V   30.0 C  105.9 ps charge_rise_ff" in text
-    assert "    vertex               1       1        0.800  ss 0.800 V  125.0 C  320.0 ps charge_rise_ff" in text
+    assert "    vertex               1       1        0.800  ff 0.800 V  -55.0 C  320.0 ps (extrapolated) charge_rise_ff" in text
     assert "    fixed                1       1        1.000  tt 0.700 V   25.0 C   40.0 ps charge_rise_ff" in text
     assert "    fixed   tt 0.700 V   25.0 C   40.0 ps  ratio 1.000 charge_rise_ff" in text
     assert "Latin hypercube 3, vertices of its flavour 1, and its fixed cases" in text

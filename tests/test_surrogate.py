@@ -63,18 +63,21 @@ def test_pin_fit_returns_known_coefficients():
         assert found.onset_ps == pytest.approx(fits[quantity].onset_ps, rel=1e-4)
 
 
-def test_flavour_fit_returns_known_law_and_pins():
+def test_flavour_fit_returns_known_law_and_pins(monkeypatch):
+    # make lib's pull of the law towards zero biases a fit to exact values,
+    # so a weak one recovers the law that made them
+    monkeypatch.setattr("utcap.surrogate.LAW_RIDGE", 0.01)
     law = known_law()
     pins = {}
     truth = {}
-    # eight pins of six anchors each: 48 values against 16 law and 24 pin
+    # twelve pins of six anchors each: 72 values against 20 law and 36 pin
     # coefficients
-    for number in range(8):
+    for number in range(12):
         pin = f"P{number}"
         fits = {q: PinFit(0.25 + 0.02 * number, 0.1 + 0.01 * number, 15.0 + 6 * number) for q in FITTED}
         truth[("SDFLx2_ASAP7_75t_R", pin)] = fits
         pins[("SDFLx2_ASAP7_75t_R", pin)] = anchors_of(law, "SDFLx2_ASAP7_75t_R", pin, fits,
-                                                       grid(48)[6 * number:6 * number + 6])
+                                                       grid(72)[6 * number:6 * number + 6])
     found_law, found = fit_flavour(pins, "charge_rise_ff")
     assert found_law.shape == pytest.approx(law.shape, rel=0.01)
     for name in GATE_TERMS:
@@ -282,7 +285,8 @@ def test_coefficient_file_round_trip(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("shape", "shaep", 1), "shape is missing"),
-    (lambda text: text.replace('model   = "gate-miller"', 'model   = "other"'), "model is"),
+    (lambda text: text.replace('model   = "gate-miller-2"', 'model   = "other"'), "model is"),
+    (lambda text: text.replace("onset_temperature_ss", "onset_temperatur_ss", 1), "onset_temperature_ss is missing"),
     (lambda text: text.replace("onset_ps = 25.0", "onset_ps = -1.0", 1), "onset_ps must be positive"),
     (lambda text: text + "[[[", "cannot be read"),
 ])
@@ -318,10 +322,25 @@ def test_predict_against_a_value_worked_by_hand():
         assert float(values[f"range_{edge}_lower_ff"]) == pytest.approx(0.43, abs=1e-5)
         assert float(values[f"range_{edge}_upper_ff"]) == pytest.approx(0.495, abs=1e-5)
     assert values["extrapolated"] == "no"
-    assert values["heldout_points"] == "13" and values["heldout_judged"] == "13"
+    assert values["heldout_points"] == "33" and values["heldout_judged"] == "33"
     assert values["heldout_worst_ratio"] == "0.5000"
     assert set(values) == set(QUANTITIES) | {"extrapolated", "heldout_points", "heldout_judged",
                                              "heldout_worst_ratio"}
+
+
+def test_process_products_against_values_worked_by_hand():
+    # the same file: gate_temperature_ff 0.2, so at FF, 0.7 V and 125 C the
+    # gate factor is 1.2 and the onset stays 40 ps, a share of 4 / 5 at 80 ps;
+    # onset_vdd_ss ln 2, so at SS and 0.8 V the onset is 2 x 2 x 40 = 160 ps
+    # and the share at 160 ps is one half, with the gate factor 1.1 of 0.8 V
+    for words, rise in ((("--process", "ff", "--vdd", "0.7", "--temperature", "125", "--slew", "80"),
+                         0.3 * 1.2 + 0.2 * 0.8),
+                        (("--process", "ss", "--vdd", "0.8", "--temperature", "25", "--slew", "160"),
+                         0.3 * 1.1 + 0.2 * 0.5)):
+        done = run_predict("--cell", "DLLx1_ASAP7_75t_R", "--pin", "CLK", *words, "--coefficients", str(CASES))
+        assert done.returncode == 0, done.stderr
+        values = dict(line.split(" = ") for line in done.stdout.splitlines())
+        assert float(values["charge_rise_ff"]) == pytest.approx(rise, abs=1e-5)
 
 
 def test_predict_marks_extrapolation_and_refuses_bad_input():

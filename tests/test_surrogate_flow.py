@@ -37,7 +37,7 @@ def test_unknown_ci_pin_and_garbled_settings_fail(tmp_path, catalogue):
     bad.write_text(text.replace("most_anchors  = 6", "most_anchors  = 7"))
     with pytest.raises(UtcapError, match="fixed <= most <= 6"):
         load_settings(bad)
-    bad.write_text(text.replace("fixed_anchors = 4", "fixed_anchors = 2"))
+    bad.write_text(text.replace("fixed_anchors = 5", "fixed_anchors = 2"))
     with pytest.raises(UtcapError, match="first_anchors must hold 1 to fixed_anchors"):
         load_settings(bad)
     bad.write_text(text.replace("study_slews", "slews"))

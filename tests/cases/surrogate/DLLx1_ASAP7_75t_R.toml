@@ -1,7 +1,7 @@
 # DLLx1_ASAP7_75t_R.toml   surrogate coefficients of DLLx1_ASAP7_75t_R
 # written for tests/test_surrogate.py, a case of the test's own and not a fit
 
-model   = "gate-miller"
+model   = "gate-miller-2"
 cell    = "DLLx1_ASAP7_75t_R"
 flavour = "R"
 left_out = []
@@ -11,17 +11,21 @@ gate_vdd              = 0.1
 gate_temperature      = 0.0
 gate_vdd2             = 0.0
 gate_vdd_temperature  = 0.0
-gate_temperature2     = 0.0
 gate_ff               = 0.0
 gate_ss               = 0.0
 gate_vdd_ff           = 0.0
 gate_vdd_ss           = 0.0
+gate_temperature_ff   = 0.2
+gate_temperature_ss   = 0.0
 onset_vdd             = 0.6931471805599453
 onset_temperature     = 0.0
-onset_vdd2            = 0.0
 onset_vdd_temperature = 0.0
 onset_ff              = 0.0
 onset_ss              = 0.0
+onset_vdd_ff          = 0.0
+onset_vdd_ss          = 0.6931471805599453
+onset_temperature_ff  = 0.0
+onset_temperature_ss  = 0.0
 shape                 = 2.0
 
 [law.charge_fall_ff]
@@ -29,17 +33,21 @@ gate_vdd              = 0.1
 gate_temperature      = 0.0
 gate_vdd2             = 0.0
 gate_vdd_temperature  = 0.0
-gate_temperature2     = 0.0
 gate_ff               = 0.0
 gate_ss               = 0.0
 gate_vdd_ff           = 0.0
 gate_vdd_ss           = 0.0
+gate_temperature_ff   = 0.2
+gate_temperature_ss   = 0.0
 onset_vdd             = 0.6931471805599453
 onset_temperature     = 0.0
-onset_vdd2            = 0.0
 onset_vdd_temperature = 0.0
 onset_ff              = 0.0
 onset_ss              = 0.0
+onset_vdd_ff          = 0.0
+onset_vdd_ss          = 0.6931471805599453
+onset_temperature_ff  = 0.0
+onset_temperature_ss  = 0.0
 shape                 = 2.0
 
 [law.range_rise_lower_ff]
@@ -47,17 +55,21 @@ gate_vdd              = 0.1
 gate_temperature      = 0.0
 gate_vdd2             = 0.0
 gate_vdd_temperature  = 0.0
-gate_temperature2     = 0.0
 gate_ff               = 0.0
 gate_ss               = 0.0
 gate_vdd_ff           = 0.0
 gate_vdd_ss           = 0.0
+gate_temperature_ff   = 0.2
+gate_temperature_ss   = 0.0
 onset_vdd             = 0.6931471805599453
 onset_temperature     = 0.0
-onset_vdd2            = 0.0
 onset_vdd_temperature = 0.0
 onset_ff              = 0.0
 onset_ss              = 0.0
+onset_vdd_ff          = 0.0
+onset_vdd_ss          = 0.6931471805599453
+onset_temperature_ff  = 0.0
+onset_temperature_ss  = 0.0
 shape                 = 2.0
 
 [law.range_rise_span_ff]
@@ -65,17 +77,21 @@ gate_vdd              = 0.1
 gate_temperature      = 0.0
 gate_vdd2             = 0.0
 gate_vdd_temperature  = 0.0
-gate_temperature2     = 0.0
 gate_ff               = 0.0
 gate_ss               = 0.0
 gate_vdd_ff           = 0.0
 gate_vdd_ss           = 0.0
+gate_temperature_ff   = 0.2
+gate_temperature_ss   = 0.0
 onset_vdd             = 0.6931471805599453
 onset_temperature     = 0.0
-onset_vdd2            = 0.0
 onset_vdd_temperature = 0.0
 onset_ff              = 0.0
 onset_ss              = 0.0
+onset_vdd_ff          = 0.0
+onset_vdd_ss          = 0.6931471805599453
+onset_temperature_ff  = 0.0
+onset_temperature_ss  = 0.0
 shape                 = 2.0
 
 [law.range_fall_lower_ff]
@@ -83,17 +99,21 @@ gate_vdd              = 0.1
 gate_temperature      = 0.0
 gate_vdd2             = 0.0
 gate_vdd_temperature  = 0.0
-gate_temperature2     = 0.0
 gate_ff               = 0.0
 gate_ss               = 0.0
 gate_vdd_ff           = 0.0
 gate_vdd_ss           = 0.0
+gate_temperature_ff   = 0.2
+gate_temperature_ss   = 0.0
 onset_vdd             = 0.6931471805599453
 onset_temperature     = 0.0
-onset_vdd2            = 0.0
 onset_vdd_temperature = 0.0
 onset_ff              = 0.0
 onset_ss              = 0.0
+onset_vdd_ff          = 0.0
+onset_vdd_ss          = 0.6931471805599453
+onset_temperature_ff  = 0.0
+onset_temperature_ss  = 0.0
 shape                 = 2.0
 
 [law.range_fall_span_ff]
@@ -101,17 +121,21 @@ gate_vdd              = 0.1
 gate_temperature      = 0.0
 gate_vdd2             = 0.0
 gate_vdd_temperature  = 0.0
-gate_temperature2     = 0.0
 gate_ff               = 0.0
 gate_ss               = 0.0
 gate_vdd_ff           = 0.0
 gate_vdd_ss           = 0.0
+gate_temperature_ff   = 0.2
+gate_temperature_ss   = 0.0
 onset_vdd             = 0.6931471805599453
 onset_temperature     = 0.0
-onset_vdd2            = 0.0
 onset_vdd_temperature = 0.0
 onset_ff              = 0.0
 onset_ss              = 0.0
+onset_vdd_ff          = 0.0
+onset_vdd_ss          = 0.6931471805599453
+onset_temperature_ff  = 0.0
+onset_temperature_ss  = 0.0
 shape                 = 2.0
 
 [pin.CLK]
@@ -122,8 +146,8 @@ anchors = [
 ]
 
 [pin.CLK.judgement]
-drawn          = { latin = 8, vertex = 4, fixed = 1 }
-judged         = { latin = 8, vertex = 4, fixed = 1 }
+drawn          = { latin = 8, vertex = 24, fixed = 1 }
+judged         = { latin = 8, vertex = 24, fixed = 1 }
 worst_ratio    = 0.5
 worst_at       = "DLLx1_ASAP7_75t_R/CLK at vertex ss_0d6000v_m55d00c_320d000ps"
 worst_quantity = "charge_fall_ff"
