@@ -508,19 +508,19 @@ The characteriser keeps the result of every ngspice session whose runs all passe
 
 Release 2 predicts a pin's two charge values and the four ends of its two capacitance ranges anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS, from at most six anchor points a pin (``utcap/surrogate.py``, ``utcap/surrogate_flow.py``). At a point, the charge values are the largest charge over the reachable states and both histories, rise and fall apart, with the pin driven by an ideal ramp whose transition between the slew thresholds is the point's slew. The range ends are the least and the largest matched value over the states and both histories, with the reference driver's input ramped at that slew. Unlike the written library of release 1, the lower end is the least matched value alone. Thresholds, units and the slew derating come from the kit header of the same process, and supply and temperature from the point (``utcap/points.py``, ``point_corner``). The other inputs ramp at the nominal slew of that header. Where a measured edge and its tail outlast one 200 ps run step (slews above 80 ps), the steps after it wait by whole steps, so the toggled edge starts once the entered one has settled. The steps before the first measured edge keep the times of section 6.
 
-Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, ``t²``, FF, SS, ``v``·FF and ``v``·SS, and ``ψ`` holds ``v``, ``t``, ``v²``, ``v t``, FF and SS. The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. Each range is fitted as its lower end and its span, the upper end less the lower end, and a span that the fit gives below zero at a point is taken as zero there, so a predicted lower end never lies above its upper end. The span's error in a fit is weighed against the bound of the upper end, which it moves. The law (``a``, ``b`` and ``n``) of each of the six fitted values (two charge values, two lower ends and two spans) is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 0.1 in the same units (scipy ``least_squares``, fixed starts). CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
+Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, FF, SS, ``v``·FF, ``v``·SS, ``t``·FF and ``t``·SS, and ``ψ`` holds ``v``, ``t``, ``v t``, FF, SS, ``v``·FF, ``v``·SS, ``t``·FF and ``t``·SS (model ``gate-miller-2``). The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. Each range is fitted as its lower end and its span, the upper end less the lower end, and a span that the fit gives below zero at a point is taken as zero there, so a predicted lower end never lies above its upper end. The span's error in a fit is weighed against the bound of the upper end, which it moves. The law (``a``, ``b`` and ``n``) of each of the six fitted values (two charge values, two lower ends and two spans) is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 3 in the same units (scipy ``least_squares``, fixed starts). No anchor lies at a vertex, and a weaker pull lets the square and product terms grow there. CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
 
-An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first three anchors of every pin are TT, 0.70 V, 25 °C at 40 ps, 5 ps and 320 ps, where the flavour's law is one, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range. The fourth is the pin's own Latin hypercube point over the space (seed 4099 and the pin's name). Each further anchor, up to six, goes to the point among the pin's candidates where the fits that each leave one anchor out spread most, over the six fitted values, in units of the bound. The candidates are 48 points of the pin (seed 8191) and the vertices of the space, less every point that the pin's fits may not use. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. Each later run resets the circuit with ``reset``, then sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. Without the reset a run's operating point started from the state that the run before it left. At SS, 0.80 V, -55 °C the operating point of SDFLx2_ASAP7_75t_R needed ngspice's transient method (gmin and source stepping failed), and the run that followed another then took about 14,000 time points in its first 100 ps, 368 s for 120 ps against 19 points from a reset circuit (a deck of two runs of the surrogate of ``make lib`` at source commit 0a7861b, run alone). Two such sessions of 16 runs held that run for more than 40 minutes. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5, and with the reset in a run of the test at source commit d2d1071, the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors and the held-out points read and fill the cache, so a stopped run takes up again where it stopped.
+An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first three anchors of every pin are TT, 0.70 V, 25 °C at 40 ps, 5 ps and 320 ps, where the flavour's law is one, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range. The fourth and fifth are inner corners of the space, the 24 corners drawn in by a tenth of each axis (slew on a log scale): 7.6 or 211.1 ps, 0.62 or 0.78 V, -37 or 107 °C, TT, FF or SS. Each flavour orders them once (seed 211 and the flavour's name) and deals three in turn to each of its input pins in catalogue order, and a pin's fourth and fifth anchors are the first two of its three, so the flavour's law sees the corners of the space while every vertex stays held out. The sixth anchor goes to the point among the pin's candidates where the fits that each leave one anchor out spread most, over the six fitted values, in units of the bound. The candidates are 48 points of the pin (seed 8191) and the 24 inner corners, less every point that the pin's fits may not use. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. Each later run resets the circuit with ``reset``, then sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. Without the reset a run's operating point started from the state that the run before it left. At SS, 0.80 V, -55 °C the operating point of SDFLx2_ASAP7_75t_R needed ngspice's transient method (gmin and source stepping failed), and the run that followed another then took about 14,000 time points in its first 100 ps, 368 s for 120 ps against 19 points from a reset circuit (a deck of two runs of the surrogate of ``make lib`` at source commit 0a7861b, run alone). Two such sessions of 16 runs held that run for more than 40 minutes. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5, and with the reset in a run of the test at source commit d2d1071, the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors and the held-out points read and fill the cache, so a stopped run takes up again where it stopped.
 
 The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. ``make lib`` runs it as a report, and no fit reads it.
 
-The held-out points of a pin are of three kinds, given in the table below. No fit may use them: the fitter refuses each pin's own Latin hypercube points of ``make lib``, its flavour's four held-out vertices and every fixed case of its flavour, because the law is pooled over the flavour (``tests/test_heldout_kinds.py``). At each held-out point every reachable state runs in both histories by both methods. A held-out point whose session fails leaves its pin out.
+The held-out points of a pin are of three kinds, given in the table below. No fit may use them: the fitter refuses each pin's own Latin hypercube points of ``make lib``, every vertex of the space and every fixed case of its flavour, because the law is pooled over the flavour (``tests/test_heldout_kinds.py``). A fixed case that lies on a point of another kind is judged once, as that kind, so in ``make lib`` a fixed case at a vertex is judged as a vertex. At each held-out point every reachable state runs in both histories by both methods. A held-out point whose session fails leaves its pin out.
 
 ======================  ==============  ======  ==================================================================
 kind                    ``make lib``    CI      drawn
 ======================  ==============  ======  ==================================================================
 Latin hypercube         8 a pin         3       once a pin over slew (log scale), supply, temperature and process, seed 1729 and the pin's name; CI takes the first three
-vertex                  4 a flavour     1       once a flavour from the 24 vertices (slew 5 or 320 ps, 0.60 or 0.80 V, -55 or 125 °C, TT, FF or SS), seed 2053 and the flavour's name; CI takes the first
+vertex                  24 a pin        1       every vertex of the space (slew 5 or 320 ps, 0.60 or 0.80 V, -55 or 125 °C, TT, FF or SS); CI takes the first of an order drawn once a flavour, seed 2053 and the flavour's name
 fixed case              every one       every   ``tests/cases/surrogate_fixed_cases.toml``: each miss that a probe or a review found, with its source
 ======================  ==============  ======  ==================================================================
 
@@ -532,7 +532,26 @@ The report ``reports/surrogate.txt`` gives, for each pin, its anchors, its held-
 
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
-The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) is DFFHQNx3_L D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE, the scan flip-flop, so the pins of CI hold every kind and flavour. SDFLx2_SL D left the list by the last lever of section 11 of the plan, the CI sample of pins, when the clean-clone CI run of source commit 51885c9 was stopped after 20 minutes with its surrogate still in the first round of anchors (below). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws were fitted by the surrogate step of ``make lib`` (``utcap surrogate --all``) at source commit d2d1071 from six anchors of each of the 52 pins, measured in sessions, in 64 minutes on 8 cores. That run was stopped in its held-out phase (629 pin points), so every committed pin is written judged at none of its held-out points and ``utcap predict`` refuses it (``plan:surrogate:make_lib_heldout``). CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) is DFFHQNx3_L D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE, the scan flip-flop, and DFFHQNx3_R CLK, so the pins of CI hold every kind and flavour. SDFLx2_SL D left the list by the last lever of section 11 of the plan, the CI sample of pins, when the clean-clone CI run of source commit 51885c9 was stopped after 20 minutes with its surrogate still in the first round of anchors (below). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws and coefficient files are those of the ``make lib`` run below, and CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+
+The coefficient files of ``lib/surrogate`` come from the surrogate step of ``make lib STUDY=reports/tt/slew_study.csv`` at source commit 689628b, on 8 cores beside the characterisation of the three corners. Its 312 anchors (260 fixed, then the sixth of each pin) took 90 minutes. Two sessions of SDFLx2_ASAP7_75t_SL CLK at the inner corner TT, 0.78 V, -37 °C held the first round for about 50 minutes at the end, with about 3 minutes of CPU time a run. Its held-out points, 1,666 pin points (416 Latin hypercube, 1,248 vertex and 2 fixed, the other six fixed cases lying on vertices) in 2,884 sessions, were stopped after 197 sessions in 16.5 minutes, because at that rate the rest would have taken about four hours more. The files are therefore judged at no held-out point, and ``utcap predict`` refuses every pin, naming ``plan:surrogate:make_lib_heldout`` of ``signoff/pending``.
+
+With those laws, ``utcap surrogate --ci --laws`` judged the eight CI pins in 363 s on 8 cores, in the build tree of that ``make lib`` (its libraries of the three corners and its result cache). The table gives each pin's worst ratio by kind. Four pins are written, so ``heldout_worst_ratio = 0.9386`` over their 19 held-out points (DFFHQNx3_R CLK, range_fall_upper_ff at the fixed case FF, 0.80 V, 125 °C, 5 ps, 0.39312 fF predicted against 0.36496 fF measured) and ``kit_corner_worst_ratio = 0.5944`` (DFFHQNx3_R CLK, charge_fall_ff at FF). The four that miss are left out and stand on ``signoff/pending`` with their errors.
+
+==============================  ===============  ======  ===================  ======  ==========
+pin                             Latin hypercube  vertex  fixed cases          worst   written
+==============================  ===============  ======  ===================  ======  ==========
+DFFHQNx3_L D                    1.151            1.044   1.161                1.161   left out
+DHLx2_SL D                      0.522            1.415   none                 1.415   left out
+DLLx1_R CLK                     0.449            0.379   none                 0.449   yes
+ICGx4_L ENA                     0.867            0.827   0.924, 0.513         0.924   yes
+DFFASRHQNx1_SL CLK              0.673            0.383   none                 0.673   yes
+INVx1_R A                       1.419            1.588   none                 1.588   left out
+SDFLx2_R SE                     0.453            0.842   1.147                1.147   left out
+DFFHQNx3_R CLK                  0.447            0.352   0.939                0.939   yes
+==============================  ===============  ======  ===================  ======  ==========
+
+The fixed cases of ICGx4_L ENA, at FF, 0.60 V, -55 °C, 320 ps and at SS, 0.80 V, 125 °C, 5 ps, and of DFFHQNx3_R CLK, at FF, 0.80 V, 125 °C, 5 ps, are the three vertices at which the model before this one, ``gate-miller``, missed by 2.12, 1.31 and 1.07 (the first on range_rise_upper_ff, 0.40618 fF predicted against 0.34257 fF). Its gate law had no product of process with temperature and its onset law no product of process at all, and its fits saw no point near a corner of the space but the vertices that a flavour did not hold out. ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt``, ``reports/surrogate/`` and the runs below, up to the clean-clone CI run of source commit bbe96f6, are of that model, which held out four vertices a flavour in ``make lib`` and placed a Latin hypercube point of the pin where the inner corners now stand.
 
 The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
 

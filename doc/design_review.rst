@@ -274,7 +274,7 @@ The table below holds the findings of a review of the first landed surrogate (co
    * - DR-32
      - high
      - DFFHQNx3_ASAP7_75t_L D at ten points of another seed, each measured by ``points.measure``: rise charge 7 % to 9 % low at slews of 5 ps to 9.1 ps at FF and at TT above 50 °C (ratios 1.39, 1.49, 1.73) and the fall range's lower end 12 % high at SS, 0.60 V, -55 °C, 320 ps (1.56), where the pin's three Latin hypercube held-out points had passed and CI's held-out figure was 0.815. The same sample put SDFLx2_ASAP7_75t_R SE, which no held-out point had judged, at 1.01 on its fall charge at that vertex.
-     - Held-out points of three kinds: eight Latin hypercube points a pin (the first three in CI), four vertices drawn once per flavour (the first in CI) and the fixed cases of ``tests/cases/surrogate_fixed_cases.toml``, the five points above first. CI also fits every pin that holds a fixed case. The first anchors of a pin are TT, 0.70 V, 25 °C at 40, 5 and 320 ps, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range where the flavour's law is one, and the vertices that the flavour does not hold out are candidates of the adaptive anchors.
+     - Held-out points of three kinds: eight Latin hypercube points a pin (the first three in CI), every vertex of the space (in CI the first of an order drawn once per flavour) and the fixed cases of ``tests/cases/surrogate_fixed_cases.toml``, the five points above first. CI also fits every pin that holds a fixed case. The first anchors of a pin are TT, 0.70 V, 25 °C at 40, 5 and 320 ps, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range where the flavour's law is one, and the inner corners of the space, drawn in from the vertices, are anchors dealt over the flavour's pins and candidates of the adaptive anchors.
      - ``tests/test_heldout_kinds.py`` (the draws, the scopes, the fixed cases and their file); ``utcap bench --surrogate-only`` at source commit 05e6a15 and the clean-clone run of ``.ci/run``, which judge the five fixed cases: the three fast-slew cases pass at 0.874, 0.642 and 0.512, and the slow, cold vertex misses on both pins (3.046 and 1.018), which are left out and listed (datasheet, section 16)
    * - DR-33
      - high
@@ -294,8 +294,8 @@ The table below holds the findings of a review of the first landed surrogate (co
    * - DR-36
      - medium
      - Vertices drawn per pin under a law pooled per flavour: a vertex that one R pin holds out is an anchor candidate of the 16 other R pins, so the law is fitted there, not extrapolated to it.
-     - Held-out vertices are drawn once per flavour (seed 2053 and the flavour's name), and the fitter refuses them, and every fixed case of the flavour, on every pin of the flavour.
-     - ``tests/test_heldout_kinds.py`` (a vertex is a vertex, the same seed gives the same draw and another seed another, no candidate of a pin holds a held-out vertex or fixed case of its flavour while every other vertex is a candidate, and the fitter refuses a point of each kind)
+     - Every vertex is held out on every pin (CI takes the first of an order drawn once per flavour, seed 2053 and the flavour's name), and the fitter refuses every vertex, and every fixed case of the flavour, on every pin of the flavour.
+     - ``tests/test_heldout_kinds.py`` (a vertex is a vertex, the same seed gives the same draw and another seed another, no candidate of a pin holds a vertex or a fixed case of its flavour while every inner corner is a candidate, and the fitter refuses a point of each kind)
    * - DR-37
      - medium
      - With anchors as points, six anchor simulations of a pin and a session that loops over many points read against each other: six anchors of SDFLx2_ASAP7_75t_R CLK would be twelve sessions of one point each.
@@ -306,3 +306,8 @@ The table below holds the findings of a review of the first landed surrogate (co
      - ``utcap predict`` refused only a pin that no held-out point judged, so a pin judged at 15 of 16 points (a failed session at -55 °C) or past the bound would still be served.
      - Each coefficient file keeps, per pin, the held-out points drawn and judged by kind and the worst ratio with where it fell. ``utcap predict`` prints ``heldout_points``, ``heldout_judged`` and ``heldout_worst_ratio`` and refuses, naming the pin's pending row, a pin judged at fewer points than were drawn, past the bound or with no judgement. A held-out session that fails leaves its pin out.
      - ``tests/test_heldout_kinds.py`` (a pin judged in full beside one a point short and one at ratio 1.0001, in both orders of the two pins; a garbled count; a failed point judged short; the worst picked in both orders)
+   * - DR-39
+     - high
+     - Written pins missed at vertices that their flavour's draw of four never judged (ICGx4_L ENA 2.12, DFFHQNx3_R CLK 1.07).
+     - Every vertex is held out on every pin; dealt inner corners bring the fits near them.
+     - ``tests/test_heldout_kinds.py``; the CI pins' run on the laws of ``make lib`` (datasheet, section 16)

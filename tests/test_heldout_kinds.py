@@ -243,6 +243,7 @@ def test_predict_serves_a_pin_judged_in_full_and_refuses_the_other(tmp_path, dra
     refused = run_predict(tmp_path, "D")
     assert refused.returncode != 0 and message in refused.stderr
     assert "plan:surrogate:DLLx1_ASAP7_75t_R/D" in refused.stderr
+    assert ("plan:surrogate:make_lib_heldout" in refused.stderr) == (judged < drawn)
     assert "charge_rise_ff" not in refused.stdout
 
 
@@ -296,7 +297,7 @@ def test_report_gives_each_kind_and_each_point_its_ratio(tmp_path):
     assert "    vertex               1       1        0.800  ff 0.800 V  -55.0 C  320.0 ps (extrapolated) charge_rise_ff" in text
     assert "    fixed                1       1        1.000  tt 0.700 V   25.0 C   40.0 ps charge_rise_ff" in text
     assert "    fixed   tt 0.700 V   25.0 C   40.0 ps  ratio 1.000 charge_rise_ff" in text
-    assert "Latin hypercube 3, vertices of its flavour 1, and its fixed cases" in text
+    assert "Latin hypercube 3, vertices 1 of 24 in its flavour's order, and its fixed cases" in text
     assert "  latch low                       R           1   1.000  DLLx1_ASAP7_75t_R/CLK at fixed" in text
     assert "    2  ss 0.600 V  -50.0 C  320.0 ps (extrapolated)" in text
 

@@ -410,7 +410,8 @@ def served(path, model):
     if judged < drawn:
         kinds = ", ".join(f"{kind} {found['judged'][kind]} of {found['drawn'][kind]}" for kind in found["drawn"])
         raise UtcapError(f"{name} in {path} was judged at {judged} of {drawn} held-out points drawn ({kinds}), "
-                         f"so it is not served; {row}")
+                         f"so it is not served; {row}, or under plan:surrogate:make_lib_heldout while the held-out "
+                         f"points of make lib are unfinished")
     if found["worst_ratio"] > 1.0 + RATIO_ROUNDING:
         raise UtcapError(f"{name} in {path} misses its bound: worst held-out ratio {found['worst_ratio']:.4f} at "
                          f"{found['worst_at']} {found['worst_quantity']}, so it is not served; {row}")
