@@ -1,7 +1,7 @@
 UTCAP datasheet
 ===============
 
-UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes one Liberty file a cell and corner. Each pin is measured two ways. The charge method gives ``rise_capacitance`` and ``fall_capacitance``, the definition of the kit and of switching energy. The delay method gives ``rise_capacitance_range`` and ``fall_capacitance_range``, the delay-effective values that OpenSTA times with. Release 1 writes measured values at TT for the eighteen cells of section 5 (six kinds in the R, L and SL flavours) and for the reference driver INVx1_ASAP7_75t_R, and release 2 begins with the same measured library at the kit's FF and SS corners (section 14). The kit ships no ASYNC_DFFHx1 cell, so DFFASRHQNx1 is characterised in its place and the three ASYNC_DFFHx1 cells stand on ``signoff/pending``.
+UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes one Liberty file a cell and corner. Each pin is measured two ways. The charge method gives ``rise_capacitance`` and ``fall_capacitance``, the definition of the kit and of switching energy. The delay method gives ``rise_capacitance_range`` and ``fall_capacitance_range``, the delay-effective values of the reference driver at the nominal slew, which OpenSTA times with. Release 1 writes measured values at TT for the eighteen cells of section 5 (six kinds in the R, L and SL flavours) and for the reference driver INVx1_ASAP7_75t_R, and release 2 begins with the same measured library at the kit's FF and SS corners (section 14). The kit ships no ASYNC_DFFHx1 cell, so DFFASRHQNx1 is characterised in its place and the three ASYNC_DFFHx1 cells stand on ``signoff/pending``.
 
 1. Charge method
 ----------------
@@ -252,7 +252,7 @@ DLLx1_ASAP7_75t_R       fall  early     24.223   24.280   0.234     5.11
 DLLx1_ASAP7_75t_R       fall  late      24.230   24.286   0.230     19.06
 ======================  ====  ========  =======  =======  ========  ===========
 
-Note that the driver-delay proof uses the same driver, slew and corner as the delay method, so its small errors show that OpenSTA applies the written range end and that the table holds there. It does not show that a different driver sees the same value. The timed path, whose second stage is driven by a slower edge from the first, is the proof of that.
+Note that the driver-delay proof uses the same driver, slew and corner as the delay method, so its small errors show that OpenSTA applies the written range end and that the table holds there. It does not show that a different driver sees the same value. The timed path, whose second stage is driven by a slower edge from the first, shows it for the clock pins of its two cases only. A driver edge much slower than the nominal slew draws more Miller charge before the pin's 50 % point than the upper end holds. With the driver's input at 320 ps at TT, OpenSTA's late delay into D rise of DFFHQNx3, DHLx2, DLLx1 and DFFASRHQNx1 in the L and SL flavours, SDFLx2_ASAP7_75t_SL SE rise and DFFASRHQNx1_ASAP7_75t_SL SETN fall fails the specification's 5 % or 2 ps.
 
 9. Mapping proof
 ----------------

@@ -1,6 +1,6 @@
 # UTCAP
 
-UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Every value comes from the project's own simulations of the kit's RC-extracted netlists with the BSIM-CMG model cards. A pin is measured two ways in every reachable internal state of its cell, and each state in two histories: the pin's first edge after the state is entered, and an edge just after the pin's own opposite edge (`doc/datasheet.rst`, section 6). The charge method gives `rise_capacitance` and `fall_capacitance`, the largest values over the states. The delay method, with INVx1_ASAP7_75t_R as the reference driver, gives `rise_capacitance_range` and `fall_capacitance_range`, the least and largest delay-effective values that OpenSTA uses in early and late analysis. The range lies below the charge value on purpose (`doc/datasheet.rst`, section 3). The driver is written with its own delay and transition tables.
+UTCAP measures the input pin capacitance of ASAP7 sequential cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Every value comes from the project's own simulations of the kit's RC-extracted netlists with the BSIM-CMG model cards. A pin is measured two ways in every reachable internal state of its cell, and each state in two histories: the pin's first edge after the state is entered, and an edge just after the pin's own opposite edge (`doc/datasheet.rst`, section 6). The charge method gives `rise_capacitance` and `fall_capacitance`, the largest values over the states. The delay method, with INVx1_ASAP7_75t_R as the reference driver and its input ramped at the nominal slew, gives `rise_capacitance_range` and `fall_capacitance_range`, the least and largest delay-effective values at that driver edge, which OpenSTA uses in early and late analysis. A much slower driver edge sees a larger value (`doc/datasheet.rst`, section 8). The range lies below the charge value on purpose (`doc/datasheet.rst`, section 3). The driver is written with its own delay and transition tables.
 
 The library holds six cell kinds in the R, L and SL flavours: `DFFHQNx3`, `SDFLx2` (falling edge, scan), `DHLx2`, `DLLx1`, `ICGx4` (written as a clock-gating cell) and `DFFASRHQNx1`.
 
