@@ -551,6 +551,8 @@ SDFLx2_R SE                     0.453            0.842   1.147                1.
 DFFHQNx3_R CLK                  0.447            0.352   0.939                0.939   yes
 ==============================  ===============  ======  ===================  ======  ==========
 
+The clean-clone CI run of source commit a410453 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,237 s, 37.3 minutes. Its surrogate step took 889 s beside the characterisation of the three corners and gave the pins and ratios of the table, so ``heldout_worst_ratio = 0.9386``, and ``kit_corner_worst_ratio = 0.5570`` (ICGx4_L ENA, charge_fall_ff at FF) against the libraries that CI builds. pytest took 1,346 s (1,065 passed, 5 expected failures). utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12 in 649 s, faults 7 of 7 in 121 s). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
+
 The fixed cases of ICGx4_L ENA, at FF, 0.60 V, -55 °C, 320 ps and at SS, 0.80 V, 125 °C, 5 ps, and of DFFHQNx3_R CLK, at FF, 0.80 V, 125 °C, 5 ps, are the three vertices at which the model before this one, ``gate-miller``, missed by 2.12, 1.31 and 1.07 (the first on range_rise_upper_ff, 0.40618 fF predicted against 0.34257 fF). Its gate law had no product of process with temperature and its onset law no product of process at all, and its fits saw no point near a corner of the space but the vertices that a flavour did not hold out. ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt``, ``reports/surrogate/`` and the runs below, up to the clean-clone CI run of source commit bbe96f6, are of that model, which held out four vertices a flavour in ``make lib`` and placed a Latin hypercube point of the pin where the inner corners now stand.
 
 The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
