@@ -510,7 +510,7 @@ Release 2 predicts a pin's two charge values and the four ends of its two capaci
 
 Each value of a pin is the sum of a gate part and a Miller part. With the supply ``v`` in 0.1 V from 0.7 V and the temperature ``t`` in 100 °C from 25 °C, the gate part is ``g (1 + a·φ)`` and the Miller part is ``m r^n / (1 + r^n)`` with ``r = S / (τ exp(b·ψ))``, where ``S`` is the slew, ``φ`` holds ``v``, ``t``, ``v²``, ``v t``, FF, SS, ``v``·FF, ``v``·SS, ``t``·FF and ``t``·SS, and ``ψ`` holds ``v``, ``t``, ``v t``, FF, SS, ``v``·FF, ``v``·SS, ``t``·FF and ``t``·SS (model ``gate-miller-2``). The Miller part vanishes for an edge much faster than the stage that the pin drives and reaches ``m`` for a much slower one, and its onset ``τ`` scales with the stage speed through ``b``. Each range is fitted as its lower end and its span, the upper end less the lower end, and a span that the fit gives below zero at a point is taken as zero there, so a predicted lower end never lies above its upper end. The span's error in a fit is weighed against the bound of the upper end, which it moves. The law (``a``, ``b`` and ``n``) of each of the six fitted values (two charge values, two lower ends and two spans) is shared by every pin of a flavour, and each pin fits its own gate constant ``g``, Miller size ``m`` and onset ``τ``. The law is fitted once per flavour in ``make lib``, in one least-squares fit over every anchor of every pin of the flavour, with the error of each anchor in units of its bound and the law's coefficients pulled towards zero with a weight of 3 in the same units (scipy ``least_squares``, fixed starts). No anchor lies at a vertex, and a weaker pull lets the square and product terms grow there. CI holds the committed laws of ``lib/surrogate`` and fits only the three coefficients of each value of its pins.
 
-An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first three anchors of every pin are TT, 0.70 V, 25 °C at 40 ps, 5 ps and 320 ps, where the flavour's law is one, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range. The fourth and fifth are inner corners of the space, the 24 corners drawn in by a tenth of each axis (slew on a log scale): 7.6 or 211.1 ps, 0.62 or 0.78 V, -37 or 107 °C, TT, FF or SS. Each flavour orders them once (seed 211 and the flavour's name) and deals three in turn to each of its input pins in catalogue order, and a pin's fourth and fifth anchors are the first two of its three, so the flavour's law sees the corners of the space while every vertex stays held out. The sixth anchor goes to the point among the pin's candidates where the fits that each leave one anchor out spread most, over the six fitted values, in units of the bound. The candidates are 48 points of the pin (seed 8191) and the 24 inner corners, less every point that the pin's fits may not use. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. Each later run resets the circuit with ``reset``, then sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. Without the reset a run's operating point started from the state that the run before it left. At SS, 0.80 V, -55 °C the operating point of SDFLx2_ASAP7_75t_R needed ngspice's transient method (gmin and source stepping failed), and the run that followed another then took about 14,000 time points in its first 100 ps, 368 s for 120 ps against 19 points from a reset circuit (a deck of two runs of the surrogate of ``make lib`` at source commit 0a7861b, run alone). Two such sessions of 16 runs held that run for more than 40 minutes. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5, and with the reset in a run of the test at source commit d2d1071, the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors and the held-out points read and fill the cache, so a stopped run takes up again where it stopped.
+An anchor is one point of the space, measured by the same function as a held-out point (``points.measure``): every reachable state of the pin in both histories, by the charge method and by the delay method against the capacitor sweep of section 2, grown by count until it brackets the pin. The first three anchors of every pin are TT, 0.70 V, 25 °C at 40 ps, 5 ps and 320 ps, where the flavour's law is one, so the pin's own gate constant, Miller size and onset are fitted over the whole slew range. The fourth and fifth are inner corners of the space, the 24 corners drawn in by a tenth of each axis (slew on a log scale): 7.6 or 211.1 ps, 0.62 or 0.78 V, -37 or 107 °C, TT, FF or SS. Each flavour orders them once (seed 211 and the flavour's name) and deals three in turn to each of its input pins in catalogue order, and a pin's fourth and fifth anchors are the first two of its three, so the flavour's law sees the corners of the space while no fit uses a vertex. The sixth anchor goes to the point among the pin's candidates where the fits that each leave one anchor out spread most, over the six fitted values, in units of the bound. The candidates are 48 points of the pin (seed 8191) and the 24 inner corners, less every point that the pin's fits may not use. The anchors of one round and the held-out points run in sessions that loop over points. A session holds the runs of one cell at one process by one method, at most 16 runs (section 13), ordered by point. The deck starts at the supply and temperature of its first point. Each later run resets the circuit with ``reset``, then sets the supply with ``alter vdd dc=`` and the temperature with ``option temp=``, and the sources' ramps are altered as for any run. Without the reset a run's operating point started from the state that the run before it left. At SS, 0.80 V, -55 °C the operating point of SDFLx2_ASAP7_75t_R needed ngspice's transient method (gmin and source stepping failed), and the run that followed another then took about 14,000 time points in its first 100 ps, 368 s for 120 ps against 19 points from a reset circuit (a deck of two runs of the surrogate of ``make lib`` at source commit 0a7861b, run alone). Two such sessions of 16 runs held that run for more than 40 minutes. The capacitor sweeps of the driven sessions come after every driven run, because each is a circuit of its own. The first is loaded from its own deck, and each later sweep with the same capacitors is moved to its point by the same two lines and an altered ramp of its input. ``tests/test_looping.py`` runs two runs of DLLx1_ASAP7_75t_R CLK and a sweep at TT at 0.60 V and -55 °C, 0.80 V and 125 °C, and 0.60 V and 125 °C in one looping session of each method and in a fresh session of each point. In the clean-clone CI runs of aac74b2 and 0619da5, and with the reset in a run of the test at source commit d2d1071, the 78 charge values, driven delays and sweep delays agreed exactly, well within the step study's resolution of 0.00004 fF and 0.00032 fF (``reports/tt/summary.txt``). The looping session keys the result cache of section 15 by its whole deck, so it and a fresh session of the same point are different entries. The anchors and the held-out points read and fill the cache, so a stopped run takes up again where it stopped.
 
 The slew study runs every reachable state of every pin in both histories by both methods at TT, 0.70 V and 25 °C at 5, 20, 40, 80 and 320 ps, and ``reports/tt/slew_study.csv`` keeps, for each pin, edge and slew, the state and history of the largest charge value and of the largest and least matched value. ``make lib`` runs it as a report, and no fit reads it.
 
@@ -553,7 +553,7 @@ DFFHQNx3_R CLK                  0.447            0.352   0.939                0.
 
 The clean-clone CI run of source commit a410453 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,237 s, 37.3 minutes. Its surrogate step took 889 s beside the characterisation of the three corners and gave the pins and ratios of the table, so ``heldout_worst_ratio = 0.9386``, and ``kit_corner_worst_ratio = 0.5570`` (ICGx4_L ENA, charge_fall_ff at FF) against the libraries that CI builds. pytest took 1,346 s (1,065 passed, 5 expected failures). utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12 in 649 s, faults 7 of 7 in 121 s). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
 
-The fixed cases of ICGx4_L ENA, at FF, 0.60 V, -55 °C, 320 ps and at SS, 0.80 V, 125 °C, 5 ps, and of DFFHQNx3_R CLK, at FF, 0.80 V, 125 °C, 5 ps, are the three vertices at which the model before this one, ``gate-miller``, missed by 2.12, 1.31 and 1.07 (the first on range_rise_upper_ff, 0.40618 fF predicted against 0.34257 fF). Its gate law had no product of process with temperature and its onset law no product of process at all, and its fits saw no point near a corner of the space but the vertices that a flavour did not hold out. ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt``, ``reports/surrogate/`` and the runs below, up to the clean-clone CI run of source commit bbe96f6, are of that model, which held out four vertices a flavour in ``make lib`` and placed a Latin hypercube point of the pin where the inner corners now stand.
+The fixed cases of ICGx4_L ENA, at FF, 0.60 V, -55 °C, 320 ps and at SS, 0.80 V, 125 °C, 5 ps, and of DFFHQNx3_R CLK, at FF, 0.80 V, 125 °C, 5 ps, are the three vertices at which the model before this one, ``gate-miller``, missed by 2.12, 1.31 and 1.07 (the first on range_rise_upper_ff, 0.40618 fF predicted against 0.34257 fF), in the probe of ``lib/surrogate`` at source commit c680efe that the fixed cases name as their source. Its gate law had no product of process with temperature and its onset law no product of process at all, and its fits saw no point near a corner of the space but the vertices that a flavour did not hold out. ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt``, ``reports/surrogate/`` and the runs below, up to the clean-clone CI run of source commit bbe96f6, are of that model, which held out four vertices a flavour in ``make lib`` and placed a Latin hypercube point of the pin where the inner corners now stand.
 
 The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
 

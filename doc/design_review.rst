@@ -294,7 +294,7 @@ The table below holds the findings of a review of the first landed surrogate (co
    * - DR-36
      - medium
      - Vertices drawn per pin under a law pooled per flavour: a vertex that one R pin holds out is an anchor candidate of the 16 other R pins, so the law is fitted there, not extrapolated to it.
-     - Every vertex is held out on every pin (CI takes the first of an order drawn once per flavour, seed 2053 and the flavour's name), and the fitter refuses every vertex, and every fixed case of the flavour, on every pin of the flavour.
+     - ``make lib`` draws all 24 vertices for the judgement of every pin (CI takes the first of an order drawn once per flavour, seed 2053 and the flavour's name), and the fitter refuses every vertex, and every fixed case of the flavour, on every pin of the flavour.
      - ``tests/test_heldout_kinds.py`` (a vertex is a vertex, the same seed gives the same draw and another seed another, no candidate of a pin holds a vertex or a fixed case of its flavour while every inner corner is a candidate, and the fitter refuses a point of each kind)
    * - DR-37
      - medium
@@ -308,6 +308,6 @@ The table below holds the findings of a review of the first landed surrogate (co
      - ``tests/test_heldout_kinds.py`` (a pin judged in full beside one a point short and one at ratio 1.0001, in both orders of the two pins; a garbled count; a failed point judged short; the worst picked in both orders)
    * - DR-39
      - high
-     - Written pins missed at vertices that their flavour's draw of four never judged (ICGx4_L ENA 2.12, DFFHQNx3_R CLK 1.07).
-     - Every vertex is held out on every pin; dealt inner corners bring the fits near them.
+     - Written pins missed at vertices that their flavour's draw of four never judged (probe at c680efe: ICGx4_L ENA 2.12, DFFHQNx3_R CLK 1.07).
+     - ``make lib`` draws all 24 vertices for every pin's judgement; dealt inner corners bring the fits near them.
      - ``tests/test_heldout_kinds.py``; the CI pins' run on the laws of ``make lib`` (datasheet, section 16)

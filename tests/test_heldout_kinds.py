@@ -16,6 +16,7 @@ from utcap.heldout import (FIXED_CASES, LATIN_COUNTS, VERTEX_COUNTS, FixedCase, 
                            is_vertex, latin_points, load_fixed_cases, refuse_heldout, refused_points, same_point,
                            vertices)
 from utcap.points import QUANTITIES, Point
+from utcap.surrogate_report import UNFINISHED_KEY
 from utcap.surrogate import FITTED, GATE_TERMS, ONSET_TERMS, Law, PinFit, PinModel, judgement_of, \
     write_coefficients
 from utcap.surrogate_flow import (candidate_points, dealt_corners, fixed_points, inner_corners, load_settings,
@@ -132,9 +133,9 @@ def test_the_fitter_refuses_a_heldout_point_of_each_kind():
     for point in (latin_points(cell, pin)[7], heldout_vertices("R")[3], case.point):
         with pytest.raises(UtcapError, match="is held out and cannot be fitted"):
             refuse_heldout(cell, pin, [Point("tt", 0.7, 25, 40), point], [case])
-    # every vertex is held out in every flavour; an inner corner is not
+    # the fitter refuses every vertex in every flavour, and no inner corner
     for vertex in vertices():
-        with pytest.raises(UtcapError, match="is held out"):
+        with pytest.raises(UtcapError, match="is held out and cannot be fitted"):
             refuse_heldout("DLLx1_ASAP7_75t_SL", "CLK", [vertex], [case])
     refuse_heldout(cell, pin, inner_corners(), [case])
     # a fixed case of another flavour does not bind this one
@@ -243,7 +244,7 @@ def test_predict_serves_a_pin_judged_in_full_and_refuses_the_other(tmp_path, dra
     refused = run_predict(tmp_path, "D")
     assert refused.returncode != 0 and message in refused.stderr
     assert "plan:surrogate:DLLx1_ASAP7_75t_R/D" in refused.stderr
-    assert ("plan:surrogate:make_lib_heldout" in refused.stderr) == (judged < drawn)
+    assert (UNFINISHED_KEY in refused.stderr) == (judged < drawn)
     assert "charge_rise_ff" not in refused.stdout
 
 

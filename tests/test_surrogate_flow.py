@@ -142,7 +142,7 @@ def test_miller_fault_sits_on_the_ci_pin_of_the_largest_miller_part(catalogue):
 
 
 def test_every_pin_is_judged_in_full_or_stands_on_the_pending_list(catalogue):
-    from utcap.surrogate_report import pending_key
+    from utcap.surrogate_report import UNFINISHED_KEY, pending_key
 
     models = committed_models()
     rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
@@ -153,7 +153,7 @@ def test_every_pin_is_judged_in_full_or_stands_on_the_pending_list(catalogue):
         assert key in models, key
         found = models[key].judgement
         if found is None or sum(found["judged"].values()) < sum(found["drawn"].values()):
-            assert "plan:surrogate:make_lib_heldout" in rows, key
+            assert UNFINISHED_KEY in rows, key
         else:
             assert found["worst_ratio"] <= 1.0, key
 

@@ -399,7 +399,7 @@ def _predict(arguments):
 def served(path, model):
     """Held-out points drawn and judged and the worst ratio of a pin, or a
     stop naming its pending row where it was judged short or missed."""
-    from .surrogate_report import RATIO_ROUNDING, pending_key
+    from .surrogate_report import RATIO_ROUNDING, UNFINISHED_KEY, pending_key
 
     name = f"{model.cell}/{model.pin}"
     row = f"it stands on signoff/pending as {pending_key(model.cell, model.pin)}"
@@ -410,7 +410,7 @@ def served(path, model):
     if judged < drawn:
         kinds = ", ".join(f"{kind} {found['judged'][kind]} of {found['drawn'][kind]}" for kind in found["drawn"])
         raise UtcapError(f"{name} in {path} was judged at {judged} of {drawn} held-out points drawn ({kinds}), "
-                         f"so it is not served; {row}, or under plan:surrogate:make_lib_heldout while the held-out "
+                         f"so it is not served; {row}, or under {UNFINISHED_KEY} while the held-out "
                          f"points of make lib are unfinished")
     if found["worst_ratio"] > 1.0 + RATIO_ROUNDING:
         raise UtcapError(f"{name} in {path} misses its bound: worst held-out ratio {found['worst_ratio']:.4f} at "
