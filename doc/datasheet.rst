@@ -532,11 +532,41 @@ The report ``reports/surrogate.txt`` gives, for each pin, its anchors, its held-
 
 The slew study of ``make lib`` at source commit 04d059f ran 52 pins at five slews and gives 520 rows. The state of the largest charge value changes with slew on 85 of the 104 pin edges, the state of the upper range end on 91 and that of the lower end on 90, so no anchor can run fewer states than the held-out points do. At 40 ps the study gives the written TT values again (DLLx1_ASAP7_75t_R CLK rise 0.46199 fF against 0.461992 fF, range 0.32685 to 0.32817 fF against 0.326847 to 0.328166 fF). The first build of release 2 ran an anchor as one transient that held a copy of the cell for every run of a state that the study found largest or least, driver copies and a ladder of ideal capacitors. Every copy was then solved at the breakpoints of all copies, and on two charge and two driven runs of DLLx1_ASAP7_75t_R CLK at TT the anchor took 15 s to 22 s against 1.0 s to 1.4 s and 2.6 s to 4.4 s for the same runs in two sessions. That deck was removed with this section's sessions.
 
-The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) is DFFHQNx3_L D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE, the scan flip-flop, and DFFHQNx3_R CLK, so the pins of CI hold every kind and flavour. SDFLx2_SL D left the list by the last lever of section 11 of the plan, the CI sample of pins, when the clean-clone CI run of source commit 51885c9 was stopped after 20 minutes with its surrogate still in the first round of anchors (below). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws and coefficient files are those of the ``make lib`` run below, and CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
+The CI list of pins (``ci_pins`` in ``cells/surrogate.toml``) is DFFHQNx3_L D, DHLx2_SL D, DLLx1_R CLK, ICGx4_L ENA, DFFASRHQNx1_SL CLK and INVx1_R A (names shortened by their ``_ASAP7_75t`` part). CI also fits every pin that holds a fixed case, today SDFLx2_R SE, the scan flip-flop, and DFFHQNx3_R CLK, so the pins of CI hold every kind and flavour. SDFLx2_SL D left the list by the last lever of section 11 of the plan, the CI sample of pins, when the clean-clone CI run of source commit 51885c9 was stopped after 20 minutes with its surrogate still in the first round of anchors (below). CI reads the committed laws, places the six anchors of each pin again, fits, runs the held-out points, and judges the written pins against them and against the libraries that CI builds at each corner. The committed laws and coefficient files are those of the ``make lib`` run below, and CI fits each pin's own coefficients again from its anchors with those laws. The fault ``miller_dropped`` of ``signoff/utcap.toml`` (``tests/faults/miller_dropped.patch``) drops the Miller part from every prediction, and ``utcap heldout`` then fails on the CI pin whose Miller part is largest at its held-out points, today DLLx1_R CLK; ``tests/test_surrogate_flow.py`` reads the committed coefficients and fails when the fault's pin is no longer that pin.
 
-The coefficient files of ``lib/surrogate`` come from the surrogate step of ``make lib STUDY=reports/tt/slew_study.csv`` at source commit 689628b, on 8 cores beside the characterisation of the three corners. Its 312 anchors (260 fixed, then the sixth of each pin) took 90 minutes. Two sessions of SDFLx2_ASAP7_75t_SL CLK at the inner corner TT, 0.78 V, -37 °C held the first round for about 50 minutes at the end, with about 3 minutes of CPU time a run. Its held-out points, 1,666 pin points (416 Latin hypercube, 1,248 vertex and 2 fixed, the other six fixed cases lying on vertices) in 2,884 sessions, were stopped after 197 sessions in 16.5 minutes, because at that rate the rest would have taken about four hours more. The files are therefore judged at no held-out point, and ``utcap predict`` refuses every pin, naming ``plan:surrogate:make_lib_heldout`` of ``signoff/pending``.
+The coefficient files of ``lib/surrogate`` come from the surrogate step of ``make lib STUDY=reports/tt/slew_study.csv`` at source commit 689628b, on 8 cores beside the characterisation of the three corners. Its 312 anchors (260 fixed, then the sixth of each pin) took 90 minutes in a first run. Two sessions of SDFLx2_ASAP7_75t_SL CLK at the inner corner TT, 0.78 V, -37 °C held the first round for about 50 minutes at the end, with about 3 minutes of CPU time a run. That run was stopped after 197 of the 2,884 sessions of its held-out points, and a second run of the same source took up again from the result cache: the corners and the anchors were read back, and the held-out points, 1,666 pin points (416 Latin hypercube, 1,248 vertex and 2 fixed, the other six fixed cases lying on vertices), ran from 21:25 to 00:40 UTC, about 195 minutes. The sessions that failed then sent 3,448 runs again one a session at level 0 and 1,351, 121 and 27 runs up the ladder, about 20 minutes more. The second run took 13,476 s in all (3.74 h). ``utcap surrogate --report`` wrote ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt`` and ``reports/surrogate/`` from that run at source commit c7134fd.
 
-With those laws, ``utcap surrogate --ci --laws`` judged the eight CI pins in 363 s on 8 cores, in the build tree of that ``make lib`` (its libraries of the three corners and its result cache). The table gives each pin's worst ratio by kind. Four pins are written, so ``heldout_worst_ratio = 0.9386`` over their 19 held-out points (DFFHQNx3_R CLK, range_fall_upper_ff at the fixed case FF, 0.80 V, 125 °C, 5 ps, 0.39312 fF predicted against 0.36496 fF measured) and ``kit_corner_worst_ratio = 0.5944`` (DFFHQNx3_R CLK, charge_fall_ff at FF). The four that miss are left out and stand on ``signoff/pending`` with their errors.
+9 of the 52 pins are written: the CLK pins of DFFHQNx3_R, SDFLx2_R and SDFLx2_L, DHLx2_R, DLLx1_R, DFFASRHQNx1_R and DFFASRHQNx1_SL, and the SE pins of ICGx4_R and ICGx4_SL. Each is judged at all its 32 held-out points (8 Latin hypercube and 24 vertices), so ``utcap heldout`` on that run gives ``heldout_worst_ratio = 0.9953`` over 288 held-out points (ICGx4_R SE, range_fall_upper_ff at the vertex TT, 0.80 V, 125 °C, 320 ps) and ``kit_corner_worst_ratio = 0.6623``. The written pins' worst ratios run from 0.746 (SDFLx2_R CLK) to 0.9953. The other 43 pins are left out and stand on ``signoff/pending`` with their errors: 41 miss the bound, and DFFHQNx3_SL CLK and INVx1_R A lose a held-out Latin hypercube point whose capacitor sweep failed at every level of the ladder (singular matrix). Of the pins that the model ``gate-miller`` wrote at source commit 49aa0b2, judged there at four vertices a flavour, DFFHQNx3_R CLK, SDFLx2_L CLK, DHLx2_R CLK, DLLx1_R CLK, ICGx4_SL SE are written again, and DFFHQNx3_L CLK (1.435), SDFLx2_SL CLK (1.097), DHLx2_L CLK (1.092), DLLx1_L CLK (1.045), DLLx1_SL CLK (1.127), DFFASRHQNx1_L CLK (1.081) and ICGx4_L ENA (1.806) now miss, each at a vertex (``signoff/pending``). The table below gives the worst held-out ratio of each kind and flavour over all its pins, written or left out.
+
+==============================  =======  ====  =======  ======  ============================================================
+kind                            flavour  pins  written  worst   pin and point
+==============================  =======  ====  =======  ======  ============================================================
+flip-flop                       R        2     1        3.631   DFFHQNx3 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+flip-flop                       L        2     0        59.112  DFFHQNx3 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+flip-flop                       SL       2     0        2.571   DFFHQNx3 D, vertex FF 0.80 V -55 °C 320 ps, range_rise_upper
+scan flip-flop                  R        4     1        3.117   SDFLx2 D, vertex FF 0.80 V 125 °C 320 ps, range_fall_upper
+scan flip-flop                  L        4     1        2.221   SDFLx2 SE, vertex FF 0.80 V 125 °C 5 ps, range_rise_lower
+scan flip-flop                  SL       4     0        2.566   SDFLx2 D, vertex FF 0.80 V 125 °C 320 ps, range_fall_upper
+latch high                      R        2     1        3.860   DHLx2 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+latch high                      L        2     0        58.435  DHLx2 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+latch high                      SL       2     0        2.116   DHLx2 D, vertex FF 0.60 V 125 °C 320 ps, range_rise_upper
+latch low                       R        2     1        3.787   DLLx1 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+latch low                       L        2     0        1.520   DLLx1 D, vertex TT 0.80 V -55 °C 320 ps, range_rise_upper
+latch low                       SL       2     0        2.466   DLLx1 D, vertex FF 0.80 V -55 °C 320 ps, range_rise_upper
+clock gate                      R        3     1        1.418   ICGx4 ENA, vertex FF 0.80 V -55 °C 320 ps, range_rise_upper
+clock gate                      L        3     0        5.711   ICGx4 SE, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+clock gate                      SL       3     1        2.785   ICGx4 ENA, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
+flop with async set and reset   R        4     1        2.021   DFFASRHQNx1 D, vertex SS 0.60 V -55 °C 320 ps, range_fall_upper
+flop with async set and reset   L        4     0        2.831   DFFASRHQNx1 D, vertex TT 0.80 V 125 °C 320 ps, range_rise_upper
+flop with async set and reset   SL       4     1        1.875   DFFASRHQNx1 SETN, vertex FF 0.80 V 125 °C 5 ps, range_fall_upper
+reference driver                R        1     0        2.519   INVx1 A, vertex FF 0.80 V 125 °C 320 ps, range_rise_lower
+==============================  =======  ====  =======  ======  ============================================================
+
+Every data, scan, enable, set and reset pin but ICGx4_R SE and ICGx4_SL SE is left out, and so are ICGx4_R CLK and every clock pin of the L and SL flavours but SDFLx2_L CLK and DFFASRHQNx1_SL CLK. The misses fall mostly at the fast, hot vertex FF, 0.80 V, 125 °C, at 320 ps on the upper end of a range and at 5 ps on the lower end. At FF, 0.80 V, 125 °C, 320 ps the ratios of 59.1 (DFFHQNx3_L D) and 58.4 (DHLx2_L D) on range_rise_upper_ff are errors of the prediction that the L flavour's pooled law carries to that vertex from anchors at or inside the inner corners; they were not examined point by point. Of the 9,978 held-out values of the 52 pins (six at each point), 387 (3.9 %) lie past the bound (``reports/surrogate_histograms.txt``).
+
+The surrogate measured its 312 anchors in 8,688 transients, counted as in the report, against 273,672 for a full sweep of the same 52 pins at 189 points, a ratio of 0.0317, which is six points against 189 for every pin. The run's own tally of the anchors, with retries and grown sweeps, is 9,122, and the held-out points took 51,506 more.
+
+With those laws, ``utcap surrogate --ci --laws`` judged the eight CI pins in 363 s on 8 cores, in the build tree of that ``make lib`` (its libraries of the three corners and its result cache). The table gives each pin's worst ratio by kind. Four pins are written, so ``heldout_worst_ratio = 0.9386`` over their 19 held-out points (DFFHQNx3_R CLK, range_fall_upper_ff at the fixed case FF, 0.80 V, 125 °C, 5 ps, 0.39312 fF predicted against 0.36496 fF measured) and ``kit_corner_worst_ratio = 0.5944`` (DFFHQNx3_R CLK, charge_fall_ff at FF). The four that miss are left out. ``make lib`` leaves out those four and ICGx4_L ENA, which misses at the vertex FF, 0.80 V, 125 °C, 320 ps (1.806), a vertex that CI does not judge, so ``lib/surrogate`` holds three of CI's written pins, and each left-out pin stands on ``signoff/pending`` with the error of ``make lib``.
 
 ==============================  ===============  ======  ===================  ======  ==========
 pin                             Latin hypercube  vertex  fixed cases          worst   written
@@ -553,9 +583,9 @@ DFFHQNx3_R CLK                  0.447            0.352   0.939                0.
 
 The clean-clone CI run of source commit a410453 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,237 s, 37.3 minutes. Its surrogate step took 889 s beside the characterisation of the three corners and gave the pins and ratios of the table, so ``heldout_worst_ratio = 0.9386``, and ``kit_corner_worst_ratio = 0.5570`` (ICGx4_L ENA, charge_fall_ff at FF) against the libraries that CI builds. pytest took 1,346 s (1,065 passed, 5 expected failures). utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12 in 649 s, faults 7 of 7 in 121 s). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
 
-The fixed cases of ICGx4_L ENA, at FF, 0.60 V, -55 °C, 320 ps and at SS, 0.80 V, 125 °C, 5 ps, and of DFFHQNx3_R CLK, at FF, 0.80 V, 125 °C, 5 ps, are the three vertices at which the model before this one, ``gate-miller``, missed by 2.12, 1.31 and 1.07 (the first on range_rise_upper_ff, 0.40618 fF predicted against 0.34257 fF), in the probe of ``lib/surrogate`` at source commit c680efe that the fixed cases name as their source. Its gate law had no product of process with temperature and its onset law no product of process at all, and its fits saw no point near a corner of the space but the vertices that a flavour did not hold out. ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt``, ``reports/surrogate/`` and the runs below, up to the clean-clone CI run of source commit bbe96f6, are of that model, which held out four vertices a flavour in ``make lib`` and placed a Latin hypercube point of the pin where the inner corners now stand.
+The fixed cases of ICGx4_L ENA, at FF, 0.60 V, -55 °C, 320 ps and at SS, 0.80 V, 125 °C, 5 ps, and of DFFHQNx3_R CLK, at FF, 0.80 V, 125 °C, 5 ps, are the three vertices at which the model before this one, ``gate-miller``, missed by 2.12, 1.31 and 1.07 (the first on range_rise_upper_ff, 0.40618 fF predicted against 0.34257 fF), in the probe of ``lib/surrogate`` at source commit c680efe that the fixed cases name as their source. Its gate law had no product of process with temperature and its onset law no product of process at all, and its fits saw no point near a corner of the space but the vertices that a flavour did not hold out. That model held out four vertices a flavour in ``make lib`` and placed a Latin hypercube point of the pin where the inner corners now stand. The runs below, up to the clean-clone CI run of source commit c28a0ed, are of that model or of those before it.
 
-The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13. The coefficient files of ``lib/surrogate`` were fitted from the 312 anchors of ``make lib``'s surrogate (208 fixed anchors read back from the result cache of a first run that was stopped in its slow first fit, and the later anchors of a resumed run), before that run's held-out points ended. The held-out points of the whole library were stopped after about a quarter of their sessions, so only the CI pins are judged so far (``signoff/pending``, ``plan:surrogate:make_lib_heldout``).
+The clean-clone CI run of source commit 04d059f fitted the seven CI pins with the committed laws and six anchors each, in 1,672 s beside the characterisation of the three corners. Six pins were written, with held-out worst ratios of 0.467 (DFFASRHQNx1_SL CLK) to 0.815 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), so ``heldout_worst_ratio = 0.8150`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9276`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.282 (range_rise_lower_ff at FF, 0.789 V, 78.2 °C, 33.0 ps) and is left out and listed on ``signoff/pending``. That run failed its two held-out rows because the row of INVx1_ASAP7_75t_R A was not yet on the list, and it took longer than the budget of section 13.
 
 The clean-clone CI run of source commit aac74b2 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running, 1,656 s in all) measured the anchors in sessions. Its surrogate step took 876 s beside the characterisation of the three corners and pytest. The held-out worst ratios of the CI pins were 0.403 (DFFHQNx3_L D), 0.556 (SDFLx2_SL D), 0.682 (DHLx2_SL D, range_fall_upper_ff at SS, 0.671 V, -29.1 °C, 14.0 ps), 0.606 (DLLx1_R CLK), 0.482 (ICGx4_L ENA) and 0.453 (DFFASRHQNx1_SL CLK), so ``heldout_worst_ratio = 0.6824`` over 18 held-out points, and ``kit_corner_worst_ratio = 0.9273`` (DFFASRHQNx1_SL CLK, charge_fall_ff at SS). INVx1_ASAP7_75t_R A missed with 1.312 at the same point as before and stays left out. The held-out points and their measured values are those of the run of 04d059f. The predictions moved because each pin's own coefficients are now fitted from anchors measured in every reachable state against the capacitor sweep of section 2, where the anchor of copies ran only the states that the study at TT had found largest or least, against a ladder of its own. The share of each cause was not measured. At the anchor points that the two ``utcap bench --surrogate-only`` runs of section 13 share (40 of 42), the anchors in sessions moved a value by up to 0.0117 fF (DHLx2_SL D range_fall_upper_ff at FF, 0.795 V, -52.3 °C, 127 ps) and 0.0064 fF (DFFHQNx3_L D charge_rise_ff at FF, 0.769 V, -29.7 °C, 17.4 ps).
 
@@ -579,37 +609,3 @@ Three of the four fixed cases of DFFHQNx3_L D, the fast-slew rise charges that t
 The surrogate step of that bench took 94.86 core minutes and 939 s of wall time, against 32.02 core minutes and 431 s at source commit aac74b2. The anchors took 54.15 core minutes (1,208 transients in 144 sessions, 596 s), and the 37 held-out points 38.24 (885 transients in 84 sessions, 311.5 s). SDFLx2_R SE, the pin that CI now fits for its fixed case, took 23.58 core minutes of anchors and 17.17 of held-out points. The first anchors at 320 ps and the vertices among the candidates make the anchors longer transients. The clean-clone CI run of source commit 51885c9, which fitted those eight pins, was stopped after 20 minutes with its surrogate at 50 of the 56 sessions of its first round, which the bench had run in about 5 minutes: its 8 workers shared the 8 cores with the 24 workers of the characterisation of the three corners and with pytest, and its three rounds of anchors run one after another. From source commit c28a0ed the corners and pytest of ``make test`` run at ``nice -n 10`` beside the surrogate, and SDFLx2_SL D is no longer a CI pin.
 
 The clean-clone CI run of source commit c28a0ed (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,763 s, 46.1 minutes, one minute past the plan's 45 minutes. Its surrogate step took 935 s, with the same seven pins' ratios as the bench above, so ``heldout_worst_ratio = 0.8843`` over the three written pins (12 held-out points) and ``kit_corner_worst_ratio = 0.5575`` (ICGx4_L ENA, range_fall_lower_ff at FF). pytest, at the lower priority, took 1,530 s (1,041 passed, 5 expected failures) and ended last of the steps beside the characterisation. The two signoff configurations then took about 18 minutes side by side (the spec checks of ``signoff/utcap.toml`` 895 s against 582 s to 623 s in the runs of aac74b2 and 0619da5). utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12, faults 7 of 7). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).
-
-The whole library was judged by the surrogate step of ``make lib STUDY=reports/tt/slew_study.csv`` at source commit 49aa0b2, on 8 cores with nothing else running. The characterisation of the three corners beside it was stopped after 35 minutes so that the surrogate had every core. Its kit judgement read the libraries and results that the characterisation of ``make lib`` had written at TT, FF and SS in the run before, which equal the committed libraries except SDFLx2_ASAP7_75t_R at FF (``lib/ff`` leaves it out, section 15). The anchors took 65 minutes (312 anchors, and coefficient files equal, line for line, to those of the run at d2d1071). The 629 held-out pin points (416 Latin hypercube, 208 vertex, 5 fixed) took 106 minutes. In 65 of their 1,128 sessions a run failed, most on its operating point at SS (for instance the driver of DFFASRHQNx1_ASAP7_75t_L RESETN, "timestep too small"). 298 runs went to level 1 of the ladder and the 861 lost runs went again one a session. The run stopped at its kit judgement because the earlier results had not been copied beside the libraries, and it was taken up again from the result cache (the anchors and held-out points read back, the failing sessions run again) in 1,361 s. ``utcap surrogate --report`` then wrote ``reports/surrogate.txt``, ``reports/surrogate_histograms.txt`` and ``reports/surrogate/`` from that run at source commit bbe96f6.
-
-12 of the 52 pins are written: the CLK pins of DFFHQNx3 R and L, SDFLx2 L and SL, DHLx2 R and L, DLLx1 R, L and SL and DFFASRHQNx1 L, ICGx4_L ENA and ICGx4_SL SE. Over them ``utcap heldout`` on that run gives ``heldout_worst_ratio = 0.9440`` over 144 held-out points (DLLx1_R CLK, range_fall_upper_ff at the vertex SS, 0.80 V, 125 °C, 320 ps, 0.37872 fF predicted against 0.35040 fF) and ``kit_corner_worst_ratio = 0.8108`` (SDFLx2_SL CLK, charge_fall_ff at FF). The other 40 pins are left out and stand on ``signoff/pending`` with their errors. The table below gives the worst held-out ratio of each kind and flavour over all its pins, written or left out.
-
-==============================  =======  ====  =======  ======  ============================================================
-kind                            flavour  pins  written  worst   pin and point
-==============================  =======  ====  =======  ======  ============================================================
-flip-flop                       R        2     1        2.125   DFFHQNx3 D, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
-flip-flop                       L        2     1        3.240   DFFHQNx3 D, vertex TT 0.60 V -55 °C 320 ps, range_rise_upper
-flip-flop                       SL       2     0        2.134   DFFHQNx3 D, vertex TT 0.60 V 125 °C 320 ps, range_rise_upper
-scan flip-flop                  R        4     0        46.180  SDFLx2 SE, vertex SS 0.80 V 125 °C 320 ps, range_rise_upper
-scan flip-flop                  L        4     1        2.239   SDFLx2 SI, Latin TT 0.723 V 121.6 °C 31.2 ps, range_fall_upper
-scan flip-flop                  SL       4     1        4.833   SDFLx2 SE, vertex SS 0.80 V 125 °C 320 ps, range_fall_upper
-latch high                      R        2     1        1.305   DHLx2 D, vertex FF 0.80 V 125 °C 320 ps, range_fall_upper
-latch high                      L        2     1        3.322   DHLx2 D, vertex TT 0.60 V -55 °C 320 ps, range_rise_upper
-latch high                      SL       2     0        12.622  DHLx2 D, Latin SS 0.657 V 112.6 °C 318.2 ps, range_rise_upper
-latch low                       R        2     1        1.397   DLLx1 D, Latin TT 0.612 V -26.4 °C 12.4 ps, charge_rise
-latch low                       L        2     1        3.254   DLLx1 D, vertex TT 0.60 V -55 °C 320 ps, range_rise_upper
-latch low                       SL       2     1        3.856   DLLx1 D, Latin FF 0.713 V 64.7 °C 89.1 ps, range_rise_upper
-clock gate                      R        3     0        31.527  ICGx4 ENA, vertex FF 0.80 V 125 °C 320 ps, range_rise_upper
-clock gate                      L        3     1        97.550  ICGx4 SE, Latin FF 0.775 V 120 °C 161.5 ps, range_fall_upper
-clock gate                      SL       3     1        3.453   ICGx4 CLK, vertex FF 0.80 V -55 °C 5 ps, range_fall_upper
-flop with async set and reset   R        4     0        88.373  DFFASRHQNx1 RESETN, vertex SS 0.80 V 125 °C 320 ps, range_rise_upper
-flop with async set and reset   L        4     1        6.625   DFFASRHQNx1 RESETN, Latin TT 0.602 V 117.3 °C 295.1 ps, range_fall_upper
-flop with async set and reset   SL       4     0        2.242   DFFASRHQNx1 D, vertex TT 0.60 V 125 °C 320 ps, range_rise_upper
-reference driver                R        1     0        2.617   INVx1 A, vertex FF 0.80 V 125 °C 320 ps, range_fall_lower
-==============================  =======  ====  =======  ======  ============================================================
-
-Every data, scan, enable, set and reset pin but ICGx4_L ENA and ICGx4_SL SE misses, and the misses fall mostly on the upper end of a range at a 320 ps vertex, hot (125 °C) or cold (-55 °C). At the vertex SS, 0.80 V, 125 °C, 320 ps, SDFLx2_R SE is measured at an ordinary 1.07 fF on range_rise_upper_ff, and its ratio of 46.18 is an error of 2.47 fF of the prediction that the pooled law carries there from anchors that lie elsewhere. The other large ratios were not examined point by point. DFFHQNx3_SL CLK and INVx1_R A are also left out for a held-out point whose capacitor sweep failed at every level of the ladder (singular matrix). Of the 3,756 held-out values of the 52 pins (six at each point), 254 (6.8 %) lie past the bound (``reports/surrogate_histograms.txt``).
-
-The surrogate measured its 312 anchors in 8,688 transients, counted as in the report, against 273,672 for a full sweep of the same 52 pins at 189 points, a ratio of 0.0317, which is six points against 189 for every pin. The run's own tally of the anchors, with retries and grown sweeps, is 9,150, and the held-out points took 18,666 more.
-
-The clean-clone CI run of source commit bbe96f6 (``CI=true HOME=$(mktemp -d) bash .ci/run`` on 8 cores with nothing else running) passed in 2,585 s, 43.1 minutes, within the plan's 45 minutes. Its surrogate step took 965 s and gave the seven CI pins the same ratios as the run of c28a0ed, so ``heldout_worst_ratio = 0.8843`` and ``kit_corner_worst_ratio = 0.5575``, with the same four pins left out. pytest took 1,449 s (1,059 passed, 5 expected failures), against 1,530 s in the run of c28a0ed. The predict tests now run in the test's own process, where in the run of c28a0ed each had taken 45 s to 57 s in a fresh interpreter beside the characterisation. The spec checks of ``signoff/utcap.toml`` took 751 s and its faults 165 s. utcap: SIGNOFF OPEN, only the ASYNC_DFFHx1 liberty rows (spec 12 of 12, faults 7 of 7). utcap-corners: SIGNOFF OPEN (spec 8 of 10, the two ``tool:`` mapping rows).

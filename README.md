@@ -32,7 +32,7 @@ Every command takes `--corner tt|ff|ss`. Other commands of `utcap` are `calibrat
 
 ### Release 2 surrogate
 
-`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor points a pin (`doc/datasheet.rst`, section 16). An anchor is measured as a held-out point is, in every reachable state and both histories by both methods, in ngspice sessions that loop over the points of a cell at one process. `make lib` also writes the slew study at TT, a report that no fit reads. The run places the anchors (three at TT, 0.70 V, 25 °C spanning the slews, two inner corners of the space that the flavour deals to the pin, and one where the fits that each leave an anchor out spread most), fits a gate part and a Miller part of each charge value, each range's lower end and its span, judges every pin at its held-out points, and writes one coefficient file a cell. The held-out points of a pin are of three kinds: its own Latin hypercube points (eight in `make lib`, the first three in CI), the vertices of the space (all 24 in `make lib`, in CI the first of an order drawn once a flavour), and the fixed cases of `tests/cases/surrogate_fixed_cases.toml`, misses that a probe or a review found, each with its source. CI fits the pins of `cells/surrogate.toml` and every pin that holds a fixed case. A pin whose held-out error misses the bound, or whose held-out session failed, is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. Each written pin keeps in its file the held-out points drawn and judged by kind and its worst ratio with where it fell. The committed coefficients are in `lib/surrogate/`; they are judged at no held-out point yet (`plan:surrogate:make_lib_heldout` of `signoff/pending`), so `utcap predict` refuses their pins. `utcap surrogate --report` writes the report and histograms again from `build/surrogate` with no simulation, fitting every pin again from the run's anchors (a left-out pin has no coefficients in its file) and failing where a written pin's refit differs from its file. `make reports` copies make lib's coefficient files to `lib/surrogate/`, and that run's report to `reports/surrogate.txt` (each pin's anchors, held-out points by kind, and its transients against a full sweep of seven slews, three supplies, three temperatures and three processes), the text histograms of the held-out error by cell kind to `reports/surrogate_histograms.txt` and one plot a kind to `reports/surrogate/` (`make surrogate-reports` does this part alone).
+`utcap surrogate --all` (in `make lib`) and `utcap surrogate --ci --laws lib/surrogate` (in `make test`) predict a pin's charge values and both range ends anywhere in input slew 5 ps to 320 ps, supply 0.60 V to 0.80 V, temperature -55 °C to 125 °C and process TT, FF and SS from at most six anchor points a pin (`doc/datasheet.rst`, section 16). An anchor is measured as a held-out point is, in every reachable state and both histories by both methods, in ngspice sessions that loop over the points of a cell at one process. `make lib` also writes the slew study at TT, a report that no fit reads. The run places the anchors (three at TT, 0.70 V, 25 °C spanning the slews, two inner corners of the space that the flavour deals to the pin, and one where the fits that each leave an anchor out spread most), fits a gate part and a Miller part of each charge value, each range's lower end and its span, judges every pin at its held-out points, and writes one coefficient file a cell. The held-out points of a pin are of three kinds: its own Latin hypercube points (eight in `make lib`, the first three in CI), the vertices of the space (all 24 in `make lib`, in CI the first of an order drawn once a flavour), and the fixed cases of `tests/cases/surrogate_fixed_cases.toml`, misses that a probe or a review found, each with its source. CI fits the pins of `cells/surrogate.toml` and every pin that holds a fixed case. A pin whose held-out error misses the bound, or whose held-out session failed, is left out of its file, named on standard error and in `build/reports/surrogate/surrogate.txt`, and must stand on `signoff/pending`. Each written pin keeps in its file the held-out points drawn and judged by kind and its worst ratio with where it fell. The committed coefficients are in `lib/surrogate/`: `make lib` at source commit 689628b wrote 9 of the 52 pins, each judged at its 8 Latin hypercube points and all 24 vertices (`heldout_worst_ratio = 0.9953`), and left out the other 43, which stand on `signoff/pending` with their errors (datasheet, section 16). `utcap surrogate --report` writes the report and histograms again from `build/surrogate` with no simulation, fitting every pin again from the run's anchors (a left-out pin has no coefficients in its file) and failing where a written pin's refit differs from its file. `make reports` copies make lib's coefficient files to `lib/surrogate/`, and that run's report to `reports/surrogate.txt` (each pin's anchors, held-out points by kind, and its transients against a full sweep of seven slews, three supplies, three temperatures and three processes), the text histograms of the held-out error by cell kind to `reports/surrogate_histograms.txt` and one plot a kind to `reports/surrogate/` (`make surrogate-reports` does this part alone).
 
 `utcap predict --cell CELL --pin PIN --process tt|ff|ss --vdd V --temperature C --slew PS` prints `charge_rise_ff`, `charge_fall_ff`, `range_rise_lower_ff`, `range_rise_upper_ff`, `range_fall_lower_ff` and `range_fall_upper_ff` from `lib/surrogate/CELL.toml` (`--coefficients` names another folder), and `extrapolated = yes` below -40 °C, where the model cards are used outside their range, then `heldout_points`, `heldout_judged` and `heldout_worst_ratio` of the pin. A pin judged at fewer held-out points than were drawn, or whose worst ratio is past 1, is refused with its pending row, as is one whose file carries no judgement. A point outside the space, an unknown cell or pin, a left-out pin, or a missing or garbled file fails with its name.
 
